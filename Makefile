@@ -1,0 +1,59 @@
+# ============================================================================
+# Makefile    build, check and sign off the Venstrip cells
+# ============================================================================
+
+PYTHON_BASE ?= python3
+VENV        := build/venv
+PYTHON      := $(VENV)/bin/python
+DESIGN      := design/rflib.toml
+CONFIGS     := signoff/rflib.toml
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2)
+endif
+
+# The package is imported from this tree, also in signoff's fault copies.
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all setup layouts check-strips signoff test clean
+
+all: signoff
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -e ".[test]"
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Layouts, LEF and schematics
+# ----------------------------------------------------------------------------
+
+layouts: setup
+	$(PYTHON) -m venstrip.cells.build $(DESIGN) --build build
+
+check-strips: setup
+	$(PYTHON) -m venstrip.rules.strip_count $(DESIGN) --build build
+
+# ----------------------------------------------------------------------------
+# Sign-off and tests
+# ----------------------------------------------------------------------------
+# Only a last line of SIGNOFF PASS is signed off. OPEN means that all that
+# failed stands in signoff/pending.
+
+signoff: layouts check-strips
+	@for config in $(CONFIGS); do \
+	    signoff run $$config || exit 1; \
+	done
+
+test: setup
+	$(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

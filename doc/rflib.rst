@@ -1,0 +1,140 @@
+.. ===========================================================================
+.. rflib.rst    datasheet of the line library cells
+.. ===========================================================================
+
+=========================
+Venstrip line library
+=========================
+
+The line library holds straight coplanar waveguides on TopMetal2 of IHP
+SG13G2. The slow-wave cells (swcpw) lay floating strips across the whole line
+on a lower metal, Metal5 by default, which raise the capacitance per unit
+length and leave the inductance nearly unchanged (High-Q Slow-Wave Coplanar
+Waveguides, Section II). The plain cells (cpw) are the same lines without the
+strips. Each cell is drawn by a generator in ``venstrip/cells`` from its entry
+in ``design/rflib.toml``.
+
+---------------
+1 Cross-section
+---------------
+
+The line runs along x from 0 to its length. The lower ground starts at
+y = 0, followed by the gap S, the signal of width Ws, a second gap S and the
+upper ground of width Wg, so the total width is W = Ws + 2 S + 2 Wg. Strips
+are SL long along the line, SS apart, and run from y = 0 to y = W. They are
+centred in the cell, and their number is the length divided by SL + SS,
+rounded down, so at least SS/2 is left at each end and abutted cells keep
+the spacing.
+
+The cells of this release are listed in the table below. The slow-wave rows
+are the W = 45, 90 and 180 um rows of Table I of the High-Q Slow-Wave
+Coplanar Waveguides paper, cpw_w90_l250 is the plain CPW row of its
+Table III, and cpw_w180_l250 is swcpw_w180_l250 without strips. All lines
+are 250 um long, as in the paper.
+
+================ ======= ========== ====== ========= ========= ======= ======
+Cell             Kind    Ws/S/Wg    W      SL/SS     Strip     Strips  Slits
+                         (um)       (um)   (um)      layer
+================ ======= ========== ====== ========= ========= ======= ======
+swcpw_w90_l250   swcpw   28/21/10   90     1/3       Metal5    62      no
+swcpw_w180_l250  swcpw   20/55/25   180    1/3       Metal5    62      no
+swcpw_w45_l250   swcpw   10/7.5/10  45     1/3       Metal5    62      no
+cpw_w90_l250     cpw     35/7.5/20  90                                 yes
+cpw_w180_l250    cpw     20/55/25   180                                no
+================ ======= ========== ====== ========= ========= ======= ======
+
+1.1 Layers
+~~~~~~~~~~
+
+The layers and the rules that bind them are given below (SG13G2 Layout Rules,
+Sections 5.17, 5.22, 5.25 and 7.3).
+
+========== ================= ============================================
+Layer      Use               Rules checked by the generator
+========== ================= ============================================
+TopMetal2  signal, grounds   TM2.a 2.0 um, TM2.b 2.0 um, TM2.bR 5.0 um
+                             beside a line over 5 um, Slt.c 30 um
+Metal1     strips (option)   M1.a 0.16 um, M1.b 0.18 um, M1.e, M1.f
+Metal2-5   strips            Mn.a 0.20 um, Mn.b 0.21 um, Mn.e 0.24 um,
+                             Mn.f 0.60 um
+TopMetal1  strips (option)   TM1.a 1.64 um, TM1.b 1.64 um
+========== ================= ============================================
+
+TM2.bR and the wide-line spaces are applied whatever the parallel run,
+because cells are abutted into longer lines. Every edge lies on the 5 nm
+grid. A parameter that breaks one of these rules is refused with the rule's
+name, and no file of any cell is written.
+
+1.2 Slits
+~~~~~~~~~
+
+A TopMetal2 conductor wider than 30 um needs slits (Slt.c), which the
+generator draws only when the cell sets ``slits = true``. Magic's SG13G2
+technology has no TopMetal2:slit layer, so each slit is drawn as an opening
+in TopMetal2, 3 um wide and 40 um long with 10 um bridges. The 40 um run
+keeps the slit under the 50 um parallel run of TM2.bR, and the bridges keep
+every solid patch narrower than 30 um. The 35 um signal of cpw_w90_l250 has
+one row of five slits along its centre line. In a study run of the kit's
+sg13g2_maximal deck on an unslitted copy of that cell, Slt.c.TM2 gave one
+error, and the slitted cell is clean in the sign-off run below.
+
+-------
+2 Ports
+-------
+
+The ports are given in the table below.
+
+====== ========= =====================================================
+Port   Layer     Label
+====== ========= =====================================================
+S      TopMetal2 at both ends of the signal, one port name
+GND    TopMetal2 at x = 0 on each ground
+====== ========= =====================================================
+
+The two coplanar grounds are not tied inside the cell. They are two
+labelled pieces of GND that the level above joins, and the sign-off
+configuration lists GND under ``joined``. A tie under the signal would add
+capacitance at every cell end.
+
+-----------
+3 Sign-off
+-----------
+
+The figures below come from ``make signoff`` on this tree (signoff 1.6c,
+2026-12-25), whose ``signoff run signoff/rflib.toml`` ended
+``SIGNOFF PASS`` with drc, lvs, pex, lef, logic, spec and faults passing.
+Area and wiring capacitance are signoff's own figures. The wiring capacitance
+is the sum of every capacitor of Magic's extraction, strip to ground
+included. The capacitance at S is printed by each cell's line bench, with
+GND and the substrate at ground and the floating strip nodes eliminated.
+
+================= ========= =========== ==========
+Cell              Area      Wiring C    C at S
+                  (um2)     (fF)        (fF)
+================= ========= =========== ==========
+swcpw_w90_l250    22500     343.05      54.61
+swcpw_w180_l250   45000     594.94      45.35
+swcpw_w45_l250    11250     196.53      31.42
+cpw_w90_l250      22500     102.46      47.57
+cpw_w180_l250     45000     107.70      33.00
+================= ========= =========== ==========
+
+The line bench computes C at S twice, once by ngspice at 1 GHz on the
+extracted netlist and once by eliminating the floating nodes from the
+capacitance matrix. The two agreed to the six printed digits for every cell
+in this run. Note that Magic's default extraction holds no lateral
+capacitance from signal to ground for the 21 um and 55 um gaps, and only
+6.05 fF on each side for the 7.5 um gaps, so these figures are not the line
+capacitance. The characterisation with a raised side halo comes with the
+line model, and Z0, effective permittivity and Q are not given yet.
+
+3.1 Checks
+~~~~~~~~~~
+
+The strip count reads each slow-wave GDS, counts the strips on the strip
+layer that cross the whole signal and compares the count with the one that
+the cell's parameters give. It found 62 of 62 strips in each slow-wave cell
+of this run. Its fault, strips_removed, builds the cells with a generator
+that draws no strips, and the faults check of the same run showed it caught.
+Each line bench also counts the floating strips of the extraction, and an
+own row holds the count to 62 for a slow-wave cell and 0 for a plain one.

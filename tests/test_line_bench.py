@@ -1,0 +1,141 @@
+# ============================================================================
+# test_line_bench.py    extracted capacitance networks and the line bench
+# ============================================================================
+
+import pytest
+
+from conftest import CASES
+from venstrip.lines import bench, extracted
+from venstrip.lines.extracted import NetlistError
+
+TWO = CASES / "two_strips.spice"
+
+
+def network(tmp_path, text, cell="line"):
+    path = tmp_path / "line.spice"
+    path.write_text(text)
+    return extracted.read_subckt(path, cell)
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def test_reads_case_with_continuation_and_suffixes():
+    net = extracted.read_subckt(TWO, "two_strips")
+    assert net.ports == ["S", "GND"]
+    assert len(net.capacitors) == 6 and len(net.resistors) == 3
+    assert net.capacitors[4] == ("strip_b", "GND", pytest.approx(40e-15))
+    assert net.resistors[2][2] == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt line S GND\nC1 S GND 1x0f\n.ends line\n", "not a number"),
+    (".subckt line S GND\nC1 S GND\n.ends line\n", "not a two-terminal"),
+    (".subckt line S GND\nM1 S GND GND GND nmos\n.ends line\n", "not a two-terminal"),
+    (".subckt line S GND\nC1 S GND 1f\n", "no .ends"),
+    (".subckt other S GND\n.ends other\n", "no subcircuit line"),
+    (".subckt\n", "without a name"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    with pytest.raises(NetlistError, match=message):
+        network(tmp_path, text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(NetlistError, match="cannot read"):
+        extracted.read_subckt(tmp_path / "none.spice", "line")
+
+
+# ----------------------------------------------------------------------------
+# Floating nodes
+# ----------------------------------------------------------------------------
+
+def test_case_has_two_floating_strips():
+    groups = extracted.floating_groups(extracted.read_subckt(TWO, "two_strips"))
+    assert sorted(min(group) for group in groups) == ["strip_a", "strip_b"]
+
+
+@pytest.mark.parametrize("ohm, floating", [(0.999e12, 0), (1e12, 1), (1e15, 1)])
+def test_float_threshold(tmp_path, ohm, floating):
+    net = network(tmp_path, f".subckt line S GND\nC1 S strip 1f\nC2 strip GND 1f\n"
+                            f"R1 strip GND {ohm:g}\n.ends line\n")
+    assert len(extracted.floating_groups(net)) == floating
+
+
+def test_strips_joined_by_wire_are_one(tmp_path):
+    net = network(tmp_path, ".subckt line S GND\nC1 S a 1f\nC2 b GND 1f\nR1 a b 2\n.ends line\n")
+    assert len(extracted.floating_groups(net)) == 1
+
+
+# ----------------------------------------------------------------------------
+# Capacitance at S, against hand calculations
+# ----------------------------------------------------------------------------
+
+def test_series_elimination_by_hand():
+    net = extracted.read_subckt(TWO, "two_strips")
+    assert extracted.signal_capacitance(net, "S") == pytest.approx(42e-15, rel=1e-9)
+
+
+def test_chained_strips_by_hand(tmp_path):
+    # S - 10f - a - 10f - b - 10f - GND: three 10 fF in series give 10/3 fF.
+    net = network(tmp_path, ".subckt line S GND\nC1 S a 10f\nC2 a b 10f\nC3 b GND 10f\n.ends line\n")
+    assert extracted.signal_capacitance(net, "S") == pytest.approx(10e-15 / 3, rel=1e-9)
+
+
+def test_strip_on_signal_only_adds_nothing(tmp_path):
+    net = network(tmp_path, ".subckt line S GND\nC1 S GND 7f\nC2 S a 10f\n.ends line\n")
+    assert extracted.signal_capacitance(net, "S") == pytest.approx(7e-15, rel=1e-9)
+
+
+def test_unknown_signal_fails():
+    with pytest.raises(NetlistError, match="not a port"):
+        extracted.signal_capacitance(extracted.read_subckt(TWO, "two_strips"), "RFIN")
+
+
+# ----------------------------------------------------------------------------
+# Bench, with ngspice as the second simulation
+# ----------------------------------------------------------------------------
+
+def test_ngspice_matches_series_formula(tmp_path):
+    simulated = bench.simulate("two_strips", TWO, tmp_path)
+    assert simulated == pytest.approx(42.0, rel=1e-6)
+
+
+def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(TWO))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["two_strips"]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out == ["floating_strips = 2", "c_sg_ff = 42", "c_sg_series_ff = 42"]
+
+
+def test_bench_without_environment_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert bench.main(["two_strips"]) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+def test_bench_on_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt two_strips S GND\nC1 S GND one\n.ends two_strips\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.main(["two_strips"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_bench_without_ngspice_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(TWO))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert bench.main(["two_strips"]) == 1
+    assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+def test_failed_simulation_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt broken S GND\nC1 S GND 1f\nC2 S GND\n.ends broken\n")
+    with pytest.raises(bench.BenchError, match="ngspice failed"):
+        bench.simulate("broken", path, tmp_path)

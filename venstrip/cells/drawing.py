@@ -1,0 +1,30 @@
+# ============================================================================
+# drawing.py    rectangles, labels and ports of one cell
+# ============================================================================
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Drawing:
+    """A cell as painted rectangles, erased rectangles and port labels.
+
+    Rectangles are (x0, y0, x1, y1) in nanometres and belong to a layer
+    named as in the layout rules. Erasures are applied after all paint.
+    """
+    name: str
+    paint: list = field(default_factory=list)
+    erase: list = field(default_factory=list)
+    labels: list = field(default_factory=list)     # (text, layer, rect, port index)
+
+    def add(self, layer, x0, y0, x1, y1):
+        self.paint.append((layer, (x0, y0, x1, y1)))
+
+    def cut(self, layer, x0, y0, x1, y1):
+        self.erase.append((layer, (x0, y0, x1, y1)))
+
+    def label(self, text, layer, x0, y0, x1, y1, port):
+        self.labels.append((text, layer, (x0, y0, x1, y1), port))
+
+    def layers(self):
+        return sorted({layer for layer, _ in self.paint})

@@ -1,0 +1,57 @@
+# Venstrip
+
+Venstrip is a library of slow-wave coplanar transmission-line cells on IHP
+SG13G2, and a 24 GHz common-emitter npn13G2 low-noise amplifier that will be
+matched with these lines alone. A slow-wave line is a TopMetal2 coplanar
+waveguide over floating Metal5 strips, which raise the capacitance per unit
+length while the inductance stays nearly the same, so the line is shorter and
+its Q higher than a plain CPW of the same impedance. Every cell is drawn by a
+Python generator that writes a Magic Tcl script, and Magic writes its .mag,
+GDS and LEF.
+
+The line cells are built and signed off. The line model, the LNA and its
+active cells are not built yet, and `signoff/pending` lists each open item.
+
+## Set-up
+
+Two commands, run from a clone:
+
+| command | what it does |
+|---|---|
+| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, runs the strip count and `signoff run` on every configuration |
+| `make test` | the same set-up, then pytest, then the same sign-off |
+
+The machine must have Magic, Netgen, KLayout, ngspice, GNU make and patch on
+the PATH, Python 3.11 as `python3`, and `PDK_ROOT` pointing at the folder
+that holds `ihp-sg13g2`. The Python packages (numpy, scipy, scikit-rf, gdstk
+and pytest) are all installed from PyPI by the commands above.
+
+The project also needs `signoff`, the sign-off command installed on the
+machine. It judges what the project built and builds nothing itself. Only a run whose
+last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
+
+## Specification
+
+The corners and rows of the specification are locked. The project keeps
+equal copies of `signoff/rflib.limits.toml` and `signoff/lna24.limits.toml`,
+refreshed from the shared lock with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+`signoff/pending` was copied from the lock once and is edited in the project
+only, to drop rows as they are met.
+
+## Repository
+
+The folders are listed below.
+
+| folder | content |
+|---|---|
+| `venstrip/cells/` | layout generators and the Magic run |
+| `venstrip/lines/` | extracted capacitance networks and the line bench |
+| `venstrip/rules/` | the strip count |
+| `design/` | cell sizes (`rflib.toml`) |
+| `signoff/` | sign-off configuration, locked limits and pending list |
+| `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
+| `doc/` | datasheet of the line cells and the design review table |
