@@ -24,15 +24,8 @@ def write_gds(drawing, path, rotate=False):
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = library.new_cell(drawing.name)
     cell = library.new_cell(drawing.name + "_body") if rotate else top
-    paint, cuts = {}, {}
-    for layer, (x0, y0, x1, y1) in drawing.paint:
-        paint.setdefault(layer, []).append(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000)))
-    for layer, (x0, y0, x1, y1) in drawing.erase:
-        cuts.setdefault(layer, []).append(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000)))
-    for layer, rectangles in paint.items():
-        number, datatype = kit.gds_layer(KIT, layer)
-        for polygon in gdstk.boolean(rectangles, cuts.get(layer, []), "not",
-                                     layer=number, datatype=datatype):
+    for layer in drawing.layers():
+        for polygon in drawing.region(layer, kit.gds_layer(KIT, layer)):
             cell.add(polygon)
     for text, layer, (x0, y0, x1, y1), _ in drawing.labels:
         number, texttype = kit.gds_layer(KIT, layer, "NAME")

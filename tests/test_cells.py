@@ -6,7 +6,8 @@ import pytest
 
 from conftest import case
 from venstrip.cells import build, cpw, swcpw
-from venstrip.cells.rules import RuleError
+from venstrip.cells.rules import (RuleError, SLIT_ENCLOSURE, SLIT_FREE_WIDTH, SLIT_WIDTH_MAX,
+                                  SLIT_WIDTH_MIN)
 
 # ----------------------------------------------------------------------------
 # Strip placement
@@ -60,16 +61,17 @@ def test_slits_of_table_three_cpw():
 @pytest.mark.parametrize("width", [30_005, 35_000, 63_000, 63_005, 100_000, 200_000])
 def test_slit_fingers_and_runs_within_rules(width):
     columns = cpw.slit_columns(width)
+    assert all(SLIT_WIDTH_MIN <= y1 - y0 <= SLIT_WIDTH_MAX for y0, y1 in columns)
     edges = [0] + [y for column in columns for y in column] + [width]
     fingers = [edges[i + 1] - edges[i] for i in range(0, len(edges), 2)]
-    assert max(fingers) <= 30_000 and min(fingers) >= 1_000
+    assert max(fingers) <= SLIT_FREE_WIDTH and min(fingers) >= SLIT_ENCLOSURE
     for length in (13_000, 50_000, 99_995, 250_000, 1_000_000):
         rows = cpw.slit_rows(length)
         runs = [x1 - x0 for x0, x1 in rows]
         bridges = [rows[0][0]] + [rows[i + 1][0] - rows[i][1] for i in range(len(rows) - 1)]
         bridges.append(length - rows[-1][1])
         assert max(runs) <= 50_000 and min(runs) > 0
-        assert max(bridges) <= 30_000
+        assert max(bridges) <= SLIT_FREE_WIDTH
 
 
 # ----------------------------------------------------------------------------
@@ -177,6 +179,7 @@ def test_refused_design_writes_nothing(tmp_path, capsys):
     ("[[cell]\nname = 1\n", "design.toml"),
     ('[[cell]]\nname = "x"\nkind = "bend"\n', "kind 'bend'"),
     ('[[cell]]\nname = "a b"\nkind = "cpw"\n', "identifier"),
+    ("cell = [1, 2]\n", "not a table"),
 ])
 def test_garbled_design_fails(tmp_path, capsys, text, message):
     design = tmp_path / "design.toml"

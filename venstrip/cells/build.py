@@ -55,6 +55,8 @@ def drawings(cells, only=()):
     result, errors, names = [], [], set()
     for entry in cells:
         try:
+            if not isinstance(entry, dict):
+                raise DesignError(f"[[cell]] entry {entry!r} is not a table")
             name, kind, params = cell_params(entry)
             if name in names:
                 raise DesignError("named twice")
@@ -78,15 +80,6 @@ def drawings(cells, only=()):
 # Checks on Magic's output
 # ----------------------------------------------------------------------------
 
-def expected_area(drawing, layer):
-    paint = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
-             for name, r in drawing.paint if name == layer]
-    cuts = [gdstk.rectangle((r[0] / 1000, r[1] / 1000), (r[2] / 1000, r[3] / 1000))
-            for name, r in drawing.erase if name == layer]
-    region = gdstk.boolean(paint, cuts, "not") if cuts else gdstk.boolean(paint, [], "or")
-    return sum(polygon.area() for polygon in region)
-
-
 def gds_area(cell, layer, datatype):
     polygons = [p for p in cell.get_polygons(depth=None)
                 if p.layer == layer and p.datatype == datatype]
@@ -109,7 +102,8 @@ def check_outputs(drawing, build, log):
         raise RuntimeError(f"{name}: the GDS has no top cell of that name")
     for layer in drawing.layers():
         number, datatype = kit.gds_layer(magic.KIT, layer)
-        want, got = expected_area(drawing, layer), gds_area(tops[0], number, datatype)
+        want = sum(polygon.area() for polygon in drawing.region(layer))
+        got = gds_area(tops[0], number, datatype)
         if abs(want - got) > AREA_TOLERANCE:
             raise RuntimeError(f"{name}: {layer} holds {got:.3f} um2 in the GDS, "
                                f"the drawing {want:.3f} um2")

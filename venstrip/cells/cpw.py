@@ -8,8 +8,7 @@ import math
 from dataclasses import dataclass
 
 from venstrip.cells.drawing import Drawing
-from venstrip.cells.rules import (RuleError, SLIT_ENCLOSURE, SLIT_FREE_WIDTH,
-                                  SLIT_WIDTH_MIN, check_space, check_width, nm)
+from venstrip.cells.rules import RuleError, SLIT_FREE_WIDTH, check_space, check_width, nm
 
 LINE_LAYER = "TopMetal2"
 CPW_KEYS = {"length", "signal_width", "gap", "ground_width", "slits"}
@@ -20,7 +19,7 @@ CPW_KEYS = {"length", "signal_width", "gap", "ground_width", "slits"}
 # Slits are drawn as openings in TopMetal2, because Magic's SG13G2 technology
 # has no TopMetal2:slit layer. A slit of 40 um keeps the run along it under
 # the 50 um of TM2.bR, and a 10 um bridge keeps every solid patch under the
-# 30 um of Slt.c.
+# 30 um of Slt.c. The 3 um width lies within Slt.a and Slt.b.
 
 SLIT_WIDTH = 3_000
 SLIT_PITCH = 50_000
@@ -63,14 +62,9 @@ def cross_section(params, allowed=CPW_KEYS):
                            slits)
     if section.length <= 0:
         raise RuleError(f"length of {section.length / 1000:g} um must be positive")
-    check_width(LINE_LAYER, section.signal_width, "signal width")
-    check_width(LINE_LAYER, section.ground_width, "ground width")
+    check_width(LINE_LAYER, section.signal_width, "signal width", slits)
+    check_width(LINE_LAYER, section.ground_width, "ground width", slits)
     check_space(LINE_LAYER, section.gap, section.signal_width, section.ground_width, "gap")
-    for what, width in (("signal width", section.signal_width),
-                        ("ground width", section.ground_width)):
-        if width > SLIT_FREE_WIDTH and not slits:
-            raise RuleError(f"{what} of {width / 1000:g} um is wider than "
-                            f"{SLIT_FREE_WIDTH / 1000:g} um on TopMetal2 without slits (Slt.c)")
     if slits and section.length < SLIT_BRIDGE + SLIT_WIDTH:
         raise RuleError(f"length of {section.length / 1000:g} um is too short for slits (Slt.c)")
     return section
@@ -86,7 +80,6 @@ def slit_columns(width):
     for index in range(count):
         y0 = round((index + 1) * finger + index * SLIT_WIDTH) // 5 * 5
         columns.append((y0, y0 + SLIT_WIDTH))
-    assert columns[0][0] >= SLIT_ENCLOSURE and SLIT_WIDTH >= SLIT_WIDTH_MIN
     return columns
 
 

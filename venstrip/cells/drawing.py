@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+import gdstk
+
 
 @dataclass
 class Drawing:
@@ -28,3 +30,11 @@ class Drawing:
 
     def layers(self):
         return sorted({layer for layer, _ in self.paint})
+
+    def region(self, layer, gds=(0, 0)):
+        """The layer's paint less its erasures, as gdstk polygons in um on GDS layer gds."""
+        def boxes(items):
+            return [gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000))
+                    for name, (x0, y0, x1, y1) in items if name == layer]
+        return gdstk.boolean(boxes(self.paint), boxes(self.erase), "not",
+                             layer=gds[0], datatype=gds[1])

@@ -68,10 +68,13 @@ def run(tcl_path, build):
     if shutil.which("magic") is None:
         raise FileNotFoundError("magic is not on PATH")
     env = dict(os.environ, PDK=KIT)
-    result = subprocess.run(
-        ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(Path(tcl_path).resolve())],
-        cwd=build / "mag", env=env, stdin=subprocess.DEVNULL, capture_output=True,
-        text=True, timeout=MAGIC_TIMEOUT)
+    try:
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(Path(tcl_path).resolve())],
+            cwd=build / "mag", env=env, stdin=subprocess.DEVNULL, capture_output=True,
+            text=True, timeout=MAGIC_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"magic took over {MAGIC_TIMEOUT} s on {tcl_path}") from None
     output = result.stdout + result.stderr
     if result.returncode != 0:
         raise RuntimeError(f"magic exited {result.returncode} on {tcl_path}:\n{output[-2000:]}")

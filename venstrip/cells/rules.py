@@ -71,14 +71,14 @@ def nm(value_um, what):
     return scaled
 
 
-def check_width(layer, width, what):
+def check_width(layer, width, what, slits=False):
     rules = metal(layer)
     if width < rules.width:
         raise RuleError(f"{what} of {width / 1000:g} um is under the {layer} minimum "
                         f"width of {rules.width / 1000:g} um ({rules.width_rule})")
-    if width > SLIT_FREE_WIDTH and layer != "TopMetal2":
+    if width > SLIT_FREE_WIDTH and not slits:
         raise RuleError(f"{what} of {width / 1000:g} um is wider than "
-                        f"{SLIT_FREE_WIDTH / 1000:g} um on {layer}, which needs slits (Slt.c)")
+                        f"{SLIT_FREE_WIDTH / 1000:g} um on {layer} without slits (Slt.c)")
 
 
 def check_space(layer, space, width_a, width_b, what):
