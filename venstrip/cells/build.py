@@ -127,7 +127,7 @@ def build_cell(drawing, build):
 
     tcl = build / "tcl" / f"{name}.tcl"
     tcl.write_text(magic.script(drawing, GENERATOR))
-    log = magic.run(tcl, build)
+    log = magic.run(tcl, build / "mag")
     (build / "log" / f"{name}.magic.log").write_text(log)
     check_outputs(drawing, build, log)
     (build / "spice" / f"{name}.spice").write_text(schematic(drawing))

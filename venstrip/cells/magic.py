@@ -63,15 +63,15 @@ def magicrc():
     return rc
 
 
-def run(tcl_path, build):
-    """Runs one script headless from build/mag; returns Magic's output."""
+def run(tcl_path, folder):
+    """Runs one script headless in FOLDER; returns Magic's output."""
     if shutil.which("magic") is None:
         raise FileNotFoundError("magic is not on PATH")
     env = dict(os.environ, PDK=KIT)
     try:
         result = subprocess.run(
             ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(Path(tcl_path).resolve())],
-            cwd=build / "mag", env=env, stdin=subprocess.DEVNULL, capture_output=True,
+            cwd=folder, env=env, stdin=subprocess.DEVNULL, capture_output=True,
             text=True, timeout=MAGIC_TIMEOUT)
     except subprocess.TimeoutExpired:
         raise RuntimeError(f"magic took over {MAGIC_TIMEOUT} s on {tcl_path}") from None
