@@ -15,7 +15,7 @@ endif
 # The package is imported from this tree, also in signoff's fault copies.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup layouts check-strips signoff test clean
+.PHONY: all setup layouts check-strips characterise signoff test clean
 
 all: signoff
 
@@ -40,13 +40,18 @@ layouts: setup
 check-strips: setup
 	$(PYTHON) -m venstrip.rules.strip_count $(DESIGN) --build build
 
+# The line benches read the committed table in design/, and signoff's
+# rebuilt check holds it equal to this fresh one.
+characterise: layouts
+	$(PYTHON) -m venstrip.lines.characterise $(DESIGN) --build build
+
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 # Only a last line of SIGNOFF PASS is signed off. OPEN means that all that
 # failed stands in signoff/pending.
 
-signoff: layouts check-strips
+signoff: layouts check-strips characterise
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done

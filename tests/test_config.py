@@ -8,6 +8,7 @@ import tomllib
 
 from conftest import ROOT
 from venstrip.cells import build
+from venstrip.lines import library, summary
 from venstrip.rules.strip_count import expected_strips
 
 
@@ -29,11 +30,27 @@ def test_every_design_cell_is_signed_off():
         assert bench["cell"] == cell["name"] and bench["command"].endswith(" " + cell["name"])
 
 
+def rows(prefix):
+    return {row["name"][len(prefix):]: row for row in load("signoff/rflib.toml")["spec"]
+            if row["name"].startswith(prefix)}
+
+
 def test_strip_rows_follow_parameters():
-    rows = {row["cell"]: row for row in load("signoff/rflib.toml")["spec"] if "cell" in row}
+    strip_rows = rows("strips_")
     for name, kind, params in design_cells():
         strips = expected_strips(params)[1] if kind == "swcpw" else 0
-        assert rows[name]["min"] == rows[name]["max"] == strips
+        assert strip_rows[name]["min"] == strip_rows[name]["max"] == strips
+
+
+def test_impedance_rows_follow_the_table(monkeypatch):
+    # Each window is 3 % either side of the model's Z0 at the typical corner.
+    monkeypatch.chdir(ROOT)
+    impedance_rows = rows("z0_")
+    assert set(impedance_rows) == {name for name, _, _ in design_cells()}
+    for name, row in impedance_rows.items():
+        target = summary.line(library.section(name)).figures(24e9)["z0_ohm"]
+        assert (row["min"], row["max"]) == (round(target * 0.97, 1), round(target * 1.03, 1))
+        assert row["figure"] == f"line_{name}.z0_ohm"
 
 
 def test_fault_patches_apply(tmp_path):

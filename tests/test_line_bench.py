@@ -102,40 +102,35 @@ def test_ngspice_matches_series_formula(tmp_path):
     assert simulated == pytest.approx(42.0, rel=1e-6)
 
 
-def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(TWO))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["two_strips"]) == 0
-    out = capsys.readouterr().out.splitlines()
-    assert out == ["floating_strips = 2", "c_sg_ff = 42", "c_sg_series_ff = 42"]
-
-
-def test_bench_without_environment_fails(monkeypatch, capsys):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main(["two_strips"]) == 1
-    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
-
-
-def test_bench_on_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
-    path = tmp_path / "cells.spice"
-    path.write_text(".subckt two_strips S GND\nC1 S GND one\n.ends two_strips\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert bench.main(["two_strips"]) == 1
-    assert "not a number" in capsys.readouterr().err
-
-
-def test_bench_without_ngspice_fails(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(TWO))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("PATH", str(tmp_path))
-    assert bench.main(["two_strips"]) == 1
-    assert "ngspice is not on PATH" in capsys.readouterr().err
-
-
 def test_failed_simulation_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt broken S GND\nC1 S GND 1f\nC2 S GND\n.ends broken\n")
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.simulate("broken", path, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Reduction to the terminals, against hand calculations
+# ----------------------------------------------------------------------------
+
+def test_pairs_with_substrate_by_hand():
+    net = extracted.read_subckt(CASES / "strip_to_substrate.spice", "strip_to_substrate")
+    pairs = extracted.pair_capacitances(net)
+    assert pairs[("S", "GND")] == pytest.approx(10e-15, rel=1e-9)
+    assert pairs[("S", "SUB")] == pytest.approx(11e-15, rel=1e-9)
+    assert pairs[("GND", "SUB")] == pytest.approx(17e-15, rel=1e-9)
+    assert extracted.direct_capacitance(net, "S") == pytest.approx(5e-15, rel=1e-9)
+    assert extracted.signal_capacitance(net, "S") == pytest.approx(21e-15, rel=1e-9)
+
+
+def test_port_wired_to_substrate_merges_it(tmp_path):
+    net = network(tmp_path, ".subckt line S GND\nC1 S GND 3f\nC2 S sub 2f\nR1 GND sub 1\n.ends line\n")
+    assert extracted.pair_capacitances(net) == {("S", "GND"): pytest.approx(5e-15)}
+
+
+def test_unwired_substrate_is_a_terminal(tmp_path):
+    net = network(tmp_path, ".subckt line S GND\nC1 S GND 3f\nC2 S sub 2f\nC3 GND sub 4f\n.ends line\n")
+    assert extracted.floating_groups(net) == []
+    assert extracted.pair_capacitances(net) == {("S", "GND"): pytest.approx(3e-15),
+                                                ("S", "SUB"): pytest.approx(2e-15),
+                                                ("GND", "SUB"): pytest.approx(4e-15)}

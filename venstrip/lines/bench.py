@@ -3,9 +3,10 @@
 # ============================================================================
 """python -m venstrip.lines.bench CELL
 
-Run by signoff as a command bench, with SIGNOFF_NETLIST and SIGNOFF_DIR set.
-Prints the floating strips of the extraction and the capacitance seen at S,
-both from ngspice and from eliminating the floating nodes."""
+Run by signoff as a command bench at every corner. Reads the cell's
+extraction ($SIGNOFF_NETLIST), counts its floating strips, measures the
+capacitance at S, and simulates the cell's ladder in an ngspice deck that
+includes $SIGNOFF_HEADER, printing the line figures at 24 GHz."""
 
 import argparse
 import math
@@ -16,10 +17,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from venstrip.lines.extracted import NetlistError, floating_groups, read_subckt, signal_capacitance
+from venstrip.lines import extracted, ladder, library, model, resistance, sparams
+from venstrip.lines.extracted import NetlistError
 
 SIGNAL = "S"
-FREQUENCY = 1e9
+CAPACITANCE_FREQUENCY = 1e9
+FIGURE_FREQUENCY = 24e9
 NGSPICE_TIMEOUT = 120
 RESULT = re.compile(r"^venstrip c_sim_ff (\S+)\s*$", re.MULTILINE)
 
@@ -27,6 +30,10 @@ RESULT = re.compile(r"^venstrip c_sim_ff (\S+)\s*$", re.MULTILINE)
 class BenchError(RuntimeError):
     """A bench that cannot run or read its own simulation."""
 
+
+# ----------------------------------------------------------------------------
+# Capacitance at S
+# ----------------------------------------------------------------------------
 
 def deck(cell, netlist):
     return "\n".join([
@@ -36,8 +43,8 @@ def deck(cell, netlist):
         "vs sig 0 dc 0 ac 1",
         ".control",
         "set num_threads=1",
-        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-        f"let cff = -imag(i(vs)) / (2 * pi * {FREQUENCY:g}) * 1e15",
+        f"ac lin 1 {CAPACITANCE_FREQUENCY:g} {CAPACITANCE_FREQUENCY:g}",
+        f"let cff = -imag(i(vs)) / (2 * pi * {CAPACITANCE_FREQUENCY:g}) * 1e15",
         'echo "venstrip c_sim_ff $&cff"',
         ".endc",
         ".end",
@@ -45,6 +52,7 @@ def deck(cell, netlist):
 
 
 def simulate(cell, netlist, folder):
+    """Capacitance at S in fF, from an ngspice AC run on the extraction."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
     path = Path(folder) / f"line_{cell}.sp"
@@ -72,26 +80,75 @@ def simulate(cell, netlist, folder):
     return femtofarad
 
 
+# ----------------------------------------------------------------------------
+# Ladder
+# ----------------------------------------------------------------------------
+
+def cell_capacitance(network, length, entry):
+    """Per unit length: the extraction's own pairs plus the table's halo correction."""
+    pairs = extracted.pair_capacitances(network)
+    own = model.Capacitance(pairs.get((SIGNAL, "GND"), 0.0) / length,
+                            pairs.get((SIGNAL, "SUB"), 0.0) / length,
+                            pairs.get(("GND", "SUB"), 0.0) / length)
+    correction = library.halo_correction(entry)
+    return model.Capacitance(*(getattr(own, part) + getattr(correction, part)
+                               for part in library.PARTS))
+
+
+def ladder_figures(name, line, length, header, folder):
+    """Line figures at 24 GHz from the ladder's simulated S-parameters."""
+    text, foster = ladder.subckt(name, line, length)
+    includes = [header] if header else []
+    frequencies, s = sparams.run(sparams.deck(f"ladder of {name}", includes, text, name,
+                                              [FIGURE_FREQUENCY]), folder, name)
+    gamma, z0 = sparams.line_from_abcd(sparams.abcd_from_s(s), length)
+    alpha, beta = gamma[0].real, gamma[0].imag
+    omega = 2 * math.pi * frequencies[0]
+    if not (alpha > 0 and beta > 0):
+        raise BenchError(f"{name}: the ladder gives alpha {alpha:g} and beta {beta:g} per metre")
+    return {"z0_ohm": float(z0[0].real),
+            "eps_eff": float((beta * model.LIGHT / omega) ** 2),
+            "vp_ratio": float(omega / (beta * model.LIGHT)),
+            "alpha_db_per_mm": float(alpha * 20 / math.log(10) / 1000),
+            "q": float(beta / (2 * alpha)),
+            "fit_error_pct": float(foster.error * 100)}
+
+
+def environment():
+    netlist, folder = os.environ.get("SIGNOFF_NETLIST"), os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not netlist or not folder or not header:
+        raise BenchError("SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_HEADER must be set")
+    return netlist, folder, header
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m venstrip.lines.bench")
     parser.add_argument("cell")
     args = parser.parse_args(argv)
 
     try:
-        netlist, folder = os.environ.get("SIGNOFF_NETLIST"), os.environ.get("SIGNOFF_DIR")
-        if not netlist or not folder:
-            raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-        network = read_subckt(netlist, args.cell)
-        strips = len(floating_groups(network))
-        series = signal_capacitance(network, SIGNAL) * 1e15
+        netlist, folder, header = environment()
+        corner, temp_c = resistance.signoff_corner()
+        network = extracted.read_subckt(netlist, args.cell)
+        strips = len(extracted.floating_groups(network))
+        series = extracted.signal_capacitance(network, SIGNAL) * 1e15
         simulated = simulate(args.cell, netlist, folder)
-    except (BenchError, NetlistError) as error:
+
+        _, length, geometry = library.design_cell(args.cell)
+        capacitance = cell_capacitance(network, length, library.section(args.cell))
+        line = model.Line.at_corner(geometry, capacitance, corner, temp_c)
+        figures = ladder_figures(f"tl_{args.cell}", line, length, header, folder)
+    except (BenchError, NetlistError, library.LibraryError, sparams.SimulationError,
+            ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)
         return 1
 
     print(f"floating_strips = {strips}")
     print(f"c_sg_ff = {simulated:.6g}")
     print(f"c_sg_series_ff = {series:.6g}")
+    for key, number in figures.items():
+        print(f"{key} = {number:.6g}")
     return 0
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 GROUND = "0"
+SUBSTRATE_NODES = ("0", "untied_substrate", "sub")
 FLOAT_OHM = 1e12               # above this a resistor is a DC-path stand-in, not a wire
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -106,46 +107,76 @@ def wired_groups(network):
     return list(groups.values())
 
 
-def floating_groups(network):
-    """Groups of nodes with no wire to a port or to ground (the shield strips)."""
-    fixed = set(network.ports) | {GROUND}
+def floating_groups(network, substrate=SUBSTRATE_NODES):
+    """Groups of nodes with no wire to a port, ground or the substrate (the shield strips)."""
+    fixed = set(network.ports) | {GROUND} | set(substrate)
     return [group for group in wired_groups(network) if not group & fixed]
 
 
-def signal_capacitance(network, signal):
-    """Capacitance from SIGNAL to every other fixed node, floating nodes eliminated.
+def terminals(network, substrate=SUBSTRATE_NODES):
+    """{name: nodes} of the ports and of the substrate, each a wired group.
 
-    Floating nodes carry no DC current, so eliminating them by the Schur
-    complement of the capacitance matrix is exact.
+    The substrate is its own terminal (SUB) unless a port is wired to it.
     """
-    if signal not in network.ports:
-        raise NetlistError(f"{signal} is not a port of {network.name}")
-    floating = [node for group in floating_groups(network) for node in sorted(group)]
-    group_of = {}
-    for group in wired_groups(network):
-        for node in group:
-            group_of[node] = min(group)
-    signal_group = group_of.get(signal)
-    if signal_group is None:
-        return 0.0
-    index = {signal_group: 0}
-    for node in floating:
-        index.setdefault(group_of[node], len(index))
+    groups = wired_groups(network)
+    result = {}
+    for port in network.ports:
+        for group in groups:
+            if port in group:
+                result[port] = group
+    taken = set().union(*result.values()) if result else set()
+    bulk = set().union(*[group for group in groups if group & set(substrate)] or [set()])
+    if bulk and not bulk & taken:
+        result["SUB"] = bulk
+    return result
 
-    matrix = np.zeros((len(index), len(index)))
+
+def reduce(network, substrate=SUBSTRATE_NODES):
+    """Capacitance matrix over the terminals, floating groups eliminated.
+
+    Floating nodes carry no DC current, so the Schur complement of the
+    capacitance matrix removes them exactly. Returns (names, matrix) with
+    the pair capacitance between terminals i and j at -matrix[i, j].
+    """
+    named = terminals(network, substrate)
+    units = list(named.values()) + floating_groups(network, substrate)
+    unit_of = {node: index for index, group in enumerate(units) for node in group}
+    matrix = np.zeros((len(units), len(units)))
     for a, b, farad in network.capacitors:
-        ia, ib = index.get(group_of[a]), index.get(group_of[b])
-        if ia is not None:
+        ia, ib = unit_of[a], unit_of[b]
+        if ia != ib:
             matrix[ia, ia] += farad
-        if ib is not None:
             matrix[ib, ib] += farad
-        if ia is not None and ib is not None and ia != ib:
             matrix[ia, ib] -= farad
             matrix[ib, ia] -= farad
-        if ia is not None and ia == ib:
-            matrix[ia, ia] -= 2 * farad
 
-    if len(index) == 1:
-        return matrix[0, 0]
-    coupling = matrix[0, 1:]
-    return matrix[0, 0] - coupling @ np.linalg.pinv(matrix[1:, 1:]) @ coupling
+    count = len(named)
+    fixed, inner = matrix[:count, :count], matrix[:count, count:]
+    reduced = fixed - inner @ np.linalg.pinv(matrix[count:, count:]) @ inner.T
+    return list(named), reduced
+
+
+def pair_capacitances(network, substrate=SUBSTRATE_NODES):
+    """{(terminal, terminal): farad} after the floating nodes are eliminated."""
+    names, matrix = reduce(network, substrate)
+    return {(names[i], names[j]): -matrix[i, j]
+            for i in range(len(names)) for j in range(i + 1, len(names))}
+
+
+def signal_capacitance(network, signal, substrate=SUBSTRATE_NODES):
+    """Capacitance from SIGNAL to every other terminal, floating nodes eliminated."""
+    if signal not in network.ports:
+        raise NetlistError(f"{signal} is not a port of {network.name}")
+    names, matrix = reduce(network, substrate)
+    return matrix[names.index(signal), names.index(signal)] if signal in names else 0.0
+
+
+def direct_capacitance(network, signal, substrate=SUBSTRATE_NODES):
+    """Capacitance from SIGNAL straight to the other terminals, not through a floating node."""
+    named = terminals(network, substrate)
+    if signal not in named:
+        return 0.0
+    own = named[signal]
+    others = set().union(*[group for name, group in named.items() if name != signal] or [set()])
+    return sum(farad for a, b, farad in network.capacitors
+               if (a in own and b in others) or (b in own and a in others))

@@ -1,0 +1,296 @@
+# ============================================================================
+# test_line_model.py    RLGC model, ladder and line benches
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+from scipy.constants import c as LIGHT
+
+from conftest import CASES, ROOT
+from venstrip.lines import (bench, characterise, ladder, library, model, qbench, sparams,
+                            summary)
+
+TABLE = ROOT / "design" / "line_capacitance.toml"
+DESIGN = ROOT / "design" / "rflib.toml"
+
+
+def line(cell, corner="typ", temp_c=27.0):
+    _, length, geometry = library.design_cell(cell, DESIGN)
+    entry = library.section(cell, TABLE)
+    return model.Line.at_corner(geometry, library.capacitance(entry), corner, temp_c), length
+
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+
+def test_sections_by_hand():
+    # eps_eff bound from L and the low-frequency C, then 1/40 of the guided
+    # wavelength at 40 GHz.
+    typical, length = line("swcpw_w180_l250")
+    c = typical.capacitance
+    low = c.signal_ground + c.signal_substrate * c.ground_substrate / (c.signal_substrate
+                                                                       + c.ground_substrate)
+    step = LIGHT / (40e9 * math.sqrt(LIGHT ** 2 * typical.inductance * low)) / 40
+    assert typical.sections(length) == math.ceil(length / step)
+    assert typical.sections(step * 3) == 3
+    assert typical.sections(step * 3 * 1.001) == 4
+
+
+def test_corners_order_the_loss():
+    q = {corner: line("cpw_w90_l250", corner, temp)[0].figures(24e9)["q"]
+         for corner, temp in (("wcs", 85.0), ("typ", 27.0), ("bcs", -40.0))}
+    assert q["wcs"] < q["typ"] < q["bcs"]
+
+
+def test_shielded_line_has_no_substrate_branch():
+    geometry = model.Geometry(20e-6, 55e-6, 25e-6)
+    bare = model.Line.at_corner(geometry, model.Capacitance(1e-10, 0.0, 1e-10), "typ", 27)
+    omega = 2 * math.pi * 24e9
+    expected = 1j * omega * 1e-10 + 2 * math.pi * 24e9 * 1e-10 * model.OXIDE_LOSS_TANGENT
+    assert bare.shunt(24e9) == pytest.approx(expected)
+
+
+# ----------------------------------------------------------------------------
+# Ladder against the analytic line
+# ----------------------------------------------------------------------------
+# Within 1 %: every S-parameter within 0.01 of the analytic ABCD's, and Z0 and
+# beta within 1 % of the analytic line's, from 1 to 40 GHz.
+
+@pytest.mark.parametrize("cell", ["swcpw_w180_l250", "cpw_w90_l500"])
+def test_ladder_matches_analytic_abcd(tmp_path, cell):
+    typical, length = line(cell)
+    frequencies = np.linspace(1e9, 40e9, 40)
+    text, _ = ladder.subckt("tl", typical, length)
+    found, s = sparams.run(sparams.deck("check", [], text, "tl", frequencies), tmp_path, "check")
+    analytic = sparams.s_from_abcd(typical.abcd(found, length))
+    assert np.max(np.abs(s - analytic)) <= 0.01
+    gamma, z0 = sparams.line_from_abcd(sparams.abcd_from_s(s), length)
+    assert np.all(np.abs(z0 / typical.impedance(found) - 1) <= 0.01)
+    assert np.all(np.abs(gamma.imag / typical.gamma(found).imag - 1) <= 0.01)
+
+
+def test_ladder_q_matches_beta_over_two_alpha(tmp_path):
+    typical, length = line("swcpw_w90_l250")
+    figures = bench.ladder_figures("tl", typical, length, None, tmp_path)
+    gamma = typical.gamma(24e9)
+    assert figures["q"] == pytest.approx(gamma.imag / (2 * gamma.real), rel=0.01)
+    assert figures["z0_ohm"] == pytest.approx(typical.impedance(24e9).real, rel=0.01)
+
+
+def test_ladder_text():
+    typical, length = line("swcpw_w180_l250")
+    text, foster = ladder.subckt("tl", typical, length)
+    assert " m=" not in text.lower()
+    assert text.count("\nL") == typical.sections(length) * (1 + len(foster.branches))
+    shunt = sum(float(row.split()[3]) for row in text.splitlines() if row.startswith("Cg"))
+    assert shunt == pytest.approx(typical.capacitance.signal_ground * length, rel=1e-6)
+    assert f"fit error {foster.error * 100:.3f} %" in text
+
+
+# ----------------------------------------------------------------------------
+# S-parameters
+# ----------------------------------------------------------------------------
+
+def test_series_resistor_by_hand():
+    abcd = np.array([[[1.0, 10.0], [0.0, 1.0]]], dtype=complex)
+    s = sparams.s_from_abcd(abcd)
+    assert s[0, 0, 0] == pytest.approx(10 / 110)
+    assert s[0, 1, 0] == pytest.approx(100 / 110)
+    assert np.allclose(sparams.abcd_from_s(s), abcd)
+
+
+def test_line_recovered_from_its_abcd():
+    typical, length = line("cpw_w180_l250")
+    gamma, z0 = sparams.line_from_abcd(typical.abcd(np.array([24e9]), length), length)
+    assert gamma[0] == pytest.approx(typical.gamma(24e9))
+    assert z0[0] == pytest.approx(typical.impedance(24e9))
+
+
+def test_simulation_without_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(sparams.SimulationError, match="not on PATH"):
+        sparams.run("* empty\n.end\n", tmp_path, "none")
+
+
+def test_broken_deck_fails(tmp_path):
+    text = sparams.deck("broken", [], ".subckt tl a b gnd\nR1 a b\n.ends tl", "tl", [1e9])
+    with pytest.raises(sparams.SimulationError, match="ngspice failed"):
+        sparams.run(text, tmp_path, "broken")
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def test_unknown_cell_fails():
+    with pytest.raises(library.LibraryError, match="no cell nocell"):
+        library.design_cell("nocell", DESIGN)
+    with pytest.raises(library.LibraryError, match="0 cross-sections"):
+        library.section("nocell", TABLE)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[section]\n", "line_capacitance"),
+    ('[[section]]\ncells = ["a"]\npex_signal_ground = 1\n', "lacks"),
+    ('[[section]]\ncells = ["a"]\n[[section]]\ncells = ["a"]\n', "2 cross-sections"),
+])
+def test_garbled_table_fails(tmp_path, text, message):
+    table = tmp_path / "line_capacitance.toml"
+    table.write_text(text)
+    with pytest.raises(library.LibraryError, match=message):
+        library.section("a", table)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def environment(monkeypatch, tmp_path, cell, res="typ", temp="27"):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner header\n")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / f"{cell}.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_RES", res)
+    monkeypatch.setenv("SIGNOFF_TEMP", temp)
+
+
+def printed(capsys):
+    return {key: float(value) for key, value in
+            (row.split(" = ") for row in capsys.readouterr().out.splitlines())}
+
+
+def test_line_bench_prints_figures(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "cpw_w180_l250")
+    assert bench.main(["cpw_w180_l250"]) == 0
+    figures = printed(capsys)
+    assert figures["floating_strips"] == 0
+    assert figures["c_sg_ff"] == pytest.approx(33.0, rel=1e-6)
+    assert 100 < figures["z0_ohm"] < 130 and 2 < figures["eps_eff"] < 5
+    assert figures["vp_ratio"] == pytest.approx(figures["eps_eff"] ** -0.5, rel=1e-6)
+
+
+def test_line_bench_follows_the_corner(tmp_path, monkeypatch, capsys):
+    q = {}
+    for res, temp in (("bcs", "-40"), ("wcs", "85")):
+        environment(monkeypatch, tmp_path, "cpw_w180_l250", res, temp)
+        assert bench.main(["cpw_w180_l250"]) == 0
+        q[res] = printed(capsys)["q"]
+    assert q["wcs"] < q["bcs"]
+
+
+@pytest.mark.parametrize("res, temp, message", [("nocorner", "27", "nocorner"),
+                                                ("typ", "warm", "SIGNOFF_TEMP")])
+def test_line_bench_refuses_bad_corner(tmp_path, monkeypatch, capsys, res, temp, message):
+    environment(monkeypatch, tmp_path, "cpw_w180_l250", res, temp)
+    assert bench.main(["cpw_w180_l250"]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_line_bench_on_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "cpw_w180_l250")
+    garbled = tmp_path / "cells.spice"
+    garbled.write_text(".subckt cpw_w180_l250 S GND\nC1 S GND one\n.ends cpw_w180_l250\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
+    assert bench.main(["cpw_w180_l250"]) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_line_bench_without_ngspice_fails(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "cpw_w180_l250")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert bench.main(["cpw_w180_l250"]) == 1
+    assert "ngspice is not on PATH" in capsys.readouterr().err
+
+
+def test_line_bench_without_header_fails(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "cpw_w180_l250")
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    assert bench.main(["cpw_w180_l250"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_q_bench(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "swcpw_w180_l250")
+    assert qbench.main(["swcpw_w180_l250", "cpw_w170_l250"]) == 0
+    figures = printed(capsys)
+    assert figures["ratio"] == pytest.approx(figures["q_slow"] / figures["q_plain"], rel=1e-5)
+    mismatch = abs(figures["z0_plain_ohm"] / figures["z0_slow_ohm"] - 1) * 100
+    assert figures["z0_mismatch_pct"] == pytest.approx(mismatch, rel=1e-4)
+
+
+def test_q_bench_refuses_swapped_cells(tmp_path, monkeypatch, capsys):
+    environment(monkeypatch, tmp_path, "swcpw_w180_l250")
+    assert qbench.main(["cpw_w170_l250", "swcpw_w180_l250"]) == 1
+    assert "must be a slow-wave cell" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+def cells(*lengths):
+    return [(f"line_{length}", "cpw", {"length": length, "signal_width": 20, "gap": 55,
+                                       "ground_width": 25}) for length in lengths]
+
+
+def test_two_lengths_in_either_order():
+    for order in ((250, 500), (500, 250)):
+        members = list(characterise.cross_sections(cells(*order)).values())[0]
+        assert [member[0] for member in members] == [250, 500]
+
+
+@pytest.mark.parametrize("lengths", [(250,), (250, 250), (250, 400, 500)])
+def test_other_than_two_lengths_fails(lengths):
+    with pytest.raises(characterise.CharacteriseError, match="exactly two"):
+        characterise.cross_sections(cells(*lengths))
+
+
+def test_per_length_by_hand():
+    short = {"signal_ground": 10e-15, "direct": 4e-15}
+    long = {"signal_ground": 30e-15, "direct": 9e-15}
+    assert characterise.per_length(short, long, 250.0) == pytest.approx(
+        {"signal_ground": 0.08, "direct": 0.02})
+
+
+def test_halo_beyond_the_gap():
+    assert characterise.halo_um({"gap": 7.5}) == characterise.HALO_FLOOR_UM
+    assert characterise.halo_um({"gap": 55}) == 110.0
+
+
+def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(characterise.CharacteriseError, match="signoff"):
+        characterise.signoff_extract(["cpw_w180_l250"])
+
+
+# ----------------------------------------------------------------------------
+# scikit-rf
+# ----------------------------------------------------------------------------
+# Agreement on L within 5 % is expected. The three plain cross-sections miss
+# it, each listed in signoff/pending with its analysis.
+
+MISSES = {"cpw_w90_l250": "venstrip:miss:skrf_l_cpw_w90",
+          "cpw_w180_l250": "venstrip:miss:skrf_l_cpw_w180",
+          "cpw_w170_l250": "venstrip:miss:skrf_l_cpw_w170"}
+
+
+@pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=row))
+                                  for cell, row in MISSES.items()])
+def test_inductance_agrees_with_skrf(cell, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    result = summary.skrf_comparison(library.section(cell))
+    assert abs(result.L_difference) <= 0.05
+
+
+def test_skrf_comparison_uses_the_model_permittivity(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    entry = library.section("cpw_w180_l250")
+    typical = summary.line(entry)
+    result = summary.skrf_comparison(entry)
+    capacitance = summary.effective_capacitance(typical)
+    assert result.Z0_model == pytest.approx(math.sqrt(typical.inductance / capacitance))

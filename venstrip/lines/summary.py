@@ -1,0 +1,90 @@
+# ============================================================================
+# summary.py    line model figures and the scikit-rf comparison
+# ============================================================================
+"""python -m venstrip.lines.summary
+
+Prints, as reStructuredText tables, the line model's figures at 24 GHz for
+every cross-section of the characterised table at the typical corner and
+27 degC, and each plain CPW's L and Z0 against scikit-rf's CPW media."""
+
+import math
+import sys
+import tomllib
+
+import numpy as np
+from scipy.constants import c as LIGHT
+
+from venstrip.lines import conformal, library, model, skrf_compare
+
+FREQUENCY = 24e9
+SKRF_HEIGHT = 1.0              # m, so that scikit-rf's substrate is a half space
+
+
+def cross_sections(table=library.TABLE):
+    with open(table, "rb") as handle:
+        return tomllib.load(handle)["section"]
+
+
+def line(entry, corner="typ", temp_c=27.0):
+    _, _, geometry = library.design_cell(entry["cells"][0])
+    return model.Line.at_corner(geometry, library.capacitance(entry), corner, temp_c)
+
+
+def effective_capacitance(typical):
+    """C per unit length that the shunt branch presents at 24 GHz."""
+    return float(np.imag(typical.shunt(FREQUENCY)) / (2 * math.pi * FREQUENCY))
+
+
+def skrf_comparison(entry):
+    """The plain CPW against scikit-rf with the model's own effective permittivity.
+
+    scikit-rf takes the line as lying on a half space, whose effective
+    permittivity is (eps_r + 1) / 2, so eps_r = 2 eps_eff - 1 gives both
+    the same permittivity.
+    """
+    typical = line(entry)
+    capacitance = effective_capacitance(typical)
+    eps_eff = LIGHT ** 2 * typical.inductance * capacitance
+    g = typical.geometry
+    return skrf_compare.compare(g.signal_width, g.gap, g.ground_width, g.thickness,
+                                2 * eps_eff - 1, SKRF_HEIGHT, FREQUENCY, capacitance)
+
+
+def rows_table(header, rows):
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(f"{item:<{w}}" for item, w in zip(header, widths)), rule]
+    lines += [" ".join(f"{item:<{w}}" for item, w in zip(row, widths)) for row in rows]
+    return "\n".join(line.rstrip() for line in lines + [rule])
+
+
+def main():
+    rows, comparisons = [], []
+    for entry in cross_sections():
+        typical = line(entry)
+        figures = typical.figures(FREQUENCY)
+        name = entry["cells"][0].rsplit("_l", 1)[0]
+        total = effective_capacitance(typical) * 1e9
+        rows.append((name, f"{typical.inductance * 1e6:.4f}", f"{total:.4f}",
+                     f"{figures['z0_ohm']:.1f}", f"{figures['eps_eff']:.2f}",
+                     f"{figures['vp_ratio']:.3f}", f"{figures['alpha_db_per_mm']:.3f}",
+                     f"{figures['q']:.1f}"))
+        if entry["kind"] == "cpw":
+            result = skrf_comparison(entry)
+            g = typical.geometry
+            infinite = conformal.inductance(g.signal_width, g.gap, math.inf, g.thickness)
+            comparisons.append((name, f"{result.L_model * 1e6:.4f}", f"{infinite * 1e6:.4f}",
+                                f"{result.L_skrf * 1e6:.4f}",
+                                f"{result.L_difference * 100:+.1f}", f"{result.Z0_model:.1f}",
+                                f"{result.Z0_skrf:.1f}", f"{result.Z0_difference * 100:+.1f}"))
+
+    print(rows_table(("Cross-section", "L (nH/mm)", "C (fF/um)", "Z0 (ohm)", "eps_eff",
+                      "vp/c", "alpha (dB/mm)", "Q"), rows))
+    print()
+    print(rows_table(("Cross-section", "L model", "L, wg = inf", "L skrf", "dL (%)", "Z0 model",
+                      "Z0 skrf", "dZ0 (%)"), comparisons))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
