@@ -27,8 +27,8 @@ table below.
 |     |                                                 |          |               | annotation                                |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 3   | Line capacitance counted twice or taken from    | blocker  | not built yet | step 2, line model and benches (split of  |
-|     | nothing                                         |          |               | C), step 6, LNA layout with post-layout   |
-|     |                                                 |          |               | annotation (annotation test)              |
+|     | nothing                                         |          | (split of C   | C, built), step 6, LNA layout with        |
+|     |                                                 |          | built)        | post-layout annotation (annotation test)  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 4   | Capacitance-implied length check fails clean    | major    | not built yet | step 6, LNA layout with post-layout       |
 |     | nets and misses the stub fault                  |          |               | annotation and the stub fault             |
@@ -41,10 +41,12 @@ table below.
 | 7   | An NMOS mirror cannot feed the reference npn    | major    | not built yet | step 5, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
-None of the seven tests exists yet. Step 1 of the order of work (the
-architecture, Section 9) covers the repository, the slow-wave and plain CPW
-line cells, the strip count with its strips_removed fault and the line
-library through signoff, and it brings none of them.
+None of the seven tests exists yet. Steps 1 and 2 of the order of work (the
+architecture, Section 9) are built: the repository, the slow-wave and plain
+CPW line cells, the strip count with its strips_removed fault, the line
+library through signoff, and the line model with its benches. They bring
+none of the seven tests, and step 2 brings the split of C that the test of
+finding 3 needs.
 
 ------------
 2 Findings
@@ -106,9 +108,10 @@ match the ladder plus the separately extracted pads within 1 % from 10 MHz to
 40 GHz, with a remainder within 5 % of the pads' capacitance. The op and sp
 benches must finish on the clean LNA at tt. This test is not built yet. The
 split of C comes with step 2 (line model and benches), and the annotation
-test comes with step 6 (LNA layout with post-layout annotation). Step 1
-already eliminates the floating strip nodes of each cell's extraction in its
-line bench, which is the first half of the split.
+test comes with step 6 (LNA layout with post-layout annotation). The split
+itself is built: the line characterisation keeps C_pex_direct and the path
+through the strips for every cross-section, with the strip nodes eliminated
+exactly (the line model datasheet, Section 1.1).
 
 2.4 Finding 4, capacitance-implied length check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

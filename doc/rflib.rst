@@ -26,22 +26,26 @@ centred in the cell, and their number is the length divided by SL + SS,
 rounded down, so at least SS/2 is left at each end and abutted cells keep
 the spacing.
 
-The cells of this release are listed in the table below. The slow-wave rows
-are the W = 45, 90 and 180 um rows of Table I of the High-Q Slow-Wave
-Coplanar Waveguides paper, cpw_w90_l250 is the plain CPW row of its
-Table III, and cpw_w180_l250 is swcpw_w180_l250 without strips. All lines
-are 250 um long, as in the paper.
+The cross-sections of this release are listed in the table below. The
+slow-wave rows are the W = 45, 90 and 180 um rows of Table I of the High-Q
+Slow-Wave Coplanar Waveguides paper, cpw_w90 is the plain CPW row of its
+Table III, cpw_w180 is swcpw_w180 without strips, and cpw_w170 is the plain
+CPW that the line model sizes to the impedance of swcpw_w180. Each is drawn
+250 um long, the paper's length, and 500 um long, and the two lengths give
+the capacitance per unit length (the line model datasheet, Section 1.1). A
+cell is named after its cross-section and length (swcpw_w180_l500).
 
-================ ======= ========== ====== ========= ========= ======= ======
-Cell             Kind    Ws/S/Wg    W      SL/SS     Strip     Strips  Slits
-                         (um)       (um)   (um)      layer
-================ ======= ========== ====== ========= ========= ======= ======
-swcpw_w90_l250   swcpw   28/21/10   90     1/3       Metal5    62      no
-swcpw_w180_l250  swcpw   20/55/25   180    1/3       Metal5    62      no
-swcpw_w45_l250   swcpw   10/7.5/10  45     1/3       Metal5    62      no
-cpw_w90_l250     cpw     35/7.5/20  90                                 yes
-cpw_w180_l250    cpw     20/55/25   180                                no
-================ ======= ========== ====== ========= ========= ======= ======
+============ ======= ========== ====== ========= ========= ======== ======
+Cross-       Kind    Ws/S/Wg    W      SL/SS     Strip     Strips   Slits
+section              (um)       (um)   (um)      layer     250/500
+============ ======= ========== ====== ========= ========= ======== ======
+swcpw_w90    swcpw   28/21/10   90     1/3       Metal5    62/125   no
+swcpw_w180   swcpw   20/55/25   180    1/3       Metal5    62/125   no
+swcpw_w45    swcpw   10/7.5/10  45     1/3       Metal5    62/125   no
+cpw_w90      cpw     35/7.5/20  90                                  yes
+cpw_w180     cpw     20/55/25   180                                 no
+cpw_w170     cpw     30/45/25   170                                 no
+============ ======= ========== ====== ========= ========= ======== ======
 
 1.1 Layers
 ~~~~~~~~~~
@@ -73,8 +77,8 @@ generator draws only when the cell sets ``slits = true``. Magic's SG13G2
 technology has no TopMetal2:slit layer, so each slit is drawn as an opening
 in TopMetal2, 3 um wide and 40 um long with 10 um bridges. The 40 um run
 keeps the slit under the 50 um parallel run of TM2.bR, and the bridges keep
-every solid patch narrower than 30 um. The 35 um signal of cpw_w90_l250 has
-one row of five slits along its centre line. In a study run of the kit's
+every solid patch narrower than 30 um. The 35 um signal of cpw_w90 has one
+row of slits along its centre line, five in 250 um. In a study run of the kit's
 sg13g2_maximal deck on an unslitted copy of that cell, Slt.c.TM2 gave one
 error, and the slitted cell is clean in the sign-off run below.
 
@@ -102,39 +106,49 @@ capacitance at every cell end.
 
 The figures below come from ``make signoff`` on this tree (signoff 1.6c,
 2026-12-25), whose ``signoff run signoff/rflib.toml`` ended
-``SIGNOFF PASS`` with drc, lvs, pex, lef, logic, spec and faults passing.
-Area and wiring capacitance are signoff's own figures. The wiring capacitance
-is the sum of every capacitor of Magic's extraction, strip to ground
-included. The capacitance at S is printed by each cell's line bench, with
-GND and the substrate at ground and the floating strip nodes eliminated.
+``SIGNOFF PASS`` with drc, lvs, pex, lef, logic, spec, rebuilt and faults
+passing. Area and wiring capacitance are signoff's own figures. The wiring
+capacitance is the sum of every capacitor of signoff's extraction, strip to
+ground and strip to strip included. The capacitance at S is printed by each
+cell's line bench, with GND and the substrate at ground and the floating
+strip nodes eliminated. Line figures (Z0, effective permittivity and Q) are
+given in the line model datasheet.
 
 ================= ========= =========== ==========
 Cell              Area      Wiring C    C at S
                   (um2)     (fF)        (fF)
 ================= ========= =========== ==========
 swcpw_w90_l250    22500     343.05      54.61
+swcpw_w90_l500    45000     685.03      107.62
 swcpw_w180_l250   45000     594.94      45.35
+swcpw_w180_l500   90000     1189.03     89.61
 swcpw_w45_l250    11250     196.53      31.42
+swcpw_w45_l500    22500     392.25      62.30
 cpw_w90_l250      22500     102.46      47.57
+cpw_w90_l500      45000     200.25      92.96
 cpw_w180_l250     45000     107.70      33.00
+cpw_w180_l500     90000     211.04      64.75
+cpw_w170_l250     42500     116.41      41.71
+cpw_w170_l500     85000     227.83      81.54
 ================= ========= =========== ==========
 
 The line bench computes C at S twice, once by ngspice at 1 GHz on the
 extracted netlist and once by eliminating the floating nodes from the
 capacitance matrix. The two agreed to the six printed digits for every cell
-in this run. Note that Magic's default extraction holds no lateral
-capacitance from signal to ground for the 21 um and 55 um gaps, and only
-6.05 fF on each side for the 7.5 um gaps, so these figures are not the line
-capacitance. The characterisation with a raised side halo comes with the
-line model, and Z0, effective permittivity and Q are not given yet.
+in this run. Note that signoff's extraction holds no lateral capacitance
+from signal to ground for the 45 and 55 um gaps, and these figures are not
+the line capacitance of the model, which adds the lateral part found with a
+raised side halo.
 
 3.1 Checks
 ~~~~~~~~~~
 
 The strip count reads each slow-wave GDS, counts the strips on the strip
 layer that cross the whole signal and compares the count with the one that
-the cell's parameters give. It found 62 of 62 strips in each slow-wave cell
-of this run. Its fault, strips_removed, builds the cells with a generator
-that draws no strips, and the faults check of the same run showed it caught.
-Each line bench also counts the floating strips of the extraction, and an
-own row holds the count to 62 for a slow-wave cell and 0 for a plain one.
+the cell's parameters give. It found 62 of 62 strips in each 250 um
+slow-wave cell and 125 of 125 in each 500 um one in this run. Its fault,
+strips_removed, builds the cells with a generator that draws no strips, and
+the faults check of the same run showed it caught. Each line bench also
+counts the floating strips of the extraction, and an own row holds the
+count to the strip count of the parameters for a slow-wave cell and to 0
+for a plain one.

@@ -9,8 +9,10 @@ its Q higher than a plain CPW of the same impedance. Every cell is drawn by a
 Python generator that writes a Magic Tcl script, and Magic writes its .mag,
 GDS and LEF.
 
-The line cells are built and signed off. The line model, the LNA and its
-active cells are not built yet, and `signoff/pending` lists each open item.
+The line cells and the line model are built and signed off. Each line is
+modelled by its R, L, G and C per unit length, with C from Magic's extraction,
+and simulated as an ngspice ladder at every corner. The LNA and its active
+cells are not built yet, and `signoff/pending` lists each open item.
 
 ## Set-up
 
@@ -18,7 +20,7 @@ Two commands, run from a clone:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, runs the strip count and `signoff run` on every configuration |
+| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, runs the strip count and the line characterisation, and runs `signoff run` on every configuration |
 | `make test` | the same set-up, then pytest, then the same sign-off |
 
 The machine must have Magic, Netgen, KLayout, ngspice, GNU make and patch on
@@ -49,9 +51,9 @@ The folders are listed below.
 | folder | content |
 |---|---|
 | `venstrip/cells/` | layout generators and the Magic run |
-| `venstrip/lines/` | extracted capacitance networks and the line bench |
+| `venstrip/lines/` | line model, characterisation, ladder and line benches |
 | `venstrip/rules/` | the strip count |
-| `design/` | cell sizes (`rflib.toml`) |
+| `design/` | cell sizes (`rflib.toml`) and the generated capacitance table (`line_capacitance.toml`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
-| `doc/` | datasheet of the line cells and the design review table |
+| `doc/` | datasheets of the line cells and the line model, and the design review table |
