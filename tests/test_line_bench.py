@@ -5,7 +5,7 @@
 import pytest
 
 from conftest import CASES
-from venstrip.lines import bench, extracted
+from venstrip.lines import bench, extracted, sparams
 from venstrip.lines.extracted import NetlistError
 
 TWO = CASES / "two_strips.spice"
@@ -105,7 +105,7 @@ def test_ngspice_matches_series_formula(tmp_path):
 def test_failed_simulation_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(".subckt broken S GND\nC1 S GND 1f\nC2 S GND\n.ends broken\n")
-    with pytest.raises(bench.BenchError, match="ngspice failed"):
+    with pytest.raises(sparams.SimulationError, match="ngspice failed"):
         bench.simulate("broken", path, tmp_path)
 
 

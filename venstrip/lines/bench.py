@@ -3,17 +3,13 @@
 # ============================================================================
 """python -m venstrip.lines.bench CELL
 
-Run by signoff as a command bench at every corner. Reads the cell's
-extraction ($SIGNOFF_NETLIST), counts its floating strips, measures the
-capacitance at S, and simulates the cell's ladder in an ngspice deck that
-includes $SIGNOFF_HEADER, printing the line figures at 24 GHz."""
+Run by signoff as a command bench at every corner, with SIGNOFF_NETLIST,
+SIGNOFF_HEADER, SIGNOFF_DIR, SIGNOFF_RES and SIGNOFF_TEMP set."""
 
 import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +19,6 @@ from venstrip.lines.extracted import NetlistError
 SIGNAL = "S"
 CAPACITANCE_FREQUENCY = 1e9
 FIGURE_FREQUENCY = 24e9
-NGSPICE_TIMEOUT = 120
 RESULT = re.compile(r"^venstrip c_sim_ff (\S+)\s*$", re.MULTILINE)
 
 
@@ -53,30 +48,14 @@ def deck(cell, netlist):
 
 def simulate(cell, netlist, folder):
     """Capacitance at S in fF, from an ngspice AC run on the extraction."""
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    path = Path(folder) / f"line_{cell}.sp"
-    path.write_text(deck(cell, Path(netlist).resolve()))
+    output = sparams.run_deck(deck(cell, Path(netlist).resolve()), folder, f"line_{cell}")
+    found = RESULT.findall(output)
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice took over {NGSPICE_TIMEOUT} s on {path}") from None
-    output = result.stdout + result.stderr
-    (Path(folder) / f"line_{cell}.ngspice.log").write_text(output)
-
-    # ngspice drops a bad element line with a warning and goes on, so any
-    # warning or error fails the run.
-    found = RESULT.findall(result.stdout)
-    if result.returncode != 0 or len(found) != 1 or re.search(r"warning|error", output, re.I):
-        raise BenchError(f"ngspice failed on {path} (exit {result.returncode}), see its log")
-    try:
-        femtofarad = float(found[0])
+        femtofarad = float(found[0]) if len(found) == 1 else math.nan
     except ValueError:
         femtofarad = math.nan
     if not math.isfinite(femtofarad):
-        raise BenchError(f"ngspice printed '{found[0]}' for the capacitance")
+        raise BenchError(f"ngspice printed no capacitance for {cell}, see line_{cell}.ngspice.log")
     return femtofarad
 
 

@@ -3,10 +3,8 @@
 # ============================================================================
 """python -m venstrip.lines.characterise design/rflib.toml [--build build] [--out FILE]
 
-Groups the cells of the design file by cross-section, extracts each cell
-twice (signoff's own extraction and Magic with a raised side halo), and
-writes the capacitance per unit length of every cross-section as the
-difference of its two lengths, which removes the end effects."""
+The capacitance per unit length of a cross-section is the difference of its
+two drawn lengths, which removes the end effects."""
 
 import argparse
 import math

@@ -3,10 +3,9 @@
 # ============================================================================
 """python -m venstrip.lines.qbench SLOW_CELL PLAIN_CELL
 
-Run by signoff as a command bench with cell = SLOW_CELL at every corner. The
-slow-wave line takes its capacitance from its own extraction, as the line
-bench does, and the plain CPW from the characterised table. Both ladders are
-SLOW_CELL's length and are simulated at the corner's metal resistance."""
+Run by signoff as a command bench with cell = SLOW_CELL. Only the slow-wave
+cell is in the bench's netlist, so the plain CPW takes its capacitance from
+the characterised table. Both ladders have SLOW_CELL's length."""
 
 import argparse
 import sys

@@ -38,15 +38,12 @@ def deck(title, includes, body, subckt_name, frequencies):
     return "\n".join(lines)
 
 
-def run(text, folder, name):
-    """Runs a deck in FOLDER; returns (frequencies, S of shape (n, 2, 2))."""
+def run_deck(text, folder, name):
+    """Runs a deck as FOLDER/NAME.sp with one thread; returns ngspice's output."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
-    folder = Path(folder)
-    path = folder / f"{name}.sp"
+    path = Path(folder) / f"{name}.sp"
     path.write_text(text)
-    table = folder / "sparams.txt"
-    table.unlink(missing_ok=True)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
@@ -54,12 +51,22 @@ def run(text, folder, name):
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice took over {NGSPICE_TIMEOUT} s on {path}") from None
     output = result.stdout + result.stderr
-    (folder / f"{name}.ngspice.log").write_text(output)
+    (Path(folder) / f"{name}.ngspice.log").write_text(output)
 
     # ngspice drops a bad element line with a warning and goes on, so any
     # warning or error fails the run.
-    if result.returncode != 0 or re.search(r"warning|error", output, re.I) or not table.is_file():
+    if result.returncode != 0 or re.search(r"warning|error", output, re.I):
         raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}), see its log")
+    return output
+
+
+def run(text, folder, name):
+    """Runs an .sp deck in FOLDER; returns (frequencies, S of shape (n, 2, 2))."""
+    table = Path(folder) / "sparams.txt"
+    table.unlink(missing_ok=True)
+    run_deck(text, folder, name)
+    if not table.is_file():
+        raise SimulationError(f"ngspice wrote no {table}")
     try:
         data = np.loadtxt(table, ndmin=2)
     except ValueError as error:
