@@ -223,6 +223,12 @@ def test_q_bench(tmp_path, monkeypatch, capsys):
     assert figures["z0_mismatch_pct"] == pytest.approx(mismatch, rel=1e-4)
 
 
+def test_mismatch_either_way():
+    assert qbench.mismatch_pct(100.0, 98.0) == pytest.approx(2.0)
+    assert qbench.mismatch_pct(100.0, 102.0) == pytest.approx(2.0)
+    assert qbench.mismatch_pct(100.0, 102.1) > 2.0
+
+
 def test_q_bench_refuses_swapped_cells(tmp_path, monkeypatch, capsys):
     environment(monkeypatch, tmp_path, "swcpw_w180_l250")
     assert qbench.main(["cpw_w170_l250", "swcpw_w180_l250"]) == 1

@@ -12,6 +12,11 @@ import sys
 
 from venstrip.lines import bench, extracted, library, model, resistance, sparams
 
+def mismatch_pct(slow, plain):
+    """How far the plain line's Z0 lies from the slow-wave line's, either way."""
+    return abs(plain / slow - 1) * 100
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m venstrip.lines.qbench")
     parser.add_argument("slow")
@@ -42,7 +47,7 @@ def main(argv=None):
         print(f"q bench failed: {error}", file=sys.stderr)
         return 1
 
-    mismatch = abs(figures["z0_plain_ohm"] / figures["z0_slow_ohm"] - 1) * 100
+    mismatch = mismatch_pct(figures["z0_slow_ohm"], figures["z0_plain_ohm"])
     for key, number in figures.items():
         print(f"{key} = {number:.6g}")
     print(f"z0_mismatch_pct = {mismatch:.6g}")
