@@ -65,12 +65,9 @@ def simulate(cell, netlist, folder):
 
 def cell_capacitance(network, length, entry):
     """Per unit length: the extraction's own pairs plus the table's halo correction."""
-    pairs = extracted.pair_capacitances(network)
-    own = model.Capacitance(pairs.get((SIGNAL, "GND"), 0.0) / length,
-                            pairs.get((SIGNAL, "SUB"), 0.0) / length,
-                            pairs.get(("GND", "SUB"), 0.0) / length)
+    own = extracted.line_pairs(network)
     correction = library.halo_correction(entry)
-    return model.Capacitance(*(getattr(own, part) + getattr(correction, part)
+    return model.Capacitance(*(own[part] / length + getattr(correction, part)
                                for part in library.PARTS))
 
 
@@ -81,16 +78,12 @@ def ladder_figures(name, line, length, header, folder):
     frequencies, s = sparams.run(sparams.deck(f"ladder of {name}", includes, text, name,
                                               [FIGURE_FREQUENCY]), folder, name)
     gamma, z0 = sparams.line_from_abcd(sparams.abcd_from_s(s), length)
-    alpha, beta = gamma[0].real, gamma[0].imag
-    omega = 2 * math.pi * frequencies[0]
-    if not (alpha > 0 and beta > 0):
-        raise BenchError(f"{name}: the ladder gives alpha {alpha:g} and beta {beta:g} per metre")
-    return {"z0_ohm": float(z0[0].real),
-            "eps_eff": float((beta * model.LIGHT / omega) ** 2),
-            "vp_ratio": float(omega / (beta * model.LIGHT)),
-            "alpha_db_per_mm": float(alpha * 20 / math.log(10) / 1000),
-            "q": float(beta / (2 * alpha)),
-            "fit_error_pct": float(foster.error * 100)}
+    if not (gamma[0].real > 0 and gamma[0].imag > 0):
+        raise BenchError(f"{name}: the ladder gives alpha {gamma[0].real:g} and "
+                         f"beta {gamma[0].imag:g} per metre")
+    figures = model.line_figures(gamma[0], z0[0], frequencies[0])
+    figures["fit_error_pct"] = float(foster.error * 100)
+    return figures
 
 
 def environment():

@@ -15,12 +15,12 @@ from pathlib import Path
 from venstrip.cells.build import DesignError, cell_params, read_design
 from venstrip.cells.rules import RuleError
 from venstrip.lines import extracted, halo
+from venstrip.lines.library import PARTS
 
 GENERATOR = "venstrip.lines.characterise"
 CONFIG = "signoff/rflib.toml"
 HALO_FLOOR_UM = 50.0
 SIGNOFF_TIMEOUT = 600
-PARTS = ("signal_ground", "signal_substrate", "ground_substrate")
 
 
 class CharacteriseError(RuntimeError):
@@ -52,11 +52,8 @@ def halo_um(params):
 def figures(netlist, cell):
     """Pair capacitances (F) and the direct part from S, of one extracted netlist."""
     network = extracted.read_subckt(netlist, cell)
-    pairs = extracted.pair_capacitances(network)
-    result = {"signal_ground": pairs.get(("S", "GND"), 0.0),
-              "signal_substrate": pairs.get(("S", "SUB"), 0.0),
-              "ground_substrate": pairs.get(("GND", "SUB"), 0.0),
-              "direct": extracted.direct_capacitance(network, "S")}
+    result = extracted.line_pairs(network)
+    result["direct"] = extracted.direct_capacitance(network, "S")
     if result["signal_ground"] + result["signal_substrate"] <= 0:
         raise CharacteriseError(f"{netlist}: no capacitance at S")
     return result

@@ -110,14 +110,7 @@ class Line:
         return np.sqrt(self.series(frequency) / self.shunt(frequency))
 
     def figures(self, frequency):
-        gamma = self.gamma(frequency)
-        alpha, beta = gamma.real, gamma.imag
-        omega = 2 * math.pi * frequency
-        return {"z0_ohm": float(self.impedance(frequency).real),
-                "eps_eff": float((beta * LIGHT / omega) ** 2),
-                "vp_ratio": float(omega / (beta * LIGHT)),
-                "alpha_db_per_mm": float(alpha * 20 / math.log(10) / 1000),
-                "q": float(beta / (2 * alpha))}
+        return line_figures(self.gamma(frequency), self.impedance(frequency), frequency)
 
     def abcd(self, frequency, length):
         """ABCD matrix of LENGTH metres of line, shape (..., 2, 2)."""
@@ -135,3 +128,14 @@ class Line:
         eps_eff = LIGHT ** 2 * self.inductance * low
         wavelength = LIGHT / (LADDER_FREQUENCY * math.sqrt(eps_eff))
         return max(1, math.ceil(length * SECTIONS_PER_WAVELENGTH / wavelength))
+
+
+def line_figures(gamma, impedance, frequency):
+    """Z0, eps_eff, vp/c, alpha and Q = beta / (2 alpha) from gamma per metre."""
+    alpha, beta = gamma.real, gamma.imag
+    omega = 2 * math.pi * frequency
+    return {"z0_ohm": float(impedance.real),
+            "eps_eff": float((beta * LIGHT / omega) ** 2),
+            "vp_ratio": float(omega / (beta * LIGHT)),
+            "alpha_db_per_mm": float(alpha * 20 / math.log(10) / 1000),
+            "q": float(beta / (2 * alpha))}
