@@ -2,11 +2,13 @@
 # ladder.py    ngspice RLGC ladder of one line
 # ============================================================================
 
-import numpy as np
-
 from venstrip.lines import model, resistance
 
 FIT_BRANCHES = 4
+
+# The silicon nodes lie between oxide capacitors, so each is held at 0 V at
+# DC through a resistor far above the silicon branch's impedance at 10 MHz.
+SILICON_REFERENCE = 1e12       # ohm
 
 
 def value(number):
@@ -19,19 +21,28 @@ def fit(line):
     return resistance.fit_foster(frequencies, line.internal(frequencies), FIT_BRANCHES)
 
 
+def oxide(name, node, other, farad):
+    """An oxide capacitance with its loss as a resistor in series, so that no
+    line conducts at DC."""
+    if farad == 0:
+        return []
+    middle = f"o{name}"
+    return [f"C{name} {node} {middle} {value(farad)}",
+            f"R{name} {middle} {other} {value(model.oxide_resistance(farad))}"]
+
+
 def subckt(name, line, length, foster=None):
     """Subcircuit NAME with ports (a b gnd): LENGTH metres of LINE in pi sections.
 
     Returns (text, foster fit). Each section holds the series Foster network
     and the inductance, and each node its share of the shunt branch, half at
-    the two ends and whole inside. Conductances are written as resistors.
+    the two ends and whole inside.
     """
     foster = foster or fit(line)
     count = line.sections(length)
     step = length / count
     silicon_c, silicon_g = line.silicon
     c = line.capacitance
-    loss = 2 * np.pi * model.LOSS_FREQUENCY * model.OXIDE_LOSS_TANGENT
 
     lines = [f"* {name}: {length * 1e6:.3f} um in {count} sections, Foster fit error "
              f"{foster.error * 100:.3f} %",
@@ -57,15 +68,13 @@ def subckt(name, line, length, foster=None):
     for index in range(count + 1):
         node = "a" if index == 0 else "b" if index == count else f"n{index}"
         share = step * (0.5 if index in (0, count) else 1.0)
-        lines.append(f"Cg{index} {node} gnd {value(c.signal_ground * share)}")
-        lines.append(f"Rg{index} {node} gnd {value(1 / (c.signal_ground * share * loss))}")
+        lines += oxide(f"g{index}", node, "gnd", c.signal_ground * share)
         if c.signal_substrate > 0 and c.ground_substrate > 0:
             top, bottom = f"u{index}", f"w{index}"
-            lines.append(f"Cs{index} {node} {top} {value(c.signal_substrate * share)}")
-            lines.append(f"Rs{index} {node} {top} {value(1 / (c.signal_substrate * share * loss))}")
+            lines += oxide(f"s{index}", node, top, c.signal_substrate * share)
             lines.append(f"Ci{index} {top} {bottom} {value(silicon_c * share)}")
             lines.append(f"Ri{index} {top} {bottom} {value(1 / (silicon_g * share))}")
-            lines.append(f"Cb{index} {bottom} gnd {value(c.ground_substrate * share)}")
-            lines.append(f"Rb{index} {bottom} gnd {value(1 / (c.ground_substrate * share * loss))}")
+            lines += oxide(f"b{index}", bottom, "gnd", c.ground_substrate * share)
+            lines.append(f"Rd{index} {bottom} gnd {value(SILICON_REFERENCE)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", foster

@@ -16,8 +16,9 @@ from venstrip.lines import conformal, resistance
 # The SG13G2 Process Specification (Section 2.13) gives 50 ohm cm for the
 # substrate. It gives no loss tangent for the back-end oxide, so 1e-3 is
 # assumed, a usual figure for deposited SiO2 at tens of GHz. The oxide loss
-# is placed as a conductance set at 24 GHz, so that the ladder and the
-# analytic line hold the same element.
+# is a resistor in series with each oxide capacitance, set for that tangent
+# at 24 GHz. A resistor in parallel would give the same loss there but leak
+# at DC, which on a bias net moves the operating point.
 
 SILICON_PERMITTIVITY = 11.9
 SILICON_CONDUCTIVITY = 1 / 0.50          # S/m, from 50 ohm cm
@@ -91,7 +92,9 @@ class Line:
         silicon_c, silicon_g = self.silicon
 
         def oxide(farad):
-            return 1j * omega * farad + 2 * np.pi * LOSS_FREQUENCY * farad * OXIDE_LOSS_TANGENT
+            if farad == 0:
+                return np.zeros_like(omega, dtype=complex)
+            return 1 / (1 / (1j * omega * farad) + oxide_resistance(farad))
 
         if c.signal_substrate <= 0 or c.ground_substrate <= 0:
             return oxide(c.signal_ground)
@@ -128,6 +131,13 @@ class Line:
         eps_eff = LIGHT ** 2 * self.inductance * low
         wavelength = LIGHT / (LADDER_FREQUENCY * math.sqrt(eps_eff))
         return max(1, math.ceil(length * SECTIONS_PER_WAVELENGTH / wavelength))
+
+
+def oxide_resistance(farad):
+    """Series resistance of an oxide capacitance for its loss tangent at 24 GHz."""
+    if not farad > 0:
+        raise ValueError(f"oxide capacitance {farad!r} F must be positive")
+    return OXIDE_LOSS_TANGENT / (2 * math.pi * LOSS_FREQUENCY * farad)
 
 
 def line_figures(gamma, impedance, frequency):
