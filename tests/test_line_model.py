@@ -3,14 +3,15 @@
 # ============================================================================
 
 import math
+import re
 
 import numpy as np
 import pytest
 from scipy.constants import c as LIGHT
 
 from conftest import CASES, ROOT
-from venstrip.lines import (bench, characterise, ladder, library, model, qbench, sparams,
-                            summary)
+from venstrip.lines import (bench, characterise, field, ladder, library, model, qbench,
+                            sparams, summary)
 
 TABLE = ROOT / "design" / "line_capacitance.toml"
 DESIGN = ROOT / "design" / "rflib.toml"
@@ -46,11 +47,22 @@ def test_corners_order_the_loss():
 
 
 def test_shielded_line_has_no_substrate_branch():
+    # 1e-10 F/m in series with tan delta / (omega0 C), which at 24 GHz is
+    # the conductance omega C tan delta to first order.
     geometry = model.Geometry(20e-6, 55e-6, 25e-6)
     bare = model.Line.at_corner(geometry, model.Capacitance(1e-10, 0.0, 1e-10), "typ", 27)
     omega = 2 * math.pi * 24e9
-    expected = 1j * omega * 1e-10 + 2 * math.pi * 24e9 * 1e-10 * model.OXIDE_LOSS_TANGENT
-    assert bare.shunt(24e9) == pytest.approx(expected)
+    series = 1 / (1 / (1j * omega * 1e-10) + 1e-3 / (omega * 1e-10))
+    assert bare.shunt(24e9) == pytest.approx(series, rel=1e-12)
+    assert bare.shunt(24e9) == pytest.approx(1j * omega * 1e-10 + omega * 1e-10 * 1e-3, rel=1e-5)
+    assert bare.shunt(1e-3).real < 1e-22
+
+
+def test_oxide_resistance_by_hand():
+    # 1 pF at 24 GHz with tan delta 1e-3: 1e-3 / (2 pi 24e9 1e-12) = 6.631 mohm
+    assert model.oxide_resistance(1e-12) == pytest.approx(6.6315e-3, rel=1e-4)
+    with pytest.raises(ValueError, match="positive"):
+        model.oxide_resistance(-1e-15)
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +90,114 @@ def test_ladder_q_matches_beta_over_two_alpha(tmp_path):
     gamma = typical.gamma(24e9)
     assert figures["q"] == pytest.approx(gamma.imag / (2 * gamma.real), rel=0.01)
     assert figures["z0_ohm"] == pytest.approx(typical.impedance(24e9).real, rel=0.01)
+
+
+@pytest.mark.parametrize("cell", ["swcpw_w90_l250", "cpw_w180_l250"])
+def test_printed_figures_by_hand(tmp_path, cell):
+    # Each figure that the bench prints, against a hand conversion: alpha
+    # from beta and Q (alpha = beta / 2Q Np, times 20 / ln 10), eps_eff and
+    # Z0 from the L and C per unit length, vp/c from eps_eff.
+    typical, length = line(cell)
+    figures = bench.ladder_figures("tl", typical, length, None, tmp_path)
+    omega = 2 * math.pi * 24e9
+    beta = omega * math.sqrt(figures["eps_eff"]) / LIGHT
+    assert figures["alpha_db_per_mm"] == pytest.approx(beta / (2 * figures["q"]) * 8.686 / 1000,
+                                                       rel=1e-3)
+    inductance = typical.series(24e9).imag / omega
+    capacitance = typical.shunt(24e9).imag / omega
+    assert figures["eps_eff"] == pytest.approx(LIGHT ** 2 * inductance * capacitance, rel=0.01)
+    assert figures["z0_ohm"] == pytest.approx(math.sqrt(inductance / capacitance), rel=0.01)
+    assert figures["vp_ratio"] == pytest.approx(1 / math.sqrt(figures["eps_eff"]), rel=1e-6)
+
+
+def test_fit_error_by_hand(tmp_path):
+    # The printed fit error against the Foster network summed by hand from
+    # the element values of the subcircuit's first section.
+    typical, length = line("swcpw_w180_l250")
+    text, foster = ladder.subckt("tl", typical, length)
+    values = {row.split()[0]: float(row.split()[3]) for row in text.splitlines()
+              if re.match(r"[RL]0_\d ", row)}
+    frequencies = np.geomspace(10e6, 60e9, 241)
+    omega = 2 * math.pi * frequencies
+    step = length / typical.sections(length)
+    summed = values.get("R0_0", 0.0) + 1j * omega * (values["L0_0"] - typical.inductance * step)
+    for branch in range(1, ladder.FIT_BRANCHES + 1):
+        if f"R0_{branch}" in values:
+            r, l = values[f"R0_{branch}"], values[f"L0_{branch}"]
+            summed = summed + r * 1j * omega * l / (r + 1j * omega * l)
+    target = typical.internal(frequencies) * step
+    error = np.max(np.abs(summed - target) / np.abs(target))
+    assert error == pytest.approx(foster.error, rel=1e-4)
+    figures = bench.ladder_figures("tl", typical, length, None, tmp_path)
+    assert figures["fit_error_pct"] == pytest.approx(error * 100, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Ladder at DC
+# ----------------------------------------------------------------------------
+
+def parallel_form(text):
+    """The ladder as first written, each oxide loss a resistor across its capacitor."""
+    capacitors, resistors, kept = {}, {}, []
+    for row in text.splitlines():
+        fields = row.split()
+        if len(fields) == 4 and fields[0][0] in "CR" and "o" + fields[0][1:] in fields[1:3]:
+            (capacitors if row[0] == "C" else resistors)[fields[0][1:]] = fields
+        else:
+            kept.append(row)
+    loss = 2 * math.pi * model.LOSS_FREQUENCY * model.OXIDE_LOSS_TANGENT
+    added = []
+    for name, (_, node, _, farad) in capacitors.items():
+        other = resistors[name][2]
+        added += [f"C{name} {node} {other} {farad}",
+                  f"R{name} {node} {other} {1 / (float(farad) * loss):.9g}"]
+    return "\n".join(kept[:-1] + added + kept[-1:]) + "\n"
+
+
+DC_RESULT = re.compile(r"^venstrip dc (\w+) (\S+)\s*$", re.MULTILINE)
+
+
+def dc_resistances(text, folder):
+    """Ohms from port a and from port b to gnd, the other port open, by an ngspice .op."""
+    deck = "\n".join(["* ladder at DC", text.rstrip(),
+                      "va pa 0 dc 1", "xa pa fa 0 tl", "vb pb 0 dc 1", "xb fb pb 0 tl",
+                      ".control", "set num_threads=1", "op",
+                      'echo "venstrip dc a $&i(va)"', 'echo "venstrip dc b $&i(vb)"',
+                      ".endc", ".end", ""])
+    found = dict(DC_RESULT.findall(sparams.run_deck(deck, folder, "dc")))
+    assert set(found) == {"a", "b"}
+    return {port: math.inf if float(current) == 0 else 1 / abs(float(current))
+            for port, current in found.items()}
+
+
+CELLS = [cell for entry in summary.cross_sections(TABLE) for cell in entry["cells"]]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_ladder_is_open_at_dc(tmp_path, cell):
+    typical, length = line(cell)
+    text, _ = ladder.subckt("tl", typical, length)
+    for port, ohm in dc_resistances(text, tmp_path).items():
+        assert ohm > 1e12, f"{cell} port {port}: {ohm:.3g} ohm to gnd"
+
+
+def test_parallel_form_leaks_at_dc(tmp_path):
+    # The test's reach: the first form of the ladder conducts about 19 uS per mm.
+    typical, length = line("swcpw_w180_l250")
+    text, _ = ladder.subckt("tl", typical, length)
+    resistances = dc_resistances(parallel_form(text), tmp_path)
+    assert all(ohm < 1e7 for ohm in resistances.values())
+
+
+@pytest.mark.parametrize("cell", ["swcpw_w180_l250", "cpw_w90_l500", "swcpw_w45_l250"])
+def test_series_loss_keeps_s_at_24_ghz(tmp_path, cell):
+    typical, length = line(cell)
+    text, foster = ladder.subckt("tl", typical, length)
+    _, series = sparams.run(sparams.deck("series", [], text, "tl", [24e9]), tmp_path, "series")
+    _, parallel = sparams.run(sparams.deck("parallel", [], parallel_form(text), "tl", [24e9]),
+                              tmp_path, "parallel")
+    assert parallel_form(text).count("\nR") == text.count("\nR")
+    assert np.max(np.abs(series - parallel)) < 0.01
 
 
 def test_ladder_text():
@@ -300,3 +420,20 @@ def test_skrf_comparison_uses_the_model_permittivity(monkeypatch):
     result = summary.skrf_comparison(entry)
     capacitance = summary.effective_capacitance(typical)
     assert result.Z0_model == pytest.approx(math.sqrt(typical.inductance / capacitance))
+
+
+# ----------------------------------------------------------------------------
+# Field solution
+# ----------------------------------------------------------------------------
+# The model's L within 5 % of the field solution in vacuum, for every plain
+# cross-section of the library.
+
+PLAIN = [entry["cells"][0] for entry in summary.cross_sections(TABLE) if entry["kind"] == "cpw"]
+
+
+@pytest.mark.parametrize("cell", PLAIN)
+def test_inductance_agrees_with_field_solution(cell):
+    typical, _ = line(cell)
+    g = typical.geometry
+    solved = field.coplanar_inductance(g.signal_width, g.gap, g.ground_width)
+    assert typical.inductance == pytest.approx(solved, rel=0.05)

@@ -5,7 +5,8 @@
 
 Prints, as reStructuredText tables, the line model's figures at 24 GHz for
 every cross-section of the characterised table at the typical corner and
-27 degC, and each plain CPW's L and Z0 against scikit-rf's CPW media."""
+27 degC, each plain CPW's L and Z0 against scikit-rf's CPW media, and its L
+and C against the field solution on the kit's stack."""
 
 import math
 import sys
@@ -14,7 +15,7 @@ import tomllib
 import numpy as np
 from scipy.constants import c as LIGHT
 
-from venstrip.lines import conformal, library, model, skrf_compare
+from venstrip.lines import conformal, field, itf, library, model, skrf_compare
 
 FREQUENCY = 24e9
 SKRF_HEIGHT = 1.0              # m, so that scikit-rf's substrate is a half space
@@ -50,6 +51,20 @@ def skrf_comparison(entry):
                                 2 * eps_eff - 1, SKRF_HEIGHT, FREQUENCY, capacitance)
 
 
+def field_comparison(entry, stack):
+    """The plain CPW's model L and Magic's raised-halo C against the field
+    solution, for both gap fills. Returns (L model, {fill: CoplanarField})."""
+    typical = line(entry)
+    g = typical.geometry
+    solutions = {fill: field.coplanar(g.signal_width, g.gap, g.ground_width, stack, fill=fill)
+                 for fill in field.FILLS}
+    return typical.inductance, solutions
+
+
+def percent(value, reference):
+    return f"{(value / reference - 1) * 100:+.1f}"
+
+
 def rows_table(header, rows):
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
     rule = " ".join("=" * width for width in widths)
@@ -59,7 +74,8 @@ def rows_table(header, rows):
 
 
 def main():
-    rows, comparisons = [], []
+    rows, comparisons, inductances, capacitances = [], [], [], []
+    stack = itf.read()
     for entry in cross_sections():
         typical = line(entry)
         figures = typical.figures(FREQUENCY)
@@ -69,20 +85,43 @@ def main():
                      f"{figures['z0_ohm']:.1f}", f"{figures['eps_eff']:.2f}",
                      f"{figures['vp_ratio']:.3f}", f"{figures['alpha_db_per_mm']:.3f}",
                      f"{figures['q']:.1f}"))
-        if entry["kind"] == "cpw":
-            result = skrf_comparison(entry)
-            g = typical.geometry
-            infinite = conformal.inductance(g.signal_width, g.gap, math.inf, g.thickness)
-            comparisons.append((name, f"{result.L_model * 1e6:.4f}", f"{infinite * 1e6:.4f}",
-                                f"{result.L_skrf * 1e6:.4f}",
-                                f"{result.L_difference * 100:+.1f}", f"{result.Z0_model:.1f}",
-                                f"{result.Z0_skrf:.1f}", f"{result.Z0_difference * 100:+.1f}"))
+        if entry["kind"] != "cpw":
+            continue
+
+        result = skrf_comparison(entry)
+        g = typical.geometry
+        infinite = conformal.inductance(g.signal_width, g.gap, math.inf, g.thickness)
+        comparisons.append((name, f"{result.L_model * 1e6:.4f}", f"{infinite * 1e6:.4f}",
+                            f"{result.L_skrf * 1e6:.4f}",
+                            f"{result.L_difference * 100:+.1f}", f"{result.Z0_model:.1f}",
+                            f"{result.Z0_skrf:.1f}", f"{result.Z0_difference * 100:+.1f}"))
+
+        inductance, solutions = field_comparison(entry, stack)
+        solved = solutions["top"].inductance
+        inductances.append((name, f"{inductance * 1e6:.4f}", f"{solved * 1e6:.4f}",
+                            percent(inductance, solved), f"{result.L_skrf * 1e6:.4f}",
+                            percent(result.L_skrf, solved)))
+        magic = library.capacitance(entry)
+        magic_signal = (magic.signal_ground + magic.signal_substrate) * 1e9
+        row = [name, f"{magic_signal:.4f}"]
+        for fill in field.FILLS:
+            signal = solutions[fill].signal * 1e9
+            row += [f"{signal:.4f}", percent(magic_signal, signal)]
+        row += [f"{magic.signal_ground * 1e9:.4f}", f"{solutions['top'].signal_ground * 1e9:.4f}",
+                f"{solutions['bottom'].signal_ground * 1e9:.4f}"]
+        capacitances.append(row)
 
     print(rows_table(("Cross-section", "L (nH/mm)", "C (fF/um)", "Z0 (ohm)", "eps_eff",
                       "vp/c", "alpha (dB/mm)", "Q"), rows))
     print()
     print(rows_table(("Cross-section", "L model", "L, wg = inf", "L skrf", "dL (%)", "Z0 model",
                       "Z0 skrf", "dZ0 (%)"), comparisons))
+    print()
+    print(rows_table(("Cross-section", "L model", "L field", "dL (%)", "L skrf", "dL skrf (%)"),
+                     inductances))
+    print()
+    print(rows_table(("Cross-section", "C Magic", "C top", "dC (%)", "C bottom", "dC (%)",
+                      "S-GND Magic", "S-GND top", "S-GND bottom"), capacitances))
     return 0
 
 
