@@ -1,15 +1,18 @@
 .. ===========================================================================
-.. design_review.rst    findings of the design review and their tests
+.. design_review.rst    findings of the design reviews and their tests
 .. ===========================================================================
 
 ==========================================
 Venstrip Design Review Findings and Tests
 ==========================================
 
-The design review of the architecture raised seven findings against the plan
-before any design work started. Three are blockers and four are majors. Each
+The architecture was reviewed twice. The first review raised seven findings
+against the plan before any design work started. The second, after the line
+cells and the line model had landed, raised five more, and a second reading
+of the plan (Cases from a second review of the plan) raised five cases. Each
 finding is fixed in the plan and has a test or run that must show the fix
-holds. The numbers below are those of the design review.
+holds. The numbers below are those of the design review and of that
+reading.
 
 -----------
 1 Summary
@@ -21,32 +24,64 @@ table below.
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | No. | Finding                                         | Severity | Test          | Part of the order of work that brings it  |
 +=====+=================================================+==========+===============+===========================================+
-| 1   | No DC block at the RF input                     | blocker  | not built yet | step 5, LNA schematic with benches        |
+| 1   | No DC block at the RF input                     | blocker  | not built yet | step 6, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 2   | Lines collapse their end nets in the extraction | blocker  | not built yet | step 6, LNA layout with post-layout       |
-|     |                                                 |          |               | annotation                                |
+| 2   | Lines collapse their end nets in the extraction | blocker  | not built yet | step 9, post-layout annotation            |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 3   | Line capacitance counted twice or taken from    | blocker  | not built yet | step 2, line model and benches (split of  |
-|     | nothing                                         |          | (split of C   | C, built), step 6, LNA layout with        |
-|     |                                                 |          | built)        | post-layout annotation (annotation test)  |
+| 3   | Line capacitance counted twice or taken from    | blocker  | not built yet | step 2, line model (split of C, built),   |
+|     | nothing                                         |          | (split of C   | step 9, post-layout annotation            |
+|     |                                                 |          | built)        | (annotation test)                         |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 4   | Capacitance-implied length check fails clean    | major    | not built yet | step 6, LNA layout with post-layout       |
-|     | nets and misses the stub fault                  |          |               | annotation and the stub fault             |
+| 4   | Capacitance-implied length check fails clean    | major    | not built yet | step 8, LNA layout with line LVS and the  |
+|     | nets and misses the stub fault                  |          |               | stub fault                                |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 5   | Vce of Q1 above BVceo with no check             | major    | not built yet | step 5, LNA schematic with benches        |
+| 5   | Vce of Q1 above BVceo with no check             | major    | not built yet | step 6, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 6   | K bench cannot see the supply lead and the      | major    | not built yet | step 5, LNA schematic with benches        |
+| 6   | K bench cannot see the supply lead and the      | major    | not built yet | step 6, LNA schematic with benches        |
 |     | decoupling resonance                            |          |               |                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 7   | An NMOS mirror cannot feed the reference npn    | major    | not built yet | step 5, LNA schematic with benches        |
+| 7   | An NMOS mirror cannot feed the reference npn    | major    | not built yet | step 5, bias core                         |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 8   | The line ladder conducts at DC and halves the   | blocker  | built (ladder | step 3, line model; step 6, LNA op bench  |
+|     | simulated bias current                          |          | part)         | with lines shorted                        |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 9   | The follower bias starves, and no series enable | blocker  | not built yet | step 5, bias core with power-down         |
+|     | works                                           |          |               |                                           |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 10  | Gain and stability budgets cannot both be met   | major    | not built yet | step 6, LNA schematic with benches        |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 11  | Bias budget figures point at the wrong worst    | minor    | not built yet | step 6, LNA schematic with benches        |
+|     | case                                            |          |               |                                           |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 12  | The line model's only outside check is wrong    | major    | built (line   | step 3, field solution; step 6, raised-C  |
+|     | for thick metal, and the line C is uncertain    |          | part)         | LNA rows                                  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
-None of the seven tests exists yet. Steps 1 and 2 of the order of work (the
-architecture, Section 9) are built: the repository, the slow-wave and plain
-CPW line cells, the strip count with its strips_removed fault, the line
-library through signoff, and the line model with its benches. They bring
-none of the seven tests, and step 2 brings the split of C that the test of
-finding 3 needs.
+The step numbers are those of the order of work (Venstrip architecture,
+Section 9). Steps 1 and 2 are built, and step 3 is built as far as the field
+solution and the DC-free ladder.
+
+The cases of the second reading and their state are listed in the next
+table. Every case held for the plan as it then stood, and the plan was
+changed for each.
+
++------+---------------------------------------------------+---------------+------------------------------------------------------+
+| Case | Case                                              | State         | Where it stands                                      |
++======+===================================================+===============+======================================================+
+| 1    | A short across a line, or a device at the wrong   | not built yet | line LVS with connectivity, step 8; venstrip:cell:   |
+|      | end, passes every check                           |               | lna24 in signoff/pending                             |
++------+---------------------------------------------------+---------------+------------------------------------------------------+
+| 2    | The bias starves at 1.35 V and -40 degC           | not built yet | bias core, step 5; venstrip:cell:mirror              |
++------+---------------------------------------------------+---------------+------------------------------------------------------+
+| 3    | Bends, tees and pads have no series L or R        | not built yet | series R-L in both views, steps 6 and 9;             |
+|      |                                                   |               | venstrip:cell:lna24                                  |
++------+---------------------------------------------------+---------------+------------------------------------------------------+
+| 4    | Vce is sized at the fast corner but is highest    | not built yet | vce_max own rows, step 6; lna24:spec:vce_max and     |
+|      | at the slow one                                   |               | venstrip:corners:crossings                           |
++------+---------------------------------------------------+---------------+------------------------------------------------------+
+| 5    | The slow-wave model has no shield loss, so        | not built yet | strip loss in R(f), step 3; venstrip:stretch:q_ratio |
+|      | q_ratio can pass falsely                          |               |                                                      |
++------+---------------------------------------------------+---------------+------------------------------------------------------+
 
 ------------
 2 Findings
@@ -66,7 +101,7 @@ budgets. The op bench terminates both RF ports as the sp bench does.
 
 **Test.** At every corner the icc of the op bench and of the sp bench's
 operating point must agree within 1 %, with the base near Vbe. This test is
-not built yet and comes with step 5 (LNA schematic with benches).
+not built yet and comes with the LNA schematic.
 
 2.2 Finding 2, lines collapse their end nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -79,13 +114,13 @@ feed, and S11 rose to -6.8 dB with no degeneration.
 **Fix.** The layout generator writes a line map that places every device
 terminal and pad on a line end. The annotator creates one node per map node,
 moves each device terminal to its node and inserts the ladders between those
-nodes (the architecture, Section 6). The annotated line graph must equal the
-line graph of the simulation netlist.
+nodes (Venstrip architecture, Section 6). The annotated line graph must equal
+the line graph of the simulation netlist.
 
 **Test.** A pytest on a small netlist in tests/cases must show the emitter of
 Q1 reaching GND only through the TL_e ladder. At tt the post-layout S21 at
 24 GHz must lie within 1.5 dB of the schematic run. This test is not built
-yet and comes with step 6 (LNA layout with post-layout annotation).
+yet and comes with the post-layout annotation.
 
 2.3 Finding 3, line capacitance counted twice or taken from nothing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -106,12 +141,10 @@ capacitance appears exactly once.
 **Test.** An extracted slow-wave line between two pads, once annotated, must
 match the ladder plus the separately extracted pads within 1 % from 10 MHz to
 40 GHz, with a remainder within 5 % of the pads' capacitance. The op and sp
-benches must finish on the clean LNA at tt. This test is not built yet. The
-split of C comes with step 2 (line model and benches), and the annotation
-test comes with step 6 (LNA layout with post-layout annotation). The split
-itself is built: the line characterisation keeps C_pex_direct and the path
-through the strips for every cross-section, with the strip nodes eliminated
-exactly (the line model datasheet, Section 1.1).
+benches must finish on the clean LNA at tt. The annotation test is not built
+yet. The split itself is built: the line characterisation keeps C_pex_direct
+and the path through the strips for every cross-section, with the strip
+nodes eliminated exactly (Venstrip line model, Section 1.1).
 
 2.4 Finding 4, capacitance-implied length check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -131,8 +164,8 @@ is not made more sensitive to catch it.
 
 **Test.** The clean build must pass the line LVS. The stub patch must fail it
 with the name of the stub and both lengths, and a missing or garbled design
-file must also fail it. This test is not built yet and comes with step 6
-(LNA layout with post-layout annotation and the stub fault).
+file must also fail it. This test is not built yet and comes with the LNA
+layout.
 
 2.5 Finding 5, Vce above BVceo
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -144,13 +177,15 @@ adds 0.2 to 0.28 V. The kit model reverses the base current of npn13G2 at
 voltages.
 
 **Fix.** R_feed, an rppd of about 50 to 56 ohm between the VCC pad and C_dec,
-drops at least 0.25 V at the fast corner. The binding row vce_max (1.4 V) is
-locked in the specification. Vce at slow_hot stays near 1.1 V, so P1dB is
-checked at that corner.
+drops the supply so that Vce stays at or under 1.4 V. The binding row
+vce_max (1.4 V) is locked in the specification. R_feed is sized at the
+highest Vce over every corner and temperature at 1.65 V (finding 11 and
+case 4).
 
-**Test.** At the three corners the op bench must print vce_v of at most 1.4 V
-with ib_ua above zero, and p1db at slow_hot must still meet -20 dBm. This
-test is not built yet and comes with step 5 (LNA schematic with benches).
+**Test.** The op bench must print vce_v of at most 1.4 V with ib_ua above
+zero at every corner, supply and temperature, and p1db at slow_hot must
+still meet -20 dBm. This test is not built yet and comes with the LNA
+schematic.
 
 2.6 Finding 6, K bench and the supply lead
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -166,8 +201,7 @@ across the decoupling.
 
 **Test.** For each lead at every corner k_min must stay above 1 from 10 MHz
 to 40 GHz, and a test copy without the damping branch must show k_min
-falling. This test is not built yet and comes with step 5 (LNA schematic with
-benches).
+falling. This test is not built yet and comes with the LNA schematic.
 
 2.7 Finding 7, NMOS mirror and the reference npn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -177,10 +211,163 @@ needs current sourced from VCC. An NMOS mirror can only sink current, so it
 pulled the reference node toward 0 V, and an NMOS in the reference emitter
 would break the Vbe match with Q1.
 
-**Fix.** The reference current flows from VCC through an rppd into Qref, and
-an sg13_lv_nmos source follower supplies the base currents as a beta helper.
+**Fix.** The reference current flows from VCC through an rppd into Qref. The
+source follower first added as a beta helper was removed again by finding 9.
 
-**Test.** At the three corners the op bench must print an Ic of Q1 between 4
-and 5 mA and a reference current within 15 % of nominal. This test is not
-built yet and comes with step 5 (LNA schematic with benches). The mirror cell
-itself comes earlier, with step 4.
+**Test.** The op bench must hold Q1's current and the reference current
+within their budgets at every corner, supply and temperature. This test is
+not built yet and comes with the bias core.
+
+2.8 Finding 8, the line ladder conducts at DC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The ladder wrote the oxide loss (tan delta 1e-3, set at
+24 GHz) as resistors in parallel with the oxide capacitors, about 19 uS per
+mm from the signal to ground at DC. On the base net, fed only through the
+ballast, this leak took several times Q1's base current, and a
+representative LNA drew half its current.
+
+**Fix.** Each oxide capacitor carries its loss as a resistor in series,
+R = tan delta / (omega0 C), in the ladder and in the analytic model alike.
+
+**Test.** test_ladder_is_open_at_dc runs an ngspice .op on the ladder of
+every cell of the library and holds the DC resistance from each port to gnd
+above 1 Tohm. test_parallel_form_leaks_at_dc holds the first form of the
+ladder under 10 Mohm on the same test, which shows the test's reach, and
+test_series_loss_keeps_s_at_24_ghz holds every S-parameter at 24 GHz within
+0.01 of the first form. The LNA's op bench with
+the ladders against the same netlist with every line shorted (within 0.5 %)
+comes with the LNA schematic.
+
+2.9 Finding 9, follower bias and enable switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** An sg13_lv_nmos follower as the beta helper stacks its Vgs
+on Qref's Vbe, so the reference resistor is left with almost nothing at low
+supply and cold. Every series position of an enable switch fails as well.
+
+**Fix.** Qref is a plain diode fed by R_ref, and the NMOS shunts Qref's node
+to ground when PD is high.
+
+**Test.** Own rows at every corner, supply and temperature hold Q1's current
+and Vce in the enabled state, and an op_off bench holds Q1's collector
+current under 10 uA with PD high. Not built yet, comes with the bias core.
+
+2.10 Finding 10, gain against stability
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The first budget took MSG as 20 log of the ratio of S21 to
+S12, and the stabilising elements of the plan sat behind C_dec, where the
+device does not see them at 24 GHz.
+
+**Fix.** A shunt R-C at the collector, and an S21 budget from MAG at the
+chosen K at tt and slow.
+
+**Test.** The k_min and S21 rows at every corner, supply and temperature,
+with the three supply leads. Not built yet, comes with the LNA schematic.
+
+2.11 Finding 11, bias budget figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** An R_feed sized on the cold case left the hot case at the
+slow corner and 1.65 V above 1.4 V, and Q1's current spans about 0.6 to 1.8
+times its tt value.
+
+**Fix.** Vce is taken as the largest value over every temperature at
+1.65 V, and the current budget uses the wider span.
+
+**Test.** The vce_max own row at every supply and temperature. Not built
+yet, comes with the LNA schematic.
+
+2.12 Finding 12, the line model's outside check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The model's L lay 16 to 41 % above scikit-rf's CPW media,
+and nothing told which was right. The line C from Magic is also uncertain,
+because the gap fill over TopMetal2 is not known.
+
+**Fix.** A two-dimensional field solution of each plain cross-section on the
+kit's ITF stack is the second simulation of L and C (Venstrip line model,
+Section 5).
+
+**Test.** test_inductance_agrees_with_field_solution holds the model's L
+within 5 % of the field solution for every plain cross-section (+2.6, +4.2
+and +3.5 % in the run of 2026-12-25, with scikit-rf 10 to 27 % below). The
+solver itself is held by test_field: a wide parallel plate and two
+dielectrics in series against the hand formula within 2 %, a zero-thickness
+CPW in vacuum against 4 eps0 K(k)/K(k') within 1.5 %, a halved grid within
+1 %, and a missing or garbled ITF file or an unknown layer failing. The line
+model datasheet gives Magic's C against the field solution for both gap
+fills (Magic 3 to 11 % below it with the gaps filled, 1 to 8 % above it
+with them empty). The LNA rows with every line's C raised by 17 % come with the LNA
+schematic.
+
+----------
+3 Cases
+----------
+
+3.1 Case 1, a short across a line passes every check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A wire that bypasses a line between two nodes of the same net, such as the
+emitter wire touching the grounded ring beside TL_e, is invisible to the
+kit's LVS, because a line is a wire there. A line LVS that measures only the
+drawn geometry, and an annotator that places terminals from the generator's
+map, would both pass it. The line LVS must therefore cut every line's signal
+in a copy of the GDS, extract the connectivity, and require each piece to
+join exactly the device terminals and pads that the map gives for that node.
+No simulation was run, because neither the LNA layout nor the line LVS is
+built. The rule stands in the plan (Venstrip architecture, Section 6) and in
+the pending row of the LNA cell.
+
+3.2 Case 2, the bias starves at 1.35 V and -40 degC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower bias was run with the kit's models (bias_follower.sp in
+benches/review, run by run_review.sh on 2026-12-25). With R_ref sized for
+4.0 mA in Q1 at tt, Q1 carried 0.61 mA at the typical process, 1.35 V and
+-40 degC with a 2 um follower, 1.24 mA with a 10 um one, and 0.15 mA at the
+slow process there. The diode bias of the changed plan (bias_diode.sp in the
+same run, R_ref for 0.75 mA in Qref) gave 2.5 to 3.9 mA at 1.35 V over every
+process and temperature. The bias core, its rows at every supply and
+temperature and the rule that no MOS Vgs is stacked on a Vbe come with the
+bias core, and the case stands in its pending row.
+
+3.3 Case 3, bends, tees and pads without series L or R
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A bend modelled as a capacitance at one node has no length. By hand, a
+40 um centre line of cpw_w180 at the model's 0.68 nH/mm is 27 pH, or 4.1 ohm
+at 24 GHz, and four such pieces in the input path add about 16 ohm in
+series. That alone turns a perfect 50 ohm match into an S11 of about
+-16 dB, and on top of a -12 dB match it can reach about -8 dB, past the
+-10 dB row. Each bend, tee arm and pad feed must therefore be a short series
+R-L from its centre-line length, in the schematic and in the annotated
+netlist. No simulation was run, because no bend or tee is built yet. The
+rule stands in the plan (Venstrip architecture, Section 6, step 5) and in
+the pending row of the LNA cell.
+
+3.4 Case 4, Vce is highest at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The diode bias with R_feed (an rppd) sized for Vce = 1.40 V at fast_cold was
+run at every process corner and at 1.65 V from -40 to 85 degC
+(bias_diode.sp, 2026-12-25). Vce was 1.400 V at fast_cold, 1.443 V at tt and
+85 degC, and 1.477 V at the slow process and 85 degC, where Q1's base
+current was still positive (12.5 uA). The fast corner has the highest
+current and so the lowest Vce, and every other corner at 1.65 V lies above
+1.4 V. R_feed must be sized at the slow corner, 1.65 V and 85 degC, and the
+vce_max own rows hold every corner at every supply and temperature. These
+come with the LNA schematic, and the case stands in the pending rows of
+vce_max and of the crossings.
+
+3.5 Case 5, no shield loss in the slow-wave model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model credits the shield strips with their capacitance and none of
+their eddy-current and charging-current loss, so a long-strip shield would
+look better than it is, and the q bench's second simulation uses the same
+ladder. The q_ratio now measured is 0.96 to 0.98, far under 1.5, so it
+cannot pass falsely yet. The strip loss in R(f) comes with the strip-loss
+work of step 3, and until then the pending row venstrip:stretch:q_ratio
+names the figure as an upper bound.

@@ -10,8 +10,10 @@ Every line cross-section of the library is modelled by its resistance,
 inductance, conductance and capacitance per unit length, and every line is
 simulated as an ngspice ladder of that model. The capacitance comes from
 Magic's extraction of the drawn cells, the inductance from conformal mapping,
-and the resistance from the TopMetal2 sheet resistance of the corner. The
-code is in ``venstrip/lines``.
+and the resistance from the TopMetal2 sheet resistance of the corner. A
+two-dimensional field solution of the plain cross-sections on the kit's
+stack is the second simulation of L and C. The code is in
+``venstrip/lines``.
 
 --------
 1 Model
@@ -122,8 +124,11 @@ same conformal mapping, eps_si = 11.9 and sigma = 2 S/m (the process
 specification's nominal 50 ohm cm). The path runs from the signal through
 its oxide capacitance, the silicon branch and the grounds' oxide capacitance
 to ground. The process specification gives no loss tangent for the oxide,
-so 1e-3 is assumed and placed as a conductance set at 24 GHz on each oxide
-capacitance.
+so 1e-3 is assumed. Each oxide capacitance C carries its loss as a resistor
+in series, R = tan delta / (omega0 C) with omega0 at 24 GHz, so no line
+conducts at DC. A resistor in parallel gives the same loss at 24 GHz but
+puts about 19 uS per mm of line from the signal to ground at DC, which on
+the LNA's base net would take a large part of Q1's bias current.
 
 1.5 Ladder
 ~~~~~~~~~~
@@ -138,13 +143,19 @@ deviation of the network from Z_int over the band, is written in the
 subcircuit's first line and printed by every line bench. It lay between
 0.14 and 0.73 % in the sign-off run of section 2.
 
+The silicon nodes of the substrate branch lie between two oxide
+capacitors, so each is tied to gnd through 1 Tohm, which gives ngspice an
+operating point and lies far above the silicon branch's impedance at
+10 MHz. No port of a ladder has a DC path to gnd.
+
 ------------------
 2 Line figures
 ------------------
 
 The figures below were printed by the line benches in ``make signoff`` on
-this tree (signoff 1.6c, 2026-12-25), at 24 GHz and the tt corner. Q is
-given at all three corners. Each line bench simulates the ladder's
+this tree, with the oxide loss in series (signoff 1.6c, 2026-12-25), at
+24 GHz and the tt corner. Q is given at all three corners. They agree with
+the run before the oxide loss was moved to the digits shown. Each line bench simulates the ladder's
 S-parameters and takes Z0 and the propagation constant from its ABCD matrix.
 
 ================ ======= ======= ====== ========= ===== ===== ===== =====
@@ -195,7 +206,9 @@ but 3.89 fF to the substrate, so the strips hold the substrate's potential
 rather than the grounds', and the shield adds capacitance without taking the
 signal's field off the lossy silicon. Strips on TopMetal1, 2.8 um below
 TopMetal2, are the next cross-section to try. They must be at least 1.64 um
-long (TM1.a).
+long (TM1.a). The model does not yet hold the strips' own loss, so the
+ratio above is higher than the drawn line would give. The row stands in
+``signoff/pending`` as venstrip:stretch:q_ratio with its best figure.
 
 ---------
 4 Checks
@@ -222,10 +235,93 @@ ladder S-parameters, 1 to 40 GHz        analytic ABCD of the same RLGC line:
                                         beta within 1 % (test_line_model)
 Q from the ladder's S-parameters        beta / (2 alpha) of the analytic line
                                         within 1 % (test_line_model)
+alpha, eps_eff, Z0 and vp/c printed     alpha = beta / (2 Q) times 20 / ln 10 by
+by the bench                            hand within 0.1 %, eps_eff = c^2 L C and
+                                        Z0 = sqrt(L / C) from the series and shunt
+                                        branches within 1 % (test_line_model)
+Foster fit error printed by the bench   the network summed by hand from the first
+                                        section's element values (test_line_model)
+DC resistance of every ladder           ngspice .op from each port, above 1 Tohm
+                                        for all 12 cells, while the ladder with
+                                        parallel oxide loss stays under 10 Mohm
+                                        (test_line_model)
+oxide loss in series                    the same ladder with parallel loss, every
+                                        S-parameter at 24 GHz within 0.01, three
+                                        cells (test_line_model)
+field solution                          parallel plate and two dielectrics in
+                                        series within 2 %, zero-thickness CPW in
+                                        vacuum against 4 eps0 K(k)/K(k') within
+                                        1.5 %, halved grid within 1 % (test_field)
+L of every plain cross-section          field solution within 5 % (test_line_model)
 ======================================= ==========================================
 
+------------------
+5 Field solution
+------------------
+
+``venstrip.lines.field`` solves Laplace's equation in the cross-section by
+finite volumes on a graded rectangular grid with scipy.sparse. The grid
+steps are finest at the conductor edges (1/48 of the smallest conductor
+feature) and grow with the distance from them, and the box reaches twelve
+times the conductors' span beyond them, where the normal field is zero.
+Heights, thicknesses and permittivities are read from the kit's typical
+ITF stack (``libs.tech/parasitics/itf/sg13g2_typ.itf``). The substrate node
+is the plane under the lowest layer of the stack, the trench layer. The
+solution gives the pair capacitances per unit length between signal,
+grounds and substrate, the air capacitance with every dielectric and the
+substrate removed (L = mu0 eps0 / C_air), and the potential on the grid.
+One cross-section takes about 2 s.
+
+The ITF fills the gaps up to the top of TopMetal2 with oxide. The second
+fill leaves them empty from the bottom of TopMetal2 to its top, with the
+passivation above as the ITF gives it. The drawn line is expected to lie
+between the two.
+
+The model's L is compared with the field solution in the table below. The
+figures were printed by ``python -m venstrip.lines.summary`` on this tree
+(2026-12-25), with L in nH/mm and the differences taken against the field
+solution.
+
+=========== ======= ======= ======= ======= ===========
+Cross-      L       L       dL (%)  L       dL skrf (%)
+section     model   field           skrf
+=========== ======= ======= ======= ======= ===========
+cpw_w90     0.2828  0.2755  +2.6    0.2008  -27.1
+cpw_w180    0.6808  0.6536  +4.2    0.5858  -10.4
+cpw_w170    0.5806  0.5610  +3.5    0.4981  -11.2
+=========== ======= ======= ======= ======= ===========
+
+A test holds the model's L within 5 % of the field solution for every plain
+cross-section. At zero thickness the two agree within 0.9 % for 20/55/25 um
+(test_field holds 1.5 %), so
+the difference lies in the model's thickness term, which adds only the
+parallel-plate capacitance of the facing sidewalls.
+
+The signal capacitance per unit length (to ground and substrate together)
+of Magic's raised-halo extraction is compared with the field solution for
+both fills in the next table, from the same run. C is in fF/um, and dC is
+Magic's deviation from the field solution.
+
+=========== ======= ======= ======= ======= ======= ======= ======= =======
+Cross-      C       C field dC (%)  C field dC (%)  S-GND   S-GND   S-GND
+section     Magic   top             bottom          Magic   top     bottom
+=========== ======= ======= ======= ======= ======= ======= ======= =======
+cpw_w90     0.1807  0.2027  -10.9   0.1788  +1.0    0.0484  0.0655  0.0433
+cpw_w180    0.1241  0.1278  -2.9    0.1155  +7.5    0.0080  0.0028  0.0024
+cpw_w170    0.1559  0.1610  -3.2    0.1488  +4.8    0.0097  0.0046  0.0038
+=========== ======= ======= ======= ======= ======= ======= ======= =======
+
+With the gaps filled to the top, the field solution gives 3 to 12 % more
+signal capacitance than Magic, most for the 7.5 um gap, whose sidewalls
+face each other through oxide. With the gaps empty, it gives 1 to 7 % less.
+Magic puts more of the wide-gap lines' capacitance between signal and
+ground and less to the substrate than the field solution does. The ladders
+keep Magic's values. The LNA rows will also be held with every line's C
+raised by 17 % (Venstrip architecture, Section 2), which covers the filled
+case, and those rows come with the LNA.
+
 ---------------------------
-5 Comparison with scikit-rf
+6 Comparison with scikit-rf
 ---------------------------
 
 The plain CPW cross-sections were compared with scikit-rf's CPW media
@@ -248,20 +344,19 @@ cpw_w170    0.5806  0.5208      0.4981 +16.5   98.1     86.5    +13.5
 
 Agreement on L within 5 % was expected, and none of the three meets it.
 Each stays in the tests as a listed miss (venstrip:miss:skrf_l_cpw_w90,
-skrf_l_cpw_w180 and skrf_l_cpw_w170 in signoff/pending). Magic's lateral
-capacitance is not the cause, because L does not depend on the extraction.
-Two differences in the models account for the gap. The finite grounds of
-the model add 7 to 11 % (the column with wg = inf). The rest is the
-thickness correction. scikit-rf widens the signal by Gupta's
-Delta = 1.25 t / pi (1 + ln(4 pi W / t)), which is 7.2 um for the 35 um
-signal of cpw_w90 and nearly closes its 7.5 um gap, while the model adds
-only the sidewall capacitance. For the 45 and 55 um gaps the two thickness
-corrections differ by 5 %. Gupta's correction is meant for conductors much
-thinner than the gap, and t/S is 0.4 for cpw_w90. The Z0 differences follow
-from those in L, since both sides take the same permittivity.
+skrf_l_cpw_w180 and skrf_l_cpw_w170 in signoff/pending). The field solution
+of section 5 settles the side. The model lies 2.6 to 4.2 % above it, and
+scikit-rf 10 to 27 % below, so the misses lie in scikit-rf's CPW media and
+not in the model. Two of its assumptions account for them. It has infinite
+grounds, which alone lowers L by 7 to 11 % (the column with wg = inf). It
+also widens the signal by Gupta's Delta = 1.25 t / pi (1 + ln(4 pi W / t)),
+which is 7.2 um for the 35 um signal of cpw_w90 and nearly closes its
+7.5 um gap. Gupta's correction is meant for conductors much thinner than
+the gap, and t/S is 0.4 for cpw_w90. The Z0 differences follow from those
+in L, since both sides take the same permittivity.
 
 ----------------
-6 Not modelled
+7 Not modelled
 ----------------
 
 The model leaves out the eddy currents in the shield strips and in the

@@ -11,7 +11,9 @@ GDS and LEF.
 
 The line cells and the line model are built and signed off. Each line is
 modelled by its R, L, G and C per unit length, with C from Magic's extraction,
-and simulated as an ngspice ladder at every corner. The LNA and its active
+and simulated as an ngspice ladder at every corner. A two-dimensional field
+solution of each plain cross-section on the kit's ITF stack, written with
+scipy.sparse, is the second simulation of L and C. The LNA and its active
 cells are not built yet, and `signoff/pending` lists each open item.
 
 ## Set-up
@@ -51,8 +53,9 @@ The folders are listed below.
 | folder | content |
 |---|---|
 | `venstrip/cells/` | layout generators and the Magic run |
-| `venstrip/lines/` | line model, characterisation, ladder and line benches |
+| `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
 | `venstrip/rules/` | the strip count |
+| `benches/review/` | ngspice probes of the bias cases of the plan's review, with the kit's models |
 | `design/` | cell sizes (`rflib.toml`) and the generated capacitance table (`line_capacitance.toml`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
