@@ -145,7 +145,7 @@ subcircuit's first line and printed by every line bench. It lay between
 
 The silicon nodes of the substrate branch lie between two oxide
 capacitors, so each is tied to gnd through 1 Tohm, which gives ngspice an
-operating point and lies far above the silicon branch's impedance at
+operating point and lies far above the impedance of those capacitors at
 10 MHz. No port of a ladder has a DC path to gnd.
 
 ------------------

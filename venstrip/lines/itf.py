@@ -56,10 +56,6 @@ class Stack:
                            f"{', '.join(self.conductors)}")
         return self.conductors[name]
 
-    @property
-    def top(self):
-        return self.dielectrics[-1].top
-
 
 def default_path(environ=None):
     environ = os.environ if environ is None else environ
@@ -83,14 +79,14 @@ def settings(body, where):
     return found
 
 
-def number(found, key, where, positive=True):
+def number(found, key, where):
     if key not in found:
         raise ItfError(f"{where}: {key} is missing")
     try:
         value = float(found[key])
     except ValueError:
         raise ItfError(f"{where}: {key}={found[key]} is not a number") from None
-    if not math.isfinite(value) or (positive and value <= 0):
+    if not math.isfinite(value) or value <= 0:
         raise ItfError(f"{where}: {key}={found[key]} must be positive")
     return value
 
@@ -110,7 +106,7 @@ def read(path=None):
     text = "\n".join(line.split("$")[0] for line in text.splitlines())
 
     # Whatever the entry patterns leave behind is unparsed.
-    entries = [(match.group(1), match.group(2), match.group(3), text.count("\n", 0, match.start()) + 1)
+    entries = [(*match.groups(), text.count("\n", 0, match.start()) + 1)
                for match in ENTRY.finditer(text)]
     rest = TECHNOLOGY.sub(" ", ENTRY.sub(lambda match: "\n" * match.group(0).count("\n"), text))
     for line_number, line in enumerate(rest.splitlines(), 1):

@@ -7,7 +7,7 @@ from venstrip.lines import model, resistance
 FIT_BRANCHES = 4
 
 # The silicon nodes lie between oxide capacitors, so each is held at 0 V at
-# DC through a resistor far above the silicon branch's impedance at 10 MHz.
+# DC through a resistor far above those capacitors' impedance at 10 MHz.
 SILICON_REFERENCE = 1e12       # ohm
 
 
