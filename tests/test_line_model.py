@@ -11,7 +11,7 @@ from scipy.constants import c as LIGHT
 
 from conftest import CASES, ROOT
 from venstrip.lines import (bench, characterise, field, ladder, library, model, qbench,
-                            sparams, summary)
+                            resistance, sparams, summary)
 
 TABLE = ROOT / "design" / "line_capacitance.toml"
 DESIGN = ROOT / "design" / "rflib.toml"
@@ -117,7 +117,7 @@ def test_fit_error_by_hand(tmp_path):
     text, foster = ladder.subckt("tl", typical, length)
     values = {row.split()[0]: float(row.split()[3]) for row in text.splitlines()
               if re.match(r"[RL]0_\d ", row)}
-    frequencies = np.geomspace(10e6, 60e9, 241)
+    frequencies = resistance.fit_frequencies()
     omega = 2 * math.pi * frequencies
     step = length / typical.sections(length)
     summed = values.get("R0_0", 0.0) + 1j * omega * (values["L0_0"] - typical.inductance * step)
@@ -192,11 +192,12 @@ def test_parallel_form_leaks_at_dc(tmp_path):
 @pytest.mark.parametrize("cell", ["swcpw_w180_l250", "cpw_w90_l500", "swcpw_w45_l250"])
 def test_series_loss_keeps_s_at_24_ghz(tmp_path, cell):
     typical, length = line(cell)
-    text, foster = ladder.subckt("tl", typical, length)
+    text, _ = ladder.subckt("tl", typical, length)
+    first = parallel_form(text)
     _, series = sparams.run(sparams.deck("series", [], text, "tl", [24e9]), tmp_path, "series")
-    _, parallel = sparams.run(sparams.deck("parallel", [], parallel_form(text), "tl", [24e9]),
+    _, parallel = sparams.run(sparams.deck("parallel", [], first, "tl", [24e9]),
                               tmp_path, "parallel")
-    assert parallel_form(text).count("\nR") == text.count("\nR")
+    assert first.count("\nR") == text.count("\nR")
     assert np.max(np.abs(series - parallel)) < 0.01
 
 
