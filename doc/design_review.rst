@@ -59,7 +59,7 @@ table below.
 
 The step numbers are those of the order of work (Venstrip architecture,
 Section 9). Steps 1 and 2 are built, and step 3 is built as far as the field
-solution and the DC-free ladder.
+solution, the DC-free ladder, the strip loss and the TopMetal1 strips.
 
 The cases of the second reading and their state are listed in the next
 table. Every case held for the plan as it then stood, and the plan was
@@ -79,8 +79,9 @@ changed for each.
 | 4    | Vce is sized at the fast corner but is highest    | not built yet | vce_max own rows, step 6; lna24:spec:vce_max and     |
 |      | at the slow one                                   |               | venstrip:corners:crossings                           |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
-| 5    | The slow-wave model has no shield loss, so        | not built yet | strip loss in R(f), step 3; venstrip:stretch:q_ratio |
-|      | q_ratio can pass falsely                          |               |                                                      |
+| 5    | The slow-wave model has no shield loss, so        | built         | strip eddy and charging loss in R(f), step 3         |
+|      | q_ratio can pass falsely                          |               | (line model datasheet, Section 1.4); q_ratio 1.180   |
+|      |                                                   |               | to 1.263 with it, venstrip:stretch:q_ratio           |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 
 ------------
@@ -364,10 +365,23 @@ vce_max and of the crossings.
 3.5 Case 5, no shield loss in the slow-wave model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The model credits the shield strips with their capacitance and none of
+The model credited the shield strips with their capacitance and none of
 their eddy-current and charging-current loss, so a long-strip shield would
-look better than it is, and the q bench's second simulation uses the same
-ladder. The q_ratio now measured is 0.96 to 0.98, far under 1.5, so it
-cannot pass falsely yet. The strip loss in R(f) comes with the strip-loss
-work of step 3, and until then the pending row venstrip:stretch:q_ratio
-names the figure as an upper bound.
+have looked better than it is, and the q bench's second simulation used the
+same ladder.
+
+**Fix.** Built. ``venstrip.lines.strips`` computes both losses from the
+field solution with the ITF's conductivity and thickness, and they enter
+the series branch of every slow-wave ladder (Venstrip line model,
+Section 1.4). The line benches print Q with and without them.
+
+**Test.** test_strips holds each loss against a hand evaluation (the
+normal-field and axial-field eddy loss of one strip within 10 %, the
+skin-limited loss of a thick bar within 10 %, the charging loss against
+I^2 R), the loss rising with SL at fixed coverage, and a strip layer that
+the ITF does not hold failing. In the sign-off run the TopMetal1 strips lose
+400 to 911 ohm/m to eddy currents at 24 GHz, which takes Q of
+swcpw_tm1_w170_l250 from 21.1 to 18.4 at tt, and q_ratio is 1.180 to 1.263
+with the loss in. Without it the same bench would give about 1.41, so the
+case held: the stretch row would have been reported far closer to its
+bar than the line is.

@@ -27,10 +27,14 @@ rounded down, so at least SS/2 is left at each end and abutted cells keep
 the spacing.
 
 The cross-sections of this release are listed in the table below. The
-slow-wave rows are the W = 45, 90 and 180 um rows of Table I of the High-Q
-Slow-Wave Coplanar Waveguides paper, cpw_w90 is the plain CPW row of its
-Table III, cpw_w180 is swcpw_w180 without strips, and cpw_w170 is the plain
-CPW that the line model sizes to the impedance of swcpw_w180. Each is drawn
+Metal5 slow-wave rows are the W = 45, 90 and 180 um rows of Table I of the
+High-Q Slow-Wave Coplanar Waveguides paper, cpw_w90 is the plain CPW row of
+its Table III, cpw_w180 is swcpw_w180 without strips, and cpw_w170 is the
+plain CPW that the line model sizes to the impedance of swcpw_w180.
+swcpw_tm1_w180 is the cross-section of swcpw_w180 over TopMetal1 strips,
+swcpw_tm1_w170 a TopMetal1 cross-section sized by the model toward 40 ohm,
+and cpw_w130 and cpw_w204 the plain CPWs sized to their impedances (the
+line model datasheet, Section 3). Each is drawn
 250 um long, the paper's length, and 500 um long, and the two lengths give
 the capacitance per unit length (the line model datasheet, Section 1.1). A
 cell is named after its cross-section and length (swcpw_w180_l500).
@@ -45,6 +49,12 @@ swcpw_w45    swcpw   10/7.5/10  45     1/3       Metal5    62/125   no
 cpw_w90      cpw     35/7.5/20  90                                  yes
 cpw_w180     cpw     20/55/25   180                                 no
 cpw_w170     cpw     30/45/25   170                                 no
+swcpw_tm1_   swcpw   20/55/25   180    1.64/3.36 TopMetal1 50/100   no
+w180
+swcpw_tm1_   swcpw   70/25/25   170    1.64/5    TopMetal1 37/75    yes
+w170
+cpw_w130     cpw     40/20/25   130                                 yes
+cpw_w204     cpw     140/7/25   204                                 yes
 ============ ======= ========== ====== ========= ========= ======== ======
 
 1.1 Layers
@@ -130,6 +140,18 @@ cpw_w180_l250     45000     107.70      33.00
 cpw_w180_l500     90000     211.04      64.75
 cpw_w170_l250     42500     116.41      41.71
 cpw_w170_l500     85000     227.83      81.54
+swcpw_tm1_w180_   45000     917.51      75.35
+l250
+swcpw_tm1_w180_   90000     1829.10     149.55
+l500
+swcpw_tm1_w170_   42500     803.91      167.56
+l250
+swcpw_tm1_w170_   85000     1614.03     332.34
+l500
+cpw_w130_l250     32500     125.63      50.93
+cpw_w130_l500     65000     245.65      99.36
+cpw_w204_l250     51000     204.29      140.96
+cpw_w204_l500     102000    396.73      273.18
 ================= ========= =========== ==========
 
 The line bench computes C at S twice, once by ngspice at 1 GHz on the
@@ -145,8 +167,10 @@ raised side halo.
 
 The strip count reads each slow-wave GDS, counts the strips on the strip
 layer that cross the whole signal and compares the count with the one that
-the cell's parameters give. It found 62 of 62 strips in each 250 um
-slow-wave cell and 125 of 125 in each 500 um one in this run. Its fault,
+the cell's parameters give. It found 62 of 62 strips in each 250 um Metal5
+cell and 125 of 125 in each 500 um one in this run, and on TopMetal1 50 of
+50 and 100 of 100 for swcpw_tm1_w180 and 37 of 37 and 75 of 75 for
+swcpw_tm1_w170. Its fault,
 strips_removed, builds the cells with a generator that draws no strips, and
 the faults check of the same run showed it caught. Each line bench also
 counts the floating strips of the extraction, and an own row holds the

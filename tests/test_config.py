@@ -53,6 +53,30 @@ def test_impedance_rows_follow_the_table(monkeypatch):
         assert row["figure"] == f"line_{name}.z0_ohm"
 
 
+def q_pairs():
+    """{bench name: (slow cell, plain cell)} of every q bench."""
+    pairs = {}
+    for bench in load("signoff/rflib.toml")["bench"]:
+        words = bench["command"].split()
+        if "venstrip.lines.qbench" in words:
+            pairs[bench["name"]] = tuple(words[-2:])
+    return pairs
+
+
+def test_q_bench_holds_the_best_pair(monkeypatch):
+    # The bench q, which the locked row q_ratio reads, compares the pair of
+    # the highest ratio in the line model, and every pair has equal Z0.
+    monkeypatch.chdir(ROOT)
+    ratios = {}
+    for name, (slow, plain) in q_pairs().items():
+        slow_line = summary.line(library.section(slow)).figures(24e9)
+        plain_line = summary.line(library.section(plain)).figures(24e9)
+        assert abs(plain_line["z0_ohm"] / slow_line["z0_ohm"] - 1) < 0.02
+        ratios[name] = slow_line["q"] / plain_line["q"]
+    assert len(ratios) == 3
+    assert max(ratios, key=ratios.get) == "q"
+
+
 def test_fault_patches_apply(tmp_path):
     for fault in load("signoff/rflib.toml")["fault"]:
         patch = ROOT / fault["patch"]

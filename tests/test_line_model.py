@@ -2,6 +2,7 @@
 # test_line_model.py    RLGC model, ladder and line benches
 # ============================================================================
 
+import functools
 import math
 import re
 
@@ -17,10 +18,17 @@ TABLE = ROOT / "design" / "line_capacitance.toml"
 DESIGN = ROOT / "design" / "rflib.toml"
 
 
+@functools.lru_cache(maxsize=None)
+def strip_loss(cell):
+    return library.strip_loss(cell, DESIGN)
+
+
 def line(cell, corner="typ", temp_c=27.0):
+    """The model of a cell at a corner, with its strip loss if it has strips."""
     _, length, geometry = library.design_cell(cell, DESIGN)
     entry = library.section(cell, TABLE)
-    return model.Line.at_corner(geometry, library.capacitance(entry), corner, temp_c), length
+    return model.Line.at_corner(geometry, library.capacitance(entry), corner, temp_c,
+                                strip_loss(cell)), length
 
 
 # ----------------------------------------------------------------------------
@@ -398,12 +406,14 @@ def test_extraction_without_signoff_fails(tmp_path, monkeypatch):
 # ----------------------------------------------------------------------------
 # scikit-rf
 # ----------------------------------------------------------------------------
-# Agreement on L within 5 % is expected. The three plain cross-sections miss
-# it, each listed in signoff/pending with its analysis.
+# Agreement on L within 5 % is expected. Four plain cross-sections miss it,
+# each listed in signoff/pending with its analysis. scikit-rf gives no value
+# for cpw_w204 (test_skrf_compare).
 
 MISSES = {"cpw_w90_l250": "venstrip:miss:skrf_l_cpw_w90",
           "cpw_w180_l250": "venstrip:miss:skrf_l_cpw_w180",
-          "cpw_w170_l250": "venstrip:miss:skrf_l_cpw_w170"}
+          "cpw_w170_l250": "venstrip:miss:skrf_l_cpw_w170",
+          "cpw_w130_l250": "venstrip:miss:skrf_l_cpw_w130"}
 
 
 @pytest.mark.parametrize("cell", [pytest.param(cell, marks=pytest.mark.xfail(strict=True, reason=row))

@@ -53,3 +53,10 @@ def test_bad_input(changes):
                  "frequency": FREQUENCY, "c_per_m": 1e-10, "metal_backside": False}
     with pytest.raises(ValueError):
         compare(**{**arguments, **changes})
+
+
+def test_gap_closed_by_widening_fails():
+    # cpw_w204: Gupta's widening of a 140 um signal, 3 um thick, exceeds the
+    # 7 um gap, and scikit-rf's impedance is not a number.
+    with pytest.raises(ValueError, match="no finite Z0"):
+        skrf_line(140 * UM, 7 * UM, 3 * UM, EPS_SI, DEEP, FREQUENCY, False)

@@ -109,8 +109,14 @@ def main(argv=None):
 
         _, length, geometry = library.design_cell(args.cell)
         capacitance = cell_capacitance(network, length, library.section(args.cell))
-        line = model.Line.at_corner(geometry, capacitance, corner, temp_c)
+        loss = library.strip_loss(args.cell)
+        line = model.Line.at_corner(geometry, capacitance, corner, temp_c, loss)
         figures = ladder_figures(f"tl_{args.cell}", line, length, header, folder)
+        if loss is not None:
+            # the same ladder without the strip loss, for the datasheet
+            bare = ladder_figures(f"tl_{args.cell}_bare", line.without_strip_loss(), length,
+                                  header, folder)
+            figures["q_without_strip_loss"] = bare["q"]
     except (BenchError, NetlistError, library.LibraryError, sparams.SimulationError,
             ValueError) as error:
         print(f"line bench failed: {error}", file=sys.stderr)

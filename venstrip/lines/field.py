@@ -59,6 +59,7 @@ class Solution:
     x: np.ndarray              # m
     z: np.ndarray
     potentials: dict = dataclass_field(repr=False)   # terminal: (nz, nx) array, V
+    charges: dict = dataclass_field(repr=False, default_factory=dict)  # same, C/m per node
 
     def index(self, terminal):
         if terminal not in self.terminals:
@@ -236,7 +237,7 @@ def solve(boxes, layers=(), substrate=None, halvings=0):
 
     # One solve per terminal; the charges come out of the full matrix.
     maxwell = np.zeros((len(terminals), len(terminals)))
-    potentials = {}
+    potentials, charges = {}, {}
     for column, name in enumerate(terminals):
         potential = nodes[name].ravel().astype(float)
         potential[free] = factor.solve(-(coupling @ potential[fixed]))
@@ -244,8 +245,9 @@ def solve(boxes, layers=(), substrate=None, halvings=0):
         for row, other in enumerate(terminals):
             maxwell[row, column] = charge[nodes[other].ravel()].sum() * epsilon_0
         potentials[name] = potential.reshape(len(z), len(x))
+        charges[name] = (charge * epsilon_0).reshape(len(z), len(x))
     maxwell = (maxwell + maxwell.T) / 2
-    return Solution(terminals, maxwell, x, z, potentials)
+    return Solution(terminals, maxwell, x, z, potentials, charges)
 
 
 # ----------------------------------------------------------------------------

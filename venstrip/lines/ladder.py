@@ -18,7 +18,8 @@ def value(number):
 def fit(line):
     """Foster fit of the line's internal impedance per unit length."""
     frequencies = resistance.fit_frequencies()
-    return resistance.fit_foster(frequencies, line.internal(frequencies), FIT_BRANCHES)
+    return resistance.fit_foster(frequencies, line.internal(frequencies), FIT_BRANCHES,
+                                 negative_inductance=line.strips is not None)
 
 
 def oxide(name, node, other, farad):
@@ -39,6 +40,9 @@ def subckt(name, line, length, foster=None):
     the two ends and whole inside.
     """
     foster = foster or fit(line)
+    if not foster.l0 + line.inductance > 0:
+        raise ValueError(f"{name}: the series inductance {foster.l0 + line.inductance!r} H/m "
+                         f"is not positive")
     count = line.sections(length)
     step = length / count
     silicon_c, silicon_g = line.silicon

@@ -6,7 +6,8 @@ import tomllib
 from pathlib import Path
 
 from venstrip.cells.build import cell_params, read_design
-from venstrip.lines import model
+from venstrip.cells.swcpw import DEFAULT_STRIP_LAYER
+from venstrip.lines import model, strips
 
 DESIGN = Path("design/rflib.toml")
 TABLE = Path("design/line_capacitance.toml")
@@ -27,6 +28,28 @@ def design_cell(name, design=DESIGN):
                                       float(params["ground_width"]) * 1e-6)
             return kind, float(params["length"]) * 1e-6, geometry
     raise LibraryError(f"no cell {name} in {design}")
+
+
+def design_shield(name, design=DESIGN):
+    """The Shield of a slow-wave cell, or None for a plain CPW."""
+    for entry in read_design(design):
+        cell, kind, params = cell_params(entry)
+        if cell == name:
+            if kind != "swcpw":
+                return None
+            return strips.Shield(params.get("strip_layer", DEFAULT_STRIP_LAYER),
+                                 float(params["strip_length"]) * 1e-6,
+                                 float(params["strip_spacing"]) * 1e-6)
+    raise LibraryError(f"no cell {name} in {design}")
+
+
+def strip_loss(name, design=DESIGN, stack=None):
+    """The StripLoss of cell NAME from the field solution, or None for a plain CPW."""
+    shield = design_shield(name, design)
+    if shield is None:
+        return None
+    _, _, g = design_cell(name, design)
+    return strips.strip_loss(g.signal_width, g.gap, g.ground_width, shield, stack)
 
 
 def section(name, table=TABLE):

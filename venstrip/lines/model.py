@@ -3,7 +3,7 @@
 # ============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.constants import c as LIGHT, epsilon_0
@@ -51,11 +51,15 @@ class Line:
     capacitance: Capacitance
     sheet: float                         # ohm/sq at the corner and temperature
     width_delta: float                   # m, on every conductor
+    strips: object = None                # strips.StripLoss of a slow-wave line, or None
 
     @classmethod
-    def at_corner(cls, geometry, capacitance, corner, temp_c):
+    def at_corner(cls, geometry, capacitance, corner, temp_c, strips=None):
         return cls(geometry, capacitance, resistance.sheet_resistance(corner, temp_c),
-                   resistance.width_delta(corner))
+                   resistance.width_delta(corner), strips)
+
+    def without_strip_loss(self):
+        return replace(self, strips=None)
 
     # ------------------------------------------------------------------------
     # Series branch
@@ -66,10 +70,20 @@ class Line:
         g = self.geometry
         return conformal.inductance(g.signal_width, g.gap, g.ground_width, g.thickness)
 
-    def internal(self, frequency):
+    def conductor(self, frequency):
+        """Internal impedance of the TopMetal2 signal and grounds, ohm/m."""
         g = self.geometry
         return resistance.internal_impedance(frequency, g.signal_width, g.gap, g.ground_width,
                                              self.sheet, self.width_delta)
+
+    def internal(self, frequency):
+        """The conductors' internal impedance plus the strip loss, ohm/m."""
+        own = self.conductor(frequency)
+        if self.strips is None:
+            return own
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        z0 = np.sqrt((1j * omega * self.inductance + own) / self.shunt(frequency))
+        return own + self.strips.impedance(frequency, z0)
 
     def series(self, frequency):
         omega = 2 * np.pi * np.asarray(frequency, dtype=float)

@@ -5,7 +5,8 @@
 
 Run by signoff as a command bench with cell = SLOW_CELL. Only the slow-wave
 cell is in the bench's netlist, so the plain CPW takes its capacitance from
-the characterised table. Both ladders have SLOW_CELL's length."""
+the characterised table. Both ladders have SLOW_CELL's length, and the
+slow-wave one carries its strip loss."""
 
 import argparse
 import sys
@@ -34,7 +35,8 @@ def main(argv=None):
         network = extracted.read_subckt(netlist, args.slow)
         slow_capacitance = bench.cell_capacitance(network, length, library.section(args.slow))
         plain_capacitance = library.capacitance(library.section(args.plain))
-        lines = {"slow": model.Line.at_corner(slow_geometry, slow_capacitance, corner, temp_c),
+        lines = {"slow": model.Line.at_corner(slow_geometry, slow_capacitance, corner, temp_c,
+                                              library.strip_loss(args.slow)),
                  "plain": model.Line.at_corner(plain_geometry, plain_capacitance, corner, temp_c)}
 
         figures = {}

@@ -209,15 +209,24 @@ def fit_frequencies():
     return np.geomspace(FIT_START, FIT_STOP, FIT_POINTS)
 
 
-def pole_columns(omega, poles):
-    """Columns of R0, L0 and each L_k, with R_k = pole * L_k."""
+def pole_columns(omega, poles, negative=False):
+    """Columns of R0, L0 and each L_k, with R_k = pole * L_k, and with NEGATIVE
+    a last column of -L0."""
     columns = [np.ones_like(omega, dtype=complex), 1j * omega]
     columns += [1j * omega * pole / (pole + 1j * omega) for pole in poles]
+    if negative:
+        columns.append(-1j * omega)
     return np.stack(columns, axis=1)
 
 
-def fit_foster(frequencies, z_int, branches=4):
-    """R0 + j w L0 plus R_k parallel L_k fitted to z_int, every element >= 0."""
+def fit_foster(frequencies, z_int, branches=4, negative_inductance=False):
+    """R0 + j w L0 plus R_k parallel L_k fitted to z_int, every element >= 0.
+
+    With NEGATIVE_INDUCTANCE, L0 may be below zero. The strips' eddy currents
+    lower the line's inductance, and a resistance that rises as f^2 in the
+    band needs R-L branches whose inductance L0 then takes back; the ladder
+    adds L0 to the line's inductance, which stays positive.
+    """
     values = frequency_array(frequencies).ravel()
     target = np.asarray(z_int, dtype=complex).ravel()
     if target.shape != values.shape:
@@ -241,14 +250,15 @@ def fit_foster(frequencies, z_int, branches=4):
     for index, lowest in enumerate(grid):
         for highest in grid[index:]:
             poles = np.geomspace(lowest, highest, branches)
-            matrix = pole_columns(omega, poles)
+            matrix = pole_columns(omega, poles, negative_inductance)
             solution, _ = nnls(np.vstack([matrix.real, matrix.imag]) * row_weight, right)
             error = np.max(np.abs(matrix @ solution - target) * weight)
             if best is None or error < best[0]:
                 best = (error, poles, solution)
 
     error, poles, solution = best
-    return FosterFit(float(solution[0]), float(solution[1]),
+    l0 = solution[1] - (solution[-1] if negative_inductance else 0.0)
+    return FosterFit(float(solution[0]), float(l0),
                      [(float(pole * inductance), float(inductance))
-                      for pole, inductance in zip(poles, solution[2:])],
+                      for pole, inductance in zip(poles, solution[2:2 + branches])],
                      float(error))

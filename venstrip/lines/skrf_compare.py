@@ -66,13 +66,18 @@ def skrf_line(ws, s, t, eps_r, h, frequency, metal_backside=False):
 
     # The 'ads' mode skips scikit-rf's dispersion model, so z0 and eps_eff
     # are the quasi-static values at any frequency.
-    media = CPW(frequency=skrf.Frequency(frequency, frequency, 1, unit="Hz"),
-                w=ws, s=s, h=h, t=t, ep_r=float(eps_r), tand=0,
-                rho=None if t is None else TINY_RESISTIVITY,
-                diel="frequencyinvariant", has_metal_backside=bool(metal_backside),
-                compatibility_mode="ads")
-    impedance = float(np.real(np.squeeze(media.z0_characteristic)))
-    eps_eff = float(np.real(np.squeeze(media.ep_reff_f)))
+    with np.errstate(invalid="ignore"):
+        media = CPW(frequency=skrf.Frequency(frequency, frequency, 1, unit="Hz"),
+                    w=ws, s=s, h=h, t=t, ep_r=float(eps_r), tand=0,
+                    rho=None if t is None else TINY_RESISTIVITY,
+                    diel="frequencyinvariant", has_metal_backside=bool(metal_backside),
+                    compatibility_mode="ads")
+        impedance = float(np.real(np.squeeze(media.z0_characteristic)))
+        eps_eff = float(np.real(np.squeeze(media.ep_reff_f)))
+    if not (math.isfinite(impedance) and math.isfinite(eps_eff) and impedance > 0):
+        # Gupta's widening of the signal can close the gap of a thick line.
+        raise ValueError(f"scikit-rf gives no finite Z0 for a {ws * 1e6:g} um signal in a "
+                         f"{s * 1e6:g} um gap at t = {0 if t is None else t * 1e6:g} um")
 
     # Lossless line
     velocity = speed_of_light / math.sqrt(eps_eff)

@@ -3,17 +3,20 @@
 Venstrip is a library of slow-wave coplanar transmission-line cells on IHP
 SG13G2, and a 24 GHz common-emitter npn13G2 low-noise amplifier that will be
 matched with these lines alone. A slow-wave line is a TopMetal2 coplanar
-waveguide over floating Metal5 strips, which raise the capacitance per unit
-length while the inductance stays nearly the same, so the line is shorter and
-its Q higher than a plain CPW of the same impedance. Every cell is drawn by a
-Python generator that writes a Magic Tcl script, and Magic writes its .mag,
-GDS and LEF.
+waveguide over floating strips on Metal5 or TopMetal1, which raise the
+capacitance per unit length while the inductance stays nearly the same, so
+the line is shorter. In the sign-off run its Q at 24 GHz is 1.18 to 1.26
+times that of a plain CPW of the same impedance over TopMetal1 strips at
+40 ohm, and 0.95 to 0.97 times over Metal5 strips (Venstrip line model,
+Section 3). Every cell is drawn by a Python generator that writes a Magic
+Tcl script, and Magic writes its .mag, GDS and LEF.
 
 The line cells and the line model are built and signed off. Each line is
 modelled by its R, L, G and C per unit length, with C from Magic's extraction,
 and simulated as an ngspice ladder at every corner. A two-dimensional field
-solution of each plain cross-section on the kit's ITF stack, written with
-scipy.sparse, is the second simulation of L and C. The LNA and its active
+solution of each cross-section on the kit's ITF stack, written with
+scipy.sparse, is the second simulation of L and C, and its fields give the
+eddy-current and charging loss of the shield strips. The LNA and its active
 cells are not built yet, and `signoff/pending` lists each open item.
 
 ## Set-up
