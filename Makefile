@@ -15,7 +15,7 @@ endif
 # The package is imported from this tree, also in signoff's fault copies.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup layouts check-strips characterise signoff test clean
+.PHONY: all setup layouts check-strips characterise study check-study signoff test clean
 
 all: signoff
 
@@ -46,12 +46,29 @@ characterise: layouts
 	$(PYTHON) -m venstrip.lines.characterise $(DESIGN) --build build
 
 # ----------------------------------------------------------------------------
+# Table I study
+# ----------------------------------------------------------------------------
+# study runs every width on STUDY_WORKERS workers, one thread each, into
+# build/study/table1; its files are copied to design/table1 by hand. CI
+# runs one width, and signoff's rebuilt check holds it to the committed file.
+
+STUDY_WORKERS ?= 2
+STUDY_CHECK_WIDTH := 90
+STUDY_ENV := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
+
+study: setup
+	$(STUDY_ENV) $(PYTHON) -m venstrip.lines.study --workers $(STUDY_WORKERS)
+
+check-study: setup
+	$(STUDY_ENV) $(PYTHON) -m venstrip.lines.study --workers 2 --width $(STUDY_CHECK_WIDTH)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 # Only a last line of SIGNOFF PASS is signed off. OPEN means that all that
 # failed stands in signoff/pending.
 
-signoff: layouts check-strips characterise
+signoff: layouts check-strips characterise check-study
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done

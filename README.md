@@ -25,7 +25,7 @@ Two commands, run from a clone:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, runs the strip count and the line characterisation, and runs `signoff run` on every configuration |
+| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, runs the strip count, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
 | `make test` | the same set-up, then pytest, then the same sign-off |
 
 The machine must have Magic, Netgen, KLayout, ngspice, GNU make and patch on
@@ -49,6 +49,16 @@ refreshed from the shared lock with
 `signoff/pending` was copied from the lock once and is edited in the project
 only, to drop rows as they are met.
 
+## Table I study
+
+`make study` runs the whole Table I sizing study (six widths, two strip
+columns) on `STUDY_WORKERS` workers (2 by default), one thread each, into
+`build/study/table1`; its files are copied to `design/table1` when the study
+changes. `make check-study` runs the W = 90 um width alone, as CI does.
+`python -m venstrip.lines.study_report --plot doc/table1_study.png` prints the
+study's tables and draws its plot; it needs matplotlib, which
+`build/venv/bin/pip install -e ".[plot]"` adds.
+
 ## Repository
 
 The folders are listed below.
@@ -59,7 +69,7 @@ The folders are listed below.
 | `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
 | `venstrip/rules/` | the strip count |
 | `benches/review/` | ngspice probes of the bias cases of the plan's review, with the kit's models |
-| `design/` | cell sizes (`rflib.toml`) and the generated capacitance table (`line_capacitance.toml`) |
+| `design/` | cell sizes (`rflib.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
-| `doc/` | datasheets of the line cells and the line model, and the design review table |
+| `doc/` | datasheets of the line cells and the line model, the Table I study with its plot, and the design review table |
