@@ -11,8 +11,9 @@ SG13G2. The slow-wave cells (swcpw) lay floating strips across the whole line
 on a lower metal, Metal5 by default, which raise the capacitance per unit
 length and leave the inductance nearly unchanged (High-Q Slow-Wave Coplanar
 Waveguides, Section II). The plain cells (cpw) are the same lines without the
-strips. Each cell is drawn by a generator in ``venstrip/cells`` from its entry
-in ``design/rflib.toml``.
+strips. The library also holds the substrate guard ring of Section 4. Each
+cell is drawn by a generator in ``venstrip/cells`` from its entry in
+``design/rflib.toml``.
 
 ---------------
 1 Cross-section
@@ -176,3 +177,30 @@ the faults check of the same run showed it caught. Each line bench also
 counts the floating strips of the extraction, and an own row holds the
 count to the strip count of the parameters for a slow-wave cell and to 0
 for a plain one.
+
+----------------
+4 Guard ring
+----------------
+
+guard_ring is a closed ring of p+ substrate tap (Activ in pSD with
+contacts) under Metal1 to TopMetal2, which are joined on every level by via
+arrays, so the ring ties the substrate around the LNA's devices with a low
+resistance to the TopMetal2 ground. It holds no device. The ring of this
+release is 4 um wide around a 40 by 40 um opening, and its parameters are
+given in the table below.
+
+============== ====== ==============================================
+Parameter      Value  Rule
+============== ====== ==============================================
+inner_width    40 um  at least 2 um (TM2.b)
+inner_height   40 um  at least 2 um (TM2.b)
+ring_width     4 um   at least 2 um to hold a TopVia2, at most 30 um
+                      (Slt.c)
+============== ====== ==============================================
+
+Its one port is GND on TopMetal2 at the lower left corner. Magic places the
+cut arrays, and its TopVia1 and TopVia2 areas are drawn 0.42 and 0.5 um
+inside the ring because Magic's own arrays broke TV1.d by the ring's edge
+in a first build. In ``make signoff`` on this tree (signoff 1.6c,
+2026-12-25) the ring passed drc, lvs, pex and lef, with an area of
+2309.8 um2, and signoff extracted no wiring capacitance from it.

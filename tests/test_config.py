@@ -8,7 +8,7 @@ import tomllib
 
 from conftest import ROOT
 from venstrip.cells import build
-from venstrip.lines import library, summary
+from venstrip.lines import characterise, library, summary
 from venstrip.rules.strip_count import expected_strips
 
 
@@ -18,14 +18,27 @@ def load(path):
 
 
 def design_cells():
-    return [build.cell_params(entry) for entry in build.read_design(ROOT / "design" / "rflib.toml")]
+    """The line cells of the design file, which each have a line bench and rows."""
+    return [cell for cell in (build.cell_params(entry)
+                              for entry in build.read_design(ROOT / "design" / "rflib.toml"))
+            if cell[1] in characterise.LINE_KINDS]
+
+
+def other_cells():
+    return [cell for cell in (build.cell_params(entry)
+                              for entry in build.read_design(ROOT / "design" / "rflib.toml"))
+            if cell[1] not in characterise.LINE_KINDS]
 
 
 def test_every_design_cell_is_signed_off():
     config = load("signoff/rflib.toml")
-    assert config["library"]["cells"] == [name for name, _, _ in design_cells()]
+    assert config["library"]["cells"] == [name for name, _, _ in design_cells() + other_cells()]
     benches = {bench["name"]: bench for bench in config["bench"]}
+    lines = {name for name, _, _ in design_cells()}
     for cell in config["cell"]:
+        if cell["name"] not in lines:
+            assert "bench" not in cell and cell["reason"]
+            continue
         bench = benches[cell["bench"]]
         assert bench["cell"] == cell["name"] and bench["command"].endswith(" " + cell["name"])
 

@@ -14,10 +14,10 @@ from pathlib import Path
 import gdstk
 
 from venstrip import kit
-from venstrip.cells import cpw, magic, swcpw
+from venstrip.cells import cpw, guard_ring, magic, swcpw
 from venstrip.cells.rules import RuleError
 
-GENERATORS = {"cpw": cpw.draw, "swcpw": swcpw.draw}
+GENERATORS = {"cpw": cpw.draw, "swcpw": swcpw.draw, "guard_ring": guard_ring.draw}
 GENERATOR = "venstrip.cells.build"
 AREA_TOLERANCE = 1e-6          # um2; one 5 nm grid square is 2.5e-5
 
@@ -112,7 +112,7 @@ def check_outputs(drawing, build, log):
 def schematic(drawing):
     ports = sorted({(port, text) for text, _, _, port in drawing.labels})
     names = " ".join(text for _, text in ports)
-    return (f"* {drawing.name}, line cell schematic written by {GENERATOR}\n"
+    return (f"* {drawing.name}, cell schematic written by {GENERATOR}\n"
             f".subckt {drawing.name} {names}\n"
             f".ends {drawing.name}\n")
 

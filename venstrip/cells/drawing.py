@@ -18,9 +18,14 @@ class Drawing:
     paint: list = field(default_factory=list)
     erase: list = field(default_factory=list)
     labels: list = field(default_factory=list)     # (text, layer, rect, port index)
+    contacts: list = field(default_factory=list)   # (Magic contact type, rect)
 
     def add(self, layer, x0, y0, x1, y1):
         self.paint.append((layer, (x0, y0, x1, y1)))
+
+    def contact(self, magic_type, x0, y0, x1, y1):
+        """A contact or via area, whose cuts Magic places on output."""
+        self.contacts.append((magic_type, (x0, y0, x1, y1)))
 
     def cut(self, layer, x0, y0, x1, y1):
         self.erase.append((layer, (x0, y0, x1, y1)))

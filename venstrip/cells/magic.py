@@ -39,6 +39,8 @@ def script(drawing, generator):
         lines += [box(rect), f"paint {metal(layer).magic}"]
     for layer, rect in drawing.erase:
         lines += [box(rect), f"erase {metal(layer).magic}"]
+    for magic_type, rect in drawing.contacts:
+        lines += [box(rect), f"paint {magic_type}"]
     for text, layer, rect, port in drawing.labels:
         lines += [box(rect), f"label {text} c {metal(layer).magic}", f"port make {port}"]
 

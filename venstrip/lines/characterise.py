@@ -19,6 +19,7 @@ from venstrip.lines.library import PARTS
 
 GENERATOR = "venstrip.lines.characterise"
 CONFIG = "signoff/rflib.toml"
+LINE_KINDS = ("cpw", "swcpw")
 HALO_FLOOR_UM = 50.0
 SIGNOFF_TIMEOUT = 600
 
@@ -75,7 +76,8 @@ def signoff_extract(names):
 
 
 def characterise(design, build):
-    cells = [cell_params(entry) for entry in read_design(design)]
+    cells = [cell for cell in (cell_params(entry) for entry in read_design(design))
+             if cell[1] in LINE_KINDS]
     groups = cross_sections(cells)
     signoff_extract([name for name, _, _ in cells])
 
