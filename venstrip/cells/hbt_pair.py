@@ -1,0 +1,470 @@
+# ============================================================================
+# hbt_pair.py    npn13G2 RF device and bias reference, KLayout
+# ============================================================================
+"""python -m venstrip.cells.hbt_pair design/lna24_cells.toml [--build build]
+                                    [--schematic schematics/hbt_pair.sch]
+
+The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. The
+wiring, the substrate ties and the port labels are drawn here, in nm."""
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+from xml.etree import ElementTree
+
+from venstrip import kit
+
+KIT = "ihp-sg13g2"
+NAME = "hbt_pair"
+GENERATOR = "venstrip.cells.hbt_pair"
+KLAYOUT_TIMEOUT = 300
+MAX_EMITTERS = 10              # Nx range of the npn13G2 PCell
+GRID = 5                       # nm
+
+# ----------------------------------------------------------------------------
+# npn13G2 PCell outline, as the kit's PCell draws it (le 0.9 um, we 0.07 um)
+# ----------------------------------------------------------------------------
+# Origin at the first emitter; every further emitter is one pitch to the right.
+
+EMITTER_PITCH = 1_850
+EMITTER_LENGTH = 0.9           # um
+EMITTER_WIDTH = 0.07           # um
+OUTLINE = (-3_350, -3_330, 3_350, 3_780)        # pSD, around the first emitter
+EMITTER_BAR = (-925, -785, 925, 770)            # Metal2
+BASE_BAR = (-975, -1_260, 975, -1_020)          # Metal1
+
+
+def collector_bar(emitters):
+    """Metal1 collector contact bar; the PCell widens it above one emitter."""
+    return (-925, 1_010, 925, 1_250) if emitters == 1 else (-925, 1_020, 925, 1_460)
+
+
+def stretched(rect, emitters):
+    x0, y0, x1, y1 = rect
+    return (x0, y0, x1 + EMITTER_PITCH * (emitters - 1), y1)
+
+
+def moved(rect, dx, dy=0):
+    x0, y0, x1, y1 = rect
+    return (x0 + dx, y0 + dy, x1 + dx, y1 + dy)
+
+
+def emitter_area(emitters):
+    return emitters * EMITTER_LENGTH * EMITTER_WIDTH
+
+
+def ideal_ratio(rf, reference):
+    """Collector current ratio of equal Vbe, from the emitter areas alone."""
+    return emitter_area(rf) / emitter_area(reference)
+
+
+# ----------------------------------------------------------------------------
+# Wiring rules
+# ----------------------------------------------------------------------------
+
+DEVICE_SPACE = 1_000           # between pSD outlines
+TAP_SPACE = 1_000              # tie pSD to a device's pSD
+TAP_WIDTH = 1_000              # tie Activ
+TAP_HEIGHT = 6_000
+PSD_OVER_ACTIV = 150
+VIA1 = 190                     # Via1 square, also its margin inside both metals
+VIA1_PITCH = 480
+CONT = 160
+CONT_PITCH = 360
+CONT_MARGIN = 140              # in Activ and Metal1
+BUS_WIDTH = 1_000
+BUS_CLEARANCE = 720            # device outline to the first bus
+PAD_GAP = 700                  # first bus to the reference pad
+PAD_HEIGHT = 800
+
+
+class HbtPairError(ValueError):
+    """A design entry that the npn13G2 PCell or the placement cannot take."""
+
+
+@dataclass
+class Device:
+    name: str
+    role: str                  # "rf" or "reference"
+    emitters: int
+    x: int                     # first emitter, nm
+
+    def outline(self):
+        return moved(stretched(OUTLINE, self.emitters), self.x)
+
+    def bar(self, rect):
+        return moved(stretched(rect, self.emitters), self.x)
+
+
+@dataclass
+class Layout:
+    devices: list
+    rects: list = field(default_factory=list)      # (layer, purpose, rect)
+    labels: list = field(default_factory=list)     # (text, layer, rect)
+
+    def add(self, layer, rect, purpose="drawing"):
+        self.rects.append((layer, purpose, rect))
+
+    def label(self, text, layer, rect):
+        self.labels.append((text, layer, rect))
+        self.add(layer, rect, "pin")
+
+
+# ----------------------------------------------------------------------------
+# Design entry
+# ----------------------------------------------------------------------------
+
+def read_design(path):
+    try:
+        with open(path, "rb") as handle:
+            entry = tomllib.load(handle)[NAME]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise HbtPairError(f"{path}: {error}") from None
+    except KeyError:
+        raise HbtPairError(f"{path}: no [{NAME}] table") from None
+    unknown = set(entry) - {"rf_emitters", "reference_emitters"}
+    if unknown:
+        raise HbtPairError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    try:
+        return counts(entry["rf_emitters"], entry["reference_emitters"])
+    except KeyError as error:
+        raise HbtPairError(f"{path}: [{NAME}] has no {error.args[0]}") from None
+
+
+def counts(rf, reference):
+    for key, value in (("rf_emitters", rf), ("reference_emitters", reference)):
+        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+            raise HbtPairError(f"{key} must be a whole number of at least 1, not {value!r}")
+    if reference > MAX_EMITTERS:
+        raise HbtPairError(f"reference_emitters {reference} exceeds the PCell's Nx of {MAX_EMITTERS}")
+    if rf > 2 * MAX_EMITTERS:
+        raise HbtPairError(f"rf_emitters {rf} exceeds two PCells of Nx {MAX_EMITTERS}")
+    return rf, reference
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# The RF device is split into two PCells either side of the reference. An odd
+# count puts the extra emitter on the left, one pitch off the common centroid.
+
+def split(rf):
+    return [(rf + 1) // 2, rf // 2]
+
+
+def width(emitters):
+    x0, _, x1, _ = stretched(OUTLINE, emitters)
+    return x1 - x0
+
+
+def placement(rf, reference):
+    left, right = split(rf)
+    order = [("Q1A", "rf", left), ("QREF", "reference", reference)]
+    if right:
+        order.append(("Q1B", "rf", right))
+
+    devices, cursor = [], 0
+    for name, role, emitters in order:
+        devices.append(Device(name, role, emitters, cursor - OUTLINE[0]))
+        cursor += width(emitters) + DEVICE_SPACE
+    return devices
+
+
+def centroid_offset(devices):
+    """RF emitter centroid less the reference's, nm."""
+    def centroid(role):
+        xs = [device.x + EMITTER_PITCH * index for device in devices if device.role == role
+              for index in range(device.emitters)]
+        return sum(xs) / len(xs)
+    return centroid("rf") - centroid("reference")
+
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+
+def snap(value):
+    return GRID * round(value / GRID)
+
+
+def grid(rect, size, pitch, margin):
+    """Squares of the given size in rows and columns, centred in rect."""
+    x0, y0, x1, y1 = rect
+    columns = max(1, (x1 - x0 - 2 * margin - size) // pitch + 1)
+    rows = max(1, (y1 - y0 - 2 * margin - size) // pitch + 1)
+    left = snap((x0 + x1 - (columns - 1) * pitch - size) / 2)
+    bottom = snap((y0 + y1 - (rows - 1) * pitch - size) / 2)
+    return [(left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+            for i in range(columns) for j in range(rows)]
+
+
+def via1(layout, rect):
+    for square in grid(rect, VIA1, VIA1_PITCH, VIA1):
+        layout.add("Via1", square)
+
+
+def substrate_tie(layout, x, centre_y):
+    """A p+ tie from Activ x to x + TAP_WIDTH, on the emitter's Metal2."""
+    activ = (x, centre_y - TAP_HEIGHT // 2, x + TAP_WIDTH, centre_y + TAP_HEIGHT // 2)
+    layout.add("Activ", activ)
+    layout.add("pSD", (activ[0] - PSD_OVER_ACTIV, activ[1] - PSD_OVER_ACTIV,
+                       activ[2] + PSD_OVER_ACTIV, activ[3] + PSD_OVER_ACTIV))
+    layout.add("Metal1", activ)
+    for square in grid(activ, CONT, CONT_PITCH, CONT_MARGIN):
+        layout.add("Cont", square)
+    _, y0, _, y1 = EMITTER_BAR
+    via1(layout, (x, y0, x + TAP_WIDTH, y1))
+
+
+def draw(rf, reference):
+    devices = placement(rf, reference)
+    layout = Layout(devices)
+    rf_devices = [device for device in devices if device.role == "rf"]
+
+    # emitters and substrate ties
+    left = devices[0].outline()[0] - TAP_SPACE - PSD_OVER_ACTIV - TAP_WIDTH
+    right = devices[-1].outline()[2] + TAP_SPACE + PSD_OVER_ACTIV
+    substrate_tie(layout, left, 0)
+    substrate_tie(layout, right, 0)
+    _, ey0, _, ey1 = EMITTER_BAR
+    emitter = (left, ey0, right + TAP_WIDTH, ey1)
+    layout.add("Metal2", emitter)
+    layout.label("GND", "Metal2", (left, ey0, left + TAP_WIDTH, ey1))
+
+    # collectors up, bases down
+    top = max(device.outline()[3] for device in devices)
+    bottom = min(device.outline()[1] for device in devices)
+    for terminal, bar, direction, edge in (("C", None, 1, top), ("B", BASE_BAR, -1, bottom)):
+        near = edge + direction * BUS_CLEARANCE
+        bus_rect = sorted((near, near + direction * BUS_WIDTH))
+        pad_near = bus_rect[1] + PAD_GAP if direction > 0 else bus_rect[0] - PAD_GAP
+        pad_rect = sorted((pad_near, pad_near + direction * PAD_HEIGHT))
+
+        for device in devices:
+            contact = device.bar(bar or collector_bar(device.emitters))
+            x0, y0, x1, y1 = contact
+            reach = bus_rect if device.role == "rf" else pad_rect
+            stub = (x0, min(y0, reach[0]), x1, max(y1, reach[1]))
+            layout.add("Metal1", stub)
+            land = (x0, reach[0], x1, reach[1])
+            via1(layout, land)
+            if device.role == "reference":
+                layout.add("Metal2", land)
+                layout.label(f"{terminal}_REF", "Metal2", land)
+
+        x0 = min(device.bar(bar or collector_bar(device.emitters))[0] for device in rf_devices)
+        x1 = max(device.bar(bar or collector_bar(device.emitters))[2] for device in rf_devices)
+        bus = (x0, bus_rect[0], x1, bus_rect[1])
+        layout.add("Metal2", bus)
+        first = rf_devices[0].bar(bar or collector_bar(rf_devices[0].emitters))
+        layout.label(f"{terminal}_RF", "Metal2", (first[0], bus_rect[0], first[2], bus_rect[1]))
+
+    return layout
+
+
+# ----------------------------------------------------------------------------
+# KLayout run
+# ----------------------------------------------------------------------------
+# Every PCell parameter goes in as a string, as the kit's PCell library reads
+# them; a number in place of "0.9u" draws a device of the wrong size.
+
+KLAYOUT_SCRIPT = '''\
+# {name}.py, written by {generator}; do not edit
+import json
+import pya
+
+data = json.loads({data!r})
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell(data["name"])
+
+for device in data["devices"]:
+    params = {{"Nx": str(device["emitters"]), "le": "0.9u", "we": "0.07u"}}
+    pcell = layout.create_cell("npn13G2", "SG13_dev", params)
+    if pcell is None:
+        raise SystemExit("no npn13G2 in the SG13_dev library")
+    top.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(device["x"], 0)))
+
+for layer, datatype, (x0, y0, x1, y1) in data["rects"]:
+    top.shapes(layout.layer(layer, datatype)).insert(pya.Box(x0, y0, x1, y1))
+
+for text, layer, datatype, (x0, y0, x1, y1) in data["labels"]:
+    top.shapes(layout.layer(layer, datatype)).insert(pya.Text(text, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
+
+layout.write(data["gds"])
+'''
+
+
+def klayout_folder():
+    root = os.environ.get("PDK_ROOT", "")
+    folder = Path(root) / KIT / "libs.tech" / "klayout"
+    if not root or not folder.is_dir():
+        raise FileNotFoundError(f"no KLayout folder of kit {KIT} under PDK_ROOT='{root}'")
+    return folder
+
+
+def layer_numbers():
+    """{"Activ.drawing": (1, 0), ...} from the kit's KLayout layer properties.
+
+    The stream map lists the metals only, so the device layers come from here.
+    """
+    path = klayout_folder() / "tech" / "sg13g2.lyp"
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as error:
+        raise kit.KitError(f"{path}: {error}") from None
+    table = {}
+    for properties in root.iter("properties"):
+        name, source = properties.findtext("name"), properties.findtext("source")
+        if not name or not source:
+            continue
+        numbers = source.split("@")[0].split("/")
+        if len(numbers) != 2 or not all(part.isdigit() for part in numbers):
+            raise kit.KitError(f"{path}: unreadable source '{source}' of {name}")
+        table.setdefault(name, (int(numbers[0]), int(numbers[1])))
+    return table
+
+
+def klayout_script(layout, gds):
+    table = layer_numbers()
+
+    def number(layer, purpose):
+        key = f"{layer}.{purpose}"
+        if key not in table:
+            raise kit.KitError(f"layer {key} is not in the kit's layer properties")
+        return table[key]
+
+    data = {
+        "name": NAME,
+        "gds": str(gds),
+        "devices": [{"name": device.name, "emitters": device.emitters, "x": device.x}
+                    for device in layout.devices],
+        "rects": [[*number(layer, purpose), list(rect)] for layer, purpose, rect in layout.rects],
+        "labels": [[text, *number(layer, "text"), list(rect)] for text, layer, rect in layout.labels],
+    }
+    return KLAYOUT_SCRIPT.format(name=NAME, generator=GENERATOR, data=json.dumps(data))
+
+
+def klayout_environment():
+    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_folder()))
+    environment.setdefault("PYTHONPYCACHEPREFIX", "/tmp")
+    return environment
+
+
+def run_klayout(script):
+    if shutil.which("klayout") is None:
+        raise FileNotFoundError("klayout is not on the PATH")
+    result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=klayout_environment(),
+                            capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT)
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise RuntimeError(f"klayout failed ({result.returncode}):\n{log}")
+    return log
+
+
+def build_layout(layout, build):
+    for folder in ("gds", "klayout", "log"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    gds = build / "gds" / f"{NAME}.gds"
+    gds.unlink(missing_ok=True)
+    script = build / "klayout" / f"{NAME}.py"
+    script.write_text(klayout_script(layout, gds.resolve()))
+    log = run_klayout(script)
+    (build / "log" / f"{NAME}.klayout.log").write_text(log)
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise RuntimeError(f"klayout wrote no {gds}")
+    check_gds(layout, gds)
+    return gds
+
+
+def check_gds(layout, gds):
+    """The GDS holds one PCell per device, with its emitter count."""
+    import gdstk
+
+    library = gdstk.read_gds(str(gds))
+    tops = [cell for cell in library.top_level() if cell.name == NAME]
+    if len(tops) != 1:
+        raise RuntimeError(f"{gds}: no single top cell {NAME}")
+    windows = layer_numbers()["EmWind.drawing"]
+    found = sorted(
+        (round(reference.origin[0] * 1000),
+         sum(1 for polygon in reference.cell.polygons
+             if (polygon.layer, polygon.datatype) == windows))
+        for reference in tops[0].references)
+    wanted = sorted((device.x, device.emitters) for device in layout.devices)
+    if found != wanted:
+        raise RuntimeError(f"{gds}: PCells at (x nm, emitters) {found}, placed {wanted}")
+
+
+# ----------------------------------------------------------------------------
+# xschem schematic
+# ----------------------------------------------------------------------------
+
+PORTS = [("C_RF", "iopin"), ("B_RF", "iopin"), ("C_REF", "iopin"), ("B_REF", "iopin"),
+         ("GND", "iopin")]
+
+
+def schematic(devices):
+    """The xschem schematic of the placed devices, one instance per PCell."""
+    lines = ["v {xschem version=3.4.8RC file_version=1.3",
+             f"* written by {GENERATOR} from the design file; do not edit",
+             "}",
+             "G {}",
+             "K {}",
+             "V {}",
+             "S {}",
+             "E {}"]
+    for index, (port, kind) in enumerate(PORTS):
+        y = index * 40
+        lines.append(f"C {{{kind}.sym}} -200 {y} 0 0 {{name=p{index + 1} lab={port}}}")
+    for index, device in enumerate(devices):
+        x = 100 + index * 200
+        terminal = "RF" if device.role == "rf" else "REF"
+        lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} 0 0 0 "
+                     f"{{name={device.name}\nmodel=npn13G2\nspiceprefix=X\nNx={device.emitters}\n}}")
+        for pin, dx, dy, net in (("C", 20, -30, f"C_{terminal}"), ("B", -20, 0, f"B_{terminal}"),
+                                 ("E", 20, 30, "GND"), ("S", 20, 0, "GND")):
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 {1 if dx > 0 else 0} "
+                         f"{{name=l_{device.name}_{pin} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
+    parser.add_argument("design", type=Path)
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--schematic", type=Path,
+                        help="write the xschem schematic here instead of drawing the layout")
+    args = parser.parse_args(argv)
+
+    try:
+        rf, reference = read_design(args.design)
+        layout = draw(rf, reference)
+        if args.schematic:
+            args.schematic.write_text(schematic(layout.devices))
+            print(f"wrote {args.schematic}")
+            return 0
+        gds = build_layout(layout, args.build)
+    except (HbtPairError, RuntimeError, FileNotFoundError, kit.KitError,
+            subprocess.TimeoutExpired) as error:
+        print(f"{GENERATOR}: {error}", file=sys.stderr)
+        return 1
+    offset = centroid_offset(layout.devices)
+    print(f"built {gds}: " + ", ".join(f"{device.name} Nx={device.emitters}" for device in layout.devices)
+          + f"; RF centroid {offset / 1000:+.3f} um from the reference")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
