@@ -1,0 +1,189 @@
+# ============================================================================
+# test_hbt_pair.py    HBT pair placement, schematic and current ratio
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from venstrip.cells import hbt_pair, hbt_ratio
+from venstrip.cells.hbt_pair import HbtPairError
+from venstrip.cells.hbt_ratio import RatioError
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "extracted" / "hbt_pair.spice"
+PRINTED = """\
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+ic_rf_ma = 4.696094e+00
+ic_ref_ma = 7.417241e-01
+ratio = 6.331301e+00
+vbe_mv = 8.622800e+02
+"""
+
+# ----------------------------------------------------------------------------
+# Design entry
+# ----------------------------------------------------------------------------
+
+
+def test_design_file_holds_six_and_one():
+    assert hbt_pair.read_design(ROOT / "design" / "lna24_cells.toml") == (6, 1)
+
+
+@pytest.mark.parametrize("rf, reference", [(0, 1), (6, 0), (21, 1), (6, 11), (6.0, 1), (True, 1)])
+def test_counts_refused(rf, reference):
+    with pytest.raises(HbtPairError):
+        hbt_pair.counts(rf, reference)
+
+
+def test_counts_at_the_pcell_limits():
+    assert hbt_pair.counts(20, 10) == (20, 10)
+
+
+@pytest.mark.parametrize("text", ["", "[hbt_pair]\nrf_emitters = 6\n",
+                                  "[hbt_pair]\nrf_emitters = 6\nreference_emitters = 1\nratio = 6\n",
+                                  "[hbt_pair\nrf_emitters = 6\n"])
+def test_design_entry_refused(tmp_path, text):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    with pytest.raises(HbtPairError):
+        hbt_pair.read_design(path)
+
+
+def test_missing_design_file(tmp_path):
+    with pytest.raises(HbtPairError):
+        hbt_pair.read_design(tmp_path / "none.toml")
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+# By hand: an Nx = 3 outline is 6.7 + 2 x 1.85 = 10.4 um wide, so with 1 um
+# between outlines QREF's emitter sits at 10.4 + 1 + 3.35 = 14.75 um and Q1B's
+# first at 14.75 + 3.35 + 1 + 3.35 = 22.45 um.
+
+
+def test_six_and_one_is_common_centroid():
+    devices = hbt_pair.placement(6, 1)
+    assert [(d.name, d.role, d.emitters) for d in devices] == [
+        ("Q1A", "rf", 3), ("QREF", "reference", 1), ("Q1B", "rf", 3)]
+    assert [d.x for d in devices] == [3_350, 14_750, 22_450]
+    assert hbt_pair.centroid_offset(devices) == 0
+
+
+def test_odd_count_is_one_pitch_off():
+    devices = hbt_pair.placement(5, 1)
+    assert [d.emitters for d in devices] == [3, 1, 2]
+    assert hbt_pair.centroid_offset(devices) != 0
+
+
+def test_single_rf_emitter_has_no_right_half():
+    assert [d.name for d in hbt_pair.placement(1, 1)] == ["Q1A", "QREF"]
+
+
+def test_outlines_do_not_touch():
+    devices = hbt_pair.placement(6, 1)
+    for left, right in zip(devices, devices[1:]):
+        assert right.outline()[0] - left.outline()[2] == hbt_pair.DEVICE_SPACE
+
+
+def test_vias_on_the_5_nm_grid():
+    layout = hbt_pair.draw(6, 1)
+    vias = [rect for layer, _, rect in layout.rects if layer == "Via1"]
+    assert vias
+    assert all(value % hbt_pair.GRID == 0 for rect in vias for value in rect)
+
+
+def test_every_port_labelled_once():
+    layout = hbt_pair.draw(6, 1)
+    assert sorted(text for text, _, _ in layout.labels) == sorted(
+        port for port, _ in hbt_pair.PORTS)
+
+
+def test_schematic_has_one_instance_per_pcell():
+    text = hbt_pair.schematic(hbt_pair.placement(6, 1))
+    assert text.count("sg13g2_pr/npn13G2.sym") == 3
+    assert "name=QREF\nmodel=npn13G2\nspiceprefix=X\nNx=1" in text
+    assert text.count("Nx=3") == 2
+    assert " m=" not in text
+
+
+def test_committed_schematic_is_generated():
+    design = hbt_pair.read_design(ROOT / "design" / "lna24_cells.toml")
+    committed = (ROOT / "schematics" / "hbt_pair.sch").read_text()
+    assert committed == hbt_pair.schematic(hbt_pair.placement(*design))
+
+
+# ----------------------------------------------------------------------------
+# Ratio by hand
+# ----------------------------------------------------------------------------
+# Equal Vbe gives collector currents in the ratio of the emitter areas:
+# 6 x 0.07 x 0.9 um2 over 1 x 0.07 x 0.9 um2 = 6.
+
+
+def test_ideal_ratio_by_hand():
+    assert hbt_pair.emitter_area(1) == pytest.approx(0.063)
+    assert hbt_pair.ideal_ratio(6, 1) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("ratio", [6.0 * 1.099, 6.0 * 0.901, 6.0])
+def test_compare_inside(ratio):
+    hbt_ratio.compare(ratio, 6.0)
+
+
+@pytest.mark.parametrize("ratio", [6.0 * 1.101, 6.0 * 0.899, 12.0, 3.0, 1 / 6, float("nan")])
+def test_compare_outside(ratio):
+    with pytest.raises(RatioError):
+        hbt_ratio.compare(ratio, 6.0)
+
+
+def test_figures_read():
+    figures = hbt_ratio.read_figures(PRINTED)
+    assert figures == {"ic_rf_ma": 4.696094, "ic_ref_ma": 0.7417241, "ratio": 6.331301}
+
+
+@pytest.mark.parametrize("text", [
+    PRINTED.replace("ratio = 6.331301e+00\n", ""),
+    PRINTED.replace("6.331301e+00", "nan"),
+    PRINTED.replace("6.331301e+00", "6.33.1"),
+    PRINTED.replace("6.331301e+00", "6.331301e+00 mA"),
+    PRINTED + "ratio = 6.0\n",
+    "",
+])
+def test_figures_missing_or_garbled(text):
+    with pytest.raises(RatioError):
+        hbt_ratio.read_figures(text)
+
+
+def test_missing_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        hbt_ratio.simulate(tmp_path / "hbt_pair.spice", ROOT / hbt_ratio.DECK)
+
+
+def test_extracted_ratio_against_hand_calculation():
+    assert EXTRACTED.is_file(), \
+        f"no {EXTRACTED}: build the layout and run signoff extract signoff/lna24.toml hbt_pair"
+    figures = hbt_ratio.simulate(EXTRACTED, ROOT / hbt_ratio.DECK)
+    ideal = hbt_pair.ideal_ratio(*hbt_pair.read_design(ROOT / "design" / "lna24_cells.toml"))
+    hbt_ratio.compare(figures["ratio"], ideal)
+    assert figures["ic_rf_ma"] > figures["ic_ref_ma"]
+
+
+# The extracted netlist with the reference's and one half's emitter counts
+# exchanged, and with one RF half removed.
+@pytest.mark.parametrize("change", ["swapped", "halved"])
+def test_extracted_faults_caught(tmp_path, change):
+    assert EXTRACTED.is_file(), f"no {EXTRACTED}"
+    lines = EXTRACTED.read_text().splitlines()
+    halves = [index for index, line in enumerate(lines) if line.lower().endswith("nx=3")]
+    reference = [index for index, line in enumerate(lines) if line.lower().endswith("nx=1")]
+    assert len(halves) == 2 and len(reference) == 1
+    if change == "swapped":
+        lines[halves[0]] = lines[halves[0]][:-4] + "nx=1"
+        lines[reference[0]] = lines[reference[0]][:-4] + "nx=3"
+    else:
+        del lines[halves[0]]
+    netlist = tmp_path / "hbt_pair.spice"
+    netlist.write_text("\n".join(lines) + "\n")
+    figures = hbt_ratio.simulate(netlist, ROOT / hbt_ratio.DECK)
+    with pytest.raises(RatioError):
+        hbt_ratio.compare(figures["ratio"], 6.0)
