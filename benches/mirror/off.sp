@@ -1,0 +1,27 @@
+Venstrip mirror bias currents, powered down
+* ============================================================================
+* off.sp    RF collector and supply current with PD high
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Bias core and HBT pair
+* ----------------------------------------------------------------------------
+* PD is driven to the supply, and the RF collector sits at the supply, its
+* highest Vce when the stage is off.
+vcc        vcc       0         {vdd}
+vpd        pd        0         {vdd}
+vreference ref       ref_diode 0
+vcollector vcc       collector 0
+xbias      vcc       pd        ref       base      0         mirror
+xpair      collector base      ref_diode ref_diode 0         hbt_pair
+
+.control
+set num_threads=1
+op
+let ic_off_ua  = i(vcollector) * 1e6
+let icc_off_ma = -i(vcc) * 1000
+let vbase_off_v = v(base)
+print ic_off_ua icc_off_ma vbase_off_v
+.endc
+
+.end
