@@ -1,0 +1,174 @@
+# ============================================================================
+# mirror.py    bias core layout: R_ref, ballast and PD shunt
+# ============================================================================
+"""python -m venstrip.cells.mirror [--build build]
+
+The resistors and the switch are the kit's SG13_dev rppd and nmos PCells,
+drawn by KLayout; the gate strap, the substrate tie, the wiring and the port
+labels are drawn here. Lengths are in nm, with the switch's first source
+finger at the origin."""
+
+import argparse
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+NAME = "mirror"
+GENERATOR = "venstrip.cells.mirror"
+KIT = "ihp-sg13g2"
+KLAYOUT_TIMEOUT = 300
+
+# ----------------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------------
+# Sizes as in schematics/mirror.sch: R_ref sets about 0.75 mA into the
+# reference at tt and 1.5 V, the ballast carries its base voltage to Q1, and
+# the switch holds the reference node near 0.2 V with PD high.
+
+DEVICES = {
+    "R_ref":     ("rppd", {"w": "1u", "l": "3u", "b": "0"}, (3_000, 0)),
+    "R_ballast": ("rppd", {"w": "0.5u", "l": "3.6u", "b": "0"}, (5_500, 0)),
+    "M_pd":      ("nmos", {"w": "5u", "l": "0.13u", "ng": "2"}, (0, 0)),
+}
+
+# (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+# The nmos PCell with ng = 2 draws sources at x 70-230 and 1090-1250, the
+# drain at 580-740 and gates at 340-470 and 850-980, 2.5 um tall. It draws no
+# gate contact and no body tie, so both are added.
+
+RECTS = [
+    # gate strap and contact, PD
+    (GATPOLY, (340, 2_680, 980, 3_040)),
+    (CONT, (580, 2_780, 740, 2_940)),
+    (METAL1, (500, 2_720, 820, 3_040)),
+
+    # substrate tie and ground bar, GND
+    (ACTIV, (-1_300, 0, -500, 2_500)),
+    (PSD, (-1_480, -180, -320, 2_680)),
+    (METAL1, (-1_300, -700, -500, 2_500)),
+    (METAL1, (-1_300, -700, 1_250, -400)),
+    (METAL1, (70, -700, 230, 0)),
+    (METAL1, (1_090, -700, 1_250, 0)),
+
+    # drain to R_ref on Metal2, REF
+    (METAL1, (555, 1_100, 765, 1_400)),
+    (VIA1, (565, 1_155, 755, 1_345)),
+    (METAL2, (515, 1_100, 2_600, 1_400)),
+    (METAL2, (2_300, -430, 2_600, 1_400)),
+    (METAL2, (2_300, -430, 3_500, -130)),
+    (VIA1, (3_250, -375, 3_440, -185)),
+
+    # R_ref to the ballast, REF
+    (METAL1, (3_020, -430, 5_980, -130)),
+]
+
+# (text, rect on Metal1)
+PORTS = [
+    ("VCC", (3_020, 3_130, 3_980, 3_430)),
+    ("PD", (500, 2_720, 820, 3_040)),
+    ("REF", (4_200, -430, 5_300, -130)),
+    ("BASE", (5_520, 3_730, 5_980, 4_030)),
+    ("GND", (-1_300, -700, -500, 2_500)),
+]
+
+# Contacts of the tie, 0.16 um at a 0.36 um pitch in one column
+TIE_CONTACTS = [(CONT, (-990, y, -830, y + 160)) for y in range(100, 2_300, 360)]
+
+
+KLAYOUT_SCRIPT = '''\
+# {name}.py, written by {generator}; do not edit
+import json
+import pya
+
+data = json.loads({data!r})
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell(data["name"])
+
+for device, (pcell, params, (x, y)) in data["devices"].items():
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"no {{pcell}} in the SG13_dev library")
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
+
+for (layer, datatype), (x0, y0, x1, y1) in data["rects"]:
+    top.shapes(layout.layer(layer, datatype)).insert(pya.Box(x0, y0, x1, y1))
+
+for text, (x0, y0, x1, y1) in data["ports"]:
+    top.shapes(layout.layer(*data["pin"])).insert(pya.Box(x0, y0, x1, y1))
+    top.shapes(layout.layer(*data["text"])).insert(
+        pya.Text(text, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
+
+layout.write(data["gds"])
+'''
+
+
+def klayout_folder():
+    root = os.environ.get("PDK_ROOT", "")
+    folder = Path(root) / KIT / "libs.tech" / "klayout"
+    if not root or not folder.is_dir():
+        raise FileNotFoundError(f"no KLayout folder of kit {KIT} under PDK_ROOT='{root}'")
+    return folder
+
+
+def script(gds):
+    data = {"name": NAME, "gds": str(gds), "devices": DEVICES,
+            "rects": RECTS + TIE_CONTACTS, "ports": PORTS,
+            "pin": METAL1_PIN, "text": METAL1_TEXT}
+    return KLAYOUT_SCRIPT.format(name=NAME, generator=GENERATOR, data=json.dumps(data))
+
+
+def build(folder):
+    """Writes FOLDER/gds/mirror.gds through KLayout."""
+    if shutil.which("klayout") is None:
+        raise FileNotFoundError("klayout is not on the PATH")
+    for sub in ("gds", "klayout", "log"):
+        (folder / sub).mkdir(parents=True, exist_ok=True)
+    gds = (folder / "gds" / f"{NAME}.gds").resolve()
+    gds.unlink(missing_ok=True)
+    path = folder / "klayout" / f"{NAME}.py"
+    path.write_text(script(gds))
+    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_folder()))
+    try:
+        result = subprocess.run(["klayout", "-zz", "-r", str(path)], env=environment,
+                                capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"klayout took over {KLAYOUT_TIMEOUT} s on {path}") from None
+    log = result.stdout + result.stderr
+    (folder / "log" / f"{NAME}.klayout.log").write_text(log)
+    if result.returncode != 0 or not gds.is_file():
+        raise RuntimeError(f"klayout failed ({result.returncode}) on {path}:\n{log[-2000:]}")
+    return gds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    args = parser.parse_args(argv)
+    try:
+        print(f"wrote {build(args.build)}")
+    except (FileNotFoundError, RuntimeError) as error:
+        print(f"{GENERATOR}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
