@@ -6,7 +6,10 @@ PYTHON_BASE ?= python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 DESIGN      := design/rflib.toml
-CONFIGS     := signoff/rflib.toml
+CONFIGS     := signoff/rflib.toml signoff/lna24.toml
+ACTIVE      := design/lna24_cells.toml
+XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must point at the folder that holds ihp-sg13g2)
@@ -15,7 +18,8 @@ endif
 # The package is imported from this tree, also in signoff's fault copies.
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all setup layouts check-strips characterise study check-study signoff test clean
+.PHONY: all setup layouts active schematics extract-active check-strips check-rules characterise \
+        study check-study signoff test clean
 
 all: signoff
 
@@ -37,6 +41,29 @@ $(VENV)/.installed: pyproject.toml
 layouts: setup
 	$(PYTHON) -m venstrip.cells.build $(DESIGN) --build build
 
+# The active cells are drawn by KLayout from the kit's PCells.
+active: setup
+	$(PYTHON) -m venstrip.cells.hbt_pair $(ACTIVE) --build build
+	$(PYTHON) -m venstrip.cells.mirror --build build
+
+# xschem needs a ~/.xschem folder, so it gets a HOME of its own, and it
+# exits 0 even when it writes nothing, so every netlist is looked for.
+schematics:
+	mkdir -p $(XSCHEM_HOME)/.xschem build/schematic
+	@for sch in schematics/*.sch; do \
+	    cell=$$(basename $$sch .sch); \
+	    rm -f build/schematic/$$cell.spice; \
+	    HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	        --tcl 'set top_is_subckt 1' -o build/schematic $$sch > /dev/null || exit 1; \
+	    grep -q "^\.subckt $$cell " build/schematic/$$cell.spice \
+	        || { echo "xschem wrote no netlist of $$cell" >&2; exit 1; }; \
+	    echo "netlisted $$cell"; \
+	done
+
+# The HBT pair's tests read its extraction.
+extract-active: active schematics
+	signoff extract signoff/lna24.toml hbt_pair
+
 check-strips: setup
 	$(PYTHON) -m venstrip.rules.strip_count $(DESIGN) --build build
 
@@ -44,6 +71,10 @@ check-strips: setup
 # rebuilt check holds it equal to this fresh one.
 characterise: layouts
 	$(PYTHON) -m venstrip.lines.characterise $(DESIGN) --build build
+
+check-rules: layouts active
+	$(PYTHON) -m venstrip.rules.latchup build/gds
+	$(PYTHON) -m venstrip.rules.wide_spacing build/gds
 
 # ----------------------------------------------------------------------------
 # Table I study
@@ -68,12 +99,12 @@ check-study: setup
 # Only a last line of SIGNOFF PASS is signed off. OPEN means that all that
 # failed stands in signoff/pending.
 
-signoff: layouts check-strips characterise check-study
+signoff: layouts active schematics check-strips check-rules characterise check-study
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
 
-test: setup
+test: setup extract-active
 	$(PYTHON) -m pytest -q
 	$(MAKE) signoff
 
