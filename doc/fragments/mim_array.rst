@@ -72,8 +72,8 @@ resonance best when R is about 1.4 times the characteristic impedance of
 the lead and the bare part (Fundamentals of Power Electronics, Section
 10.4.1). Three bare units (25.3 pF) and three damped units give 1 nH a
 characteristic impedance of 6.3 ohm, so the optimum R is about 9 ohm. Three
-rppd of 25 ohm in parallel give 8.3 ohm, where the peak is flat in R
-(with the lead's 0.5 ohm, the lowest peak lies at 8.3 ohm). The damped branch is partly
+rppd of 25 ohm in parallel give 8.3 ohm, which is near enough because the
+peak changes slowly with R around its optimum. The damped branch is partly
 resistive at 1 GHz, so the cell shows 34.6 pF there, close to the 33.8 pF
 of the review. The sizing leaves R_feed out, so the damping still holds if
 R_feed is made smaller.
