@@ -45,6 +45,7 @@ layouts: setup
 active: setup
 	$(PYTHON) -m venstrip.cells.hbt_pair $(ACTIVE) --build build
 	$(PYTHON) -m venstrip.cells.mirror --build build
+	$(PYTHON) -m venstrip.cells.mim_array $(ACTIVE) --build build
 
 # xschem needs a ~/.xschem folder, so it gets a HOME of its own, and it
 # exits 0 even when it writes nothing, so every netlist is looked for.
