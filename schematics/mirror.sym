@@ -17,7 +17,7 @@ L 4 40 -30 60 -30 {}
 L 4 40 30 60 30 {}
 L 4 0 50 0 70 {}
 B 5 -62.5 -32.5 -57.5 -27.5 {name=VCC dir=inout}
-B 5 -62.5 27.5 -57.5 32.5 {name=PD dir=in}
+B 5 -62.5 27.5 -57.5 32.5 {name=PD dir=inout}
 B 5 57.5 -32.5 62.5 -27.5 {name=REF dir=inout}
 B 5 57.5 27.5 62.5 32.5 {name=BASE dir=inout}
 B 5 -2.5 67.5 2.5 72.5 {name=GND dir=inout}
