@@ -45,21 +45,25 @@ table below.
 | 8   | The line ladder conducts at DC and halves the   | blocker  | built (ladder | step 3, line model; step 6, LNA op bench  |
 |     | simulated bias current                          |          | part)         | with lines shorted                        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 9   | The follower bias starves, and no series enable | blocker  | not built yet | step 5, bias core with power-down         |
-|     | works                                           |          |               |                                           |
+| 9   | The follower bias starves, and no series enable | blocker  | built (bias   | step 5, bias core: rows mirror_ic,        |
+|     | works                                           |          | current and   | mirror_iref, ic_off; step 6, Vce          |
+|     |                                                 |          | PD off)       |                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 10  | Gain and stability budgets cannot both be met   | major    | not built yet | step 6, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 11  | Bias budget figures point at the wrong worst    | minor    | not built yet | step 6, LNA schematic with benches        |
-|     | case                                            |          |               |                                           |
+| 11  | Bias budget figures point at the wrong worst    | minor    | built         | step 5, current span in mirror_ic;        |
+|     | case                                            |          | (current      | step 6, vce_max at every supply and       |
+|     |                                                 |          | span)         | temperature                               |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 12  | The line model's only outside check is wrong    | major    | built (line   | step 3, field solution; step 6, raised-C  |
 |     | for thick metal, and the line C is uncertain    |          | part)         | LNA rows                                  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
 The step numbers are those of the order of work (Venstrip architecture,
-Section 9). Steps 1 and 2 are built, and step 3 is built as far as the field
-solution, the DC-free ladder, the strip loss and the TopMetal1 strips.
+Section 9). Steps 1 to 5 are built: the line cells, the line model with its
+field solution and strip loss, the Table I study, and the device cells (the
+HBT pair, the bias core with its power-down switch, the decoupling array and
+the guard ring).
 
 The cases of the second reading and their state are listed in the next
 table. Every case held for the plan as it then stood, and the plan was
@@ -71,7 +75,8 @@ changed for each.
 | 1    | A short across a line, or a device at the wrong   | not built yet | line LVS with connectivity, step 8; venstrip:cell:   |
 |      | end, passes every check                           |               | lna24 in signoff/pending                             |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
-| 2    | The bias starves at 1.35 V and -40 degC           | not built yet | bias core, step 5; venstrip:cell:mirror              |
+| 2    | The bias starves at 1.35 V and -40 degC           | built         | bias core, step 5; row mirror_ic at 1.35 and 1.65 V  |
+|      |                                                   |               | with -40 and 85 degC, make signoff of 2026-12-25     |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 | 3    | Bends, tees and pads have no series L or R        | not built yet | series R-L in both views, steps 6 and 9;             |
 |      |                                                   |               | venstrip:cell:lna24                                  |
@@ -250,9 +255,15 @@ supply and cold. Every series position of an enable switch fails as well.
 **Fix.** Qref is a plain diode fed by R_ref, and the NMOS shunts Qref's node
 to ground when PD is high.
 
-**Test.** Own rows at every corner, supply and temperature hold Q1's current
-and Vce in the enabled state, and an op_off bench holds Q1's collector
-current under 10 uA with PD high. Not built yet, comes with the bias core.
+**Test.** Built for the current, in the bias core (Venstrip LNA device
+cells, Section 2). The own rows mirror_ic and mirror_iref hold Q1's current
+(2.2 to 7.0 mA) and the reference current at every corner with the supply
+at 1.35 and 1.65 V and -40 and 85 degC, and mirror_ic_mismatch holds Q1's
+current over 20 mismatch samples at tt. The row ic_off of the op_off bench
+holds Q1's collector current under 10 uA with PD high at 1.65 V and 85 degC.
+In ``make signoff`` of 2026-12-25, on the extracted netlists, Q1 carried
+2.47 to 5.65 mA, and 0.14 nA at most with PD high. The Vce part comes with
+the LNA schematic.
 
 2.10 Finding 10, gain against stability
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -277,8 +288,11 @@ times its tt value.
 **Fix.** Vce is taken as the largest value over every temperature at
 1.65 V, and the current budget uses the wider span.
 
-**Test.** The vce_max own row at every supply and temperature. Not built
-yet, comes with the LNA schematic.
+**Test.** The current span is measured on the bias core: Q1's current lay
+at 0.65 to 1.49 times its tt value over every corner, supply and
+temperature in the rows of finding 9, inside the 0.6 to 1.8 of the budget,
+and the reference carried 0.75 mA at tt. The vce_max own row at every supply
+and temperature comes with the LNA schematic.
 
 2.12 Finding 12, the line model's outside check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -330,9 +344,11 @@ benches/review, run by run_review.sh on 2026-12-25). With R_ref sized for
 -40 degC with a 2 um follower, 1.24 mA with a 10 um one, and 0.15 mA at the
 slow process there. The diode bias of the changed plan (bias_diode.sp in the
 same run, R_ref for 0.75 mA in Qref) gave 2.5 to 3.9 mA at 1.35 V over every
-process and temperature. The bias core, its rows at every supply and
-temperature and the rule that no MOS Vgs is stacked on a Vbe come with the
-bias core, and the case stands in its pending row.
+process and temperature. The bias core is now built with the diode bias and
+no MOS Vgs stacked on a Vbe, and its rows at every supply and temperature
+cover the case: at 1.35 V and -40 degC Q1 carried 3.01 mA at tt, 2.52 mA at
+slow_hot and 3.57 mA at fast_cold on the extracted netlists (mirror_ic, in
+``make signoff`` of 2026-12-25).
 
 3.3 Case 3, bends, tees and pads without series L or R
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,7 +376,9 @@ current and so the lowest Vce, and every other corner at 1.65 V lies above
 1.4 V. R_feed must be sized at the slow corner, 1.65 V and 85 degC, and the
 vce_max own rows hold every corner at every supply and temperature. These
 come with the LNA schematic, and the case stands in the pending rows of
-vce_max and of the crossings.
+vce_max and of the crossings. The bias core's own rows already run at 1.35
+and 1.65 V with -40 and 85 degC at every corner (mirror_ic, mirror_iref),
+so the op bench of the LNA takes the same points.
 
 3.5 Case 5, no shield loss in the slow-wave model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -7,7 +7,7 @@ import re
 import pytest
 
 from conftest import ROOT
-from venstrip.cells import mirror
+from venstrip.cells import mirror, pcells
 
 SCHEMATIC = ROOT / "schematics" / "mirror.sch"
 SYMBOL = ROOT / "schematics" / "mirror.sym"
@@ -53,7 +53,7 @@ def test_script_holds_every_port_and_device():
 
 
 def test_missing_klayout_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(mirror.shutil, "which", lambda name: None)
+    monkeypatch.setattr(pcells.shutil, "which", lambda name: None)
     with pytest.raises(FileNotFoundError, match="klayout"):
         mirror.build(tmp_path)
 
@@ -61,4 +61,13 @@ def test_missing_klayout_fails(tmp_path, monkeypatch):
 def test_unset_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(FileNotFoundError, match="PDK_ROOT"):
-        mirror.klayout_folder()
+        mirror.build(tmp_path)
+
+
+def test_script_error_fails(tmp_path):
+    # KLayout exits 0 after a failed PCell call in some versions, so a
+    # traceback in its output must fail the run.
+    script = tmp_path / "broken.py"
+    script.write_text("raise RuntimeError('deliberate')\n")
+    with pytest.raises(RuntimeError, match="klayout failed"):
+        pcells.run_klayout(script)

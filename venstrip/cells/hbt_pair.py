@@ -9,9 +9,6 @@ wiring, the substrate ties and the port labels are drawn here, in nm."""
 
 import argparse
 import json
-import os
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -19,11 +16,10 @@ from pathlib import Path
 from xml.etree import ElementTree
 
 from venstrip import kit
+from venstrip.cells.pcells import klayout_folder, run_klayout
 
-KIT = "ihp-sg13g2"
 NAME = "hbt_pair"
 GENERATOR = "venstrip.cells.hbt_pair"
-KLAYOUT_TIMEOUT = 300
 MAX_EMITTERS = 10              # Nx range of the npn13G2 PCell
 GRID = 5                       # nm
 
@@ -302,14 +298,6 @@ layout.write(data["gds"])
 '''
 
 
-def klayout_folder():
-    root = os.environ.get("PDK_ROOT", "")
-    folder = Path(root) / KIT / "libs.tech" / "klayout"
-    if not root or not folder.is_dir():
-        raise FileNotFoundError(f"no KLayout folder of kit {KIT} under PDK_ROOT='{root}'")
-    return folder
-
-
 def layer_numbers():
     """{"Activ.drawing": (1, 0), ...} from the kit's KLayout layer properties.
 
@@ -350,23 +338,6 @@ def klayout_script(layout, gds):
         "labels": [[text, *number(layer, "text"), list(rect)] for text, layer, rect in layout.labels],
     }
     return KLAYOUT_SCRIPT.format(name=NAME, generator=GENERATOR, data=json.dumps(data))
-
-
-def klayout_environment():
-    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_folder()))
-    environment.setdefault("PYTHONPYCACHEPREFIX", "/tmp")
-    return environment
-
-
-def run_klayout(script):
-    if shutil.which("klayout") is None:
-        raise FileNotFoundError("klayout is not on the PATH")
-    result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=klayout_environment(),
-                            capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT)
-    log = result.stdout + result.stderr
-    if result.returncode != 0:
-        raise RuntimeError(f"klayout failed ({result.returncode}):\n{log}")
-    return log
 
 
 def build_layout(layout, build):
@@ -456,8 +427,7 @@ def main(argv=None):
             print(f"wrote {args.schematic}")
             return 0
         gds = build_layout(layout, args.build)
-    except (HbtPairError, RuntimeError, FileNotFoundError, kit.KitError,
-            subprocess.TimeoutExpired) as error:
+    except (HbtPairError, RuntimeError, FileNotFoundError, kit.KitError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     offset = centroid_offset(layout.devices)

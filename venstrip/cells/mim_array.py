@@ -8,9 +8,6 @@ wiring is added as plain boxes in the same KLayout run."""
 
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -19,10 +16,10 @@ from pathlib import Path
 import gdstk
 
 from venstrip import kit
+from venstrip.cells.pcells import run_klayout
 
 KIT = "ihp-sg13g2"
 GENERATOR = "venstrip.cells.mim_array"
-KLAYOUT_TIMEOUT = 300
 
 # ----------------------------------------------------------------------------
 # Rules and kit constants, nm
@@ -346,26 +343,6 @@ def script(plan, gds_path):
     return "\n".join(lines)
 
 
-def run_klayout(script_path):
-    if shutil.which("klayout") is None:
-        raise RuntimeError("klayout is not on PATH")
-    root = os.environ.get("PDK_ROOT", "")
-    tech = Path(root) / KIT / "libs.tech" / "klayout"
-    if not root or not tech.is_dir():
-        raise RuntimeError(f"no {KIT} KLayout folder under PDK_ROOT='{root}'")
-    try:
-        result = subprocess.run(["klayout", "-zz", "-r", str(script_path)],
-                                capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT,
-                                stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, KLAYOUT_PATH=str(tech)))
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"klayout took over {KLAYOUT_TIMEOUT} s on {script_path}") from None
-    log = result.stdout + result.stderr
-    if result.returncode != 0 or "ERROR" in log or "Traceback" in log:
-        raise RuntimeError(f"klayout failed on {script_path} (exit {result.returncode}):\n{log}")
-    return log
-
-
 # ----------------------------------------------------------------------------
 # Checks on the GDS
 # ----------------------------------------------------------------------------
@@ -498,7 +475,7 @@ def main(argv=None):
 
     try:
         plan = build(read_design(args.design, args.cell), args.build, args.design)
-    except (DesignError, RuntimeError, kit.KitError) as error:
+    except (DesignError, RuntimeError, FileNotFoundError, kit.KitError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     print(f"built {plan.name}: {plan.bare_units} bare and {plan.damped_units} damped units")

@@ -10,16 +10,13 @@ finger at the origin."""
 
 import argparse
 import json
-import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
+from venstrip.cells.pcells import run_klayout
+
 NAME = "mirror"
 GENERATOR = "venstrip.cells.mirror"
-KIT = "ihp-sg13g2"
-KLAYOUT_TIMEOUT = 300
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -120,14 +117,6 @@ layout.write(data["gds"])
 '''
 
 
-def klayout_folder():
-    root = os.environ.get("PDK_ROOT", "")
-    folder = Path(root) / KIT / "libs.tech" / "klayout"
-    if not root or not folder.is_dir():
-        raise FileNotFoundError(f"no KLayout folder of kit {KIT} under PDK_ROOT='{root}'")
-    return folder
-
-
 def script(gds):
     data = {"name": NAME, "gds": str(gds), "devices": DEVICES,
             "rects": RECTS + TIE_CONTACTS, "ports": PORTS,
@@ -137,24 +126,16 @@ def script(gds):
 
 def build(folder):
     """Writes FOLDER/gds/mirror.gds through KLayout."""
-    if shutil.which("klayout") is None:
-        raise FileNotFoundError("klayout is not on the PATH")
     for sub in ("gds", "klayout", "log"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     gds = (folder / "gds" / f"{NAME}.gds").resolve()
     gds.unlink(missing_ok=True)
     path = folder / "klayout" / f"{NAME}.py"
     path.write_text(script(gds))
-    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_folder()))
-    try:
-        result = subprocess.run(["klayout", "-zz", "-r", str(path)], env=environment,
-                                capture_output=True, text=True, timeout=KLAYOUT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"klayout took over {KLAYOUT_TIMEOUT} s on {path}") from None
-    log = result.stdout + result.stderr
+    log = run_klayout(path)
     (folder / "log" / f"{NAME}.klayout.log").write_text(log)
-    if result.returncode != 0 or not gds.is_file():
-        raise RuntimeError(f"klayout failed ({result.returncode}) on {path}:\n{log[-2000:]}")
+    if not gds.is_file():
+        raise RuntimeError(f"klayout wrote no {gds}")
     return gds
 
 

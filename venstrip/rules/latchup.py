@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from venstrip.rules.measure import (DEFAULT_KIT, MeasureError, drc_layer, figure, gds_paths,
+from venstrip.rules.measure import (DEFAULT_KIT, MeasureError, drc_layer, figure, measure_files,
                                     read_layout, region, table)
 
 RULE       = "LU.b"
@@ -178,17 +178,11 @@ def main(argv=None):
     parser.add_argument("--kit", default=DEFAULT_KIT)
     args = parser.parse_args(argv)
 
-    results, errors = [], []
     try:
-        paths = gds_paths(args.gds)
+        results, errors = measure_files(args.gds, lambda path: measure(path, args.kit))
     except MeasureError as error:
         print(f"{RULE} failed: {error}")
         return 1
-    for path in paths:
-        try:
-            results.extend(measure(path, args.kit))
-        except MeasureError as error:
-            errors.append(str(error))
 
     if results:
         print(report(results))

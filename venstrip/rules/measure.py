@@ -78,6 +78,18 @@ def gds_paths(arguments):
     return paths
 
 
+def measure_files(arguments, measure):
+    """(results, errors) of MEASURE(path) over every GDS named, or a MeasureError
+    when no GDS can be found. One unreadable file does not stop the others."""
+    results, errors = [], []
+    for path in gds_paths(arguments):
+        try:
+            results.extend(measure(path))
+        except MeasureError as error:
+            errors.append(str(error))
+    return results, errors
+
+
 def read_layout(path):
     path = Path(path)
     if not path.is_file():

@@ -14,7 +14,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from venstrip.rules.measure import (DEFAULT_KIT, MeasureError, drc_layer, figure, gds_paths,
+from venstrip.rules.measure import (DEFAULT_KIT, MeasureError, drc_layer, figure, measure_files,
                                     metal_layer, read_layout, region, table, to_dbu)
 
 TITLE         = "wide-line spacing"
@@ -159,17 +159,11 @@ def main(argv=None):
     if not args.reach > max(rule.space for rule in RULES):
         print(f"{TITLE} failed: a reach of {args.reach:g} um does not cover the largest space")
         return 1
-    rows, errors = [], []
     try:
-        paths = gds_paths(args.gds)
+        rows, errors = measure_files(args.gds, lambda path: measure(path, args.kit, args.reach))
     except MeasureError as error:
         print(f"{TITLE} failed: {error}")
         return 1
-    for path in paths:
-        try:
-            rows.extend(measure(path, args.kit, args.reach))
-        except MeasureError as error:
-            errors.append(str(error))
 
     if rows:
         print(report(rows))

@@ -1,0 +1,414 @@
+.. ===========================================================================
+.. cells.rst    datasheet of the LNA's device cells
+.. ===========================================================================
+
+=============================
+Venstrip LNA device cells
+=============================
+
+The LNA's devices are held in three cells, signed off in
+``signoff/lna24.toml``: the HBT pair of Q1 and its bias reference, the bias
+core with its power-down switch, and the supply decoupling array. Each is
+drawn from the kit's KLayout PCells by a generator in ``venstrip/cells``,
+with the wiring added by the generator, and each has an xschem schematic and
+symbol in ``schematics/`` whose LVS netlist xschem exports in CI. The
+substrate guard ring has no device and is part of the line library (Venstrip
+line library, Section 4). Two layout rules are measured by the project's own
+checks, which are described in Section 4.
+
+----------
+1 HBT pair
+----------
+
+The HBT pair holds the LNA's RF transistor Q1 and its bias reference QREF,
+both npn13G2 with 0.07 x 0.9 um emitters. Q1 has six emitters and QREF one,
+so with a shared base Q1 carries about six times the reference current. The
+bias core feeds QREF as a diode from VCC through an rppd and carries its base
+voltage to Q1's base through an rppd ballast, so the two bases meet outside
+this cell. The emitter counts are set in ``design/lna24_cells.toml``, and
+``venstrip/cells/hbt_pair.py`` draws the layout and writes the schematic from
+that entry.
+
+1.1 Ports
+~~~~~~~~~
+
+The ports are listed in the table below. Each is labelled on Metal2 in the
+top cell.
+
+======== ======================================= ==============================
+Port     Connection                              Place
+======== ======================================= ==============================
+C_RF     collector of Q1 (both halves)           Metal2 bus above the row
+B_RF     base of Q1 (both halves)                Metal2 bus below the row
+C_REF    collector of QREF                       Metal2 pad above the C_RF bus
+B_REF    base of QREF                            Metal2 pad below the B_RF bus
+GND      every emitter and the substrate         Metal2 strip along the row
+======== ======================================= ==============================
+
+The substrate terminal of every device is tied to GND through a p+ tie at
+each end of the emitter strip, so the level above must not tap the substrate
+to a second ground.
+
+1.2 Placement
+~~~~~~~~~~~~~
+
+The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. One
+PCell shares its base and collector among all its emitters, so a reference
+emitter cannot sit inside Q1's PCell. Q1 is therefore drawn as two PCells of
+three emitters (Q1A and Q1B) with QREF between them, and the centroid of Q1's
+six emitters falls on QREF's emitter. Six single-emitter PCells would also be
+possible, but each PCell brings its own collector-substrate junction and a
+6.7 um wide outline, which would add collector capacitance and wiring at Q1's
+24 GHz terminals for no gain in the model's matching. An odd RF count puts
+the extra emitter in the left half, one emitter pitch (1.85 um) off the
+common centroid.
+
+The devices are placed in one row, 1 um apart between outlines, as listed in
+the table below. The cell is 34.1 x 13.55 um.
+
+====== ========== ========== ====================
+Device Emitters   Role       First emitter x (um)
+====== ========== ========== ====================
+Q1A    3          RF         3.35
+QREF   1          reference  14.75
+Q1B    3          RF         22.45
+====== ========== ========== ====================
+
+The LVS schematic has one npn13G2 instance per PCell (Nx = 3, 1 and 3), with
+the two halves of Q1 in parallel. LVS merges the halves and compares six
+emitters against one, so a layout of 5 and 2 emitters fails against this
+schematic. The LNA should instantiate the pair as a whole, so that its
+simulation holds the two halves as drawn.
+
+1.3 Sign-off
+~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/lna24.toml`` in
+``make signoff`` on this tree (signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN`` with drc, lvs and pex passing
+for hbt_pair and only the LNA rows open. The area is 462.06 um2 and the
+wiring capacitance of signoff's extraction is 13.93 fF.
+
+The ratio testbench runs on the extracted netlist. It feeds 0.75 mA into the
+shared base and reference collector and holds C_RF at 1.1 V, so the
+reference's collector current is the feed less both base currents. The
+results at each corner are given in the table below.
+
+========== ============ ============ ========
+Corner     Ic of Q1     Ic of QREF   Ratio
+           (mA)         (mA)
+========== ============ ============ ========
+tt         4.696        0.7417       6.331
+slow_hot   4.587        0.7296       6.287
+fast_cold  4.784        0.7476       6.399
+========== ============ ============ ========
+
+The ratio is 5.5 % above the area ratio of 6 at tt. At equal Vce the kit's
+model gives 6.09, and the RF device's 1.1 V against QREF's 0.86 V adds the
+rest. A reference current of 0.75 mA therefore gives about 4.7 mA in Q1 at
+this Vce, above the 3.5 to 4 mA budget, and the bias core must size its
+reference current (about 0.64 mA for 4 mA) or its ballast drop for that.
+
+With 20 mismatch samples at tt the ratio spans 5.09 to 8.56, with a mean of
+6.28 and a sigma of 0.86 (13.7 %). The kit's mismatch model gives every
+npn13G2 instance an area factor with a sigma of 10 %, whatever its emitter
+count, so QREF alone contributes about 10 % and each half of Q1 7 %. The
+spread is therefore the model's, and the common-centroid placement does not
+change it.
+
+The rows of the specification are listed in the table below. The mismatch
+window of 0.75 to 1.5 times the 6 to 1 target admits the model's spread and
+still refuses a halved or doubled Q1 and swapped devices. The corner window
+of 0.95 to 1.15 also refuses one emitter more or less.
+
+================== =============== ===================== ==========
+Row                Limits          Worst                 Status
+================== =============== ===================== ==========
+hbt_ratio          4.5 to 9.0      8.563 (tt sample 6)   met
+hbt_ratio_corners  5.7 to 6.9      6.399 (fast_cold)     met
+hbt_ic_rf          4.0 to 5.2 mA   4.784 mA (fast_cold)  met
+hbt_ic_ref         0.70 to 0.75 mA 0.7476 mA (fast_cold) met
+================== =============== ===================== ==========
+
+A pytest runs the same testbench once at tt on the extracted netlist and
+holds the ratio within 10 % of the emitter area ratio of 6. It fails on the
+same netlist with QREF and one half of Q1 exchanged, and with one half of Q1
+removed.
+
+-----------
+2 Bias core
+-----------
+
+mirror holds the bias core of the LNA apart from its reference transistor,
+which is the reference half of hbt_pair. R_ref, an rppd of 1 by 3 um, feeds
+the diode-connected reference from VCC, and the ballast, an rppd of 0.5 by
+3.6 um, carries the reference's base voltage to Q1's base. An
+sg13_lv_nmos of 5 um in two fingers shunts the reference node to ground
+when PD is high. No MOS gate-source voltage lies in series with a Vbe, so
+the reference current is (VCC - Vbe) / R_ref down to 1.35 V and -40 degC.
+The ports are given in the table below.
+
+====== ========================================================
+Port   Connection
+====== ========================================================
+VCC    supply, top of R_ref
+PD     power-down, high turns the bias off
+REF    reference node, to C_REF and B_REF of hbt_pair
+BASE   ballast output, to Q1's base
+GND    switch sources and the substrate tie
+====== ========================================================
+
+The resistors and the switch are the kit's rppd and nmos PCells, drawn by
+``python -m venstrip.cells.mirror`` through KLayout. The generator adds the
+switch's gate strap and contact, a p+ substrate tie beside the switch, and
+the wiring. The schematic and symbol are ``schematics/mirror.sch`` and
+``.sym``, written by hand, and xschem exports the LVS netlist.
+
+2.1 Currents
+~~~~~~~~~~~~
+
+The bias bench drives the mirror and hbt_pair from the supply with PD low
+and holds Q1's collector at 1.2 V. The op_off bench drives PD to the supply
+with Q1's collector at the supply. The figures below are from
+``signoff run signoff/lna24.toml`` on the extracted netlists (signoff 1.6c,
+2026-12-25), at the three corners with the supply at 1.35 and 1.65 V and
+the temperature at -40 and 85 degC.
+
+=================================== ======== ======== ==============
+Figure                              Lowest   Highest  Row
+=================================== ======== ======== ==============
+Q1 collector current (mA)           2.47     5.65     2.2 to 7.0
+Q1 current, 20 mismatch samples     3.29     4.86     2.2 to 7.0
+at tt (mA)
+reference current (mA)              0.48     1.07     0.4 to 1.2
+Q1 collector current with PD high,  0.04     0.14     at most 10000
+1.65 V and 85 degC (nA)
+supply current with PD high,        1.57     1.85
+1.65 V and 85 degC (mA)
+=================================== ======== ======== ==============
+
+Q1's current is lowest at slow_hot, 85 degC and 1.35 V, and highest at
+fast_cold, -40 degC and 1.65 V. At tt, 1.5 V and 27 degC the schematic gives 3.80 mA in Q1 and 0.75 mA in
+the reference. Over every corner, supply and temperature Q1's current spans
+0.65 to 1.49 times that value, inside the 0.6 to 1.8 for which the LNA is
+sized, so the LNA must meet its rows from 2.47 to 5.65 mA. The hbt_pair
+bench feeds the reference with 0.75 mA directly and gets 4.7 mA in Q1,
+while here the ballast's drop brings Q1 to 3.80 mA for the same reference
+current. With PD high the switch holds the reference node near 0.2 V, Q1
+is off, and the supply current flows in R_ref and the switch.
+
+------------------
+3 Decoupling array
+------------------
+
+mim_array is C_dec of the LNA, the cap_cmim array that makes the RF short at
+the end of ST_c and holds the supply node. Six 75 x 75 um cap_cmim units are
+placed in two rows of three. The upper row is the bare decoupling. Each unit
+of the lower row is in series with its own rppd, which makes the damping R-C
+across the decoupling. The generator ``venstrip.cells.mim_array`` draws the
+units and resistors with the kit's KLayout PCells (cmim and rppd of
+SG13_dev) from the cell's entry in ``design/lna24_cells.toml``, adds the
+wiring as plain boxes, and writes the xschem schematic from the same entry.
+
+3.1 Ports
+~~~~~~~~~
+
+The ports are labelled in the top cell as listed below.
+
+====== ========= =====================================================
+Port   Layer     Connection
+====== ========= =====================================================
+VCC    TopMetal2 top plates (PLUS) of every unit, through row straps
+GND    Metal5    bottom plates of the bare row and the rppd ends
+====== ========= =====================================================
+
+The bottom plates sit toward the substrate, so their substrate capacitance
+lies across GND. The rppd bodies have no substrate tie in the cell, and
+the level above ties the substrate.
+
+3.2 Layout
+~~~~~~~~~~
+
+The sizes of the cell are given in the next table.
+
+==================================== ===================
+Item                                 Value
+==================================== ===================
+unit                                 75 x 75 um, 5625 um2 (MIM.g)
+units, bare and damped               3 and 3
+unit pitch                           80 um
+rppd of each damped unit             w = 8 um, l = 0.5 um, b = 0
+rppd at tt                           25.0 ohm, 8.3 ohm for the row
+TopMetal2 row strap                  20 um wide
+cell outline                         270.2 x 173.7 um
+==================================== ===================
+
+Each row of top plates is joined by a 20 um TopMetal2 strap through TopVia2
+arrays, and the straps meet in a spine on the right, where VCC is labelled
+at the height of the bare row. The straps stay under the 30 um of Slt.c, so
+they need no slits. The bare row's bottom plates form one Metal5 sheet,
+which a spine on the left joins to a Metal5 bus under the resistors. Each
+damped unit's bottom plate drops on Metal5 to a via stack on the upper end
+of its rppd, and the lower end rises on a second stack to the bus.
+
+3.3 Damping
+~~~~~~~~~~~
+
+A probe needle of about 1 nH resonates with the review's 33.8 pF (four
+5625 um2 units) near 0.87 GHz, where the lead's characteristic impedance is
+sqrt(L/C) = 5.4 ohm. With only the lead's 0.5 ohm, the resonance has a Q
+of about 11 and the supply node peaks near 59 ohm (hand calculation).
+
+A series R-C of the same size as the bare capacitance damps the resonance
+best when R is about 1.4 times the characteristic impedance of the lead and
+the bare part, a usual result for the damping of a supply filter. Three bare units (25.3 pF) and three damped units give 1 nH a
+characteristic impedance of 6.3 ohm, so the optimum R is about 9 ohm. Three
+rppd of 25 ohm in parallel give 8.3 ohm, which is near enough because the
+peak changes slowly with R around its optimum. The damped branch is partly
+resistive at 1 GHz, so the cell shows 34.6 pF there, close to the 33.8 pF
+of the review. The sizing leaves R_feed out, so the damping still holds if
+R_feed is made smaller.
+
+3.4 Sign-off figures
+~~~~~~~~~~~~~~~~~~~~
+
+The cell passes drc, lvs and pex in ``make signoff`` on this tree
+(signoff 1.6c, 2026-12-25), whose run of ``signoff/lna24.toml`` ended
+SIGNOFF OPEN with only the LNA's own rows open. LVS matches 9 devices and
+2 ports, the area is 46942 um2 and the extraction adds 437.3 fF of wiring
+capacitance.
+
+The bench ``mim`` (``venstrip.cells.mim_bench``) simulates the extracted
+netlist at every corner. The extraction holds no inductance, so the bench
+puts the strap inductance from the VCC label to the bare row (23.1 pH) in
+series with the cell for every figure but the capacitance. It is
+taken from a strap over a ground plane (Hammerstad's formula), with the
+TopMetal2 to Metal5 height of the kit's ITF stack and a third of the strap
+length over the array. The results of that run are listed below.
+
+================================== ======= ======== ========= ========= =========
+Figure                             Limit   tt       slow_hot  fast_cold Unit
+================================== ======= ======== ========= ========= =========
+capacitance at 1 GHz               29-40   34.61    36.27     32.83     pF
+self-resonance                     >4.35   6.45     6.17      6.78      GHz
+impedance at 24 GHz                <5      3.23     3.25      3.20      ohm
+peak on a 1 nH, 0.5 ohm lead       <16     11.61    11.00     12.46     ohm
+frequency of that peak                     0.79     0.78      0.81      GHz
+================================== ======= ======== ========= ========= =========
+
+The capacitance limits are about 15 % around 33.8 pF, wider than the cap
+corners (0.9 to 1.1 times), and a lost bare unit (8.4 pF) fails them. The
+self-resonance must be at least five times the lead resonance, where the
+reactance is within 4 % of the capacitance's alone. A peak of 16 ohm holds
+the damped resonance to a Q of about 3.
+
+Note that the array is inductive at 24 GHz. Its 3.2 ohm there is almost
+all strap inductance, so ST_c must be sized with the cell's feed in its
+length, or the straps widened with slits.
+
+A pytest compares the bench's capacitance on a hand-written netlist of the
+same devices with area times the kit's cap_cmim density (1.5 fF/um2) and
+the damped branch by hand, 34.5 pF, within 5 %.
+
+-----------------------
+4 Own rule measurements
+-----------------------
+
+Two rules of the SG13G2 layout rules are measured from the GDS by the
+project itself, beside the kit's DRC in sign-off. Each measurement reads
+every top cell of the GDS files it is given, flattens it, and prints one
+table with the worst margin of each cell. A margin is positive when the cell
+keeps the rule. The exit status is 1 when a margin is negative or when a
+file, a layer definition or a result cannot be read or decided.
+
+4.1 Commands
+~~~~~~~~~~~~
+
+Both commands take GDS files or folders of GDS files, and the kit with
+``--kit`` (ihp-sg13g2 by default). They need the ``klayout`` Python package.
+
+======================================================= ===========================
+Command                                                 Rule
+======================================================= ===========================
+``python -m venstrip.rules.latchup build/gds``          LU.b
+``python -m venstrip.rules.wide_spacing build/gds``     M1.e, M1.f, Mn.e, Mn.f,
+                                                        TM2.bR
+======================================================= ===========================
+
+4.2 Latch-up
+~~~~~~~~~~~~
+
+LU.b limits the distance from any part of N+ Activ in PWell to a substrate
+tie to 20 um (SG13G2 Layout Rules, Section 7.2). The layers are split as the
+kit's DRC splits them. N+ Activ is Activ outside pSD and nSD:block, a tie is
+Activ inside pSD, and PWell is everything outside NWell and PWell:block. The
+stream map of the kit lists only the metals, so the numbers of these layers
+are read from the layer definitions of the kit's DRC.
+
+The farthest point of the N+ Activ is found by splitting it into triangles
+and bounding the distance to the nearest tie edge on each, until the bounds
+meet within 0.1 database units. A cell whose result stays within that band
+around the limit fails as undecided. A cell with N+ Activ in PWell but no tie
+fails. A cell without N+ Activ in PWell is listed as such and not measured.
+
+4.3 Wide-line spacing
+~~~~~~~~~~~~~~~~~~~~~
+
+A line is wide when it is wider than the width of the rule, and its space to
+any shape of the same layer counts when the parallel run of the two edges is
+longer than the run of the rule (SG13G2 Layout Rules, Sections 5.16, 5.17
+and 5.25). The rules are listed in the table below. TM2.bR is a recommended
+rule, and TopMetal2 inside IND is not taken as a wide line.
+
+========= ======== =========== =========== ===========
+Layer     Rule     Space (um)  Width (um)  Run (um)
+========= ======== =========== =========== ===========
+Metal1    M1.e     0.22        0.30        1.0
+Metal1    M1.f     0.60        10.0        10.0
+Metal2-5  Mn.e     0.24        0.39        1.0
+Metal2-5  Mn.f     0.60        10.0        10.0
+TopMetal2 TM2.bR   5.0         5.0         50.0
+========= ======== =========== =========== ===========
+
+The wide lines are found by shrinking and regrowing the layer by half the
+width, and the spaces by a separation check between the layer and its wide
+lines with a reach of 100 um (``--reach``). The check runs without shielding
+because the edges of a wide line coincide with those of its own layer, and a
+shielded check then reports no pair. A wide line without a neighbour within
+the reach is listed with a bound on its margin. TopMetal1 has no wide-line
+rule and is not measured.
+
+4.4 Results
+~~~~~~~~~~~
+
+The results below were printed by the two commands on ``build/gds`` in
+``make signoff`` on this tree (2026-12-25), over the 21 cells of the line
+library and the three device cells. LU.b measured the two cells that hold
+N+ Activ in PWell, as given in the next table. The other 22 hold none and
+printed "no N+ Activ in PWell".
+
+========== ================= ============= ========== ===========
+Cell       Farthest N+ Activ Distance to   Limit (um) Margin (um)
+           (um)              tie (um)
+========== ================= ============= ========== ===========
+hbt_pair   (5.200, 0.980)    2.100         20.000     17.900
+mirror     (1.320, 2.500)    1.820         20.000     18.180
+========== ================= ============= ========== ===========
+
+The wide-line measurement found every cell clean. The worst margin of each
+device cell and of the line library is given below.
+
+================== ========= ====== ========== ============= ===========
+Cell               Layer     Rule   Space (um) Required (um) Margin (um)
+================== ========= ====== ========== ============= ===========
+hbt_pair           Metal2    M2.e   0.700      0.240         0.460
+mirror             Metal1    M1.e   0.570      0.220         0.350
+mim_array          Metal2    M2.e   0.760      0.240         0.520
+guard_ring         Metal2    M2.e   40.000     0.240         39.760
+cpw_w204_l250/l500 TopMetal2 TM2.bR 7.000      5.000         2.000
+================== ========= ====== ========== ============= ===========
+
+The smallest margin of the line cells is 2.000 um, at the 7 um gaps of
+cpw_w204, and the Metal5 strips keep 2.760 um (M5.e). The slits in the
+grounds and signals of the slit cells are 3 um wide and 40 um long, so their
+run stays under the 50 um of TM2.bR and they are not measured by it. A slit
+longer than 50 um would break TM2.bR.

@@ -1,0 +1,42 @@
+# ============================================================================
+# pcells.py    headless KLayout runs with the kit's PCell library
+# ============================================================================
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+KLAYOUT_TIMEOUT = 300
+
+
+def klayout_folder():
+    """The kit's KLayout folder, which holds the SG13_dev PCells and the layer table."""
+    root = os.environ.get("PDK_ROOT", "")
+    folder = Path(root) / KIT / "libs.tech" / "klayout"
+    if not root or not folder.is_dir():
+        raise FileNotFoundError(f"no KLayout folder of kit {KIT} under PDK_ROOT='{root}'")
+    return folder
+
+
+def run_klayout(script):
+    """Runs one KLayout Python script headless; returns its output.
+
+    KLayout goes on after a PCell error in a script, so a traceback or an
+    ERROR line in the output fails the run as well as the exit code.
+    """
+    if shutil.which("klayout") is None:
+        raise FileNotFoundError("klayout is not on the PATH")
+    environment = dict(os.environ, KLAYOUT_PATH=str(klayout_folder()))
+    environment.setdefault("PYTHONPYCACHEPREFIX", "/tmp")
+    try:
+        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=KLAYOUT_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"klayout took over {KLAYOUT_TIMEOUT} s on {script}") from None
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or "ERROR" in log or "Traceback" in log:
+        raise RuntimeError(f"klayout failed on {script} (exit {result.returncode}):\n{log[-2000:]}")
+    return log

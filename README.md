@@ -11,13 +11,16 @@ times that of a plain CPW of the same impedance over TopMetal1 strips at
 Section 3). Every cell is drawn by a Python generator that writes a Magic
 Tcl script, and Magic writes its .mag, GDS and LEF.
 
-The line cells and the line model are built and signed off. Each line is
-modelled by its R, L, G and C per unit length, with C from Magic's extraction,
-and simulated as an ngspice ladder at every corner. A two-dimensional field
+The line cells, the line model and the LNA's device cells (the HBT pair, the
+bias core with its power-down switch and the decoupling array) are built and
+signed off. Each line is modelled by its R, L, G and C per unit length, with
+C from Magic's extraction, and simulated as an ngspice ladder at every
+corner. A two-dimensional field
 solution of each cross-section on the kit's ITF stack, written with
 scipy.sparse, is the second simulation of L and C, and its fields give the
-eddy-current and charging loss of the shield strips. The LNA and its active
-cells are not built yet, and `signoff/pending` lists each open item.
+eddy-current and charging loss of the shield strips. The LNA itself is not
+built yet, and `signoff/pending` lists each open item. `signoff/lna24.toml`
+therefore ends SIGNOFF OPEN, with only the LNA's rows open.
 
 ## Set-up
 
@@ -25,13 +28,13 @@ Two commands, run from a clone:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, runs the strip count, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
-| `make test` | the same set-up, then pytest, then the same sign-off |
+| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, draws the device cells of `design/lna24_cells.toml` through KLayout, exports their xschem netlists, runs the strip count, the rule measurements, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
+| `make test` | the same set-up with the device cells and signoff's extraction of the HBT pair, then pytest, then the same sign-off |
 
-The machine must have Magic, Netgen, KLayout, ngspice, GNU make and patch on
-the PATH, Python 3.11 as `python3`, and `PDK_ROOT` pointing at the folder
-that holds `ihp-sg13g2`. The Python packages (numpy, scipy, scikit-rf, gdstk
-and pytest) are all installed from PyPI by the commands above.
+The machine must have Magic, Netgen, KLayout, xschem, ngspice, GNU make and
+patch on the PATH, Python 3.11 as `python3`, and `PDK_ROOT` pointing at the folder
+that holds `ihp-sg13g2`. The Python packages (numpy, scipy, scikit-rf, gdstk,
+klayout and pytest) are all installed from PyPI by the commands above.
 
 The project also needs `signoff`, the sign-off command installed on the
 machine. It judges what the project built and builds nothing itself. Only a run whose
@@ -65,11 +68,12 @@ The folders are listed below.
 
 | folder | content |
 |---|---|
-| `venstrip/cells/` | layout generators and the Magic run |
+| `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
 | `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
-| `venstrip/rules/` | the strip count |
-| `benches/review/` | ngspice probes of the bias cases of the plan's review, with the kit's models |
-| `design/` | cell sizes (`rflib.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
+| `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
+| `schematics/` | xschem schematics and symbols of the device cells |
+| `benches/` | ngspice decks of the device cells' benches, and the bias probes of the plan's review |
+| `design/` | cell sizes (`rflib.toml`, `lna24_cells.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
-| `doc/` | datasheets of the line cells and the line model, the Table I study with its plot, and the design review table |
+| `doc/` | datasheets of the line cells, the line model, the device cells (`cells.rst`) and the Table I study with its plot, and the design review table |
