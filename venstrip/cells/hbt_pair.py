@@ -8,7 +8,6 @@ The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. The
 wiring, the substrate ties and the port labels are drawn here, in nm."""
 
 import argparse
-import json
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -16,6 +15,7 @@ from pathlib import Path
 from xml.etree import ElementTree
 
 from venstrip import kit
+from venstrip.cells import pcells
 from venstrip.cells.pcells import klayout_folder, run_klayout
 
 NAME = "hbt_pair"
@@ -270,19 +270,9 @@ def draw(rf, reference):
 # Every PCell parameter goes in as a string, as the kit's PCell library reads
 # them; a number in place of "0.9u" draws a device of the wrong size.
 
-KLAYOUT_SCRIPT = '''\
-# {name}.py, written by {generator}; do not edit
-import json
-import pya
-
-data = json.loads({data!r})
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell(data["name"])
-
+KLAYOUT_BODY = '''
 for device in data["devices"]:
-    params = {{"Nx": str(device["emitters"]), "le": "0.9u", "we": "0.07u"}}
+    params = {"Nx": str(device["emitters"]), "le": "0.9u", "we": "0.07u"}
     pcell = layout.create_cell("npn13G2", "SG13_dev", params)
     if pcell is None:
         raise SystemExit("no npn13G2 in the SG13_dev library")
@@ -293,8 +283,6 @@ for layer, datatype, (x0, y0, x1, y1) in data["rects"]:
 
 for text, layer, datatype, (x0, y0, x1, y1) in data["labels"]:
     top.shapes(layout.layer(layer, datatype)).insert(pya.Text(text, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
-
-layout.write(data["gds"])
 '''
 
 
@@ -337,7 +325,7 @@ def klayout_script(layout, gds):
         "rects": [[*number(layer, purpose), list(rect)] for layer, purpose, rect in layout.rects],
         "labels": [[text, *number(layer, "text"), list(rect)] for text, layer, rect in layout.labels],
     }
-    return KLAYOUT_SCRIPT.format(name=NAME, generator=GENERATOR, data=json.dumps(data))
+    return pcells.script(NAME, GENERATOR, data, KLAYOUT_BODY)
 
 
 def build_layout(layout, build):

@@ -9,10 +9,10 @@ labels are drawn here. Lengths are in nm, with the switch's first source
 finger at the origin."""
 
 import argparse
-import json
 import sys
 from pathlib import Path
 
+from venstrip.cells import pcells
 from venstrip.cells.pcells import run_klayout
 
 NAME = "mirror"
@@ -88,21 +88,11 @@ PORTS = [
 TIE_CONTACTS = [(CONT, (-990, y, -830, y + 160)) for y in range(100, 2_300, 360)]
 
 
-KLAYOUT_SCRIPT = '''\
-# {name}.py, written by {generator}; do not edit
-import json
-import pya
-
-data = json.loads({data!r})
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell(data["name"])
-
+KLAYOUT_BODY = '''
 for device, (pcell, params, (x, y)) in data["devices"].items():
     cell = layout.create_cell(pcell, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"no {{pcell}} in the SG13_dev library")
+        raise SystemExit(f"no {pcell} in the SG13_dev library")
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x, y)))
 
 for (layer, datatype), (x0, y0, x1, y1) in data["rects"]:
@@ -112,8 +102,6 @@ for text, (x0, y0, x1, y1) in data["ports"]:
     top.shapes(layout.layer(*data["pin"])).insert(pya.Box(x0, y0, x1, y1))
     top.shapes(layout.layer(*data["text"])).insert(
         pya.Text(text, (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5))
-
-layout.write(data["gds"])
 '''
 
 
@@ -121,7 +109,7 @@ def script(gds):
     data = {"name": NAME, "gds": str(gds), "devices": DEVICES,
             "rects": RECTS + TIE_CONTACTS, "ports": PORTS,
             "pin": METAL1_PIN, "text": METAL1_TEXT}
-    return KLAYOUT_SCRIPT.format(name=NAME, generator=GENERATOR, data=json.dumps(data))
+    return pcells.script(NAME, GENERATOR, data, KLAYOUT_BODY)
 
 
 def build(folder):

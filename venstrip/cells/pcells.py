@@ -2,6 +2,7 @@
 # pcells.py    headless KLayout runs with the kit's PCell library
 # ============================================================================
 
+import json
 import os
 import shutil
 import subprocess
@@ -40,3 +41,25 @@ def run_klayout(script):
     if result.returncode != 0 or "ERROR" in log or "Traceback" in log:
         raise RuntimeError(f"klayout failed on {script} (exit {result.returncode}):\n{log[-2000:]}")
     return log
+
+
+SCRIPT_HEAD = """\
+# {name}.py, written by {generator}; do not edit
+import json
+import pya
+
+data = json.loads({data!r})
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell(data["name"])
+"""
+
+
+def script(name, generator, data, body):
+    """A KLayout script that builds cell NAME from DATA with BODY, then writes data["gds"].
+
+    BODY is plain Python that sees data, layout and top.
+    """
+    head = SCRIPT_HEAD.format(name=name, generator=generator, data=json.dumps(data))
+    return f"{head}\n{body.strip()}\n\nlayout.write(data[\"gds\"])\n"
