@@ -8,7 +8,7 @@ PYTHON      := $(VENV)/bin/python
 DESIGN      := design/rflib.toml
 CONFIGS     := signoff/rflib.toml signoff/lna24.toml
 ACTIVE      := design/lna24_cells.toml
-XSCHEMRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEMRC    := xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem
 
 ifndef PDK_ROOT
@@ -51,7 +51,7 @@ active: setup
 # exits 0 even when it writes nothing, so every netlist is looked for.
 schematics:
 	mkdir -p $(XSCHEM_HOME)/.xschem build/schematic
-	@for sch in schematics/*.sch; do \
+	@for sch in xschem/*.sch; do \
 	    cell=$$(basename $$sch .sch); \
 	    rm -f build/schematic/$$cell.spice; \
 	    HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \

@@ -11,7 +11,7 @@ The LNA's devices are held in three cells, signed off in
 core with its power-down switch, and the supply decoupling array. Each is
 drawn from the kit's KLayout PCells by a generator in ``venstrip/cells``,
 with the wiring added by the generator, and each has an xschem schematic and
-symbol in ``schematics/`` whose LVS netlist xschem exports in CI. The
+symbol in ``xschem/`` whose LVS netlist xschem exports in CI. The
 substrate guard ring has no device and is part of the line library (Venstrip
 line library, Section 4). Two layout rules are measured by the project's own
 checks, which are described in Section 4.
@@ -160,7 +160,7 @@ GND    switch sources and the substrate tie
 The resistors and the switch are the kit's rppd and nmos PCells, drawn by
 ``python -m venstrip.cells.mirror`` through KLayout. The generator adds the
 switch's gate strap and contact, a p+ substrate tie beside the switch, and
-the wiring. The schematic and symbol are ``schematics/mirror.sch`` and
+the wiring. The schematic and symbol are ``xschem/mirror.sch`` and
 ``.sym``, written by hand, and xschem exports the LVS netlist.
 
 2.1 Currents

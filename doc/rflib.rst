@@ -199,7 +199,7 @@ ring_width     4 um   at least 2 um to hold a TopVia2, at most 30 um
 ============== ====== ==============================================
 
 Its one port is GND on TopMetal2 at the lower left corner. Its xschem
-schematic and symbol (``schematics/guard_ring.sch`` and ``.sym``, written by
+schematic and symbol (``xschem/guard_ring.sch`` and ``.sym``, written by
 hand) hold that port alone, and xschem exports the LVS netlist. Magic places the
 cut arrays, and its TopVia1 and TopVia2 areas are drawn 0.42 and 0.5 um
 inside the ring because Magic's own arrays broke TV1.d by the ring's edge

@@ -2,7 +2,7 @@
 # hbt_pair.py    npn13G2 RF device and bias reference, KLayout
 # ============================================================================
 """python -m venstrip.cells.hbt_pair design/lna24_cells.toml [--build build]
-                                    [--schematic schematics/hbt_pair.sch]
+                                    [--schematic xschem/hbt_pair.sch]
 
 The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. The
 wiring, the substrate ties and the port labels are drawn here, in nm."""

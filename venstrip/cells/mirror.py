@@ -21,7 +21,7 @@ GENERATOR = "venstrip.cells.mirror"
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# Sizes as in schematics/mirror.sch: R_ref sets about 0.75 mA into the
+# Sizes as in xschem/mirror.sch: R_ref sets about 0.75 mA into the
 # reference at tt and 1.5 V, the ballast carries its base voltage to Q1, and
 # the switch holds the reference node near 0.2 V with PD high.
 

@@ -71,7 +71,7 @@ The folders are listed below.
 | `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
 | `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
 | `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
-| `schematics/` | xschem schematics and symbols of the device cells |
+| `xschem/` | xschem schematics and symbols of the device cells |
 | `benches/` | ngspice decks of the device cells' benches, and the bias probes of the plan's review |
 | `design/` | cell sizes (`rflib.toml`, `lna24_cells.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
