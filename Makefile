@@ -7,7 +7,7 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 DESIGN      := design/rflib.toml
 CONFIGS     := signoff/rflib.toml signoff/lna24.toml
-ACTIVE      := design/lna24_cells.toml
+ACTIVE      := design/lna24.toml
 XSCHEMRC    := xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem
 

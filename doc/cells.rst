@@ -25,7 +25,7 @@ both npn13G2 with 0.07 x 0.9 um emitters. Q1 has six emitters and QREF one,
 so with a shared base Q1 carries about six times the reference current. The
 bias core feeds QREF as a diode from VCC through an rppd and carries its base
 voltage to Q1's base through an rppd ballast, so the two bases meet outside
-this cell. The emitter counts are set in ``design/lna24_cells.toml``, and
+this cell. The emitter counts are set in ``design/lna24.toml``, and
 ``venstrip/cells/hbt_pair.py`` draws the layout and writes the schematic from
 that entry.
 
@@ -206,7 +206,7 @@ placed in two rows of three. The upper row is the bare decoupling. Each unit
 of the lower row is in series with its own rppd, which makes the damping R-C
 across the decoupling. The generator ``venstrip.cells.mim_array`` draws the
 units and resistors with the kit's KLayout PCells (cmim and rppd of
-SG13_dev) from the cell's entry in ``design/lna24_cells.toml``, adds the
+SG13_dev) from the cell's entry in ``design/lna24.toml``, adds the
 wiring as plain boxes, and writes the xschem schematic from the same entry.
 
 3.1 Ports

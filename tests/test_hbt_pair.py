@@ -26,7 +26,7 @@ vbe_mv = 8.622800e+02
 
 
 def test_design_file_holds_six_and_one():
-    assert hbt_pair.read_design(ROOT / "design" / "lna24_cells.toml") == (6, 1)
+    assert hbt_pair.read_design(ROOT / "design" / "lna24.toml") == (6, 1)
 
 
 @pytest.mark.parametrize("rf, reference", [(0, 1), (6, 0), (21, 1), (6, 11), (6.0, 1), (True, 1)])
@@ -108,8 +108,8 @@ def test_schematic_has_one_instance_per_pcell():
 
 
 def test_committed_schematic_is_generated():
-    design = hbt_pair.read_design(ROOT / "design" / "lna24_cells.toml")
-    committed = (ROOT / "schematics" / "hbt_pair.sch").read_text()
+    design = hbt_pair.read_design(ROOT / "design" / "lna24.toml")
+    committed = (ROOT / "xschem" / "hbt_pair.sch").read_text()
     assert committed == hbt_pair.schematic(hbt_pair.placement(*design))
 
 
@@ -163,7 +163,7 @@ def test_extracted_ratio_against_hand_calculation():
     assert EXTRACTED.is_file(), \
         f"no {EXTRACTED}: build the layout and run signoff extract signoff/lna24.toml hbt_pair"
     figures = hbt_ratio.simulate(EXTRACTED, ROOT / hbt_ratio.DECK)
-    ideal = hbt_pair.ideal_ratio(*hbt_pair.read_design(ROOT / "design" / "lna24_cells.toml"))
+    ideal = hbt_pair.ideal_ratio(*hbt_pair.read_design(ROOT / "design" / "lna24.toml"))
     hbt_ratio.compare(figures["ratio"], ideal)
     assert figures["ic_rf_ma"] > figures["ic_ref_ma"]
 

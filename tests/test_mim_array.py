@@ -80,7 +80,7 @@ def test_design_file_without_the_cell_fails(tmp_path):
 
 
 def test_design_file_entry_plans():
-    plan = mim_array.plan_cell(mim_array.read_design(ROOT / "design" / "lna24_cells.toml",
+    plan = mim_array.plan_cell(mim_array.read_design(ROOT / "design" / "lna24.toml",
                                                      "mim_array"))
     assert plan.unit_width * plan.unit_length <= mim_array.MIM_AREA_MAX
 

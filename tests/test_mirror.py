@@ -9,8 +9,8 @@ import pytest
 from conftest import ROOT
 from venstrip.cells import mirror, pcells
 
-SCHEMATIC = ROOT / "schematics" / "mirror.sch"
-SYMBOL = ROOT / "schematics" / "mirror.sym"
+SCHEMATIC = ROOT / "xschem" / "mirror.sch"
+SYMBOL = ROOT / "xschem" / "mirror.sym"
 
 
 def schematic_devices():

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {mim_array, written by venstrip.cells.mim_array from design/lna24_cells.toml} -200 -200 0 0 0.3 0.3 {}
+T {mim_array, written by venstrip.cells.mim_array from design/lna24.toml} -200 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VCC}
 C {iopin.sym} -200 60 0 0 {name=p2 lab=GND}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=75e-6 l=75e-6 m=1 spiceprefix=X}

@@ -1,7 +1,7 @@
 # ============================================================================
 # hbt_pair.py    npn13G2 RF device and bias reference, KLayout
 # ============================================================================
-"""python -m venstrip.cells.hbt_pair design/lna24_cells.toml [--build build]
+"""python -m venstrip.cells.hbt_pair design/lna24.toml [--build build]
                                     [--schematic xschem/hbt_pair.sch]
 
 The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. The

@@ -5,7 +5,7 @@
 
 Runs the ratio bench once at the typical corner, with the kit's models, on a
 netlist of hbt_pair, and compares the ratio with the emitter area ratio of
-design/lna24_cells.toml."""
+design/lna24.toml."""
 
 import math
 import os
@@ -20,7 +20,7 @@ from venstrip.cells import hbt_pair
 
 KIT = "ihp-sg13g2"
 DECK = Path("benches/hbt_pair/ratio.sp")
-DESIGN = Path("design/lna24_cells.toml")
+DESIGN = Path("design/lna24.toml")
 FIGURES = ("ic_rf_ma", "ic_ref_ma", "ratio")
 TOLERANCE = 0.10               # of the ideal ratio
 NGSPICE_TIMEOUT = 120

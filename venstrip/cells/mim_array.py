@@ -1,7 +1,7 @@
 # ============================================================================
 # mim_array.py    cap_cmim decoupling array with rppd damping
 # ============================================================================
-"""python -m venstrip.cells.mim_array design/lna24_cells.toml [--build build]
+"""python -m venstrip.cells.mim_array design/lna24.toml [--build build]
 
 The kit's KLayout PCells (SG13_dev cmim and rppd) draw the devices, and the
 wiring is added as plain boxes in the same KLayout run."""

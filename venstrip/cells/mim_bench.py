@@ -1,7 +1,7 @@
 # ============================================================================
 # mim_bench.py    decoupling array bench on signoff's extraction
 # ============================================================================
-"""python -m venstrip.cells.mim_bench CELL [--design design/lna24_cells.toml]
+"""python -m venstrip.cells.mim_bench CELL [--design design/lna24.toml]
 
 Run by signoff as a command bench at every corner, with SIGNOFF_NETLIST,
 SIGNOFF_HEADER and SIGNOFF_DIR set."""
@@ -162,7 +162,7 @@ def run(cell, netlist, header, folder, feed_henry):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m venstrip.cells.mim_bench")
     parser.add_argument("cell")
-    parser.add_argument("--design", type=Path, default=Path("design/lna24_cells.toml"))
+    parser.add_argument("--design", type=Path, default=Path("design/lna24.toml"))
     args = parser.parse_args(argv)
 
     try:
