@@ -25,29 +25,31 @@ both npn13G2 with 0.07 x 0.9 um emitters. Q1 has six emitters and QREF one,
 so with a shared base Q1 carries about six times the reference current. The
 bias core feeds QREF as a diode from VCC through an rppd and carries its base
 voltage to Q1's base through an rppd ballast, so the two bases meet outside
-this cell. The emitter counts are set in ``design/lna24.toml``, and
-``venstrip/cells/hbt_pair.py`` draws the layout and writes the schematic from
-that entry.
+this cell. Q1's emitter has a port of its own, because in the LNA it must
+reach ground only through the emitter degeneration line TL_e. The emitter
+counts are set in ``design/lna24.toml``, and ``venstrip/cells/hbt_pair.py``
+draws the layout and writes the schematic from that entry.
 
 1.1 Ports
 ~~~~~~~~~
 
-The ports are listed in the table below. Each is labelled on Metal2 in the
-top cell.
+The ports are listed in the table below, in the order of the subcircuit. Each
+is labelled in the top cell on the layer given in the table.
 
-======== ======================================= ==============================
+======== ======================================= ==================================
 Port     Connection                              Place
-======== ======================================= ==============================
+======== ======================================= ==================================
 C_RF     collector of Q1 (both halves)           Metal2 bus above the row
 B_RF     base of Q1 (both halves)                Metal2 bus below the row
+E_RF     emitter of Q1 (both halves)             Metal3 ring below QREF's emitter
 C_REF    collector of QREF                       Metal2 pad above the C_RF bus
 B_REF    base of QREF                            Metal2 pad below the B_RF bus
-GND      every emitter and the substrate         Metal2 strip along the row
-======== ======================================= ==============================
+GND      emitter of QREF and the substrate       Metal2 at the left substrate tie
+======== ======================================= ==================================
 
 The substrate terminal of every device is tied to GND through a p+ tie at
-each end of the emitter strip, so the level above must not tap the substrate
-to a second ground.
+each end of the row, so the level above must not tap the substrate to a
+second ground. E_RF has no path to GND inside the cell.
 
 1.2 Placement
 ~~~~~~~~~~~~~
@@ -80,13 +82,45 @@ emitters against one, so a layout of 5 and 2 emitters fails against this
 schematic. The LNA should instantiate the pair as a whole, so that its
 simulation holds the two halves as drawn.
 
-1.3 Sign-off
+The generator writes the schematic to ``build/schematics/hbt_pair.sch`` with
+the layout, and the committed ``xschem/hbt_pair.sch`` must equal it (the
+rebuilt check of sign-off). A change of the emitter counts therefore changes
+both views, and the committed schematic is copied from the build.
+
+1.3 Emitter wiring
+~~~~~~~~~~~~~~~~~~
+
+The PCell brings the emitters of each device out on a Metal2 bar. The bars
+of Q1A and Q1B are covered with Metal3 through Via2 arrays, and the Metal3
+continues toward QREF, where it closes a 1 um wide ring around QREF's emitter
+at a space of 0.5 um. The ring is centred on QREF, so both halves reach the
+E_RF label on its lower side through equal metal, and Q1's emitter current
+passes a single via layer between the PCell and the port. QREF's emitter
+bar rises through Via2 and Via3 to a Metal4 strip along the row, which lands
+on both substrate ties through stacked vias.
+
+The Metal4 strip crosses the E_RF metal, so the emitter sees a few femtofarads
+to ground in the cell. The wiring capacitances at E_RF in signoff's
+extraction are given in the table below.
+
+======== ================
+Net      C to E_RF (fF)
+======== ================
+GND      5.61
+B_RF     1.61
+C_RF     1.55
+B_REF    0.11
+C_REF    0.11
+======== ================
+
+1.4 Sign-off
 ~~~~~~~~~~~~
 
-The figures below come from ``signoff run signoff/lna24.toml`` in
-``make signoff`` on this tree (signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN`` with drc, lvs and pex passing
-for hbt_pair and only the LNA rows open. The area is 462.06 um2 and the
-wiring capacitance of signoff's extraction is 13.93 fF.
+The figures below come from ``signoff run signoff/lna24.toml`` on this tree
+(signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN`` with drc, lvs and
+pex passing for hbt_pair (3 devices and 6 ports) and only the LNA rows open.
+The area is 462.06 um2 and the wiring capacitance of signoff's extraction is
+21.00 fF.
 
 The ratio testbench runs on the extracted netlist. It feeds 0.75 mA into the
 shared base and reference collector and holds C_RF at 1.1 V, so the
@@ -400,7 +434,7 @@ device cell and of the line library is given below.
 ================== ========= ====== ========== ============= ===========
 Cell               Layer     Rule   Space (um) Required (um) Margin (um)
 ================== ========= ====== ========== ============= ===========
-hbt_pair           Metal2    M2.e   0.700      0.240         0.460
+hbt_pair           Metal3    M3.e   0.500      0.240         0.260
 mirror             Metal1    M1.e   0.570      0.220         0.350
 mim_array          Metal2    M2.e   0.760      0.240         0.520
 guard_ring         Metal2    M2.e   40.000     0.240         39.760

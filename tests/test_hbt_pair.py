@@ -2,6 +2,7 @@
 # test_hbt_pair.py    HBT pair placement, schematic and current ratio
 # ============================================================================
 
+import re
 from pathlib import Path
 
 import pytest
@@ -12,6 +13,7 @@ from venstrip.cells.hbt_ratio import RatioError
 
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "extracted" / "hbt_pair.spice"
+DESIGN = "design/lna24.toml"
 PRINTED = """\
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 ic_rf_ma = 4.696094e+00
@@ -99,18 +101,118 @@ def test_every_port_labelled_once():
         port for port, _ in hbt_pair.PORTS)
 
 
+# ----------------------------------------------------------------------------
+# Emitter wiring
+# ----------------------------------------------------------------------------
+
+def touching(first, second):
+    return (first[0] <= second[2] and second[0] <= first[2]
+            and first[1] <= second[3] and second[1] <= first[3])
+
+
+def joined(layout, layer, start):
+    """Drawn boxes of one layer that reach start through each other."""
+    boxes = [rect for name, purpose, rect in layout.rects
+             if name == layer and purpose == "drawing"]
+    found, frontier = set(), [start]
+    while frontier:
+        rect = frontier.pop()
+        for box in boxes:
+            if box not in found and touching(rect, box):
+                found.add(box)
+                frontier.append(box)
+    return found
+
+
+def label(layout, text):
+    (found,) = [(layer, rect) for name, layer, rect in layout.labels if name == text]
+    return found
+
+
+@pytest.mark.parametrize("rf", [6, 5, 2])
+def test_rf_emitters_meet_on_e_rf_only(rf):
+    layout = hbt_pair.draw(rf, 1)
+    layer, rect = label(layout, "E_RF")
+    assert layer == "Metal3"
+    rf_metal = joined(layout, "Metal3", rect)
+    for device in layout.devices:
+        bar = device.bar(hbt_pair.EMITTER_BAR)
+        assert (bar in rf_metal) == (device.role == "rf")
+
+
+@pytest.mark.parametrize("rf", [6, 5])
+def test_ground_island_keeps_its_gap(rf):
+    layout = hbt_pair.draw(rf, 1)
+    (reference,) = [device for device in layout.devices if device.role == "reference"]
+    island = reference.bar(hbt_pair.EMITTER_BAR)
+    rf_metal = joined(layout, "Metal3", label(layout, "E_RF")[1])
+    assert not any(touching(hbt_pair.grown(island, hbt_pair.RING_GAP - 1), box)
+                   for box in rf_metal)
+
+
+def test_ring_is_centred_on_the_reference():
+    layout = hbt_pair.draw(6, 1)
+    (reference,) = [device for device in layout.devices if device.role == "reference"]
+    x0, _, x1, _ = label(layout, "E_RF")[1]
+    assert (x0 + x1) // 2 == reference.x
+    rf_metal = joined(layout, "Metal3", label(layout, "E_RF")[1])
+    left = min(box[0] for box in rf_metal)
+    right = max(box[2] for box in rf_metal)
+    assert reference.x - left == right - reference.x
+
+
+def test_single_rf_emitter_labels_its_bar():
+    layout = hbt_pair.draw(1, 1)
+    assert label(layout, "E_RF") == ("Metal3", layout.devices[0].bar(hbt_pair.EMITTER_BAR))
+
+
+def test_ground_reaches_both_ties_and_the_reference():
+    layout = hbt_pair.draw(6, 1)
+    (strip,) = [rect for name, _, rect in layout.rects if name == "Metal4"
+                and rect[2] - rect[0] > hbt_pair.TAP_WIDTH]
+    (reference,) = [device for device in layout.devices if device.role == "reference"]
+    island = reference.bar(hbt_pair.EMITTER_BAR)
+    via3 = [rect for name, _, rect in layout.rects if name == "Via3"]
+    assert any(touching(island, via) for via in via3)
+    ties = [rect for name, _, rect in layout.rects if name == "Activ"]
+    assert len(ties) == 2
+    assert all(strip[0] <= tie[0] and tie[2] <= strip[2] for tie in ties)
+
+
+# ----------------------------------------------------------------------------
+# Schematic and symbol
+# ----------------------------------------------------------------------------
+
 def test_schematic_has_one_instance_per_pcell():
-    text = hbt_pair.schematic(hbt_pair.placement(6, 1))
+    text = hbt_pair.schematic(hbt_pair.placement(6, 1), DESIGN)
     assert text.count("sg13g2_pr/npn13G2.sym") == 3
     assert "name=QREF\nmodel=npn13G2\nspiceprefix=X\nNx=1" in text
     assert text.count("Nx=3") == 2
     assert " m=" not in text
 
 
+def test_schematic_emitters():
+    text = hbt_pair.schematic(hbt_pair.placement(6, 1), DESIGN)
+    emitters = dict(re.findall(r"name=l_(\w+)_E lab=(\w+)", text))
+    assert emitters == {"Q1A": "E_RF", "QREF": "GND", "Q1B": "E_RF"}
+    substrates = set(re.findall(r"name=l_\w+_S lab=(\w+)", text))
+    assert substrates == {"GND"}
+
+
+def test_halved_design_halves_the_schematic():
+    text = hbt_pair.schematic(hbt_pair.placement(3, 1), DESIGN)
+    assert re.findall(r"Nx=(\d+)", text) == ["2", "1", "1"]
+
+
 def test_committed_schematic_is_generated():
-    design = hbt_pair.read_design(ROOT / "design" / "lna24.toml")
+    design = hbt_pair.read_design(ROOT / DESIGN)
     committed = (ROOT / "xschem" / "hbt_pair.sch").read_text()
-    assert committed == hbt_pair.schematic(hbt_pair.placement(*design))
+    assert committed == hbt_pair.schematic(hbt_pair.placement(*design), DESIGN)
+
+
+def test_symbol_pins_in_port_order():
+    pins = re.findall(r"\{name=(\w+) dir=", (ROOT / "xschem" / "hbt_pair.sym").read_text())
+    assert pins == [port for port, _ in hbt_pair.PORTS]
 
 
 # ----------------------------------------------------------------------------
@@ -157,6 +259,16 @@ def test_figures_missing_or_garbled(text):
 def test_missing_netlist(tmp_path):
     with pytest.raises(FileNotFoundError):
         hbt_ratio.simulate(tmp_path / "hbt_pair.spice", ROOT / hbt_ratio.DECK)
+
+
+def test_extracted_emitters():
+    assert EXTRACTED.is_file(), f"no {EXTRACTED}"
+    text = EXTRACTED.read_text()
+    assert re.search(r"^\.subckt hbt_pair C_RF B_RF E_RF C_REF B_REF GND$", text, re.MULTILINE)
+    devices = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) npn13g2 nx=(\d+)$", text,
+                         re.MULTILINE | re.IGNORECASE)
+    assert sorted(devices) == sorted([("C_RF", "B_RF", "E_RF", "GND", "3")] * 2
+                                     + [("C_REF", "B_REF", "GND", "GND", "1")])
 
 
 def test_extracted_ratio_against_hand_calculation():

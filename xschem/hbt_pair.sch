@@ -1,16 +1,16 @@
-v {xschem version=3.4.8RC file_version=1.3
-* written by venstrip.cells.hbt_pair from the design file; do not edit
-}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
+T {hbt_pair, written by venstrip.cells.hbt_pair from design/lna24.toml; do not edit} -200 -200 0 0 0.3 0.3 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=C_RF}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=B_RF}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=C_REF}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=B_REF}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=GND}
+C {iopin.sym} -200 80 0 0 {name=p3 lab=E_RF}
+C {iopin.sym} -200 120 0 0 {name=p4 lab=C_REF}
+C {iopin.sym} -200 160 0 0 {name=p5 lab=B_REF}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=GND}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1A
 model=npn13G2
 spiceprefix=X
@@ -18,7 +18,7 @@ Nx=3
 }
 C {lab_pin.sym} 120 -30 0 1 {name=l_Q1A_C lab=C_RF}
 C {lab_pin.sym} 80 0 0 0 {name=l_Q1A_B lab=B_RF}
-C {lab_pin.sym} 120 30 0 1 {name=l_Q1A_E lab=GND}
+C {lab_pin.sym} 120 30 0 1 {name=l_Q1A_E lab=E_RF}
 C {lab_pin.sym} 120 0 0 1 {name=l_Q1A_S lab=GND}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QREF
 model=npn13G2
@@ -36,5 +36,5 @@ Nx=3
 }
 C {lab_pin.sym} 520 -30 0 1 {name=l_Q1B_C lab=C_RF}
 C {lab_pin.sym} 480 0 0 0 {name=l_Q1B_B lab=B_RF}
-C {lab_pin.sym} 520 30 0 1 {name=l_Q1B_E lab=GND}
+C {lab_pin.sym} 520 30 0 1 {name=l_Q1B_E lab=E_RF}
 C {lab_pin.sym} 520 0 0 1 {name=l_Q1B_S lab=GND}

@@ -7,11 +7,12 @@ Venstrip hbt_pair collector current ratio
 * Reference diode and RF collector
 * ----------------------------------------------------------------------------
 * The reference's collector current is read through vreference, after both
-* base currents have left the 0.75 mA feed.
+* base currents have left the 0.75 mA feed. Q1's emitter is grounded here,
+* without the LNA's degeneration line.
 ireference 0         base      0.75m
 vreference base      collector_ref 0
 vcollector collector 0         1.1
-xdut       collector base      collector_ref base 0 hbt_pair
+xdut       collector base      0         collector_ref base      0         hbt_pair
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ vpd        pd        0         0
 vreference ref       ref_diode 0
 vcollector collector 0         1.2
 xbias      vcc       pd        ref       base      0         mirror
-xpair      collector base      ref_diode ref_diode 0         hbt_pair
+xpair      collector base      0         ref_diode ref_diode 0         hbt_pair
 
 .control
 set num_threads=1

@@ -2,10 +2,10 @@
 # hbt_pair.py    npn13G2 RF device and bias reference, KLayout
 # ============================================================================
 """python -m venstrip.cells.hbt_pair design/lna24.toml [--build build]
-                                    [--schematic xschem/hbt_pair.sch]
 
 The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. The
-wiring, the substrate ties and the port labels are drawn here, in nm."""
+wiring, the substrate ties and the port labels are drawn here, in nm. The
+xschem schematic is written from the same entry to build/schematics."""
 
 import argparse
 import sys
@@ -69,8 +69,8 @@ TAP_SPACE = 1_000              # tie pSD to a device's pSD
 TAP_WIDTH = 1_000              # tie Activ
 TAP_HEIGHT = 6_000
 PSD_OVER_ACTIV = 150
-VIA1 = 190                     # Via1 square, also its margin inside both metals
-VIA1_PITCH = 480
+VIA = 190                      # Via1 to Via3 square, also its margin inside both metals
+VIA_PITCH = 480
 CONT = 160
 CONT_PITCH = 360
 CONT_MARGIN = 140              # in Activ and Metal1
@@ -78,6 +78,8 @@ BUS_WIDTH = 1_000
 BUS_CLEARANCE = 720            # device outline to the first bus
 PAD_GAP = 700                  # first bus to the reference pad
 PAD_HEIGHT = 800
+RING_GAP = 500                 # Metal3, E_RF ring to the GND island of QREF
+RING_WIDTH = 1_000
 
 
 class HbtPairError(ValueError):
@@ -200,37 +202,78 @@ def grid(rect, size, pitch, margin):
             for i in range(columns) for j in range(rows)]
 
 
-def via1(layout, rect):
-    for square in grid(rect, VIA1, VIA1_PITCH, VIA1):
-        layout.add("Via1", square)
+def grown(rect, margin):
+    x0, y0, x1, y1 = rect
+    return (x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+def vias(layout, via, rect):
+    for square in grid(rect, VIA, VIA_PITCH, VIA):
+        layout.add(via, square)
 
 
 def substrate_tie(layout, x, centre_y):
-    """A p+ tie from Activ x to x + TAP_WIDTH, on the emitter's Metal2."""
+    """A p+ tie from Activ x to x + TAP_WIDTH, stacked up to the GND strip on Metal4."""
     activ = (x, centre_y - TAP_HEIGHT // 2, x + TAP_WIDTH, centre_y + TAP_HEIGHT // 2)
     layout.add("Activ", activ)
-    layout.add("pSD", (activ[0] - PSD_OVER_ACTIV, activ[1] - PSD_OVER_ACTIV,
-                       activ[2] + PSD_OVER_ACTIV, activ[3] + PSD_OVER_ACTIV))
+    layout.add("pSD", grown(activ, PSD_OVER_ACTIV))
     layout.add("Metal1", activ)
     for square in grid(activ, CONT, CONT_PITCH, CONT_MARGIN):
         layout.add("Cont", square)
     _, y0, _, y1 = EMITTER_BAR
-    via1(layout, (x, y0, x + TAP_WIDTH, y1))
+    land = (x, y0, x + TAP_WIDTH, y1)
+    for metal, via in (("Metal2", "Via1"), ("Metal3", "Via2"), ("Metal4", "Via3")):
+        layout.add(metal, land)
+        vias(layout, via, land)
+
+
+def rf_emitters(layout, rf_devices, reference):
+    """Q1's emitter bars joined on Metal3 by a ring around QREF's GND island.
+
+    The ring is centred on QREF, so both halves reach the E_RF label at its
+    lower side through equal metal.
+    """
+    for device in rf_devices:
+        bar = device.bar(EMITTER_BAR)
+        layout.add("Metal3", bar)
+        vias(layout, "Via2", bar)
+    if len(rf_devices) == 1:
+        layout.label("E_RF", "Metal3", rf_devices[0].bar(EMITTER_BAR))
+        return
+
+    left, right = rf_devices[0].bar(EMITTER_BAR), rf_devices[1].bar(EMITTER_BAR)
+    hole = grown(reference.bar(EMITTER_BAR), RING_GAP)
+    ring = grown(hole, RING_WIDTH)
+    layout.add("Metal3", (left[0], left[1], hole[0], left[3]))
+    layout.add("Metal3", (hole[2], right[1], right[2], right[3]))
+    layout.add("Metal3", (ring[0], ring[1], hole[0], ring[3]))
+    layout.add("Metal3", (hole[2], ring[1], ring[2], ring[3]))
+    layout.add("Metal3", (hole[0], hole[3], hole[2], ring[3]))
+    below = (hole[0], ring[1], hole[2], hole[1])
+    layout.add("Metal3", below)
+    layout.label("E_RF", "Metal3", below)
 
 
 def draw(rf, reference):
     devices = placement(rf, reference)
     layout = Layout(devices)
     rf_devices = [device for device in devices if device.role == "rf"]
+    reference_device = next(device for device in devices if device.role == "reference")
 
-    # emitters and substrate ties
+    # Q1 emitters, E_RF
+    rf_emitters(layout, rf_devices, reference_device)
+
+    # QREF emitter and substrate ties, GND
     left = devices[0].outline()[0] - TAP_SPACE - PSD_OVER_ACTIV - TAP_WIDTH
     right = devices[-1].outline()[2] + TAP_SPACE + PSD_OVER_ACTIV
     substrate_tie(layout, left, 0)
     substrate_tie(layout, right, 0)
+    island = reference_device.bar(EMITTER_BAR)
+    layout.add("Metal3", island)
+    vias(layout, "Via2", island)
+    vias(layout, "Via3", island)
     _, ey0, _, ey1 = EMITTER_BAR
-    emitter = (left, ey0, right + TAP_WIDTH, ey1)
-    layout.add("Metal2", emitter)
+    layout.add("Metal4", (left, ey0, right + TAP_WIDTH, ey1))
     layout.label("GND", "Metal2", (left, ey0, left + TAP_WIDTH, ey1))
 
     # collectors up, bases down
@@ -249,7 +292,7 @@ def draw(rf, reference):
             stub = (x0, min(y0, reach[0]), x1, max(y1, reach[1]))
             layout.add("Metal1", stub)
             land = (x0, reach[0], x1, reach[1])
-            via1(layout, land)
+            vias(layout, "Via1", land)
             if device.role == "reference":
                 layout.add("Metal2", land)
                 layout.label(f"{terminal}_REF", "Metal2", land)
@@ -366,30 +409,31 @@ def check_gds(layout, gds):
 # xschem schematic
 # ----------------------------------------------------------------------------
 
-PORTS = [("C_RF", "iopin"), ("B_RF", "iopin"), ("C_REF", "iopin"), ("B_REF", "iopin"),
-         ("GND", "iopin")]
+PORTS = [("C_RF", "iopin"), ("B_RF", "iopin"), ("E_RF", "iopin"), ("C_REF", "iopin"),
+         ("B_REF", "iopin"), ("GND", "iopin")]
 
 
-def schematic(devices):
+def schematic(devices, design_path):
     """The xschem schematic of the placed devices, one instance per PCell."""
-    lines = ["v {xschem version=3.4.8RC file_version=1.3",
-             f"* written by {GENERATOR} from the design file; do not edit",
-             "}",
+    lines = ["v {xschem version=3.4.7 file_version=1.2}",
              "G {}",
              "K {}",
              "V {}",
              "S {}",
-             "E {}"]
+             "E {}",
+             f"T {{{NAME}, written by {GENERATOR} from {design_path}; do not edit}} "
+             "-200 -200 0 0 0.3 0.3 {}"]
     for index, (port, kind) in enumerate(PORTS):
         y = index * 40
         lines.append(f"C {{{kind}.sym}} -200 {y} 0 0 {{name=p{index + 1} lab={port}}}")
     for index, device in enumerate(devices):
         x = 100 + index * 200
         terminal = "RF" if device.role == "rf" else "REF"
+        emitter = "E_RF" if device.role == "rf" else "GND"
         lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} 0 0 0 "
                      f"{{name={device.name}\nmodel=npn13G2\nspiceprefix=X\nNx={device.emitters}\n}}")
         for pin, dx, dy, net in (("C", 20, -30, f"C_{terminal}"), ("B", -20, 0, f"B_{terminal}"),
-                                 ("E", 20, 30, "GND"), ("S", 20, 0, "GND")):
+                                 ("E", 20, 30, emitter), ("S", 20, 0, "GND")):
             lines.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 {1 if dx > 0 else 0} "
                          f"{{name=l_{device.name}_{pin} lab={net}}}")
     return "\n".join(lines) + "\n"
@@ -399,21 +443,24 @@ def schematic(devices):
 # Command line
 # ----------------------------------------------------------------------------
 
+def write_schematic(layout, build, design_path):
+    folder = build / "schematics"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{NAME}.sch"
+    path.write_text(schematic(layout.devices, design_path))
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
     parser.add_argument("design", type=Path)
     parser.add_argument("--build", type=Path, default=Path("build"))
-    parser.add_argument("--schematic", type=Path,
-                        help="write the xschem schematic here instead of drawing the layout")
     args = parser.parse_args(argv)
 
     try:
         rf, reference = read_design(args.design)
         layout = draw(rf, reference)
-        if args.schematic:
-            args.schematic.write_text(schematic(layout.devices))
-            print(f"wrote {args.schematic}")
-            return 0
+        write_schematic(layout, args.build, args.design)
         gds = build_layout(layout, args.build)
     except (HbtPairError, RuntimeError, FileNotFoundError, kit.KitError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
