@@ -257,7 +257,9 @@ GND    Metal5    bottom plates of the bare row and the rppd ends
 
 The bottom plates sit toward the substrate, so their substrate capacitance
 lies across GND. The rppd bodies have no substrate tie in the cell, and
-the level above ties the substrate.
+the level above ties the substrate to GND. The schematic writes their body
+terminals on GND for that reason, so that a schematic simulation of the LNA
+has no floating substrate node.
 
 3.2 Layout
 ~~~~~~~~~~

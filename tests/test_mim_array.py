@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import shutil
 
 import gdstk
@@ -83,6 +84,24 @@ def test_design_file_entry_plans():
     plan = mim_array.plan_cell(mim_array.read_design(ROOT / "design" / "lna24.toml",
                                                      "mim_array"))
     assert plan.unit_width * plan.unit_length <= mim_array.MIM_AREA_MAX
+
+
+# ----------------------------------------------------------------------------
+# Schematic
+# ----------------------------------------------------------------------------
+
+def test_resistor_bodies_on_ground():
+    text = mim_array.schematic(mim_array.plan_cell(entry()), "design.toml")
+    bodies = re.findall(r"rppd\.sym\}.* body=(\S+) ", text)
+    assert bodies == ["GND"] * 3
+    assert "sub!" not in text
+
+
+def test_committed_schematic_is_generated():
+    design = "design/lna24.toml"
+    plan = mim_array.plan_cell(mim_array.read_design(ROOT / design, "mim_array"))
+    committed = (ROOT / "xschem" / "mim_array.sch").read_text()
+    assert committed == mim_array.schematic(plan, design)
 
 
 # ----------------------------------------------------------------------------

@@ -381,6 +381,10 @@ def check_gds(plan, path):
 # Each pin of a kit symbol gets a net label on the pin itself, so the
 # schematic needs no wires. Pins of cap_cmim.sym and rppd.sym sit 30 units
 # above and below the symbol's origin, the top plate (PLUS) above.
+#
+# The rppd body is written as GND in place of the symbol's sub!. ngspice
+# keeps sub! as a node of each instance that nothing else reaches, and an
+# instance of the cell then fails with a singular matrix on it.
 
 PORTS = ("VCC", "GND")
 SCHEMATIC_PITCH = 200
@@ -422,7 +426,7 @@ def schematic(plan, design_path):
         label(net, x, 30, labels)
         lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} 150 0 0 {{name=R{damped} "
                      f"w={size(plan.damping['width'])} l={size(plan.damping['length'])} "
-                     "model=rppd body=sub! spiceprefix=X b=0 m=1}")
+                     "model=rppd body=GND spiceprefix=X b=0 m=1}")
         label(net, x, 120, labels + 1)
         label("GND", x, 180, labels + 2)
         labels += 3
