@@ -44,7 +44,7 @@ layouts: setup
 # The active cells are drawn by KLayout from the kit's PCells.
 active: setup
 	$(PYTHON) -m venstrip.cells.hbt_pair $(ACTIVE) --build build
-	$(PYTHON) -m venstrip.cells.mirror --build build
+	$(PYTHON) -m venstrip.cells.mirror $(ACTIVE) --build build
 	$(PYTHON) -m venstrip.cells.mim_array $(ACTIVE) --build build
 
 # xschem needs a ~/.xschem folder, so it gets a HOME of its own, and it

@@ -192,10 +192,16 @@ GND    switch sources and the substrate tie
 ====== ========================================================
 
 The resistors and the switch are the kit's rppd and nmos PCells, drawn by
-``python -m venstrip.cells.mirror`` through KLayout. The generator adds the
+``python -m venstrip.cells.mirror design/lna24.toml`` through KLayout at the
+sizes of the design file's ``[mirror]`` table. The generator adds the
 switch's gate strap and contact, a p+ substrate tie beside the switch, and
 the wiring. The schematic and symbol are ``xschem/mirror.sch`` and
 ``.sym``, written by hand, and xschem exports the LVS netlist.
+
+The wiring is drawn for the sizes above. A change of size in the design
+file therefore needs the wiring redrawn and the schematic edited to match,
+and a pytest fails until the committed schematic carries the sizes of the
+design file.
 
 2.1 Currents
 ~~~~~~~~~~~~

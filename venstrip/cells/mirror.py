@@ -1,15 +1,16 @@
 # ============================================================================
 # mirror.py    bias core layout: R_ref, ballast and PD shunt
 # ============================================================================
-"""python -m venstrip.cells.mirror [--build build]
+"""python -m venstrip.cells.mirror design/lna24.toml [--build build]
 
 The resistors and the switch are the kit's SG13_dev rppd and nmos PCells,
-drawn by KLayout; the gate strap, the substrate tie, the wiring and the port
-labels are drawn here. Lengths are in nm, with the switch's first source
-finger at the origin."""
+drawn by KLayout at the sizes of the design file's [mirror] table; the gate
+strap, the substrate tie, the wiring and the port labels are drawn here.
+Lengths are in nm, with the switch's first source finger at the origin."""
 
 import argparse
 import sys
+import tomllib
 from pathlib import Path
 
 from venstrip.cells import pcells
@@ -17,19 +18,96 @@ from venstrip.cells.pcells import run_klayout
 
 NAME = "mirror"
 GENERATOR = "venstrip.cells.mirror"
+GRID = 5                       # nm
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# Sizes as in xschem/mirror.sch: R_ref sets about 0.75 mA into the
-# reference at tt and 1.5 V, the ballast carries its base voltage to Q1, and
-# the switch holds the reference node near 0.2 V with PD high.
+# (PCell, design keys, place of the PCell's origin in nm)
 
 DEVICES = {
-    "R_ref":     ("rppd", {"w": "1u", "l": "3u", "b": "0"}, (3_000, 0)),
-    "R_ballast": ("rppd", {"w": "0.5u", "l": "3.6u", "b": "0"}, (5_500, 0)),
-    "M_pd":      ("nmos", {"w": "5u", "l": "0.13u", "ng": "2"}, (0, 0)),
+    "R_ref":     ("rppd", ("width", "length"), (3_000, 0)),
+    "R_ballast": ("rppd", ("width", "length"), (5_500, 0)),
+    "M_pd":      ("nmos", ("width", "length", "fingers"), (0, 0)),
 }
+
+
+# ----------------------------------------------------------------------------
+# Design entry
+# ----------------------------------------------------------------------------
+
+class MirrorError(ValueError):
+    """A [mirror] entry that is missing or cannot be drawn."""
+
+
+def size_um(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+        raise MirrorError(f"{what} must be a positive number of um, not {value!r}")
+    nm = value * 1000
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID:
+        raise MirrorError(f"{what} = {value} um is off the {GRID} nm grid")
+    return value
+
+
+def read_sizes(entry, source):
+    """{device: {key: value}} of a [mirror] table, every key checked."""
+    if not isinstance(entry, dict):
+        raise MirrorError(f"{source}: [{NAME}] must be a table")
+    unknown = set(entry) - set(DEVICES)
+    if unknown:
+        raise MirrorError(f"{source}: [{NAME}] has unknown devices {', '.join(sorted(unknown))}")
+    sizes = {}
+    for device, (_, keys, _) in DEVICES.items():
+        if device not in entry:
+            raise MirrorError(f"{source}: [{NAME}] has no {device}")
+        values = entry[device]
+        if not isinstance(values, dict) or set(values) != set(keys):
+            raise MirrorError(f"{source}: {NAME}.{device} needs exactly {', '.join(keys)}")
+        sizes[device] = {key: size_um(values[key], f"{NAME}.{device}.{key}")
+                         for key in keys if key != "fingers"}
+        if "fingers" in keys:
+            fingers = values["fingers"]
+            if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+                raise MirrorError(f"{source}: {NAME}.{device}.fingers must be a whole number "
+                                  f"of at least 1, not {fingers!r}")
+            sizes[device]["fingers"] = fingers
+    return sizes
+
+
+def read_design(path):
+    try:
+        with open(path, "rb") as handle:
+            design = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MirrorError(f"{path}: {error}") from None
+    if NAME not in design:
+        raise MirrorError(f"{path}: no [{NAME}] table")
+    return read_sizes(design[NAME], path)
+
+
+def pcell_parameters(sizes):
+    """{device: (PCell, parameters, place)}; the PCells take strings in um."""
+    placed = {}
+    for device, (pcell, _, place) in DEVICES.items():
+        size = sizes[device]
+        parameters = {"w": f"{size['width']:g}u", "l": f"{size['length']:g}u"}
+        if pcell == "rppd":
+            parameters["b"] = "0"
+        else:
+            parameters["ng"] = str(size["fingers"])
+        placed[device] = (pcell, parameters, place)
+    return placed
+
+
+# ----------------------------------------------------------------------------
+# Wiring
+# ----------------------------------------------------------------------------
+# Drawn for the sizes of design/lna24.toml (R_ref 1 x 3 um, R_ballast 0.5 x
+# 3.6 um, M_pd 5 um in two fingers of 0.13 um), so a change of size there
+# needs the boxes and ports below redrawn. The nmos PCell with ng = 2 draws
+# sources at x 70-230 and 1090-1250, the drain at 580-740 and gates at
+# 340-470 and 850-980, 2.5 um tall. It draws no gate contact and no body
+# tie, so both are added.
 
 # (layer, datatype)
 ACTIV = (1, 0)
@@ -41,13 +119,6 @@ METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
-
-# ----------------------------------------------------------------------------
-# Wiring
-# ----------------------------------------------------------------------------
-# The nmos PCell with ng = 2 draws sources at x 70-230 and 1090-1250, the
-# drain at 580-740 and gates at 340-470 and 850-980, 2.5 um tall. It draws no
-# gate contact and no body tie, so both are added.
 
 RECTS = [
     # gate strap and contact, PD
@@ -105,21 +176,21 @@ for text, (x0, y0, x1, y1) in data["ports"]:
 '''
 
 
-def script(gds):
-    data = {"name": NAME, "gds": str(gds), "devices": DEVICES,
+def script(sizes, gds):
+    data = {"name": NAME, "gds": str(gds), "devices": pcell_parameters(sizes),
             "rects": RECTS + TIE_CONTACTS, "ports": PORTS,
             "pin": METAL1_PIN, "text": METAL1_TEXT}
     return pcells.script(NAME, GENERATOR, data, KLAYOUT_BODY)
 
 
-def build(folder):
+def build(sizes, folder):
     """Writes FOLDER/gds/mirror.gds through KLayout."""
     for sub in ("gds", "klayout", "log"):
         (folder / sub).mkdir(parents=True, exist_ok=True)
     gds = (folder / "gds" / f"{NAME}.gds").resolve()
     gds.unlink(missing_ok=True)
     path = folder / "klayout" / f"{NAME}.py"
-    path.write_text(script(gds))
+    path.write_text(script(sizes, gds))
     log = run_klayout(path)
     (folder / "log" / f"{NAME}.klayout.log").write_text(log)
     if not gds.is_file():
@@ -129,11 +200,12 @@ def build(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=f"python -m {GENERATOR}")
+    parser.add_argument("design", type=Path)
     parser.add_argument("--build", type=Path, default=Path("build"))
     args = parser.parse_args(argv)
     try:
-        print(f"wrote {build(args.build)}")
-    except (FileNotFoundError, RuntimeError) as error:
+        print(f"wrote {build(read_design(args.design), args.build)}")
+    except (MirrorError, FileNotFoundError, RuntimeError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     return 0
