@@ -1,0 +1,19 @@
+# ============================================================================
+# design_lost_node.toml    a piece that ends on a node the map lacks
+# ============================================================================
+
+[section.series]
+cell = "swcpw_tm1_s110_l250"
+
+[[piece]]
+name    = "TL_c"
+kind    = "line"
+section = "series"
+length  = 500
+a       = "col"
+b       = "VDEC"
+
+[[node]]
+name      = "VDEC"
+net       = "VDEC"
+terminals = []

@@ -1,0 +1,69 @@
+# ============================================================================
+# split.toml    small line map of Q1 for the split tests
+# ============================================================================
+
+[section.series]
+cell = "swcpw_tm1_s110_l250"
+
+# ----------------------------------------------------------------------------
+# Line pieces
+# ----------------------------------------------------------------------------
+
+[[piece]]
+name    = "TL_b"
+kind    = "line"
+section = "series"
+length  = 300
+a       = "in"
+b       = "BASE"
+
+[[piece]]
+name    = "TL_e"
+kind    = "short"
+section = "series"
+length  = 120
+a       = "emit"
+
+[[piece]]
+name    = "TL_c"
+kind    = "line"
+section = "series"
+length  = 500
+a       = "col"
+b       = "VDEC"
+
+# ----------------------------------------------------------------------------
+# Line map
+# ----------------------------------------------------------------------------
+
+[[node]]
+name      = "in"
+net       = "BASE"
+terminals = [{model = "cap_cmim", pin = "MINUS", nets = {PLUS = "RFIN"}}]
+
+[[node]]
+name      = "BASE"
+net       = "BASE"
+terminals = [{model = "npn13G2", pin = "b", nets = {c = "VDEC"}, count = 2}]
+
+[[node]]
+name      = "emit"
+net       = "GND"
+terminals = [{model = "npn13G2", pin = "e", nets = {c = "VDEC"}, count = 2}]
+
+[[node]]
+name      = "GND"
+net       = "GND"
+terminals = []
+others    = true
+
+[[node]]
+name      = "col"
+net       = "VDEC"
+terminals = [{model = "npn13G2", pin = "c", nets = {b = "BASE"}, count = 2}]
+
+[[node]]
+name      = "VDEC"
+net       = "VDEC"
+terminals = [{model = "rppd", pin = "2", nets = {"1" = "VCC"}}]
+others    = true
