@@ -1,0 +1,179 @@
+# ============================================================================
+# test_annotate.py    LVS netlist split at the LNA's line map
+# ============================================================================
+
+import pytest
+
+from conftest import CASES, ROOT
+from venstrip import annotate
+from venstrip.annotate import (AmbiguousTerminalError, MissingNetError, NameClashError,
+                               NetlistError, PlaceCountError, PlainElementError,
+                               StrayTerminalError)
+from venstrip.lna import design
+
+NPN_B = ("npn13G2", "b")
+NPN_C = ("npn13G2", "c")
+NPN_E = ("npn13G2", "e")
+CAP_PLUS = ("cap_cmim", "PLUS")
+CAP_MINUS = ("cap_cmim", "MINUS")
+
+
+def small():
+    return design.load(CASES / "split.toml")
+
+
+def split_small(top="lna24", name="split.spice", line_map="split.toml"):
+    return annotate.split(annotate.read(CASES / name, top), design.load(CASES / line_map))
+
+
+# ----------------------------------------------------------------------------
+# Small line map
+# ----------------------------------------------------------------------------
+
+def test_emitters_reach_ground_only_through_their_line():
+    line_map = small()
+    netlist = annotate.split(annotate.read(CASES / "split.spice"), line_map)
+    pieces = annotate.piece_pins(line_map)
+    devices = [device for device in netlist.devices if device.model not in pieces]
+    lines = [device for device in netlist.devices if device.model in pieces]
+
+    emitters = {device.pins["e"] for device in devices if device.model == "npn13G2"}
+    assert emitters == {"ln_emit"}
+    on_emitters = [(device.name, pin) for device in devices
+                   for pin, net in device.pins.items() if net == "ln_emit"]
+    assert on_emitters == [("XQ1_XQ1A", "e"), ("XQ1_XQ1B", "e")]
+    assert [line.pins for line in lines if "ln_emit" in line.pins.values()] == \
+        [{"a": "ln_emit", "gnd": "GND"}]
+    assert annotate.line_graph(netlist, line_map) == {
+        "TL_b": {"a": (CAP_MINUS,), "b": (NPN_B,)},
+        "TL_e": {"a": (NPN_E,)},
+        "TL_c": {"a": (NPN_C,), "b": (CAP_PLUS, ("rppd", "2"))},
+    }
+
+
+def test_written_netlist_reads_back(tmp_path):
+    line_map = small()
+    netlist = annotate.split(annotate.read(CASES / "split.spice"), line_map)
+    path = tmp_path / "split.spice"
+    path.write_text(annotate.write(netlist))
+    again = annotate.read(path, pieces=annotate.piece_pins(line_map))
+    assert again == netlist
+    assert "XR_feed VCC VDEC GND rppd w=10e-6 l=2e-6 b=0\n" in path.read_text()
+    assert "xtl_e ln_emit GND lp_tl_e\n" in path.read_text()
+
+
+def test_plain_element_off_the_line_nets_is_kept():
+    netlist = split_small("plain_off_line", "split_variants.spice")
+    assert netlist.devices[-4] == annotate.Device("C_par", "C", {"1": "RFIN", "2": "VCC"},
+                                                  ("2f",))
+    assert "C_par RFIN VCC 2f" in annotate.write(netlist)
+
+
+@pytest.mark.parametrize("top, error, message", [
+    ("stray", StrayTerminalError, "net BASE: XC_base pin PLUS .* no others node"),
+    ("no_feed", PlaceCountError, "net VDEC: node VDEC place rppd pin 2 .* found 0: none"),
+    ("twin_feed", PlaceCountError, "node VDEC place rppd pin 2 .* found 2: XR_feed, XR_twin"),
+    ("no_vdec", MissingNetError, "net VDEC of nodes col, VDEC is not in no_vdec"),
+    ("plain_on_line", PlainElementError, "net GND: plain element R_bleed"),
+    ("clash", NameClashError, "node col would become ln_col, .* LN_COL"),
+])
+def test_refused_splits(top, error, message):
+    with pytest.raises(error, match=message):
+        split_small(top, "split_variants.spice")
+
+
+def test_terminal_matching_two_places_fails():
+    with pytest.raises(AmbiguousTerminalError, match="XQ1_XQ1A pin c .* node col .* node tap"):
+        split_small(line_map="split_overlap.toml")
+
+
+@pytest.mark.parametrize("top, message", [
+    ("nokit", "nokit_rppd, which is neither"),
+    ("short_pins", r"XR_feed \(rppd\) has 2 nodes, expected 3"),
+    ("short_instance", "gives 3 nodes to pair, which has 4 ports"),
+    ("case", "net gnd clashes with net GND"),
+    ("other", "no subcircuit other"),
+])
+def test_refused_netlists(top, message):
+    with pytest.raises(NetlistError, match=message):
+        annotate.read(CASES / "split_variants.spice", top)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("none.spice", "cannot read"),
+    (".", "cannot read"),
+    ("split_unreadable.spice", "cannot read"),
+    ("split_garbled.spice", "subcircuit lna24 has no .ends"),
+    ("split_include.spice", r"\.include is not followed"),
+])
+def test_refused_files(name, message):
+    with pytest.raises(NetlistError, match=message):
+        annotate.read(CASES / name)
+
+
+# ----------------------------------------------------------------------------
+# LNA
+# ----------------------------------------------------------------------------
+
+def test_lna_splits_where_the_map_says():
+    lna = design.load(ROOT / "design" / "lna24.toml")
+    netlist = annotate.split(annotate.read(CASES / "lna24_lvs.spice"), lna)
+    pins = {device.name: device.pins for device in netlist.devices}
+    assert netlist.ports == ("RFIN", "RFOUT", "VCC", "PD", "GND")
+    assert len(netlist.devices) == 20 + len(lna.pieces)
+
+    assert pins["XQ1_XQ1A"] == pins["XQ1_XQ1B"] == \
+        {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "GND"}
+    assert pins["XQ1_XQREF"] == {"c": "REF", "b": "REF", "e": "GND", "bn": "GND"}
+    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "BASE", "bn": "GND"}
+    assert pins["XC_in"] == {"PLUS": "ln_in_feed", "MINUS": "ln_in"}
+    assert pins["XC_dc"] == {"PLUS": "ln_out", "MINUS": "ln_out_feed"}
+    assert pins["XR_st"] == {"1": "ln_col_st", "2": "ST", "bn": "GND"}
+    assert pins["XR_feed"] == {"1": "VCC", "2": "VDEC", "bn": "GND"}
+    assert {pins[f"XC_dec_XC{unit}"]["PLUS"] for unit in range(1, 7)} == {"VDEC"}
+
+    assert annotate.line_graph(netlist, lna) == {
+        "P_in":   {"a": (), "b": (CAP_PLUS,)},
+        "TL_in":  {"a": (CAP_MINUS,), "b": ()},
+        "T_in":   {"a": (), "b": (), "c": ()},
+        "ST_in":  {"a": ()},
+        "TL_b":   {"a": (), "b": (NPN_B, ("rppd", "2"))},
+        "TL_e":   {"a": (NPN_E,)},
+        "T_c":    {"a": (NPN_C,), "b": (), "c": ()},
+        "B_st":   {"a": (NPN_C,), "b": (("rppd", "1"),)},
+        "ST_c":   {"a": (), "b": (CAP_PLUS, ("rppd", "2"))},
+        "TL_out": {"a": (), "b": (CAP_PLUS,)},
+        "P_out":  {"a": (), "b": (CAP_MINUS,)},
+    }
+
+
+def test_small_netlist_lacks_the_lna_nets():
+    with pytest.raises(MissingNetError, match="net RFOUT of nodes out_feed, RFOUT"):
+        annotate.split(annotate.read(CASES / "split.spice"),
+                       design.load(ROOT / "design" / "lna24.toml"))
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_command_writes_the_split_netlist(tmp_path):
+    output = tmp_path / "lna24.spice"
+    assert annotate.main([str(CASES / "lna24_lvs.spice"), "--design",
+                          str(ROOT / "design" / "lna24.toml"), "-o", str(output)]) == 0
+    text = output.read_text()
+    assert "\n.subckt lna24 RFIN RFOUT VCC PD GND\n" in text
+    assert "\nxt_c ln_col ln_t_c_b ln_t_c_c GND lp_t_c\n" in text
+    assert text.endswith(".ends lna24\n")
+
+
+@pytest.mark.parametrize("arguments", [
+    ["split_garbled.spice", "--design", "split.toml"],
+    ["split.spice", "--design", "none.toml"],
+    ["split_variants.spice", "--design", "split.toml", "--top", "stray"],
+])
+def test_command_fails_clearly(capsys, arguments):
+    arguments = [str(CASES / argument) if argument.endswith((".spice", ".toml")) else argument
+                 for argument in arguments]
+    assert annotate.main(arguments) == 1
+    assert capsys.readouterr().err.startswith("annotate: ")
