@@ -18,8 +18,10 @@ L 4 -80 30 -60 30 {}
 L 4 60 -30 80 -30 {}
 L 4 60 30 80 30 {}
 L 4 0 60 0 80 {}
+L 4 -30 60 -30 80 {}
 B 5 77.5 -32.5 82.5 -27.5 {name=C_RF dir=inout}
 B 5 -82.5 -32.5 -77.5 -27.5 {name=B_RF dir=inout}
+B 5 -32.5 77.5 -27.5 82.5 {name=E_RF dir=inout}
 B 5 77.5 27.5 82.5 32.5 {name=C_REF dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=B_REF dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=GND dir=inout}
@@ -29,4 +31,5 @@ T {B_RF} -55 -36 0 0 0.15 0.15 {}
 T {C_RF} 55 -36 0 1 0.15 0.15 {}
 T {B_REF} -55 24 0 0 0.15 0.15 {}
 T {C_REF} 55 24 0 1 0.15 0.15 {}
+T {E_RF} -55 45 0 0 0.15 0.15 {}
 T {GND} 5 45 0 0 0.15 0.15 {}

@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2
+* short_stub.sym    stub shorted to ground at its far end
+}
+G {}
+K {type=primitive
+format="x@name @pinlist @ladder"
+template="name=ST1 ladder=lp_st1 section=stub length=100 lvs_ignore=short"
+}
+V {}
+S {}
+E {}
+L 4 0 -60 0 -40 {}
+L 4 0 40 0 60 {}
+L 4 -8 -40 8 -40 {}
+L 4 -8 -40 -8 40 {}
+L 4 8 -40 8 40 {}
+L 4 -18 -40 -18 40 {}
+L 4 18 -40 18 40 {}
+L 4 -18 40 18 40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=a dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=g dir=inout}
+T {@name} 25 -40 0 0 0.2 0.2 {}
+T {short} 25 -20 0 0 0.15 0.15 {}
+T {@length um, @section} 25 -5 0 0 0.15 0.15 {}
+T {g} 5 44 0 0 0.15 0.15 {}
