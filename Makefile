@@ -48,18 +48,34 @@ active: setup
 	$(PYTHON) -m venstrip.cells.mim_array $(ACTIVE) --build build
 
 # xschem needs a ~/.xschem folder, so it gets a HOME of its own, and it
-# exits 0 even when it writes nothing, so every netlist is looked for.
-schematics:
-	mkdir -p $(XSCHEM_HOME)/.xschem build/schematic
+# exits 0 even when it writes nothing or misses a symbol, so every netlist
+# is read back. The LVS netlists take the line pieces as shorts; the LNA's
+# simulation netlist keeps them as calls of their ladders. The LNA's
+# schematic is also drawn afresh from the design file for the rebuilt check.
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
+
+schematics: setup
+	mkdir -p $(XSCHEM_HOME)/.xschem build/schematic build/schematics
+	$(PYTHON) -m venstrip.lna.schematic $(ACTIVE) -o build/schematics/lna24.sch
 	@for sch in xschem/*.sch; do \
 	    cell=$$(basename $$sch .sch); \
 	    rm -f build/schematic/$$cell.spice; \
-	    HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	        --tcl 'set top_is_subckt 1' -o build/schematic $$sch > /dev/null || exit 1; \
+	    $(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_ignore 1' \
+	        -o build/schematic $$sch > /dev/null || exit 1; \
 	    grep -q "^\.subckt $$cell " build/schematic/$$cell.spice \
 	        || { echo "xschem wrote no netlist of $$cell" >&2; exit 1; }; \
+	    ! grep -q "IS MISSING" build/schematic/$$cell.spice \
+	        || { echo "xschem found no symbol for an instance in $$cell" >&2; exit 1; }; \
 	    echo "netlisted $$cell"; \
 	done
+	@rm -f build/schematic/lna24_sim.spice
+	@$(XSCHEM) --tcl 'set top_is_subckt 1; set lvs_ignore 0' \
+	    -o build/schematic -N lna24_sim.spice xschem/lna24.sch > /dev/null
+	@grep -q "^\.subckt lna24 " build/schematic/lna24_sim.spice \
+	    || { echo "xschem wrote no simulation netlist of lna24" >&2; exit 1; }
+	@! grep -q "IS MISSING" build/schematic/lna24_sim.spice \
+	    || { echo "xschem found no symbol for an instance in lna24" >&2; exit 1; }
+	@echo "netlisted lna24 for simulation"
 
 # The HBT pair's tests read its extraction.
 extract-active: active schematics

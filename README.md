@@ -28,7 +28,7 @@ Two commands, run from a clone:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, draws the device cells of `design/lna24.toml` through KLayout, exports their xschem netlists, runs the strip count, the rule measurements, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
+| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, draws the device cells of `design/lna24.toml` through KLayout, draws the LNA's schematic from the same file, exports the xschem netlists, runs the strip count, the rule measurements, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
 | `make test` | the same set-up with the device cells and signoff's extraction of the HBT pair, then pytest, then the same sign-off |
 
 The machine must have Magic, Netgen, KLayout, xschem, ngspice, GNU make and
@@ -71,7 +71,7 @@ The folders are listed below.
 | `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
 | `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
 | `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
-| `xschem/` | xschem schematics and symbols of the device cells |
+| `xschem/` | xschem schematics and symbols of the device cells, the LNA and its line pieces |
 | `benches/` | ngspice decks of the device cells' benches, and the bias probes of the plan's review |
 | `design/` | cell sizes (`rflib.toml`, `lna24.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
