@@ -57,23 +57,23 @@ rebuilt check holds it equal to a fresh build on every run.
 The values per unit length are given below (fF/um, from the committed table).
 "pex" is signoff's extraction and "full" the raised halo.
 
-=========== ========= ========= ========== ========== ========== ==========
-Cross-      pex       pex       pex        full       full       full
-section     direct    strips    S-sub      S-GND      S-sub      GND-sub
-=========== ========= ========= ========== ========== ========== ==========
-swcpw_w90   0.1253    0.0868    0.2006     0.0325     0.1733     0.1971
-swcpw_w180  0.1059    0.0711    0.1663     0.0202     0.1524     0.3654
-swcpw_w45   0.0860    0.0375    0.0665     0.0570     0.0665     0.1757
-cpw_w90     0.1816    0         0.1331     0.0484     0.1323     0.2096
-cpw_w180    0.1270    0         0.1270     0.0080     0.1161     0.2755
-cpw_w170    0.1593    0         0.1593     0.0097     0.1462     0.2732
-swcpw_tm1_  0.0996    0.1972    0.2271     0.0802     0.2085     0.5082
-w180
-swcpw_tm1_  0.2320    0.4271    0.5117     0.1662     0.4826     0.4253
-w170
-cpw_w130    0.1937    0         0.1937     0.0208     0.1667     0.2602
-cpw_w204    0.5289    0         0.4778     0.0511     0.4742     0.2409
-=========== ========= ========= ========== ========== ========== ==========
+============== ========= ========= ========== ========== ========== ==========
+Cross-         pex       pex       pex        full       full       full
+section        direct    strips    S-sub      S-GND      S-sub      GND-sub
+============== ========= ========= ========== ========== ========== ==========
+swcpw_w90      0.1253    0.0868    0.2006     0.0325     0.1733     0.1971
+swcpw_w180     0.1059    0.0711    0.1663     0.0202     0.1524     0.3654
+swcpw_w45      0.0860    0.0375    0.0665     0.0570     0.0665     0.1757
+cpw_w90        0.1816    0         0.1331     0.0484     0.1323     0.2096
+cpw_w180       0.1270    0         0.1270     0.0080     0.1161     0.2755
+cpw_w170       0.1593    0         0.1593     0.0097     0.1462     0.2732
+swcpw_tm1_w180 0.0996    0.1972    0.2271     0.0802     0.2085     0.5082
+swcpw_tm1_w170 0.2320    0.4271    0.5117     0.1662     0.4826     0.4253
+cpw_w130       0.1937    0         0.1937     0.0208     0.1667     0.2602
+cpw_w204       0.5289    0         0.4778     0.0511     0.4742     0.2409
+swcpw_tm1_s110 0.2390    0.6567    0.7382     0.1803     0.6997     0.2497
+swcpw_tm1_s77  0.1832    0.4857    0.5455     0.1489     0.5071     0.2194
+============== ========= ========= ========== ========== ========== ==========
 
 A line bench takes the pair capacitances of its own cell's extraction, ends
 included, and adds what the raised halo adds per unit length. For the 7.5 um
@@ -186,6 +186,8 @@ swcpw_w180     Metal5    1/3        2334   50     33         -0.0   14.1    14.0
 swcpw_w45      Metal5    1/3        5025   23     1          -0.0   10.4    10.4
 swcpw_tm1_w180 TopMetal1 1.64/3.36  2334   911    10         -0.7   18.2    15.6
 swcpw_tm1_w170 TopMetal1 1.64/5     1142   400    10         -0.5   21.6    18.8
+swcpw_tm1_s110 TopMetal1 1.64/1.64  970    855    4          -1.0   25.7    18.6
+swcpw_tm1_s77  TopMetal1 1.64/1.64  1244   932    2          -1.1   23.4    17.0
 ============== ========= ========== ====== ====== ========== ====== ======= ====
 
 The Metal5 strips, thinner than a skin depth and 1 um long, add 0.5 to 4 %
@@ -195,7 +197,10 @@ where the integral of |H|^2 across the cell is 1.26 times that at Metal5. For sw
 294 ohm/m and the normal part 618 ohm/m, against 950 ohm/m for the normal
 part at the low-frequency limit, so the strips already push part of the
 flux out. Their eddy loss is 39 % of the conductor resistance, and it takes
-away most of what their capacitance gives.
+away most of what their capacitance gives. The LNA's two cross-sections
+have their strips at the densest legal pitch of 3.28 um, and the eddy loss
+reaches 88 % of the conductor resistance for swcpw_tm1_s110 and 75 % for
+swcpw_tm1_s77, which takes their Q from 25.7 to 18.6 and from 23.4 to 17.0.
 
 The charging part rests on the floating sheet, which couples to the signal
 more than the drawn strips do. The sheet floats at 0.106 V for 1 V on the
@@ -235,7 +240,7 @@ series with four parallel R-L branches) fitted to Z_int from 10 MHz to
 The branch corners are log-spaced, and the ends of their span are picked
 from a grid. The fit error, the largest deviation of the network from its
 target over the band, is written in the subcircuit's first line and
-printed by every line bench. It lay between 0.15 and 0.91 % in the
+printed by every line bench. It lay between 0.03 and 0.91 % in the
 sign-off run of Section 2.
 
 The silicon nodes of the substrate branch lie between two oxide
@@ -247,11 +252,13 @@ operating point and lies far above the impedance of those capacitors at
 2 Line figures
 ------------------
 
-The figures below were printed by the line benches in ``make signoff`` on
-this tree, with the strip loss of Section 1.4 (signoff 1.6c, 2026-12-25),
-at 24 GHz and the tt corner. Q is given at all three corners. Each line
-bench simulates the ladder's S-parameters and takes Z0 and the propagation
-constant from its ABCD matrix.
+The figures below were printed by the line benches in
+``signoff run signoff/rflib.toml`` on this tree, after
+``make layouts schematics check-strips characterise check-study``, with the
+strip loss of Section 1.4 (signoff 1.6c, 2026-12-25), at 24 GHz and the tt
+corner. Q is given at all three corners. Each line bench simulates the
+ladder's S-parameters and takes Z0 and the propagation constant from its
+ABCD matrix.
 
 =================== ======= ======= ====== ========= ===== ===== ===== =====
 Cell                Z0      eps_eff vp/c   alpha     Q     Q     Q     Rows
@@ -267,27 +274,34 @@ swcpw_tm1_w180_l250 71.3    8.45    0.344  0.413     15.4  14.0  17.2  met
 swcpw_tm1_w170_l250 39.6    9.09    0.332  0.358     18.4  16.7  20.5  met
 cpw_w130_l250       70.4    3.09    0.569  0.257     14.9  13.4  16.9  met
 cpw_w204_l250       39.2    3.19    0.560  0.267     14.6  13.0  17.0  met
+swcpw_tm1_s110_l250 38.3    9.22    0.329  0.362     18.3  16.6  20.2  met
+swcpw_tm1_s77_l250  41.9    7.98    0.354  0.368     16.8  15.0  18.9  met
 =================== ======= ======= ====== ========= ===== ===== ===== =====
 
 Each slow-wave bench also simulates its ladder without the strip loss. Q
 without and with it, from the same run, is given in the next table for
 every slow-wave cell at its 250 um length.
 
-=================== ========= ===== ===== ===== ===== ===== =====
-Cell                Strips    tt          slow        fast
+=================== ========= ======= ===== ======= ===== ======= =====
+Cell                Strips    tt            slow          fast
                               without with  without with  without with
-=================== ========= ===== ===== ===== ===== ===== =====
-swcpw_w90_l250      Metal5    15.6  15.5  13.7  13.6  18.2  17.9
-swcpw_w180_l250     Metal5    13.9  13.7  12.7  12.6  15.3  15.2
-swcpw_w45_l250      Metal5    10.4  10.3  8.4   8.3   13.8  13.7
-swcpw_tm1_w180_l250 TopMetal1 17.9  15.4  16.0  14.0  20.3  17.2
-swcpw_tm1_w170_l250 TopMetal1 21.1  18.4  18.9  16.7  23.9  20.5
-=================== ========= ===== ===== ===== ===== ===== =====
+=================== ========= ======= ===== ======= ===== ======= =====
+swcpw_w90_l250      Metal5    15.6    15.5  13.7    13.6  18.2    17.9
+swcpw_w180_l250     Metal5    13.9    13.7  12.7    12.6  15.3    15.2
+swcpw_w45_l250      Metal5    10.4    10.3  8.4     8.3   13.8    13.7
+swcpw_tm1_w180_l250 TopMetal1 17.9    15.4  16.0    14.0  20.3    17.2
+swcpw_tm1_w170_l250 TopMetal1 21.1    18.4  18.9    16.7  23.9    20.5
+swcpw_tm1_s110_l250 TopMetal1 25.2    18.3  22.0    16.6  29.0    20.2
+swcpw_tm1_s77_l250  TopMetal1 22.9    16.8  19.7    15.0  26.9    18.9
+=================== ========= ======= ===== ======= ===== ======= =====
 
 The 500 um cells agree with their 250 um twins to within 0.6 % in Z0. An
 own row holds each cell's Z0 within 3 % of its target at every corner. The
 target is the model's Z0 of the cross-section at tt and 27 degC from the
-committed table, and the corners move Z0 by less than 1.5 %.
+committed table, and the corners move Z0 by less than 1.5 %. For
+swcpw_tm1_s110 and swcpw_tm1_s77 the target is the Z0 of the Table I
+study's pick, 38.2 and 41.8 ohm, which is the same figure because the study
+takes its C from the same raised-halo extraction.
 
 None of the Metal5 slow-wave cells reaches the 40 ohm of its row in Table I
 of the High-Q Slow-Wave Coplanar Waveguides paper. In SG13G2 the bottom of
@@ -296,7 +310,8 @@ TopMetal2 lies 10.8 um above the silicon, and the Metal5 strips lie 4.7 to
 Section 2.16), so the strips sit halfway between the signal and the
 substrate. Over TopMetal1 strips, 2.8 um under the signal, the 70/25/25 um
 cross-section of swcpw_tm1_w170 reaches 39.6 ohm with an effective
-permittivity of 9.1.
+permittivity of 9.1, and the LNA's swcpw_tm1_s110 and swcpw_tm1_s77 reach
+38.3 and 41.9 ohm with 9.2 and 8.0.
 
 -----------------
 3 Q comparison
@@ -397,7 +412,7 @@ by the bench                            hand within 0.1 %, eps_eff = c^2 L C and
 Foster fit error printed by the bench   the network summed by hand from the first
                                         section's element values (test_line_model)
 DC resistance of every ladder           ngspice .op from each port, above 1 Tohm
-                                        for all 20 cells with their strip loss,
+                                        for all 24 cells with their strip loss,
                                         while the ladder with parallel oxide
                                         loss stays under 10 Mohm
                                         (test_line_model)

@@ -35,28 +35,33 @@ plain CPW that the line model sizes to the impedance of swcpw_w180.
 swcpw_tm1_w180 is the cross-section of swcpw_w180 over TopMetal1 strips,
 swcpw_tm1_w170 a TopMetal1 cross-section sized by the model toward 40 ohm,
 and cpw_w130 and cpw_w204 the plain CPWs sized to their impedances (the
-line model datasheet, Section 3). Each is drawn
+line model datasheet, Section 3). swcpw_tm1_s110 and swcpw_tm1_s77 are the
+TopMetal1 optima of the Table I study at W = 180 and 135 um, which the LNA
+takes for its series lines and its stubs (Venstrip Table I sizing study,
+Section 6). Each is drawn
 250 um long, the paper's length, and 500 um long, and the two lengths give
 the capacitance per unit length (the line model datasheet, Section 1.1). A
-cell is named after its cross-section and length (swcpw_w180_l500).
+cell is named after its cross-section and length (swcpw_w180_l500). The two
+LNA cross-sections carry their signal width in the name (s110, s77) instead
+of the total width.
 
-============ ======= ========== ====== ========= ========= ======== ======
-Cross-       Kind    Ws/S/Wg    W      SL/SS     Strip     Strips   Slits
-section              (um)       (um)   (um)      layer     250/500
-============ ======= ========== ====== ========= ========= ======== ======
-swcpw_w90    swcpw   28/21/10   90     1/3       Metal5    62/125   no
-swcpw_w180   swcpw   20/55/25   180    1/3       Metal5    62/125   no
-swcpw_w45    swcpw   10/7.5/10  45     1/3       Metal5    62/125   no
-cpw_w90      cpw     35/7.5/20  90                                  yes
-cpw_w180     cpw     20/55/25   180                                 no
-cpw_w170     cpw     30/45/25   170                                 no
-swcpw_tm1_   swcpw   20/55/25   180    1.64/3.36 TopMetal1 50/100   no
-w180
-swcpw_tm1_   swcpw   70/25/25   170    1.64/5    TopMetal1 37/75    yes
-w170
-cpw_w130     cpw     40/20/25   130                                 yes
-cpw_w204     cpw     140/7/25   204                                 yes
-============ ======= ========== ====== ========= ========= ======== ======
+============== ======= ================ ====== ========= ========= ======== ======
+Cross-         Kind    Ws/S/Wg          W      SL/SS     Strip     Strips   Slits
+section                (um)             (um)   (um)      layer     250/500
+============== ======= ================ ====== ========= ========= ======== ======
+swcpw_w90      swcpw   28/21/10         90     1/3       Metal5    62/125   no
+swcpw_w180     swcpw   20/55/25         180    1/3       Metal5    62/125   no
+swcpw_w45      swcpw   10/7.5/10        45     1/3       Metal5    62/125   no
+cpw_w90        cpw     35/7.5/20        90                                  yes
+cpw_w180       cpw     20/55/25         180                                 no
+cpw_w170       cpw     30/45/25         170                                 no
+swcpw_tm1_w180 swcpw   20/55/25         180    1.64/3.36 TopMetal1 50/100   no
+swcpw_tm1_w170 swcpw   70/25/25         170    1.64/5    TopMetal1 37/75    yes
+cpw_w130       cpw     40/20/25         130                                 yes
+cpw_w204       cpw     140/7/25         204                                 yes
+swcpw_tm1_s110 swcpw   110.5/22.25/12.5 180    1.64/1.64 TopMetal1 76/152   yes
+swcpw_tm1_s77  swcpw   77.5/18.75/10    135    1.64/1.64 TopMetal1 76/152   yes
+============== ======= ================ ====== ========= ========= ======== ======
 
 1.1 Layers
 ~~~~~~~~~~
@@ -115,45 +120,45 @@ capacitance at every cell end.
 3 Sign-off
 -----------
 
-The figures below come from ``make signoff`` on this tree (signoff 1.6c,
-2026-12-25), whose ``signoff run signoff/rflib.toml`` ended
-``SIGNOFF PASS`` with drc, lvs, pex, lef, logic, spec, rebuilt and faults
-passing. Area and wiring capacitance are signoff's own figures. The wiring
-capacitance is the sum of every capacitor of signoff's extraction, strip to
-ground and strip to strip included. The capacitance at S is printed by each
-cell's line bench, with GND and the substrate at ground and the floating
-strip nodes eliminated. Line figures (Z0, effective permittivity and Q) are
+The figures below come from ``signoff run signoff/rflib.toml`` on this tree
+after ``make layouts schematics check-strips characterise check-study``
+(signoff 1.6c, 2026-12-25), which ended ``SIGNOFF PASS`` with drc, lvs,
+pex, lef, logic, spec, rebuilt and faults passing. Area and wiring
+capacitance are signoff's own figures. The wiring capacitance is the sum of
+every capacitor of signoff's extraction, strip to ground and strip to strip
+included. The capacitance at S is printed by each cell's line bench, with
+GND and the substrate at ground and the floating strip nodes eliminated. Line figures (Z0, effective permittivity and Q) are
 given in the line model datasheet.
 
-================= ========= =========== ==========
-Cell              Area      Wiring C    C at S
-                  (um2)     (fF)        (fF)
-================= ========= =========== ==========
-swcpw_w90_l250    22500     343.05      54.61
-swcpw_w90_l500    45000     685.03      107.62
-swcpw_w180_l250   45000     594.94      45.35
-swcpw_w180_l500   90000     1189.03     89.61
-swcpw_w45_l250    11250     196.53      31.42
-swcpw_w45_l500    22500     392.25      62.30
-cpw_w90_l250      22500     102.46      47.57
-cpw_w90_l500      45000     200.25      92.96
-cpw_w180_l250     45000     107.70      33.00
-cpw_w180_l500     90000     211.04      64.75
-cpw_w170_l250     42500     116.41      41.71
-cpw_w170_l500     85000     227.83      81.54
-swcpw_tm1_w180_   45000     917.51      75.35
-l250
-swcpw_tm1_w180_   90000     1829.10     149.55
-l500
-swcpw_tm1_w170_   42500     803.91      167.56
-l250
-swcpw_tm1_w170_   85000     1614.03     332.34
-l500
-cpw_w130_l250     32500     125.63      50.93
-cpw_w130_l500     65000     245.65      99.36
-cpw_w204_l250     51000     204.29      140.96
-cpw_w204_l500     102000    396.73      273.18
-================= ========= =========== ==========
+=================== ========= =========== ==========
+Cell                Area      Wiring C    C at S
+                    (um2)     (fF)        (fF)
+=================== ========= =========== ==========
+swcpw_w90_l250      22500     343.05      54.61
+swcpw_w90_l500      45000     685.03      107.62
+swcpw_w180_l250     45000     594.94      45.35
+swcpw_w180_l500     90000     1189.03     89.61
+swcpw_w45_l250      11250     196.53      31.42
+swcpw_w45_l500      22500     392.25      62.30
+cpw_w90_l250        22500     102.46      47.57
+cpw_w90_l500        45000     200.25      92.96
+cpw_w180_l250       45000     107.70      33.00
+cpw_w180_l500       90000     211.04      64.75
+cpw_w170_l250       42500     116.41      41.71
+cpw_w170_l500       85000     227.83      81.54
+swcpw_tm1_w180_l250 45000     917.51      75.35
+swcpw_tm1_w180_l500 90000     1829.10     149.55
+swcpw_tm1_w170_l250 42500     803.91      167.56
+swcpw_tm1_w170_l500 85000     1614.03     332.34
+cpw_w130_l250       32500     125.63      50.93
+cpw_w130_l500       65000     245.65      99.36
+cpw_w204_l250       51000     204.29      140.96
+cpw_w204_l500       102000    396.73      273.18
+swcpw_tm1_s110_l250 45000     1880.56     232.56
+swcpw_tm1_s110_l500 90000     3756.61     456.49
+swcpw_tm1_s77_l250  33750     1413.89     173.21
+swcpw_tm1_s77_l500  67500     2824.63     340.43
+=================== ========= =========== ==========
 
 The line bench computes C at S twice, once by ngspice at 1 GHz on the
 extracted netlist and once by eliminating the floating nodes from the
@@ -169,9 +174,10 @@ raised side halo.
 The strip count reads each slow-wave GDS, counts the strips on the strip
 layer that cross the whole signal and compares the count with the one that
 the cell's parameters give. It found 62 of 62 strips in each 250 um Metal5
-cell and 125 of 125 in each 500 um one in this run, and on TopMetal1 50 of
-50 and 100 of 100 for swcpw_tm1_w180 and 37 of 37 and 75 of 75 for
-swcpw_tm1_w170. Its fault,
+cell and 125 of 125 in each 500 um one in this run. On TopMetal1 it found
+50 of 50 and 100 of 100 for swcpw_tm1_w180, 37 of 37 and 75 of 75 for
+swcpw_tm1_w170, and 76 of 76 and 152 of 152 for each of swcpw_tm1_s110
+and swcpw_tm1_s77. Its fault,
 strips_removed, builds the cells with a generator that draws no strips, and
 the faults check of the same run showed it caught. Each line bench also
 counts the floating strips of the extraction, and an own row holds the

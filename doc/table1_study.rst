@@ -197,3 +197,7 @@ ST_in, ST_c        (W = 135 um)     slow_hot  41.9     15.2 12.25
 The corners move Q by -9 to -11 % (slow_hot) and +11 to +13 % (fast_cold),
 and Z0 by under 0.3 %, because the model takes C and L as fixed and only R
 moves with the corner.
+
+Both cross-sections are drawn in the line library as swcpw_tm1_s110 and
+swcpw_tm1_s77, at 250 and 500 um with slit signals, and their line benches
+are given in the line model datasheet, Section 2.
