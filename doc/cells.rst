@@ -207,7 +207,7 @@ design file.
 ~~~~~~~~~~~~
 
 The bias bench drives the mirror and hbt_pair from the supply with PD low
-and holds Q1's collector at 1.2 V. The op_off bench drives PD to the supply
+and holds Q1's collector at 1.2 V. The bias_off bench drives PD to the supply
 with Q1's collector at the supply. The figures below are from
 ``signoff run signoff/lna24.toml`` on the extracted netlists (signoff 1.6c,
 2026-12-25), at the three corners with the supply at 1.35 and 1.65 V and

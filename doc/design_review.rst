@@ -259,7 +259,7 @@ to ground when PD is high.
 cells, Section 2). The own rows mirror_ic and mirror_iref hold Q1's current
 (2.2 to 7.0 mA) and the reference current at every corner with the supply
 at 1.35 and 1.65 V and -40 and 85 degC, and mirror_ic_mismatch holds Q1's
-current over 20 mismatch samples at tt. The row ic_off of the op_off bench
+current over 20 mismatch samples at tt. The row ic_off of the bias_off bench
 holds Q1's collector current under 10 uA with PD high at 1.65 V and 85 degC.
 In ``make signoff`` of 2026-12-25, on the extracted netlists, Q1 carried
 2.47 to 5.65 mA, and 0.14 nA at most with PD high. The Vce part comes with

@@ -47,7 +47,7 @@ def um(text):
 
 # The wiring is drawn for these sizes, so a change here needs it redrawn.
 def test_design_file_sizes(sizes):
-    assert sizes == {"R_ref": {"width": 1, "length": 3},
+    assert sizes == {"R_ref": {"width": 1, "length": 2.7},
                      "R_ballast": {"width": 0.5, "length": 3.6},
                      "M_pd": {"width": 5, "length": 0.13, "fingers": 2}}
 
@@ -74,7 +74,7 @@ def test_layout_devices_match_the_schematic(sizes):
 
 def test_pcell_parameters_are_strings(sizes):
     placed = mirror.pcell_parameters(sizes)
-    assert placed["R_ref"][1] == {"w": "1u", "l": "3u", "b": "0"}
+    assert placed["R_ref"][1] == {"w": "1u", "l": "2.7u", "b": "0"}
     assert placed["R_ballast"][1] == {"w": "0.5u", "l": "3.6u", "b": "0"}
     assert placed["M_pd"][1] == {"w": "5u", "l": "0.13u", "ng": "2"}
 
@@ -123,14 +123,20 @@ def test_switch_fingers_match(sizes):
     assert nmos["ng"] == mirror.pcell_parameters(sizes)["M_pd"][1]["ng"]
 
 
-def test_ports_match_the_symbol():
+def test_ports_match_the_symbol(sizes):
     pins = re.findall(r"\{name=(\w+) dir=", SYMBOL.read_text())
-    assert sorted(pins) == sorted(text for text, _ in mirror.PORTS)
+    assert sorted(pins) == sorted(text for text, _ in mirror.ports(sizes))
+
+
+def test_resistor_ports_follow_their_lengths(sizes):
+    ports = dict(mirror.ports(sizes))
+    assert ports["VCC"][1] == round(sizes["R_ref"]["length"] * 1000) + 130
+    assert ports["BASE"][1] == round(sizes["R_ballast"]["length"] * 1000) + 130
 
 
 def test_script_holds_every_port_and_device(sizes):
     text = mirror.script(sizes, "/tmp/mirror.gds")
-    for port, _ in mirror.PORTS:
+    for port, _ in mirror.ports(sizes):
         assert f'\\"{port}\\"' in text or f'"{port}"' in text
     assert text.count("rppd") >= 2 and "nmos" in text
 

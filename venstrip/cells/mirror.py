@@ -102,9 +102,10 @@ def pcell_parameters(sizes):
 # ----------------------------------------------------------------------------
 # Wiring
 # ----------------------------------------------------------------------------
-# Drawn for the sizes of design/lna24.toml (R_ref 1 x 3 um, R_ballast 0.5 x
-# 3.6 um, M_pd 5 um in two fingers of 0.13 um), so a change of size there
-# needs the boxes and ports below redrawn. The nmos PCell with ng = 2 draws
+# Drawn for the widths of design/lna24.toml (R_ref 1 um, R_ballast 0.5 um,
+# M_pd 5 um in two fingers of 0.13 um), so a change of width or of M_pd
+# needs the boxes below redrawn. The resistors' far contacts, which carry
+# the VCC and BASE ports, follow their lengths. The nmos PCell with ng = 2 draws
 # sources at x 70-230 and 1090-1250, the drain at 580-740 and gates at
 # 340-470 and 850-980, 2.5 um tall. It draws no gate contact and no body
 # tie, so both are added.
@@ -146,14 +147,18 @@ RECTS = [
     (METAL1, (3_020, -430, 5_980, -130)),
 ]
 
-# (text, rect on Metal1)
-PORTS = [
-    ("VCC", (3_020, 3_130, 3_980, 3_430)),
-    ("PD", (500, 2_720, 820, 3_040)),
-    ("REF", (4_200, -430, 5_300, -130)),
-    ("BASE", (5_520, 3_730, 5_980, 4_030)),
-    ("GND", (-1_300, -700, -500, 2_500)),
-]
+# (text, rect on Metal1); the rppd PCell's far contact lies 130 to 430 nm
+# past its body
+def ports(sizes):
+    ref = round(sizes["R_ref"]["length"] * 1000)
+    ballast = round(sizes["R_ballast"]["length"] * 1000)
+    return [
+        ("VCC", (3_020, ref + 130, 3_980, ref + 430)),
+        ("PD", (500, 2_720, 820, 3_040)),
+        ("REF", (4_200, -430, 5_300, -130)),
+        ("BASE", (5_520, ballast + 130, 5_980, ballast + 430)),
+        ("GND", (-1_300, -700, -500, 2_500)),
+    ]
 
 # Contacts of the tie, 0.16 um at a 0.36 um pitch in one column
 TIE_CONTACTS = [(CONT, (-990, y, -830, y + 160)) for y in range(100, 2_300, 360)]
@@ -178,7 +183,7 @@ for text, (x0, y0, x1, y1) in data["ports"]:
 
 def script(sizes, gds):
     data = {"name": NAME, "gds": str(gds), "devices": pcell_parameters(sizes),
-            "rects": RECTS + TIE_CONTACTS, "ports": PORTS,
+            "rects": RECTS + TIE_CONTACTS, "ports": ports(sizes),
             "pin": METAL1_PIN, "text": METAL1_TEXT}
     return pcells.script(NAME, GENERATOR, data, KLAYOUT_BODY)
 

@@ -32,18 +32,19 @@ def oxide(name, node, other, farad):
             f"R{name} {middle} {other} {value(model.oxide_resistance(farad))}"]
 
 
-def subckt(name, line, length, foster=None):
+def subckt(name, line, length, foster=None, count=None):
     """Subcircuit NAME with ports (a b gnd): LENGTH metres of LINE in pi sections.
 
     Returns (text, foster fit). Each section holds the series Foster network
     and the inductance, and each node its share of the shunt branch, half at
-    the two ends and whole inside.
+    the two ends and whole inside. COUNT sections, or as many as the line's
+    wavelength at 40 GHz asks.
     """
     foster = foster or fit(line)
     if not foster.l0 + line.inductance > 0:
         raise ValueError(f"{name}: the series inductance {foster.l0 + line.inductance!r} H/m "
                          f"is not positive")
-    count = line.sections(length)
+    count = count or line.sections(length)
     step = length / count
     silicon_c, silicon_g = line.silicon
     c = line.capacitance

@@ -38,8 +38,11 @@ def deck(title, includes, body, subckt_name, frequencies):
     return "\n".join(lines)
 
 
-def run_deck(text, folder, name):
-    """Runs a deck as FOLDER/NAME.sp with one thread; returns ngspice's output."""
+def run_deck(text, folder, name, tolerated=()):
+    """Runs a deck as FOLDER/NAME.sp with one thread; returns ngspice's output.
+
+    Lines that match one of the TOLERATED patterns are left out of the
+    warning check."""
     if shutil.which("ngspice") is None:
         raise SimulationError("ngspice is not on PATH")
     path = Path(folder) / f"{name}.sp"
@@ -55,8 +58,12 @@ def run_deck(text, folder, name):
 
     # ngspice drops a bad element line with a warning and goes on, so any
     # warning or error fails the run.
-    if result.returncode != 0 or re.search(r"warning|error", output, re.I):
-        raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}), see its log")
+    flagged = [line for line in output.splitlines() if re.search(r"warning|error", line, re.I)
+               and not any(re.search(pattern, line) for pattern in tolerated)]
+    if result.returncode != 0 or flagged:
+        first = f": {flagged[0].strip()}" if flagged else ""
+        raise SimulationError(f"ngspice failed on {path} (exit {result.returncode}){first}, "
+                              f"see its log")
     return output
 
 

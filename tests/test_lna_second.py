@@ -1,0 +1,138 @@
+# ============================================================================
+# test_lna_second.py    LNA bench figures against second simulations
+# ============================================================================
+# Each runs the kit's models on the schematic's netlists from make
+# schematics: the LVS view, which the benches split at the line map, and
+# xschem's simulation view, which places the same ladders itself.
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+
+from venstrip.lna import bench, design, report
+from venstrip.rf import stability
+
+ROOT = Path(__file__).resolve().parent.parent
+LVS = ROOT / "build" / "schematic" / "lna24.spice"
+SIMULATION = ROOT / "build" / "schematic" / "lna24_sim.spice"
+CORNERS = report.corners(ROOT / "signoff" / "lna24.limits.toml")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    for path in (LVS, SIMULATION):
+        if not path.exists():
+            pytest.fail(f"{path} is missing; make schematics builds the netlists")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+    monkeypatch.chdir(ROOT)
+    return report.run_folder(tmp_path)
+
+
+def environment(folder, corner):
+    return report.environment(folder, corner, CORNERS[corner], LVS)
+
+
+def s_at_24ghz(folder, name):
+    frequencies, s = bench.read_table(folder / name)
+    index = int(np.argmin(abs(frequencies - 24e9)))
+    assert frequencies[index] == pytest.approx(24e9)
+    return s[index]
+
+
+def db(value):
+    return 20 * np.log10(abs(value))
+
+
+# ----------------------------------------------------------------------------
+# Split netlist against xschem's simulation netlist
+# ----------------------------------------------------------------------------
+
+def test_bench_s_parameters_match_the_simulation_netlist(run_folder):
+    lna = design.load()
+    env = environment(run_folder, "tt")
+    includes, _ = bench.prepare(env, lna)
+    bench.run("split", run_folder, [line.replace("band_", "split_band_").replace(
+        "wide_", "split_wide_") for line in bench.sp_lines(includes, run_folder)])
+
+    # xschem's netlist carries its cells; only the ladders and models are added
+    direct = [f".include {env['header']}", f".include {SIMULATION}",
+              f".include {run_folder / 'lna24_ladders.spice'}"]
+    bench.run("direct", run_folder, bench.sp_lines(direct, run_folder))
+
+    split = s_at_24ghz(run_folder, "split_band_1.txt")
+    xschem = s_at_24ghz(run_folder, "band_1.txt")
+    assert db(split[1, 0]) == pytest.approx(db(xschem[1, 0]), abs=0.2)
+    assert db(split[0, 0]) == pytest.approx(db(xschem[0, 0]), abs=0.2)
+    assert db(split[1, 0]) > 10
+
+
+# ----------------------------------------------------------------------------
+# Noise figure from .noise against the .sp noise analysis
+# ----------------------------------------------------------------------------
+# ngspice's .sp with noise gives NF against a source at 290 K directly.
+
+def test_noise_figure_matches_the_sp_noise_analysis(run_folder):
+    lna = design.load()
+    env = environment(run_folder, "tt")
+    includes, _ = bench.prepare(env, lna)
+    figures = bench.run("noise", run_folder, bench.noise_lines(includes, run_folder))
+
+    lines = [*includes, *bench.fixture(0, bench.OP_LEAD_NH), *bench.ports(),
+             ".control", "set num_threads=1", "sp lin 1 24e9 24e9 1",
+             "let nf_sp = real(nf)", 'echo "venstrip nf_sp = $&nf_sp"', ".endc", ".end"]
+    sp = bench.run("sp_noise", run_folder, ["* LNA noise from .sp", *lines])
+    assert figures["nf_mid"] == pytest.approx(sp["nf_sp"], abs=0.2)
+    assert 1 < figures["nf_mid"] < 5
+
+
+# ----------------------------------------------------------------------------
+# K from the written Touchstone file
+# ----------------------------------------------------------------------------
+
+def test_k_from_the_touchstone_file(run_folder):
+    lna = design.load()
+    env = environment(run_folder, "tt")
+    figures = bench.sp(env, lna)
+    network = skrf.Network(str(run_folder / "lna24.s2p"))
+    k_file = np.asarray(network.stability).ravel()
+    frequencies, s = bench.read_table(run_folder / "wide_1.txt")
+    k_bench = stability.rollett_k(frequencies, s)
+    assert np.allclose(network.f, frequencies, rtol=1e-9)
+    assert np.allclose(k_file, k_bench, rtol=1e-6)
+    assert figures["k_min"] <= k_bench.min() + 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Operating points
+# ----------------------------------------------------------------------------
+# Finding 1: the op bench and the sp bench's operating point, both ports
+# terminated, agree within 1 %. Finding 8: the ladders hold no DC path, so
+# the op bench agrees within 0.5 % with the LVS netlist, where every line is
+# a short.
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_op_bench_matches_the_sp_operating_point(run_folder, corner):
+    lna = design.load()
+    env = environment(run_folder, corner)
+    op = bench.op(env, lna)
+    sp = bench.sp(env, lna)
+    assert sp["icc_ma"] == pytest.approx(op["icc_ma"], rel=0.01)
+    assert 0.7 < op["vbe_v"] < 1.0
+
+
+def test_ladders_leave_the_operating_point_alone(run_folder):
+    lna = design.load()
+    env = environment(run_folder, "tt")
+    op = bench.op(env, lna)
+
+    shorted = [f".include {env['header']}", f".include {LVS}"]
+    lines = ["* LNA with every line a short", *shorted, *bench.fixture(0, bench.OP_LEAD_NH),
+             *bench.ports(), ".control", "set num_threads=1", "op", "let icc = -i(vsupply)",
+             'echo "venstrip icc = $&icc"', ".endc", ".end"]
+    figures = bench.run("shorted", run_folder, lines)
+    assert figures["icc"] * 1e3 == pytest.approx(op["icc_ma"], rel=0.005)

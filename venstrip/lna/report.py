@@ -1,0 +1,175 @@
+# ============================================================================
+# report.py    LNA figures and plots at the locked corners
+# ============================================================================
+"""python -m venstrip.lna.report [--out doc] [--build build/lna24/report] [--crossings]
+
+Runs the sp and noise benches on the schematic's LVS netlist at the three
+corners of signoff/lna24.limits.toml, prints their figures, and writes the
+S-parameter and noise figure plots for the datasheet. The plots need
+matplotlib (the project's plot extra). With --crossings it runs the op and
+sp benches instead at the corners that the rows do not cover, slow devices
+with fast passives and the reverse, at both supplies and both temperature
+extremes, and prints their figures."""
+
+import argparse
+import os
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+from venstrip.lna import bench
+from venstrip.lna import design as lna_design
+
+LIMITS = Path("signoff/lna24.limits.toml")
+NETLIST = Path("build/schematic/lna24.spice")
+GENERATOR = "python -m venstrip.lna.report"
+LIBRARIES = (("cornerMOSlv", "mos_{process}"), ("cornerMOShv", "mos_{process}"),
+             ("cornerRES", "res_{res}"), ("cornerCAP", "cap_{cap}"),
+             ("cornerHBT", "hbt_{hbt}"), ("cornerDIO", "dio_tt"))
+
+
+class ReportError(RuntimeError):
+    """A corner or run that the report cannot make."""
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+# A corner without res, cap and hbt takes the kit's typical passives and
+# HBT, as signoff does.
+
+def corners(path=LIMITS):
+    try:
+        with open(path, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: {error}") from None
+    found = {}
+    for entry in entries:
+        try:
+            found[entry["name"]] = {"process": entry["process"], "vdd": float(entry["vdd"]),
+                                    "temp": float(entry["temp"]), "res": entry.get("res", "typ"),
+                                    "cap": entry.get("cap", "typ"), "hbt": entry.get("hbt", "typ")}
+        except (KeyError, TypeError, ValueError) as error:
+            raise ReportError(f"{path}: corner {entry.get('name')!r} lacks {error}") from None
+    if not found:
+        raise ReportError(f"{path}: no corners")
+    return found
+
+
+def header(folder, name, corner):
+    """Writes the model header of CORNER into FOLDER; returns its path."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ReportError("PDK_ROOT is not set")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = [f"* {name}"]
+    lines += [f".lib {models / library}.lib {section.format(**corner)}"
+              for library, section in LIBRARIES]
+    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    path = Path(folder) / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# Devices (MOS and HBT) against passives (rppd and MIM), outside the locked
+# corners
+CROSSINGS = {
+    "slow_devices": {"process": "ss", "hbt": "wcs", "res": "bcs", "cap": "bcs"},
+    "fast_devices": {"process": "ff", "hbt": "bcs", "res": "wcs", "cap": "wcs"},
+}
+SUPPLIES = (1.35, 1.65)
+TEMPERATURES = (-40.0, 85.0)
+
+
+def crossings():
+    return {f"{name}_{vdd:g}v_{temp:g}c": dict(corner, vdd=vdd, temp=temp)
+            for name, corner in CROSSINGS.items() for vdd in SUPPLIES for temp in TEMPERATURES}
+
+
+def run_folder(folder):
+    """FOLDER with the kit's .spiceinit, which loads the OSDI models."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not spiceinit.is_file():
+        raise ReportError(f"{spiceinit} is missing")
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    return folder
+
+
+def environment(folder, name, corner, netlist=NETLIST, scale=1.0):
+    return {"netlist": Path(netlist), "header": header(folder, name, corner),
+            "folder": Path(folder), "vdd": corner["vdd"], "corner": corner["res"],
+            "temp": corner["temp"], "scale": scale}
+
+
+# ----------------------------------------------------------------------------
+# Plots
+# ----------------------------------------------------------------------------
+
+def plot(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import numpy as np
+    from matplotlib import pyplot
+
+    figure, (left, right) = pyplot.subplots(1, 2, figsize=(7.0, 2.8), dpi=100)
+    for (name, result), style in zip(results.items(), ("-", "--", ":")):
+        frequencies, s = result["wide"]
+        ghz = frequencies / 1e9
+        for (i, j), colour in (((1, 0), "C0"), ((0, 0), "C1"), ((1, 1), "C2")):
+            left.plot(ghz, 20 * np.log10(abs(s[:, i, j])), style, color=colour,
+                      label=f"S{i + 1}{j + 1} {name}")
+        noise_ghz, nf = result["noise"]
+        right.plot(noise_ghz / 1e9, nf, style, color="C3", label=name)
+    left.axvspan(22, 26, color="0.9")
+    left.set(xlim=(10, 40), ylim=(-30, 20), xlabel="frequency (GHz)", ylabel="dB")
+    left.legend(fontsize=5, ncol=3)
+    right.set(xlabel="frequency (GHz)", ylabel="noise figure (dB)")
+    right.legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(path, metadata={"Software": GENERATOR})
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR)
+    parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--build", type=Path, default=Path("build/lna24/report"))
+    parser.add_argument("--crossings", action="store_true")
+    args = parser.parse_args(argv)
+
+    try:
+        design = lna_design.load()
+        if args.crossings:
+            for name, corner in crossings().items():
+                env = environment(run_folder(args.build / name), name, corner)
+                figures = bench.op(env, design) | bench.sp(env, design)
+                print(name, " ".join(f"{key}={value:.4g}" for key, value in figures.items()))
+            return 0
+        results = {}
+        for name, corner in corners().items():
+            folder = run_folder(args.build / name)
+            env = environment(folder, name, corner)
+            sp = bench.sp(env, design)
+            noise = bench.noise(env, design)
+            wide = bench.read_table(folder / "wide_1.txt")
+            results[name] = {"figures": sp | noise, "wide": wide,
+                             "noise": bench.read_noise(folder / "noise.txt")}
+            print(name, " ".join(f"{key}={value:.4g}" for key, value in
+                                 results[name]["figures"].items()))
+        plot(results, args.out / "lna24_response.png")
+    except (ReportError, bench.BenchError, lna_design.DesignError, ValueError) as error:
+        print(f"lna24 report failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {args.out / 'lna24_response.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,8 +1,8 @@
 # Venstrip
 
 Venstrip is a library of slow-wave coplanar transmission-line cells on IHP
-SG13G2, and a 24 GHz common-emitter npn13G2 low-noise amplifier that will be
-matched with these lines alone. A slow-wave line is a TopMetal2 coplanar
+SG13G2, and a 24 GHz common-emitter npn13G2 low-noise amplifier matched with
+these lines alone. A slow-wave line is a TopMetal2 coplanar
 waveguide over floating strips on Metal5 or TopMetal1, which raise the
 capacitance per unit length while the inductance stays nearly the same, so
 the line is shorter. In the sign-off run its Q at 24 GHz is 1.18 to 1.26
@@ -13,14 +13,16 @@ Tcl script, and Magic writes its .mag, GDS and LEF.
 
 The line cells, the line model and the LNA's device cells (the HBT pair, the
 bias core with its power-down switch and the decoupling array) are built and
-signed off. Each line is modelled by its R, L, G and C per unit length, with
+signed off, and the LNA's schematic meets every binding row that its op,
+op_off, sp and noise benches serve at every corner, supply and temperature
+(Venstrip 24 GHz LNA). Each line is modelled by its R, L, G and C per unit length, with
 C from Magic's extraction, and simulated as an ngspice ladder at every
 corner. A two-dimensional field
 solution of each cross-section on the kit's ITF stack, written with
 scipy.sparse, is the second simulation of L and C, and its fields give the
-eddy-current and charging loss of the shield strips. The LNA itself is not
-built yet, and `signoff/pending` lists each open item. `signoff/lna24.toml`
-therefore ends SIGNOFF OPEN, with only the LNA's rows open.
+eddy-current and charging loss of the shield strips. The LNA's layout and
+its input compression bench are not built yet, and `signoff/pending` lists
+each open item. `signoff/lna24.toml` therefore ends SIGNOFF OPEN.
 
 ## Set-up
 
@@ -62,6 +64,15 @@ changes. `make check-study` runs the W = 90 um width alone, as CI does.
 study's tables and draws its plot; it needs matplotlib, which
 `build/venv/bin/pip install -e ".[plot]"` adds.
 
+## LNA report
+
+`python -m venstrip.lna.report` runs the sp and noise benches on the
+schematic at the three locked corners, prints their figures and draws
+`doc/lna24_response.png` (matplotlib, as for the study's plot).
+`python -m venstrip.lna.report --crossings` runs the op and sp benches at
+slow devices with fast passives and the reverse, at both supplies and both
+temperature extremes.
+
 ## Repository
 
 The folders are listed below.
@@ -71,9 +82,12 @@ The folders are listed below.
 | `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
 | `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
 | `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
+| `venstrip/lna/` | the LNA's design file reader, schematic generator, line piece ladders, benches and report |
+| `venstrip/rf/` | Rollett K (through scikit-rf) and the mu factor |
+| `venstrip/annotate.py` | the split of line nets at the LNA's line map |
 | `xschem/` | xschem schematics and symbols of the device cells, the LNA and its line pieces |
 | `benches/` | ngspice decks of the device cells' benches, and the bias probes of the plan's review |
 | `design/` | cell sizes (`rflib.toml`, `lna24.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
-| `doc/` | datasheets of the line cells, the line model, the device cells (`cells.rst`) and the Table I study with its plot, and the design review table |
+| `doc/` | datasheets of the line cells, the line model, the device cells (`cells.rst`), the LNA (`lna24.rst`) and the Table I study with their plots, and the design review table |
