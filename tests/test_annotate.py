@@ -120,12 +120,13 @@ def test_lna_splits_where_the_map_says():
     netlist = annotate.split(annotate.read(CASES / "lna24_lvs.spice"), lna)
     pins = {device.name: device.pins for device in netlist.devices}
     assert netlist.ports == ("RFIN", "RFOUT", "VCC", "PD", "GND")
-    assert len(netlist.devices) == 20 + len(lna.pieces)
+    assert len(netlist.devices) == 21 + len(lna.pieces)
 
     assert pins["XQ1_XQ1A"] == pins["XQ1_XQ1B"] == \
         {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "GND"}
     assert pins["XQ1_XQREF"] == {"c": "REF", "b": "REF", "e": "GND", "bn": "GND"}
-    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "BASE", "bn": "GND"}
+    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "ln_bias", "bn": "GND"}
+    assert pins["XC_bias"] == {"PLUS": "ln_bias", "MINUS": "GND"}
     assert pins["XC_in"] == {"PLUS": "ln_in_feed", "MINUS": "ln_in"}
     assert pins["XC_dc"] == {"PLUS": "ln_out", "MINUS": "ln_out_feed"}
     assert pins["XR_st"] == {"1": "ln_col_st", "2": "ST", "bn": "GND"}
@@ -136,8 +137,8 @@ def test_lna_splits_where_the_map_says():
         "P_in":   {"a": (), "b": (CAP_PLUS,)},
         "TL_in":  {"a": (CAP_MINUS,), "b": ()},
         "T_in":   {"a": (), "b": (), "c": ()},
-        "ST_in":  {"a": ()},
-        "TL_b":   {"a": (), "b": (NPN_B, ("rppd", "2"))},
+        "ST_in":  {"a": (), "b": (CAP_PLUS, ("rppd", "2"))},
+        "TL_b":   {"a": (), "b": (NPN_B,)},
         "TL_e":   {"a": (NPN_E,)},
         "T_c":    {"a": (NPN_C,), "b": (), "c": ()},
         "B_st":   {"a": (NPN_C,), "b": (("rppd", "1"),)},

@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 import skrf
 
-from venstrip.lna import bench, design, report
+from venstrip.lna import bench, design, ladders, report
 from venstrip.rf import stability
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,9 +111,7 @@ def test_k_from_the_touchstone_file(run_folder):
 # Operating points
 # ----------------------------------------------------------------------------
 # Finding 1: the op bench and the sp bench's operating point, both ports
-# terminated, agree within 1 %. Finding 8: the ladders hold no DC path, so
-# the op bench agrees within 0.5 % with the LVS netlist, where every line is
-# a short.
+# terminated, agree within 1 %.
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 def test_op_bench_matches_the_sp_operating_point(run_folder, corner):
@@ -125,6 +123,13 @@ def test_op_bench_matches_the_sp_operating_point(run_folder, corner):
     assert 0.7 < op["vbe_v"] < 1.0
 
 
+# Finding 8 asks the op bench to agree within 0.5 % with the LVS netlist,
+# where every line is a short. TL_e's own resistance (0.084 ohm, below) sits
+# in Q1's emitter and lowers the supply current by about 0.6 %, so the case
+# fails and is a listed miss; the next two tests hold the ladders open at DC
+# and their resistance to a hand calculation.
+@pytest.mark.xfail(strict=True, reason="venstrip:miss:lna_op_shorted, TL_e's DC resistance "
+                                       "moves icc by about 0.6 %")
 def test_ladders_leave_the_operating_point_alone(run_folder):
     lna = design.load()
     env = environment(run_folder, "tt")
@@ -136,3 +141,34 @@ def test_ladders_leave_the_operating_point_alone(run_folder):
              'echo "venstrip icc = $&icc"', ".endc", ".end"]
     figures = bench.run("shorted", run_folder, lines)
     assert figures["icc"] * 1e3 == pytest.approx(op["icc_ma"], rel=0.005)
+
+
+def piece_dc(folder, text, piece):
+    """Current out of node a with 1 V on it and every other end open, A."""
+    ends = {"line": "a far", "bend": "a far", "pad": "a far", "open": "a",
+            "tee": "a far other", "short": "a"}[piece.kind]
+    lines = [f"* DC of {piece.name}", text, f"xpiece {ends} 0 {ladders.piece_model(piece)}",
+             "vtest a 0 1", ".control", "op", "let leak = -i(vtest)",
+             'echo "venstrip leak = $&leak"', ".endc", ".end"]
+    return bench.run(f"dc_{piece.name}", folder, lines)["leak"]
+
+
+def test_lna_ladders_are_open_at_dc(run_folder):
+    lna = design.load()
+    text = ladders.write(lna, "typ", 27.0)
+    for piece in lna.pieces:
+        if piece.kind == "short":
+            continue
+        assert abs(piece_dc(run_folder, text, piece)) < 1e-12, piece.name
+
+
+def test_emitter_line_resistance_by_hand(run_folder):
+    # TopMetal2 at 11 mohm/sq: signal 110.5 um and two 12.5 um grounds in
+    # series along 154 um, 154 * 0.011 * (1/110.5 + 1/25) = 0.0831 ohm, with
+    # the kit's width delta of -0.14 um on each conductor
+    lna = design.load()
+    piece = lna.piece("TL_e")
+    assert piece.length == 154
+    hand = 154 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
+    current = piece_dc(run_folder, ladders.write(lna, "typ", 27.0), piece)
+    assert 1 / current == pytest.approx(hand, rel=0.02)

@@ -8,8 +8,8 @@ XQ1B C_RF B_RF E_RF GND npn13G2 Nx=3
 .ends hbt_pair
 
 .subckt mirror VCC PD REF BASE GND
-XR_ref VCC REF GND rppd w=1e-6 l=3e-6 m=1 b=0
-XR_ballast REF BASE GND rppd w=0.5e-6 l=3.6e-6 m=1 b=0
+XR_ref VCC REF GND rppd w=1e-6 l=2.7e-6 m=1 b=0
+XR_ballast REF BASE GND rppd w=0.5e-6 l=1.8e-6 m=1 b=0
 XM_pd REF PD GND GND sg13_lv_nmos w=5u l=0.13u ng=2 m=1
 .ends mirror
 
@@ -29,9 +29,10 @@ XC6 VCC GND cap_cmim w=75e-6 l=75e-6 m=1
 XQ1 VDEC BASE GND REF REF GND hbt_pair
 Xbias VCC PD REF BASE GND mirror
 XC_dec VDEC GND mim_array
-XC_in RFIN BASE cap_cmim w=30e-6 l=30e-6 m=1
-XC_dc VDEC RFOUT cap_cmim w=30e-6 l=30e-6 m=1
-XR_st VDEC ST GND rppd w=2e-6 l=1.2e-6 m=1 b=0
-XC_st ST GND cap_cmim w=60e-6 l=60e-6 m=1
-XR_feed VCC VDEC GND rppd w=10e-6 l=2e-6 m=1 b=0
+XC_in RFIN BASE cap_cmim w=60e-6 l=60e-6 m=1
+XC_bias BASE GND cap_cmim w=60e-6 l=60e-6 m=1
+XC_dc VDEC RFOUT cap_cmim w=10.5e-6 l=10.5e-6 m=1
+XR_st VDEC ST GND rppd w=2e-6 l=1.7e-6 m=1 b=0
+XC_st ST GND cap_cmim w=40e-6 l=40e-6 m=1
+XR_feed VCC VDEC GND rppd w=10e-6 l=2.1e-6 m=1 b=0
 .ends lna24

@@ -117,7 +117,7 @@ def prepare(env, design):
     text, nets, ports = split_netlist(env["netlist"], design)
     if tuple(ports) != ("RFIN", "RFOUT", "VCC", "PD", "GND"):
         raise BenchError(f"lna24's ports are {' '.join(ports)}, expected RFIN RFOUT VCC PD GND")
-    folder = env["folder"]
+    folder = env["folder"].resolve()
     (folder / "lna24_split.spice").write_text(text)
     (folder / "lna24_ladders.spice").write_text(
         ladders.write(design, env["corner"], env["temp"], env["scale"]))
