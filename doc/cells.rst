@@ -173,9 +173,9 @@ removed.
 -----------
 
 mirror holds the bias core of the LNA apart from its reference transistor,
-which is the reference half of hbt_pair. R_ref, an rppd of 1 by 3 um, feeds
-the diode-connected reference from VCC, and the ballast, an rppd of 0.5 by
-3.6 um, carries the reference's base voltage to Q1's base. An
+which is the reference half of hbt_pair. R_ref, an rppd of 1 by 2.7 um,
+feeds the diode-connected reference from VCC, and the ballast, an rppd of
+0.5 by 1.8 um, carries the reference's base voltage to Q1's base. An
 sg13_lv_nmos of 5 um in two fingers shunts the reference node to ground
 when PD is high. No MOS gate-source voltage lies in series with a Vbe, so
 the reference current is (VCC - Vbe) / R_ref down to 1.35 V and -40 degC.
@@ -198,10 +198,11 @@ switch's gate strap and contact, a p+ substrate tie beside the switch, and
 the wiring. The schematic and symbol are ``xschem/mirror.sch`` and
 ``.sym``, written by hand, and xschem exports the LVS netlist.
 
-The wiring is drawn for the sizes above. A change of size in the design
-file therefore needs the wiring redrawn and the schematic edited to match,
-and a pytest fails until the committed schematic carries the sizes of the
-design file.
+The wiring is drawn for the widths above, and the VCC and BASE ports follow
+the resistors' lengths. A change of width in the design file therefore
+needs the wiring redrawn, and a change of any size needs the schematic
+edited to match; a pytest fails until the committed schematic carries the
+sizes of the design file.
 
 2.1 Currents
 ~~~~~~~~~~~~
@@ -216,25 +217,28 @@ the temperature at -40 and 85 degC.
 =================================== ======== ======== ==============
 Figure                              Lowest   Highest  Row
 =================================== ======== ======== ==============
-Q1 collector current (mA)           2.47     5.65     2.2 to 7.0
-Q1 current, 20 mismatch samples     3.29     4.86     2.2 to 7.0
+Q1 collector current (mA)           2.96     6.65     2.2 to 7.0
+Q1 current, 20 mismatch samples     3.90     5.92     2.2 to 7.0
 at tt (mA)
-reference current (mA)              0.48     1.07     0.4 to 1.2
-Q1 collector current with PD high,  0.04     0.14     at most 10000
+reference current (mA)              0.525    1.173    0.4 to 1.2
+Q1 collector current with PD high,  0.07     0.27     at most 10000
 1.65 V and 85 degC (nA)
-supply current with PD high,        1.57     1.85
+supply current with PD high,        1.71     2.00
 1.65 V and 85 degC (mA)
 =================================== ======== ======== ==============
 
 Q1's current is lowest at slow_hot, 85 degC and 1.35 V, and highest at
-fast_cold, -40 degC and 1.65 V. At tt, 1.5 V and 27 degC the schematic gives 3.80 mA in Q1 and 0.75 mA in
-the reference. Over every corner, supply and temperature Q1's current spans
-0.65 to 1.49 times that value, inside the 0.6 to 1.8 for which the LNA is
-sized, so the LNA must meet its rows from 2.47 to 5.65 mA. The hbt_pair
-bench feeds the reference with 0.75 mA directly and gets 4.7 mA in Q1,
-while here the ballast's drop brings Q1 to 3.80 mA for the same reference
-current. With PD high the switch holds the reference node near 0.2 V, Q1
-is off, and the supply current flows in R_ref and the switch.
+fast_cold, 85 degC and 1.65 V. The sizes were set with the LNA, whose
+slow-corner gain asks for as much current as these rows allow: the
+reference current reaches 1.173 mA of its 1.2 mA window at fast_cold,
+85 degC and 1.65 V. In the LNA at tt, 1.5 V and 27 degC, Q1 carries
+4.51 mA (Venstrip 24 GHz LNA, Section 1), and over every corner, supply and
+temperature Q1's current here spans 0.66 to 1.47 times that value, inside
+the 0.6 to 1.8 for which the LNA is sized. Halving the ballast from 3.6 to
+1.8 um raised Q1's current by about 10 % at the same reference current,
+because the base current's drop across it lowers Q1's Vbe. With PD high the
+switch holds the reference node near 0.2 V, Q1 is off, and the supply
+current flows in R_ref and the switch.
 
 ------------------
 3 Decoupling array
@@ -423,10 +427,10 @@ rule and is not measured.
 ~~~~~~~~~~~
 
 The results below were printed by the two commands on ``build/gds`` in
-``make signoff`` on this tree (2026-12-25), over the 21 cells of the line
-library and the three device cells. LU.b measured the two cells that hold
-N+ Activ in PWell, as given in the next table. The other 22 hold none and
-printed "no N+ Activ in PWell".
+``make check-rules`` on this tree (2026-12-25), over the 25 cells of the
+line library and the three device cells. LU.b measured the two cells that
+hold N+ Activ in PWell, as given in the next table. The other 26 hold none
+and printed "no N+ Activ in PWell".
 
 ========== ================= ============= ========== ===========
 Cell       Farthest N+ Activ Distance to   Limit (um) Margin (um)

@@ -24,9 +24,10 @@ table below.
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | No. | Finding                                         | Severity | Test          | Part of the order of work that brings it  |
 +=====+=================================================+==========+===============+===========================================+
-| 1   | No DC block at the RF input                     | blocker  | not built yet | step 6, LNA schematic with benches        |
+| 1   | No DC block at the RF input                     | blocker  | built         | step 6, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 2   | Lines collapse their end nets in the extraction | blocker  | not built yet | step 9, post-layout annotation            |
+| 2   | Lines collapse their end nets in the extraction | blocker  | built (split  | step 6, split of the schematic's LVS      |
+|     |                                                 |          | of line nets) | netlist; step 9, post-layout annotation   |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 3   | Line capacitance counted twice or taken from    | blocker  | not built yet | step 2, line model (split of C, built),   |
 |     | nothing                                         |          | (split of C   | step 9, post-layout annotation            |
@@ -35,9 +36,10 @@ table below.
 | 4   | Capacitance-implied length check fails clean    | major    | not built yet | step 8, LNA layout with line LVS and the  |
 |     | nets and misses the stub fault                  |          |               | stub fault                                |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 5   | Vce of Q1 above BVceo with no check             | major    | not built yet | step 6, LNA schematic with benches        |
+| 5   | Vce of Q1 above BVceo with no check             | major    | built (Vce;   | step 6, LNA schematic with benches; p1db  |
+|     |                                                 |          | P1dB to come) | at slow_hot with step 7                   |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 6   | K bench cannot see the supply lead and the      | major    | not built yet | step 6, LNA schematic with benches        |
+| 6   | K bench cannot see the supply lead and the      | major    | built         | step 6, LNA schematic with benches        |
 |     | decoupling resonance                            |          |               |                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 7   | An NMOS mirror cannot feed the reference npn    | major    | not built yet | step 5, bias core                         |
@@ -49,21 +51,22 @@ table below.
 |     | works                                           |          | current and   | mirror_iref, ic_off; step 6, Vce          |
 |     |                                                 |          | PD off)       |                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 10  | Gain and stability budgets cannot both be met   | major    | not built yet | step 6, LNA schematic with benches        |
+| 10  | Gain and stability budgets cannot both be met   | major    | built         | step 6, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 11  | Bias budget figures point at the wrong worst    | minor    | built         | step 5, current span in mirror_ic;        |
 |     | case                                            |          | (current      | step 6, vce_max at every supply and       |
 |     |                                                 |          | span)         | temperature                               |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 12  | The line model's only outside check is wrong    | major    | built (line   | step 3, field solution; step 6, raised-C  |
-|     | for thick metal, and the line C is uncertain    |          | part)         | LNA rows                                  |
+| 12  | The line model's only outside check is wrong    | major    | built         | step 3, field solution; step 6, raised-C  |
+|     | for thick metal, and the line C is uncertain    |          |               | LNA rows                                  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
 The step numbers are those of the order of work (Venstrip architecture,
 Section 9). Steps 1 to 5 are built: the line cells, the line model with its
 field solution and strip loss, the Table I study, and the device cells (the
 HBT pair, the bias core with its power-down switch, the decoupling array and
-the guard ring).
+the guard ring), and so is step 6, the LNA's schematic with its op, op_off,
+sp and noise benches (Venstrip 24 GHz LNA).
 
 The cases of the second reading and their state are listed in the next
 table. Every case held for the plan as it then stood, and the plan was
@@ -78,11 +81,11 @@ changed for each.
 | 2    | The bias starves at 1.35 V and -40 degC           | built         | bias core, step 5; row mirror_ic at 1.35 and 1.65 V  |
 |      |                                                   |               | with -40 and 85 degC, make signoff of 2026-12-25     |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
-| 3    | Bends, tees and pads have no series L or R        | not built yet | series R-L in both views, steps 6 and 9;             |
-|      |                                                   |               | venstrip:cell:lna24                                  |
+| 3    | Bends, tees and pads have no series L or R        | built (sche-  | series R-L in the schematic's benches, step 6;       |
+|      |                                                   | matic)        | annotation, step 9, venstrip:cell:lna24              |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
-| 4    | Vce is sized at the fast corner but is highest    | not built yet | vce_max own rows, step 6; lna24:spec:vce_max and     |
-|      | at the slow one                                   |               | venstrip:corners:crossings                           |
+| 4    | Vce is sized at the fast corner but is highest    | built         | vce_max_range own row, step 6, worst 1.349 V at      |
+|      | at the slow one                                   |               | slow_hot, 85 degC, 1.65 V                            |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 | 5    | The slow-wave model has no shield loss, so        | built         | strip eddy and charging loss in R(f), step 3         |
 |      | q_ratio can pass falsely                          |               | (line model datasheet, Section 1.4); q_ratio 1.180   |
@@ -106,8 +109,10 @@ pad and TL_in. Its loss and plate capacitance are carried in the match and NF
 budgets. The op bench terminates both RF ports as the sp bench does.
 
 **Test.** At every corner the icc of the op bench and of the sp bench's
-operating point must agree within 1 %, with the base near Vbe. This test is
-not built yet and comes with the LNA schematic.
+operating point must agree within 1 %, with the base near Vbe. C_in (5.4 pF)
+is in the design file, and test_op_bench_matches_the_sp_operating_point
+(tests/test_lna_second.py) found the two equal at all three corners, with
+Vbe of 0.80 to 0.91 V.
 
 2.2 Finding 2, lines collapse their end nets
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -125,8 +130,11 @@ the line graph of the simulation netlist.
 
 **Test.** A pytest on a small netlist in tests/cases must show the emitter of
 Q1 reaching GND only through the TL_e ladder. At tt the post-layout S21 at
-24 GHz must lie within 1.5 dB of the schematic run. This test is not built
-yet and comes with the post-layout annotation.
+24 GHz must lie within 1.5 dB of the schematic run. The split is built for
+the schematic's LVS netlist, where the lines are wires as in the
+extraction, and test_annotate.py holds the emitter case, a terminal that no
+place holds, a place that no terminal matches and two devices on one place
+of count 1. The post-layout comparison comes with the annotation.
 
 2.3 Finding 3, line capacitance counted twice or taken from nothing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -190,8 +198,10 @@ case 4).
 
 **Test.** The op bench must print vce_v of at most 1.4 V with ib_ua above
 zero at every corner, supply and temperature, and p1db at slow_hot must
-still meet -20 dBm. This test is not built yet and comes with the LNA
-schematic.
+still meet -20 dBm. The rows vce_max and vce_max_range hold the schematic
+(worst 1.349 V at slow_hot, 85 degC and 1.65 V, with R_feed of 61.5 ohm at
+tt), and ib_range holds the base current at 1.65 uA or more. The p1db part
+comes with the P1dB bench.
 
 2.6 Finding 6, K bench and the supply lead
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,7 +217,9 @@ across the decoupling.
 
 **Test.** For each lead at every corner k_min must stay above 1 from 10 MHz
 to 40 GHz, and a test copy without the damping branch must show k_min
-falling. This test is not built yet and comes with the LNA schematic.
+falling. The sp bench feeds VCC through 0.5 ohm and 0.5, 1 and 3 nH in turn,
+and k_min and k_min_range hold the schematic (worst 1.027 at slow_hot,
+-40 degC and 1.35 V). The copy without the damping branch was not run.
 
 2.7 Finding 7, NMOS mirror and the reference npn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -276,7 +288,10 @@ device does not see them at 24 GHz.
 chosen K at tt and slow.
 
 **Test.** The k_min and S21 rows at every corner, supply and temperature,
-with the three supply leads. Not built yet, comes with the LNA schematic.
+with the three supply leads. R_st (255 ohm) and C_st (2.4 pF) sit at the
+collector, and k_min_range and s21_min_range hold the schematic (worst K
+1.027, worst S21 10.22 dB). The S21 targets of 13 and 11 dB were missed
+(12.10 and 10.22 dB), with three attempts in the LNA datasheet.
 
 2.11 Finding 11, bias budget figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -314,8 +329,9 @@ CPW in vacuum against 4 eps0 K(k)/K(k') within 1.5 %, a halved grid within
 1 %, and a missing or garbled ITF file or an unknown layer failing. The line
 model datasheet gives Magic's C against the field solution for both gap
 fills (Magic 3 to 11 % below it with the gaps filled, 1 to 8 % above it
-with them empty). The LNA rows with every line's C raised by 17 % come with the LNA
-schematic.
+with them empty). The rows s21_min_c17, s11_max_c17 and nf_max_c17 hold
+the LNA's schematic at tt with every line piece's C raised by 17 % (11.62 dB,
+-10.63 dB and 2.78 dB).
 
 ----------
 3 Cases
@@ -346,9 +362,11 @@ slow process there. The diode bias of the changed plan (bias_diode.sp in the
 same run, R_ref for 0.75 mA in Qref) gave 2.5 to 3.9 mA at 1.35 V over every
 process and temperature. The bias core is now built with the diode bias and
 no MOS Vgs stacked on a Vbe, and its rows at every supply and temperature
-cover the case: at 1.35 V and -40 degC Q1 carried 3.01 mA at tt, 2.52 mA at
-slow_hot and 3.57 mA at fast_cold on the extracted netlists (mirror_ic, in
-``make signoff`` of 2026-12-25).
+cover the case: at 1.35 V and -40 degC Q1 carried 3.46 mA at tt on the
+extracted netlists (mirror_ic, in ``signoff run signoff/lna24.toml`` of
+2026-12-25, with R_ref at 2.7 um and the ballast at 1.8 um). The LNA's own
+rows at every supply and temperature hold the case on the whole schematic:
+S21 is 10.22 dB or more and K 1.027 or more at every point.
 
 3.3 Case 3, bends, tees and pads without series L or R
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -360,9 +378,12 @@ series. That alone turns a perfect 50 ohm match into an S11 of about
 -16 dB, and on top of a -12 dB match it can reach about -8 dB, past the
 -10 dB row. Each bend, tee arm and pad feed must therefore be a short series
 R-L from its centre-line length, in the schematic and in the annotated
-netlist. No simulation was run, because no bend or tee is built yet. The
-rule stands in the plan (Venstrip architecture, Section 6, step 5) and in
-the pending row of the LNA cell.
+netlist. The schematic's benches now place each bend, tee arm and pad feed
+as one pi section of its cross-section's R, L and C over its centre-line
+length (venstrip/lna/ladders.py), in both the split LVS netlist and
+xschem's simulation netlist, so the LNA's rows include them. The annotated
+post-layout netlist must do the same, which stands in the pending row of
+the LNA cell.
 
 3.4 Case 4, Vce is highest at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -374,11 +395,11 @@ run at every process corner and at 1.65 V from -40 to 85 degC
 current was still positive (12.5 uA). The fast corner has the highest
 current and so the lowest Vce, and every other corner at 1.65 V lies above
 1.4 V. R_feed must be sized at the slow corner, 1.65 V and 85 degC, and the
-vce_max own rows hold every corner at every supply and temperature. These
-come with the LNA schematic, and the case stands in the pending rows of
-vce_max and of the crossings. The bias core's own rows already run at 1.35
-and 1.65 V with -40 and 85 degC at every corner (mirror_ic, mirror_iref),
-so the op bench of the LNA takes the same points.
+vce_max own rows hold every corner at every supply and temperature. R_feed
+(an rppd of 10 by 2.1 um, 61.5 ohm at tt) is sized there: vce_max_range
+holds the schematic with its worst Vce of 1.349 V at slow_hot, 85 degC and
+1.65 V. The crossings of slow devices with fast passives and the reverse
+gave at most 1.348 V (Venstrip 24 GHz LNA, Section 4.6).
 
 3.5 Case 5, no shield loss in the slow-wave model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
