@@ -8,12 +8,11 @@ so a refused parameter leaves the build folder as it was."""
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import gdstk
 
-from venstrip import kit
+from venstrip import kit, tomlfile
 from venstrip.cells import cpw, guard_ring, magic, swcpw
 from venstrip.cells.rules import RuleError
 
@@ -27,11 +26,7 @@ class DesignError(ValueError):
 
 
 def read_design(path):
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
+    design = tomlfile.read(path, DesignError)
     cells = design.get("cell")
     if not isinstance(cells, list) or not cells:
         raise DesignError(f"{path}: no [[cell]] entries")

@@ -9,12 +9,11 @@ xschem schematic is written from the same entry to build/schematics."""
 
 import argparse
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from xml.etree import ElementTree
 
-from venstrip import kit
+from venstrip import kit, tomlfile, xschem
 from venstrip.cells import pcells
 from venstrip.cells.pcells import klayout_folder, run_klayout
 
@@ -119,13 +118,10 @@ class Layout:
 # ----------------------------------------------------------------------------
 
 def read_design(path):
-    try:
-        with open(path, "rb") as handle:
-            entry = tomllib.load(handle)[NAME]
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise HbtPairError(f"{path}: {error}") from None
-    except KeyError:
-        raise HbtPairError(f"{path}: no [{NAME}] table") from None
+    design = tomlfile.read(path, HbtPairError)
+    if NAME not in design:
+        raise HbtPairError(f"{path}: no [{NAME}] table")
+    entry = design[NAME]
     unknown = set(entry) - {"rf_emitters", "reference_emitters"}
     if unknown:
         raise HbtPairError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
@@ -415,12 +411,7 @@ PORTS = [("C_RF", "iopin"), ("B_RF", "iopin"), ("E_RF", "iopin"), ("C_REF", "iop
 
 def schematic(devices, design_path):
     """The xschem schematic of the placed devices, one instance per PCell."""
-    lines = ["v {xschem version=3.4.7 file_version=1.2}",
-             "G {}",
-             "K {}",
-             "V {}",
-             "S {}",
-             "E {}",
+    lines = [*xschem.HEAD,
              f"T {{{NAME}, written by {GENERATOR} from {design_path}; do not edit}} "
              "-200 -200 0 0 0.3 0.3 {}"]
     for index, (port, kind) in enumerate(PORTS):

@@ -9,13 +9,12 @@ wiring is added as plain boxes in the same KLayout run."""
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
-from venstrip import kit
+from venstrip import kit, tomlfile, xschem
 from venstrip.cells.pcells import run_klayout
 
 KIT = "ihp-sg13g2"
@@ -394,12 +393,7 @@ def schematic(plan, design_path):
     def size(value):
         return f"{value / 1000:g}e-6"
 
-    lines = ["v {xschem version=3.4.7 file_version=1.2}",
-             "G {}",
-             "K {}",
-             "V {}",
-             "S {}",
-             "E {}",
+    lines = [*xschem.HEAD,
              f"T {{{plan.name}, written by {GENERATOR} from {design_path}}} "
              "-200 -200 0 0 0.3 0.3 {}"]
 
@@ -438,11 +432,7 @@ def schematic(plan, design_path):
 # ----------------------------------------------------------------------------
 
 def read_design(path, name):
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
+    design = tomlfile.read(path, DesignError)
     entries = [entry for entry in design.get("cell", [])
                if isinstance(entry, dict) and entry.get("name") == name]
     if len(entries) != 1:

@@ -10,9 +10,9 @@ Lengths are in nm, with the switch's first source finger at the origin."""
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from venstrip import tomlfile
 from venstrip.cells import pcells
 from venstrip.cells.pcells import run_klayout
 
@@ -75,11 +75,7 @@ def read_sizes(entry, source):
 
 
 def read_design(path):
-    try:
-        with open(path, "rb") as handle:
-            design = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MirrorError(f"{path}: {error}") from None
+    design = tomlfile.read(path, MirrorError)
     if NAME not in design:
         raise MirrorError(f"{path}: no [{NAME}] table")
     return read_sizes(design[NAME], path)

@@ -208,14 +208,21 @@ def need(figures, names, bench):
 # S-parameters
 # ----------------------------------------------------------------------------
 
-def read_table(path):
-    """(frequencies, S of shape (n, 2, 2)) from a single-scale wrdata table of four S."""
+def load_table(path, columns):
+    """Rows of a single-scale wrdata table with COLUMNS finite columns."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from None
-    if data.shape[1] != 9 or len(data) < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected rows of 9 finite columns, found {data.shape}")
+    if data.shape[1] != columns or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: expected rows of {columns} finite columns, "
+                         f"found {data.shape}")
+    return data
+
+
+def read_table(path):
+    """(frequencies, S of shape (n, 2, 2)) from a table of the four S."""
+    data = load_table(path, 9)
     s = np.empty((len(data), 2, 2), dtype=complex)
     for column, (i, j) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):
         s[:, i, j] = data[:, 2 * column + 1] + 1j * data[:, 2 * column + 2]
@@ -239,7 +246,8 @@ def sp_lines(includes, folder, guess=""):
 def sp_figures(bands, wides):
     """Worst figures over the leads: band S in dB, K and mu over the whole sweep."""
     def db(values):
-        return 20 * np.log10(np.abs(values))
+        # a perfect match reads -240 dB, not minus infinity
+        return 20 * np.log10(np.maximum(np.abs(values), 1e-12))
 
     figures = {"s21_min_db": min(db(s[:, 1, 0]).min() for _, s in bands),
                "s11_max_db": max(db(s[:, 0, 0]).max() for _, s in bands),
@@ -300,12 +308,7 @@ def noise_lines(includes, folder, guess=""):
 
 def read_noise(path):
     """(frequencies, noise figure in dB) from the noise bench's table."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.shape[1] != 2 or len(data) < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected rows of 2 finite columns, found {data.shape}")
+    data = load_table(path, 2)
     return data[:, 0], data[:, 1]
 
 

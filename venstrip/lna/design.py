@@ -3,9 +3,10 @@
 # ============================================================================
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from venstrip import tomlfile
 
 DESIGN = Path("design/lna24.toml")
 
@@ -196,11 +197,7 @@ def read_device(entry, where):
 def load(path=DESIGN):
     """The Design of PATH, checked."""
     path = Path(path)
-    try:
-        with open(path, "rb") as handle:
-            raw = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
+    raw = tomlfile.read(path, DesignError)
 
     sections = raw.get("section")
     if not isinstance(sections, dict) or not sections:

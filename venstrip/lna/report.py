@@ -15,9 +15,9 @@ import argparse
 import os
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
+from venstrip import tomlfile
 from venstrip.lna import bench
 from venstrip.lna import design as lna_design
 
@@ -40,11 +40,7 @@ class ReportError(RuntimeError):
 # HBT, as signoff does.
 
 def corners(path=LIMITS):
-    try:
-        with open(path, "rb") as handle:
-            entries = tomllib.load(handle).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReportError(f"{path}: {error}") from None
+    entries = tomlfile.read(path, ReportError).get("corner", [])
     found = {}
     for entry in entries:
         try:
