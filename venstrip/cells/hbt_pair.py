@@ -15,7 +15,7 @@ from xml.etree import ElementTree
 
 from venstrip import kit, tomlfile, xschem
 from venstrip.cells import pcells
-from venstrip.cells.pcells import klayout_folder, run_klayout
+from venstrip.cells.pcells import klayout_folder
 
 NAME = "hbt_pair"
 GENERATOR = "venstrip.cells.hbt_pair"
@@ -368,16 +368,7 @@ def klayout_script(layout, gds):
 
 
 def build_layout(layout, build):
-    for folder in ("gds", "klayout", "log"):
-        (build / folder).mkdir(parents=True, exist_ok=True)
-    gds = build / "gds" / f"{NAME}.gds"
-    gds.unlink(missing_ok=True)
-    script = build / "klayout" / f"{NAME}.py"
-    script.write_text(klayout_script(layout, gds.resolve()))
-    log = run_klayout(script)
-    (build / "log" / f"{NAME}.klayout.log").write_text(log)
-    if not gds.is_file() or gds.stat().st_size == 0:
-        raise RuntimeError(f"klayout wrote no {gds}")
+    gds = pcells.draw(NAME, build, lambda path: klayout_script(layout, path))
     check_gds(layout, gds)
     return gds
 

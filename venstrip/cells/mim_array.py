@@ -15,7 +15,7 @@ from pathlib import Path
 import gdstk
 
 from venstrip import kit, tomlfile, xschem
-from venstrip.cells.pcells import run_klayout
+from venstrip.cells import pcells
 
 KIT = "ihp-sg13g2"
 GENERATOR = "venstrip.cells.mim_array"
@@ -445,17 +445,7 @@ def build(entry, folder, design_path):
     (folder / "schematics").mkdir(parents=True, exist_ok=True)
     (folder / "schematics" / f"{plan.name}.sch").write_text(schematic(plan, design_path))
 
-    for sub in ("gds", "klayout", "log"):
-        (folder / sub).mkdir(parents=True, exist_ok=True)
-    gds = (folder / "gds" / f"{plan.name}.gds").resolve()
-    gds.unlink(missing_ok=True)
-
-    script_path = folder / "klayout" / f"{plan.name}.py"
-    script_path.write_text(script(plan, gds))
-    log = run_klayout(script_path)
-    (folder / "log" / f"{plan.name}.klayout.log").write_text(log)
-    if not gds.is_file():
-        raise RuntimeError(f"klayout wrote no {gds}")
+    gds = pcells.draw(plan.name, folder, lambda path: script(plan, path))
     check_gds(plan, gds)
     return plan
 

@@ -14,7 +14,6 @@ from pathlib import Path
 
 from venstrip import tomlfile
 from venstrip.cells import pcells
-from venstrip.cells.pcells import run_klayout
 
 NAME = "mirror"
 GENERATOR = "venstrip.cells.mirror"
@@ -186,17 +185,7 @@ def script(sizes, gds):
 
 def build(sizes, folder):
     """Writes FOLDER/gds/mirror.gds through KLayout."""
-    for sub in ("gds", "klayout", "log"):
-        (folder / sub).mkdir(parents=True, exist_ok=True)
-    gds = (folder / "gds" / f"{NAME}.gds").resolve()
-    gds.unlink(missing_ok=True)
-    path = folder / "klayout" / f"{NAME}.py"
-    path.write_text(script(sizes, gds))
-    log = run_klayout(path)
-    (folder / "log" / f"{NAME}.klayout.log").write_text(log)
-    if not gds.is_file():
-        raise RuntimeError(f"klayout wrote no {gds}")
-    return gds
+    return pcells.draw(NAME, folder, lambda gds: script(sizes, gds))
 
 
 def main(argv=None):

@@ -43,6 +43,23 @@ def run_klayout(script):
     return log
 
 
+def draw(name, build, script_for):
+    """Writes BUILD/gds/NAME.gds with the KLayout script that SCRIPT_FOR(gds path) returns.
+
+    The script goes to BUILD/klayout and KLayout's output to BUILD/log.
+    """
+    for sub in ("gds", "klayout", "log"):
+        (build / sub).mkdir(parents=True, exist_ok=True)
+    gds = (build / "gds" / f"{name}.gds").resolve()
+    gds.unlink(missing_ok=True)
+    script_path = build / "klayout" / f"{name}.py"
+    script_path.write_text(script_for(gds))
+    (build / "log" / f"{name}.klayout.log").write_text(run_klayout(script_path))
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise RuntimeError(f"klayout wrote no {gds}")
+    return gds
+
+
 SCRIPT_HEAD = """\
 # {name}.py, written by {generator}; do not edit
 import json
