@@ -126,8 +126,8 @@ def prepare(env, design):
     return [f".include {path}" for path in includes], nets
 
 
-def fixture(pd_volts, lead_nh, nodeset=""):
-    return ["xlna RFIN RFOUT VCC PD 0 lna24", *([nodeset] if nodeset else []),
+def fixture(pd_volts, lead_nh, guess=""):
+    return ["xlna RFIN RFOUT VCC PD 0 lna24", *([guess] if guess else []),
             f"vsupply supply 0 {{vdd}}",
             f"rlead supply lead {LEAD_OHM} noisy=0",
             f"llead lead VCC {lead_nh}n",
