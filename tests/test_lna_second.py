@@ -147,7 +147,7 @@ def piece_dc(folder, text, piece):
     """Current out of node a with 1 V on it and every other end open, A."""
     ends = {"line": "a far", "bend": "a far", "pad": "a far", "open": "a",
             "tee": "a far other", "short": "a"}[piece.kind]
-    lines = [f"* DC of {piece.name}", text, f"xpiece {ends} 0 {ladders.piece_model(piece)}",
+    lines = [f"* DC of {piece.name}", text, f"xpiece {ends} 0 {piece.ladder}",
              "vtest a 0 1", ".control", "op", "let leak = -i(vtest)",
              'echo "venstrip leak = $&leak"', ".endc", ".end"]
     return bench.run(f"dc_{piece.name}", folder, lines)["leak"]

@@ -20,7 +20,6 @@ TOP = "lna24"
 GROUND = "GND"
 GLOBAL_NETS = ("0",)
 NODE_PREFIX = "ln_"
-PIECE_PREFIX = "lp_"
 
 # ----------------------------------------------------------------------------
 # Kit devices
@@ -303,7 +302,7 @@ def node_nets(design):
 
 
 def piece_instance(piece):
-    return "x" + piece.name.lower(), PIECE_PREFIX + piece.name.lower()
+    return "x" + piece.name.lower(), piece.ladder
 
 
 def piece_pins(design):

@@ -64,6 +64,11 @@ class Piece:
     size: float = 0.0             # um: pad side
     feed: float = 0.0             # um: pad feed
 
+    @property
+    def ladder(self):
+        """Name of the piece's ladder subcircuit in every netlist."""
+        return f"lp_{self.name.lower()}"
+
 
 @dataclass(frozen=True)
 class Device:

@@ -79,17 +79,13 @@ def section_line(cell, corner, temp_c, c_scale=1.0, cache=CACHE):
 # Pieces
 # ----------------------------------------------------------------------------
 
-def piece_model(piece):
-    return f"lp_{piece.name.lower()}"
-
-
 def wrapper(name, ports, body):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}", ""])
 
 
 def piece_subckt(piece, line, foster):
     """Subcircuit text of one piece, ports as design.PIECE_NODES and gnd."""
-    name = piece_model(piece)
+    name = piece.ladder
     um = 1e-6
 
     if piece.kind == "line":

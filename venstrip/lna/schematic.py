@@ -204,7 +204,7 @@ def piece_instance(design, piece, order):
     pins = {pin: ("node", node) for pin, node in zip(PIECE_NODES[piece.kind], piece.nodes)}
     if piece.kind == "short":
         pins["g"] = ("node", GROUND)
-    properties = f"ladder=lp_{piece.name.lower()} section={piece.section}"
+    properties = f"ladder={piece.ladder} section={piece.section}"
     if piece.kind == "tee":
         properties += ' arms="' + " ".join(f"{arm:g}" for arm in piece.arms) + '"'
     elif piece.kind == "pad":
@@ -263,7 +263,7 @@ def check_names(design, instances):
             raise SchematicError(f"{design.path}: {seen[key]} and {instance.name} are both "
                                  f"{instance.netlist_name} in the netlist")
         seen[key] = instance.name
-    ladders = [f"lp_{piece.name.lower()}" for piece in design.pieces]
+    ladders = [piece.ladder for piece in design.pieces]
     repeated = sorted({name for name in ladders if ladders.count(name) > 1})
     if repeated:
         raise SchematicError(f"{design.path}: pieces share the ladder names {', '.join(repeated)}")
