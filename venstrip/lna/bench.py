@@ -329,26 +329,30 @@ def noise(env, design):
 BENCHES = {"op": op, "op_off": op_off, "sp": sp, "noise": noise}
 
 
+def execute(name, function, design_path):
+    """Runs bench NAME at signoff's corner and prints its figures; returns the exit code."""
+    try:
+        env = environment()
+        figures = function(env, lna_design.load(design_path))
+    except (BenchError, annotate.AnnotateError, lna_design.DesignError, library.LibraryError,
+            ladders.LadderError, stability.StabilityError, ValueError) as error:
+        print(f"lna24 {name} bench failed: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in figures.items():
+        if not math.isfinite(value):
+            print(f"lna24 {name} bench failed: {key} is {value}", file=sys.stderr)
+            return 1
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m venstrip.lna.bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--design", type=Path, default=lna_design.DESIGN)
     args = parser.parse_args(argv)
-
-    try:
-        env = environment()
-        figures = BENCHES[args.bench](env, lna_design.load(args.design))
-    except (BenchError, annotate.AnnotateError, lna_design.DesignError, library.LibraryError,
-            ladders.LadderError, stability.StabilityError, ValueError) as error:
-        print(f"lna24 {args.bench} bench failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"lna24 {args.bench} bench failed: {name} is {value}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return execute(args.bench, BENCHES[args.bench], args.design)
 
 
 if __name__ == "__main__":
