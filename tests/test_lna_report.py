@@ -27,11 +27,63 @@ def test_header_names_every_model_section(tmp_path, monkeypatch):
     assert "/kits/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib" in text
 
 
-def test_crossings_cross_devices_and_passives():
-    crossings = report.crossings()
-    assert len(crossings) == 8
-    slow = crossings["slow_devices_1.65v_-40c"]
-    assert (slow["process"], slow["hbt"], slow["res"], slow["cap"]) == ("ss", "wcs", "bcs", "bcs")
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+# The datasheet's worst figures of the crossings come from these eight runs,
+# so each entry is written out here instead of being built as the report
+# builds it.
+
+CROSSINGS = {
+    #  name                        process  hbt    res    cap    vdd   temp
+    "slow_devices_1.35v_-40c":    ("ss",    "wcs", "bcs", "bcs", 1.35, -40.0),
+    "slow_devices_1.35v_85c":     ("ss",    "wcs", "bcs", "bcs", 1.35, 85.0),
+    "slow_devices_1.65v_-40c":    ("ss",    "wcs", "bcs", "bcs", 1.65, -40.0),
+    "slow_devices_1.65v_85c":     ("ss",    "wcs", "bcs", "bcs", 1.65, 85.0),
+    "fast_devices_1.35v_-40c":    ("ff",    "bcs", "wcs", "wcs", 1.35, -40.0),
+    "fast_devices_1.35v_85c":     ("ff",    "bcs", "wcs", "wcs", 1.35, 85.0),
+    "fast_devices_1.65v_-40c":    ("ff",    "bcs", "wcs", "wcs", 1.65, -40.0),
+    "fast_devices_1.65v_85c":     ("ff",    "bcs", "wcs", "wcs", 1.65, 85.0),
+}
+KEYS = ("process", "hbt", "res", "cap", "vdd", "temp")
+
+
+def test_crossings_are_exactly_the_eight():
+    assert sorted(report.crossings()) == sorted(CROSSINGS)
+
+
+@pytest.mark.parametrize("name", sorted(CROSSINGS))
+def test_crossing_corners(name):
+    corner = report.crossings()[name]
+    assert corner == dict(zip(KEYS, CROSSINGS[name]))
+
+
+@pytest.mark.parametrize("name", sorted(CROSSINGS))
+def test_crossing_header(tmp_path, monkeypatch, name):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    process, hbt, res, cap, vdd, temp = CROSSINGS[name]
+    models = "/kits/ihp-sg13g2/libs.tech/ngspice/models"
+    text = report.header(tmp_path, name, report.crossings()[name]).read_text()
+    assert text.splitlines() == [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_tt",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+
+
+@pytest.mark.parametrize("key", KEYS)
+def test_crossing_without_a_corner_fails(tmp_path, monkeypatch, key):
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    corner = report.crossings()["slow_devices_1.35v_85c"]
+    del corner[key]
+    with pytest.raises(report.ReportError, match=key):
+        report.header(tmp_path, "slow_devices_1.35v_85c", corner)
 
 
 def test_missing_limits_fail(tmp_path):

@@ -60,10 +60,13 @@ def header(folder, name, corner):
     if not root:
         raise ReportError("PDK_ROOT is not set")
     models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [f"* {name}"]
-    lines += [f".lib {models / library}.lib {section.format(**corner)}"
-              for library, section in LIBRARIES]
-    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    try:
+        lines = [f"* {name}"]
+        lines += [f".lib {models / library}.lib {section.format(**corner)}"
+                  for library, section in LIBRARIES]
+        lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
+    except KeyError as error:
+        raise ReportError(f"corner {name} lacks {error}") from None
     path = Path(folder) / f"{name}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
