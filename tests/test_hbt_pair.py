@@ -2,7 +2,9 @@
 # test_hbt_pair.py    HBT pair placement, schematic and current ratio
 # ============================================================================
 
+import os
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -277,6 +279,18 @@ def test_extracted_ratio_against_hand_calculation():
     figures = hbt_ratio.simulate(EXTRACTED, ROOT / hbt_ratio.DECK)
     ideal = hbt_pair.ideal_ratio(*hbt_pair.read_design(ROOT / "design" / "lna24.toml"))
     hbt_ratio.compare(figures["ratio"], ideal)
+    assert figures["ic_rf_ma"] > figures["ic_ref_ma"]
+
+
+# The kit's own .spiceinit in the user's home reads $PDK, which may name
+# another kit.
+def test_ratio_runs_beside_a_kit_spiceinit_with_nokit(tmp_path, monkeypatch):
+    assert EXTRACTED.is_file(), f"no {EXTRACTED}"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", tmp_path / ".spiceinit")
+    monkeypatch.setenv("HOME", str(tmp_path))
+    monkeypatch.setenv("PDK", "nokit")
+    figures = hbt_ratio.simulate(EXTRACTED, ROOT / hbt_ratio.DECK)
     assert figures["ic_rf_ma"] > figures["ic_ref_ma"]
 
 

@@ -104,3 +104,42 @@ def test_unset_kit_fails(tmp_path, monkeypatch):
     with pytest.raises(report.ReportError):
         report.header(tmp_path, "tt", {"process": "tt", "res": "typ", "cap": "typ",
                                        "hbt": "typ", "vdd": 1.5, "temp": 27})
+
+
+# ----------------------------------------------------------------------------
+# Run folder
+# ----------------------------------------------------------------------------
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+def fake_kit(root, names=OSDI):
+    osdi = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi.mkdir(parents=True)
+    for name in names:
+        (osdi / name).write_bytes(b"")
+    return osdi
+
+
+def test_run_folder_loads_the_kit_by_path(tmp_path, monkeypatch):
+    osdi = fake_kit(tmp_path / "kits")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    monkeypatch.setenv("PDK", "nokit")
+    folder = report.run_folder(tmp_path / "run")
+    lines = (folder / ".spiceinit").read_text().splitlines()
+    assert lines == [f"osdi '{osdi / name}'" for name in OSDI]
+
+
+@pytest.mark.parametrize("missing", OSDI)
+def test_run_folder_without_an_osdi_model_fails(tmp_path, monkeypatch, missing):
+    fake_kit(tmp_path / "kits", [name for name in OSDI if name != missing])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kits"))
+    with pytest.raises(report.ReportError, match=missing):
+        report.run_folder(tmp_path / "run")
+    assert not (tmp_path / "run" / ".spiceinit").exists()
+
+
+def test_run_folder_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(report.ReportError, match="PDK_ROOT"):
+        report.run_folder(tmp_path / "run")

@@ -5,6 +5,7 @@
 # schematics: the LVS view, which the benches split at the line map, and
 # xschem's simulation view, which places the same ladders itself.
 
+import os
 import shutil
 from pathlib import Path
 
@@ -28,7 +29,6 @@ def run_folder(tmp_path, monkeypatch):
             pytest.fail(f"{path} is missing; make schematics builds the netlists")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    monkeypatch.setenv("PDK", "ihp-sg13g2")
     monkeypatch.chdir(ROOT)
     return report.run_folder(tmp_path)
 
@@ -172,3 +172,37 @@ def test_emitter_line_resistance_by_hand(run_folder):
     hand = 154 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
     current = piece_dc(run_folder, ladders.write(lna, "typ", 27.0), piece)
     assert 1 / current == pytest.approx(hand, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Kit variable
+# ----------------------------------------------------------------------------
+# A user's PDK may name another kit or none. The report's own set-up must
+# still load this kit's models.
+
+@pytest.mark.parametrize("kit", ["nokit", None])
+def test_report_runs_whatever_pdk_names(run_folder, monkeypatch, kit):
+    if kit is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", kit)
+    folder = report.run_folder(run_folder / "report")
+    env = report.environment(folder, "tt", CORNERS["tt"], LVS)
+    figures = bench.op(env, design.load())
+    assert 4 < figures["icc_ma"] < 7
+    assert "$PDK" not in (folder / ".spiceinit").read_text()
+
+
+# The kit's own .spiceinit reads $PDK; a deck that needs rppd's OSDI model
+# must still run beside it.
+def test_kit_spiceinit_runs_with_nokit(run_folder, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    folder = run_folder / "kit_init"
+    folder.mkdir()
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    lines = ["* rppd from the kit's start-up file",
+             f".lib {kit / 'models' / 'cornerRES.lib'} res_typ",
+             "xr a 0 0 rppd w=1e-6 l=10e-6 m=1 b=0", "vtest a 0 1",
+             ".control", "op", "let r = -1 / i(vtest)", 'echo "venstrip r = $&r"', ".endc", ".end"]
+    assert 2000 < bench.run("kit_init", folder, lines)["r"] < 3500

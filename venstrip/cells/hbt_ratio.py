@@ -81,11 +81,14 @@ def simulate(netlist, deck=DECK):
              ".temp 27",
              f".include {netlist.resolve()}",
              *body]
+    # PDK is set for a user's .spiceinit of the kit's form, which loads its
+    # OSDI files from $PDK_ROOT/$PDK.
     with tempfile.TemporaryDirectory(prefix="hbt_ratio_") as folder:
         run = Path(folder) / "run.sp"
         run.write_text("\n".join(lines) + "\n")
         result = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, capture_output=True,
-                                text=True, timeout=NGSPICE_TIMEOUT)
+                                text=True, timeout=NGSPICE_TIMEOUT,
+                                env=dict(os.environ, PDK=KIT))
     log = result.stdout + result.stderr
     if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE | re.IGNORECASE):
         raise RatioError(f"ngspice failed ({result.returncode}):\n{log[-2000:]}")

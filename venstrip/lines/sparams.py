@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+KIT = "ihp-sg13g2"
 REFERENCE = 50.0
 NGSPICE_TIMEOUT = 300
 
@@ -47,10 +48,15 @@ def run_deck(text, folder, name, tolerated=()):
         raise SimulationError("ngspice is not on PATH")
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
+
+    # A .spiceinit of the kit's own form (in the folder or the user's home)
+    # loads its OSDI files from $PDK_ROOT/$PDK, so PDK is set to this kit
+    # for every run.
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT)
     try:
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
-                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+                                env=environment)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"ngspice took over {NGSPICE_TIMEOUT} s on {path}") from None
     output = result.stdout + result.stderr

@@ -13,7 +13,6 @@ extremes, and prints their figures."""
 
 import argparse
 import os
-import shutil
 import sys
 from pathlib import Path
 
@@ -21,6 +20,8 @@ from venstrip import tomlfile
 from venstrip.lna import bench
 from venstrip.lna import design as lna_design
 
+KIT = "ihp-sg13g2"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 LIMITS = Path("signoff/lna24.limits.toml")
 NETLIST = Path("build/schematic/lna24.spice")
 GENERATOR = "python -m venstrip.lna.report"
@@ -59,7 +60,7 @@ def header(folder, name, corner):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise ReportError("PDK_ROOT is not set")
-    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    models = Path(root) / KIT / "libs.tech" / "ngspice" / "models"
     try:
         lines = [f"* {name}"]
         lines += [f".lib {models / library}.lib {section.format(**corner)}"
@@ -87,14 +88,23 @@ def crossings():
             for name, corner in CROSSINGS.items() for vdd in SUPPLIES for temp in TEMPERATURES}
 
 
+# The kit's own .spiceinit finds its OSDI files through $PDK, which may name
+# another kit on the user's machine, so the run folder gets one of its own
+# with the paths resolved here.
 def run_folder(folder):
-    """FOLDER with the kit's .spiceinit, which loads the OSDI models."""
+    """FOLDER with a .spiceinit that loads the kit's OSDI models."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise ReportError("PDK_ROOT is not set")
+    osdi = Path(root) / KIT / "libs.tech" / "ngspice" / "osdi"
+    paths = [osdi / name for name in OSDI]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        raise ReportError(f"the kit's OSDI models are missing: {', '.join(missing)}")
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    if not spiceinit.is_file():
-        raise ReportError(f"{spiceinit} is missing")
-    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in paths))
     return folder
 
 
