@@ -123,6 +123,51 @@ def test_op_bench_matches_the_sp_operating_point(run_folder, corner):
     assert 0.7 < op["vbe_v"] < 1.0
 
 
+# Q1's current gain. The kit's npn13G2 (Nx=3) alone at Vce 1.2 V and
+# 2.25 mA, half of Q1's 4.5 mA, has a beta of 659 at hbt_typ and 27 degC,
+# 259 at hbt_wcs and 85 degC, and 2313 at hbt_bcs and -40 degC. At each
+# corner's own bias from the op bench it is 658 (tt), 282 (slow_hot) and
+# 2044 (fast_cold). The window holds all three and refuses ten times or a
+# tenth of any of them.
+BETA_WINDOW = (250.0, 2500.0)
+
+
+def beta(figures):
+    ic_ua, ib_ua = figures["ic_ma"] * 1e3, figures["ib_ua"]
+    if not (np.isfinite(ic_ua) and np.isfinite(ib_ua) and ic_ua > 0 and ib_ua > 0):
+        raise ValueError(f"ic_ma = {figures['ic_ma']}, ib_ua = {ib_ua}: no current gain")
+    return ic_ua / ib_ua
+
+
+def in_beta_window(figures):
+    low, high = BETA_WINDOW
+    return low <= beta(figures) <= high
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_op_bench_beta_in_window(run_folder, corner):
+    op = bench.op(environment(run_folder, corner), design.load())
+    assert in_beta_window(op)
+    for factor in (10, 0.1):
+        assert not in_beta_window(dict(op, ib_ua=op["ib_ua"] * factor))
+
+
+@pytest.mark.parametrize("gain, inside", [(249.9, False), (250.1, True),
+                                          (2499.9, True), (2500.1, False)])
+def test_beta_window_ends(gain, inside):
+    assert in_beta_window({"ic_ma": 4.5, "ib_ua": 4500 / gain}) is inside
+
+
+@pytest.mark.parametrize("figures", [{"ic_ma": 4.5}, {"ib_ua": 6.8},
+                                     {"ic_ma": 4.5, "ib_ua": 0.0},
+                                     {"ic_ma": 4.5, "ib_ua": -6.8},
+                                     {"ic_ma": 4.5, "ib_ua": float("nan")},
+                                     {"ic_ma": 0.0, "ib_ua": 6.8}])
+def test_beta_of_missing_or_garbled_currents_fails(figures):
+    with pytest.raises((KeyError, ValueError)):
+        in_beta_window(figures)
+
+
 # Finding 8 asks the op bench to agree within 0.5 % with the LVS netlist,
 # where every line is a short. TL_e's own resistance (0.084 ohm, below) sits
 # in Q1's emitter and lowers the supply current by about 0.6 %, so the case
