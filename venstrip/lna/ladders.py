@@ -2,12 +2,13 @@
 # ladders.py    ladder subcircuits of the LNA's line pieces
 # ============================================================================
 
+import hashlib
 import os
 import pickle
 import tempfile
 from pathlib import Path
 
-from venstrip.lines import ladder, library, model
+from venstrip.lines import field, itf, ladder, library, model, strips
 
 CACHE = Path("build/lna24/strips")
 
@@ -39,26 +40,63 @@ def pad_capacitance(size_um):
 # ----------------------------------------------------------------------------
 # Cross-sections
 # ----------------------------------------------------------------------------
-# The strip loss takes two field solutions, a few seconds, and depends on
-# the drawing alone, so it is kept on disk between the benches' runs.
+# The strip loss takes two field solutions, a few seconds, so it is kept on
+# disk between the benches' runs. Its key is a digest of the cell's geometry
+# and shield and of every file that the solution reads: the code of the
+# library, strip, field and ITF modules, the design file and the kit's ITF
+# stack. The cache file's first line holds the key and a digest of the
+# pickle below it, so the loss behind a stale, torn or garbled file is
+# solved again and that file is never unpickled.
+
+STRIP_LOSS_CODE = tuple(Path(module.__file__) for module in (library, strips, field, itf))
+
+
+def strip_loss_inputs():
+    """Every file whose bytes the strip loss of a cell depends on."""
+    return [*STRIP_LOSS_CODE, Path(library.DESIGN), itf.default_path()]
+
+
+def strip_loss_key(cell):
+    _, _, geometry = library.design_cell(cell)
+    digest = hashlib.sha256(repr((geometry, library.design_shield(cell))).encode())
+    for path in strip_loss_inputs():
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise LadderError(f"strip loss of {cell}: cannot read {path}: {error}") from None
+        digest.update(len(data).to_bytes(8, "big") + data)
+    return digest.hexdigest()
+
+
+def read_cached(path, key):
+    """The StripLoss stored at PATH under KEY, or None."""
+    try:
+        head, payload = path.read_bytes().split(b"\n", 1)
+    except (OSError, ValueError):
+        return None
+    if head != f"{key} {hashlib.sha256(payload).hexdigest()}".encode():
+        return None
+    try:
+        loss = pickle.loads(payload)
+    except (pickle.UnpicklingError, EOFError, AttributeError, ImportError, IndexError,
+            TypeError, ValueError):
+        return None
+    return loss if isinstance(loss, strips.StripLoss) else None
+
 
 def cached_strip_loss(cell, cache=CACHE):
-    _, _, geometry = library.design_cell(cell)
-    key = (geometry, library.design_shield(cell))
+    key = strip_loss_key(cell)
     path = Path(cache) / f"{cell}.pickle"
-    try:
-        with open(path, "rb") as handle:
-            stored_key, loss = pickle.load(handle)
-        if stored_key == key:
-            return loss
-    except (OSError, pickle.UnpicklingError, EOFError, ValueError, TypeError):
-        pass
+    loss = read_cached(path, key)
+    if loss is not None:
+        return loss
 
     loss = library.strip_loss(cell)
+    payload = pickle.dumps(loss)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(dir=path.parent, suffix=".part")
     with os.fdopen(handle, "wb") as out:
-        pickle.dump((key, loss), out)
+        out.write(f"{key} {hashlib.sha256(payload).hexdigest()}\n".encode() + payload)
     os.replace(temporary, path)
     return loss
 
