@@ -5,6 +5,7 @@
 # schematics: the LVS view, which the benches split at the line map, and
 # xschem's simulation view, which places the same ladders itself.
 
+import os
 import shutil
 from pathlib import Path
 
@@ -28,7 +29,6 @@ def run_folder(tmp_path, monkeypatch):
             pytest.fail(f"{path} is missing; make schematics builds the netlists")
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    monkeypatch.setenv("PDK", "ihp-sg13g2")
     monkeypatch.chdir(ROOT)
     return report.run_folder(tmp_path)
 
@@ -123,6 +123,51 @@ def test_op_bench_matches_the_sp_operating_point(run_folder, corner):
     assert 0.7 < op["vbe_v"] < 1.0
 
 
+# Q1's current gain. The kit's npn13G2 (Nx=3) alone at Vce 1.2 V and
+# 2.25 mA, half of Q1's 4.5 mA, has a beta of 659 at hbt_typ and 27 degC,
+# 259 at hbt_wcs and 85 degC, and 2313 at hbt_bcs and -40 degC. At each
+# corner's own bias from the op bench it is 658 (tt), 282 (slow_hot) and
+# 2044 (fast_cold). The window holds all three and refuses ten times or a
+# tenth of any of them.
+BETA_WINDOW = (250.0, 2500.0)
+
+
+def beta(figures):
+    ic_ua, ib_ua = figures["ic_ma"] * 1e3, figures["ib_ua"]
+    if not (np.isfinite(ic_ua) and np.isfinite(ib_ua) and ic_ua > 0 and ib_ua > 0):
+        raise ValueError(f"ic_ma = {figures['ic_ma']}, ib_ua = {ib_ua}: no current gain")
+    return ic_ua / ib_ua
+
+
+def in_beta_window(figures):
+    low, high = BETA_WINDOW
+    return low <= beta(figures) <= high
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_op_bench_beta_in_window(run_folder, corner):
+    op = bench.op(environment(run_folder, corner), design.load())
+    assert in_beta_window(op)
+    for factor in (10, 0.1):
+        assert not in_beta_window(dict(op, ib_ua=op["ib_ua"] * factor))
+
+
+@pytest.mark.parametrize("gain, inside", [(249.9, False), (250.1, True),
+                                          (2499.9, True), (2500.1, False)])
+def test_beta_window_ends(gain, inside):
+    assert in_beta_window({"ic_ma": 4.5, "ib_ua": 4500 / gain}) is inside
+
+
+@pytest.mark.parametrize("figures", [{"ic_ma": 4.5}, {"ib_ua": 6.8},
+                                     {"ic_ma": 4.5, "ib_ua": 0.0},
+                                     {"ic_ma": 4.5, "ib_ua": -6.8},
+                                     {"ic_ma": 4.5, "ib_ua": float("nan")},
+                                     {"ic_ma": 0.0, "ib_ua": 6.8}])
+def test_beta_of_missing_or_garbled_currents_fails(figures):
+    with pytest.raises((KeyError, ValueError)):
+        in_beta_window(figures)
+
+
 # Finding 8 asks the op bench to agree within 0.5 % with the LVS netlist,
 # where every line is a short. TL_e's own resistance (0.084 ohm, below) sits
 # in Q1's emitter and lowers the supply current by about 0.6 %, so the case
@@ -172,3 +217,37 @@ def test_emitter_line_resistance_by_hand(run_folder):
     hand = 154 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
     current = piece_dc(run_folder, ladders.write(lna, "typ", 27.0), piece)
     assert 1 / current == pytest.approx(hand, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Kit variable
+# ----------------------------------------------------------------------------
+# A user's PDK may name another kit or none. The report's own set-up must
+# still load this kit's models.
+
+@pytest.mark.parametrize("kit", ["nokit", None])
+def test_report_runs_whatever_pdk_names(run_folder, monkeypatch, kit):
+    if kit is None:
+        monkeypatch.delenv("PDK", raising=False)
+    else:
+        monkeypatch.setenv("PDK", kit)
+    folder = report.run_folder(run_folder / "report")
+    env = report.environment(folder, "tt", CORNERS["tt"], LVS)
+    figures = bench.op(env, design.load())
+    assert 4 < figures["icc_ma"] < 7
+    assert "$PDK" not in (folder / ".spiceinit").read_text()
+
+
+# The kit's own .spiceinit reads $PDK; a deck that needs rppd's OSDI model
+# must still run beside it.
+def test_kit_spiceinit_runs_with_nokit(run_folder, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    folder = run_folder / "kit_init"
+    folder.mkdir()
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    lines = ["* rppd from the kit's start-up file",
+             f".lib {kit / 'models' / 'cornerRES.lib'} res_typ",
+             "xr a 0 0 rppd w=1e-6 l=10e-6 m=1 b=0", "vtest a 0 1",
+             ".control", "op", "let r = -1 / i(vtest)", 'echo "venstrip r = $&r"', ".endc", ".end"]
+    assert 2000 < bench.run("kit_init", folder, lines)["r"] < 3500
