@@ -18,6 +18,12 @@ endif
 # The package is imported from this tree, also in signoff's fault copies.
 export PYTHONPATH := $(CURDIR)
 
+# One thread for each solver. signoff and the study run their benches side
+# by side, and BLAS's own threads on top of them stalled a two-core run.
+export OMP_NUM_THREADS      := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS      := 1
+
 .PHONY: all setup layouts active schematics extract-active check-strips check-rules characterise \
         study check-study signoff test clean
 
@@ -102,13 +108,12 @@ check-rules: layouts active
 
 STUDY_WORKERS ?= 2
 STUDY_CHECK_WIDTH := 90
-STUDY_ENV := OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
 
 study: setup
-	$(STUDY_ENV) $(PYTHON) -m venstrip.lines.study --workers $(STUDY_WORKERS)
+	$(PYTHON) -m venstrip.lines.study --workers $(STUDY_WORKERS)
 
 check-study: setup
-	$(STUDY_ENV) $(PYTHON) -m venstrip.lines.study --workers 2 --width $(STUDY_CHECK_WIDTH)
+	$(PYTHON) -m venstrip.lines.study --workers 2 --width $(STUDY_CHECK_WIDTH)
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests

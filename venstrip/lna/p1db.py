@@ -208,8 +208,48 @@ def run_tones(env, design, frequencies=FREQUENCIES, powers=POWERS_DBM, settle_ns
     return tones
 
 
+# ----------------------------------------------------------------------------
+# Base source impedance
+# ----------------------------------------------------------------------------
+# Q1's base is lifted off its node and tied to its emitter, and 1 A of AC is
+# driven into the node, so the node's voltage is the impedance that the base
+# sees: the ballast and the reference at low frequency, the input match at
+# the tones.
+
+PROBE_HZ = 1e3
+
+
+def base_impedance(env, design):
+    """Impedance that Q1's base sees, at PROBE_HZ and at 24 GHz, ohm."""
+    text, nets, _ = bench.split_netlist(env["netlist"], design)
+    meter = f"vq1_base {nets[bench.BASE]} q1_base 0"
+    if meter not in text:
+        raise bench.BenchError("the split netlist has no ammeter in Q1's base")
+    folder = env["folder"].resolve()
+    probe = folder / "lna24_base_probe.spice"
+    probe.write_text(text.replace(meter, f"iprobe 0 {nets[bench.BASE]} dc 0 ac 1\n"
+                                         f"vq1_off q1_base {nets[bench.EMITTER]} 0"))
+    includes = [f".include {path}" for path in
+                (env["header"].resolve(), probe, folder / "lna24_ladders.spice")]
+    node = f"v(xlna.{nets[bench.BASE]})"
+    lines = ["* impedance at Q1's base, base lifted", *includes,
+             *bench.fixture(0, bench.OP_LEAD_NH, bench.nodeset(nets, env["vdd"])),
+             f"rsource RFIN 0 {bench.REFERENCE:g}", f"rload RFOUT 0 {bench.REFERENCE:g}",
+             ".control", "set num_threads=1",
+             f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+             f"let low = mag({node})", 'echo "venstrip low = $&low"',
+             "ac lin 1 24e9 24e9",
+             f"let re24 = real({node})", f"let im24 = imag({node})",
+             'echo "venstrip re24 = $&re24"', 'echo "venstrip im24 = $&im24"',
+             ".endc", ".end"]
+    printed = bench.run("lna24_base_probe", env["folder"], lines)
+    bench.need(printed, ("low", "re24", "im24"), "p1db")
+    return {"zbase_low_ohm": printed["low"], "zbase_24ghz_re_ohm": printed["re24"],
+            "zbase_24ghz_im_ohm": printed["im24"]}
+
+
 def p1db(env, design):
-    return figures(run_tones(env, design))
+    return figures(run_tones(env, design)) | base_impedance(env, design)
 
 
 def main(argv=None):

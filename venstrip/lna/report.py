@@ -12,13 +12,16 @@ with fast passives and the reverse, at both supplies and both temperature
 extremes, and prints their figures."""
 
 import argparse
+import importlib.util
 import os
 import sys
 from pathlib import Path
 
 from venstrip import tomlfile
+from venstrip.lines import library
 from venstrip.lna import bench
 from venstrip.lna import design as lna_design
+from venstrip.lna import ladders
 
 KIT = "ihp-sg13g2"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -155,6 +158,9 @@ def main(argv=None):
 
     try:
         design = lna_design.load()
+        if not args.crossings and importlib.util.find_spec("matplotlib") is None:
+            raise ReportError("the plots need matplotlib, which "
+                              "build/venv/bin/pip install -e \".[plot]\" adds")
         if args.crossings:
             for name, corner in crossings().items():
                 env = environment(run_folder(args.build / name), name, corner)
@@ -173,7 +179,8 @@ def main(argv=None):
             print(name, " ".join(f"{key}={value:.4g}" for key, value in
                                  results[name]["figures"].items()))
         plot(results, args.out / "lna24_response.png")
-    except (ReportError, bench.BenchError, lna_design.DesignError, ValueError) as error:
+    except (ReportError, bench.BenchError, lna_design.DesignError, library.LibraryError,
+            ladders.LadderError, ValueError) as error:
         print(f"lna24 report failed: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.out / 'lna24_response.png'}")
