@@ -99,8 +99,8 @@ def test_value_at_power_inside_the_sweep_only():
 def tone(frequency, p1db_dbm):
     """A tone whose gain falls 0.5 dB a dB from 12 dB, 2 dB before P1DB_DBM."""
     powers = (-30.0, p1db_dbm - 2, p1db_dbm + 2)
-    return p1db.Tone(frequency, powers, (12.0, 12.0, 10.0), (1.2, 1.3, 1.5), (4.0, 4.5, 5.0),
-                     (6.0, 6.5, 7.0), 0.01)
+    return p1db.Tone(frequency, powers, (12.0, 12.0, 10.0), (1.2, 1.3, 1.5), (1.1, 1.1, 1.1),
+                     (4.0, 4.5, 5.0), (6.0, 6.5, 7.0), 0.01)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -155,6 +155,7 @@ def test_reader_takes_each_step_from_its_own_window(tmp_path, stair):
     result = p1db.read_tone(synthetic(tmp_path / "tone.txt", stair), stair)
     assert result.gains == pytest.approx(GAINS, abs=1e-6)
     assert result.vce_peaks == pytest.approx(PEAKS, abs=2e-3)
+    assert result.vce_means == pytest.approx((1.1, 1.1, 1.1), abs=1e-6)
     assert result.icc == pytest.approx((4.0, 5.0, 6.0))
     assert result.ib == pytest.approx((6.0, 7.0, 8.0))
     assert result.drift == pytest.approx(0.0, abs=1e-6)

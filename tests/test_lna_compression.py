@@ -100,14 +100,15 @@ def test_p1db_with_twice_the_settling(tt, tmp_path, monkeypatch):
 # Collector swing against a small-signal run
 # ----------------------------------------------------------------------------
 # At -20 dBm the gain is within about 0.1 dB of its small-signal value, so
-# Q1's peak Vce is near the quiescent Vce plus the AC swing that the same
-# source EMF drives. The drive shifts the bias by a few percent, hence the
-# 30 mV window, which still refuses a swing read at half or twice its size.
+# Q1's Vce peaks above its mean by about the AC swing that the same source
+# EMF drives. The drive raises the supply current, which moves the mean, so
+# the peak is taken from the window's own mean.
 
-def test_vce_peak_at_minus_20_dbm_matches_a_small_signal_run(tt, tmp_path, monkeypatch):
+def test_vce_swing_at_minus_20_dbm_matches_a_small_signal_run(tt, tmp_path, monkeypatch):
     _, tones = tt
     tone = next(tone for tone in tones if tone.frequency == 24e9)
-    peak = compression.at_power(tone.powers, tone.vce_peaks, p1db.SWING_DBM)
+    index = tone.powers.index(p1db.SWING_DBM)
+    swing = tone.vce_peaks[index] - tone.vce_means[index]
 
     monkeypatch.chdir(ROOT)
     env = environment(tmp_path)
@@ -118,13 +119,29 @@ def test_vce_peak_at_minus_20_dbm_matches_a_small_signal_run(tt, tmp_path, monke
              *bench.fixture(0, bench.OP_LEAD_NH, bench.nodeset(nets, env["vdd"])),
              f"vsource source 0 dc 0 ac {amplitude!r}",
              f"rsource source RFIN {bench.REFERENCE:g}", f"rload RFOUT 0 {bench.REFERENCE:g}",
-             ".control", "set num_threads=1", "op",
-             f"let vce_q = v({q}{nets[bench.COLLECTOR]}) - v({q}{nets[bench.EMITTER]})",
-             'echo "venstrip vce_q = $&vce_q"',
+             ".control", "set num_threads=1",
              "ac lin 1 24e9 24e9",
              f"let swing = mag(v({q}{nets[bench.COLLECTOR]}) - v({q}{nets[bench.EMITTER]}))",
              'echo "venstrip swing = $&swing"', ".endc", ".end"]
     figures = bench.run("swing", tmp_path, lines)
-    swing = peak - figures["vce_q"]
     assert 0.03 < figures["swing"] < 0.5
-    assert swing == pytest.approx(figures["swing"], abs=0.03)
+    assert swing == pytest.approx(figures["swing"], rel=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Base impedance at low frequency by hand
+# ----------------------------------------------------------------------------
+# At 1 kHz the base sees the ballast and, behind it, the reference node:
+# Qref's 1/gm at about 0.75 mA (25.9 mV / 0.75 mA = 34.5 ohm) plus its
+# emitter resistance (7.13 ohm times 4 / Nx for one emitter, 28.5 ohm), in
+# parallel with R_ref (764 ohm). With the ballast's 1054 ohm at tt that is
+# 1054 + (63.0 || 764) = 1112 ohm; C_bias is 29 Mohm there.
+
+def test_base_impedance_at_low_frequency_by_hand(tt, monkeypatch):
+    env, _ = tt
+    monkeypatch.chdir(ROOT)
+    figures = p1db.base_impedance(env, design.load())
+    reference = 25.9e-3 / 0.75e-3 + 7.13 * 4
+    hand = 1054 + reference * 764 / (reference + 764)
+    assert figures["zbase_low_ohm"] == pytest.approx(hand, rel=0.03)
+    assert 20 < figures["zbase_24ghz_re_ohm"] < 150

@@ -125,6 +125,7 @@ class Tone:
     powers: tuple
     gains: tuple                  # dB, source EMF to load
     vce_peaks: tuple              # V, over each window
+    vce_means: tuple              # V, over each window
     icc: tuple                    # mA, mean over each window
     ib: tuple                     # uA, Q1's mean base current over each window
     drift: float                  # dB, gain change over the second half of the step past P1dB
@@ -140,7 +141,7 @@ def read_tone(path, stair):
         raise bench.BenchError(f"{path}: samples are not {stair.step:.4g} s apart")
 
     source, output, vce, icc, ib = (data[:, 1 + index] for index in range(len(COLUMNS)))
-    gains, peaks, currents, bases = [], [], [], []
+    gains, peaks, means, currents, bases = [], [], [], [], []
     for index, dbm in enumerate(stair.powers):
         first, count = stair.window(index)
         span = slice(first, first + count)
@@ -151,6 +152,7 @@ def read_tone(path, stair):
         delivered = abs(compression.fundamental(output[span], WINDOW_PERIODS))
         gains.append(20 * math.log10(2 * delivered / driven))
         peaks.append(float(vce[span].max()))
+        means.append(float(vce[span].mean()))
         currents.append(float(icc[span].mean() * 1e3))
         bases.append(float(ib[span].mean() * 1e6))
 
@@ -162,8 +164,8 @@ def read_tone(path, stair):
     earlier = slice(first, first + count)
     gain_earlier = 20 * math.log10(2 * abs(compression.fundamental(output[earlier], WINDOW_PERIODS))
                                    / abs(compression.fundamental(source[earlier], WINDOW_PERIODS)))
-    return Tone(stair.frequency, stair.powers, tuple(gains), tuple(peaks), tuple(currents),
-                tuple(bases), gains[past] - gain_earlier)
+    return Tone(stair.frequency, stair.powers, tuple(gains), tuple(peaks), tuple(means),
+                tuple(currents), tuple(bases), gains[past] - gain_earlier)
 
 
 # ----------------------------------------------------------------------------
