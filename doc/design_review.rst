@@ -249,8 +249,8 @@ representative LNA drew half its current.
 R = tan delta / (omega0 C), in the ladder and in the analytic model alike.
 
 **Test.** test_ladder_is_open_at_dc runs an ngspice .op on the ladder of
-every cell of the library and holds the DC resistance from each port to gnd
-above 1 Tohm. test_parallel_form_leaks_at_dc holds the first form of the
+every cell of the library and holds the DC resistance from each port to
+ground above 1 Tohm. test_parallel_form_leaks_at_dc holds the first form of the
 ladder under 10 Mohm on the same test, which shows the test's reach, and
 test_series_loss_keeps_s_at_24_ghz holds every S-parameter at 24 GHz within
 0.01 of the first form. The LNA's op bench with

@@ -232,7 +232,7 @@ the LNA's base net would take a large part of Q1's bias current.
 ~~~~~~~~~~
 
 ``venstrip.lines.ladder`` writes one ngspice subcircuit per line with ports
-(a, b, gnd), in pi sections of at most 1/40 of the guided wavelength at
+(a, b, ground), in pi sections of at most 1/40 of the guided wavelength at
 40 GHz, taking the low-frequency capacitance for the wavelength. Each
 section holds the external inductance and a Foster network (R0 and L0 in
 series with four parallel R-L branches) fitted to Z_int from 10 MHz to
@@ -244,9 +244,14 @@ printed by every line bench. It lay between 0.03 and 0.91 % in the
 sign-off run of Section 2.
 
 The silicon nodes of the substrate branch lie between two oxide
-capacitors, so each is tied to gnd through 1 Tohm, which gives ngspice an
-operating point and lies far above the impedance of those capacitors at
-10 MHz. No port of a ladder has a DC path to gnd.
+capacitors, so each is tied to the ground port through 1 Tohm, which gives
+ngspice an operating point and lies far above the impedance of those
+capacitors at 10 MHz. Neither a nor b has a DC path to the ground port.
+
+The ground port must never be named gnd or 0. ngspice takes a node of
+either name as the global ground inside every subcircuit, whatever the
+instance connects to it, so an inductance in the ladder's ground return
+would be shorted out and leave S21 unchanged.
 
 ------------------
 2 Line figures

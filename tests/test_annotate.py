@@ -43,7 +43,7 @@ def test_emitters_reach_ground_only_through_their_line():
                    for pin, net in device.pins.items() if net == "ln_emit"]
     assert on_emitters == [("XQ1_XQ1A", "e"), ("XQ1_XQ1B", "e")]
     assert [line.pins for line in lines if "ln_emit" in line.pins.values()] == \
-        [{"a": "ln_emit", "gnd": "GND"}]
+        [{"a": "ln_emit", "ground": "GND"}]
     assert annotate.line_graph(netlist, line_map) == {
         "TL_b": {"a": (CAP_MINUS,), "b": (NPN_B,)},
         "TL_e": {"a": (NPN_E,)},

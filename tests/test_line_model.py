@@ -166,7 +166,7 @@ DC_RESULT = re.compile(r"^venstrip dc (\w+) (\S+)\s*$", re.MULTILINE)
 
 
 def dc_resistances(text, folder):
-    """Ohms from port a and from port b to gnd, the other port open, by an ngspice .op."""
+    """Ohms from port a and from port b to ground, the other port open, by an ngspice .op."""
     deck = "\n".join(["* ladder at DC", text.rstrip(),
                       "va pa 0 dc 1", "xa pa fa 0 tl", "vb pb 0 dc 1", "xb fb pb 0 tl",
                       ".control", "set num_threads=1", "op",
@@ -186,7 +186,7 @@ def test_ladder_is_open_at_dc(tmp_path, cell):
     typical, length = line(cell)
     text, _ = ladder.subckt("tl", typical, length)
     for port, ohm in dc_resistances(text, tmp_path).items():
-        assert ohm > 1e12, f"{cell} port {port}: {ohm:.3g} ohm to gnd"
+        assert ohm > 1e12, f"{cell} port {port}: {ohm:.3g} ohm to ground"
 
 
 def test_parallel_form_leaks_at_dc(tmp_path):
@@ -245,7 +245,7 @@ def test_simulation_without_ngspice_fails(tmp_path, monkeypatch):
 
 
 def test_broken_deck_fails(tmp_path):
-    text = sparams.deck("broken", [], ".subckt tl a b gnd\nR1 a b\n.ends tl", "tl", [1e9])
+    text = sparams.deck("broken", [], ".subckt tl a b ground\nR1 a b\n.ends tl", "tl", [1e9])
     with pytest.raises(sparams.SimulationError, match="ngspice failed"):
         sparams.run(text, tmp_path, "broken")
 

@@ -13,6 +13,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from venstrip.lines import ladder
 from venstrip.lna import design as lna_design
 from venstrip.lna.design import PIECE_NODES, DesignError
 
@@ -307,7 +308,7 @@ def piece_instance(piece):
 
 def piece_pins(design):
     """Model name of each piece's ladder and its pins, ground last."""
-    return {piece_instance(piece)[1]: PIECE_NODES[piece.kind] + ("gnd",)
+    return {piece_instance(piece)[1]: PIECE_NODES[piece.kind] + (ladder.GROUND,)
             for piece in design.pieces}
 
 

@@ -6,8 +6,14 @@ from venstrip.lines import model, resistance
 
 FIT_BRANCHES = 4
 
-# The silicon nodes lie between oxide capacitors, so each is held at 0 V at
-# DC through a resistor far above those capacitors' impedance at 10 MHz.
+# The ground port must not be called gnd or 0. ngspice takes either name as
+# the global ground inside every subcircuit, which would short out any
+# inductance placed in the ladder's ground return.
+GROUND = "ground"
+
+# The silicon nodes lie between oxide capacitors, so each is held at the
+# ground port at DC through a resistor far above those capacitors'
+# impedance at 10 MHz.
 SILICON_REFERENCE = 1e12       # ohm
 
 
@@ -33,7 +39,7 @@ def oxide(name, node, other, farad):
 
 
 def subckt(name, line, length, foster=None, count=None):
-    """Subcircuit NAME with ports (a b gnd): LENGTH metres of LINE in pi sections.
+    """Subcircuit NAME with ports (a b ground): LENGTH metres of LINE in pi sections.
 
     Returns (text, foster fit). Each section holds the series Foster network
     and the inductance, and each node its share of the shunt branch, half at
@@ -51,7 +57,7 @@ def subckt(name, line, length, foster=None, count=None):
 
     lines = [f"* {name}: {length * 1e6:.3f} um in {count} sections, Foster fit error "
              f"{foster.error * 100:.3f} %",
-             f".subckt {name} a b gnd"]
+             f".subckt {name} a b {GROUND}"]
 
     # series branches
     for index in range(count):
@@ -73,13 +79,13 @@ def subckt(name, line, length, foster=None, count=None):
     for index in range(count + 1):
         node = "a" if index == 0 else "b" if index == count else f"n{index}"
         share = step * (0.5 if index in (0, count) else 1.0)
-        lines += oxide(f"g{index}", node, "gnd", c.signal_ground * share)
+        lines += oxide(f"g{index}", node, GROUND, c.signal_ground * share)
         if c.signal_substrate > 0 and c.ground_substrate > 0:
             top, bottom = f"u{index}", f"w{index}"
             lines += oxide(f"s{index}", node, top, c.signal_substrate * share)
             lines.append(f"Ci{index} {top} {bottom} {value(silicon_c * share)}")
             lines.append(f"Ri{index} {top} {bottom} {value(1 / (silicon_g * share))}")
-            lines += oxide(f"b{index}", bottom, "gnd", c.ground_substrate * share)
-            lines.append(f"Rd{index} {bottom} gnd {value(SILICON_REFERENCE)}")
+            lines += oxide(f"b{index}", bottom, GROUND, c.ground_substrate * share)
+            lines.append(f"Rd{index} {bottom} {GROUND} {value(SILICON_REFERENCE)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n", foster

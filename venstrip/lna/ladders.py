@@ -84,8 +84,9 @@ def wrapper(name, ports, body):
 
 
 def piece_subckt(piece, line, foster):
-    """Subcircuit text of one piece, ports as design.PIECE_NODES and gnd."""
+    """Subcircuit text of one piece, ports as design.PIECE_NODES and the ladder's ground."""
     name = piece.ladder
+    ground = ladder.GROUND
     um = 1e-6
 
     if piece.kind == "line":
@@ -94,19 +95,19 @@ def piece_subckt(piece, line, foster):
         return ladder.subckt(name, line, piece.length * um, foster, count=1)[0]
     if piece.kind in ("open", "short"):
         inner = ladder.subckt(f"{name}_line", line, piece.length * um, foster)[0]
-        far = "open" if piece.kind == "open" else "gnd"
-        return inner + wrapper(name, ("a", "gnd"), [f"xline a {far} gnd {name}_line"])
+        far = "open" if piece.kind == "open" else ground
+        return inner + wrapper(name, ("a", ground), [f"xline a {far} {ground} {name}_line"])
     if piece.kind == "tee":
         text, body = "", []
         for arm, length in zip("abc", piece.arms):
             text += ladder.subckt(f"{name}_{arm}", line, length * um, foster, count=1)[0]
-            body.append(f"x{arm} junction {arm} gnd {name}_{arm}")
-        return text + wrapper(name, ("a", "b", "c", "gnd"), body)
+            body.append(f"x{arm} junction {arm} {ground} {name}_{arm}")
+        return text + wrapper(name, ("a", "b", "c", ground), body)
     if piece.kind == "pad":
         inner = ladder.subckt(f"{name}_feed", line, piece.feed * um, foster, count=1)[0]
-        return inner + wrapper(name, ("a", "b", "gnd"), [
-            f"cpad a gnd {ladder.value(pad_capacitance(piece.size))}",
-            f"xfeed a b gnd {name}_feed"])
+        return inner + wrapper(name, ("a", "b", ground), [
+            f"cpad a {ground} {ladder.value(pad_capacitance(piece.size))}",
+            f"xfeed a b {ground} {name}_feed"])
     raise LadderError(f"piece {piece.name}: no ladder for kind {piece.kind!r}")
 
 
