@@ -44,12 +44,12 @@ B_RF     base of Q1 (both halves)                Metal2 bus below the row
 E_RF     emitter of Q1 (both halves)             Metal3 ring below QREF's emitter
 C_REF    collector of QREF                       Metal2 pad above the C_RF bus
 B_REF    base of QREF                            Metal2 pad below the B_RF bus
-GND      emitter of QREF and the substrate       Metal2 at the left substrate tie
+VSS      emitter of QREF and the substrate       Metal2 at the left substrate tie
 ======== ======================================= ==================================
 
-The substrate terminal of every device is tied to GND through a p+ tie at
+The substrate terminal of every device is tied to VSS through a p+ tie at
 each end of the row, so the level above must not tap the substrate to a
-second ground. E_RF has no path to GND inside the cell.
+second ground. E_RF has no path to VSS inside the cell.
 
 1.2 Placement
 ~~~~~~~~~~~~~
@@ -106,7 +106,7 @@ extraction are given in the table below.
 ======== ================
 Net      C to E_RF (fF)
 ======== ================
-GND      5.61
+VSS      5.61
 B_RF     1.61
 C_RF     1.55
 B_REF    0.11
@@ -188,7 +188,7 @@ VCC    supply, top of R_ref
 PD     power-down, high turns the bias off
 REF    reference node, to C_REF and B_REF of hbt_pair
 BASE   ballast output, to Q1's base
-GND    switch sources and the substrate tie
+VSS    switch sources and the substrate tie
 ====== ========================================================
 
 The resistors and the switch are the kit's rppd and nmos PCells, drawn by
@@ -262,13 +262,13 @@ The ports are labelled in the top cell as listed below.
 Port   Layer     Connection
 ====== ========= =====================================================
 VCC    TopMetal2 top plates (PLUS) of every unit, through row straps
-GND    Metal5    bottom plates of the bare row and the rppd ends
+VSS    Metal5    bottom plates of the bare row and the rppd ends
 ====== ========= =====================================================
 
 The bottom plates sit toward the substrate, so their substrate capacitance
-lies across GND. The rppd bodies have no substrate tie in the cell, and
-the level above ties the substrate to GND. The schematic writes their body
-terminals on GND for that reason, so that a schematic simulation of the LNA
+lies across VSS. The rppd bodies have no substrate tie in the cell, and
+the level above ties the substrate to VSS. The schematic writes their body
+terminals on VSS for that reason, so that a schematic simulation of the LNA
 has no floating substrate node.
 
 3.2 Layout

@@ -118,7 +118,7 @@ Vbe of 0.80 to 0.91 V.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 **Failing case.** A line is a wire to LVS, so TL_e put the emitter of Q1 on
-GND and ST_c put the collector on the decoupling node. Ladders inserted
+VSS and ST_c put the collector on the decoupling node. Ladders inserted
 between end points of one net then shorted the emitter line and the collector
 feed, and S11 rose to -6.8 dB with no degeneration.
 
@@ -129,7 +129,7 @@ nodes (Venstrip architecture, Section 6). The annotated line graph must equal
 the line graph of the simulation netlist.
 
 **Test.** A pytest on a small netlist in tests/cases must show the emitter of
-Q1 reaching GND only through the TL_e ladder. At tt the post-layout S21 at
+Q1 reaching VSS only through the TL_e ladder. At tt the post-layout S21 at
 24 GHz must lie within 1.5 dB of the schematic run. The split is built for
 the schematic's LVS netlist, where the lines are wires as in the
 extraction, and test_annotate.py holds the emitter case, a terminal that no
@@ -142,13 +142,13 @@ of count 1. The post-layout comparison comes with the annotation.
 **Failing case.** C_pex folded the floating strips into a series path while
 the extraction keeps every strip as a node, so subtracting it left -29 % and
 keeping the strip nodes counted about 37 % too much (a quarter-wave stub
-moves from 24 to about 20.5 GHz). TL_e lies wholly on GND and has no
+moves from 24 to about 20.5 GHz). TL_e lies wholly on VSS and has no
 capacitance in the extraction, so its subtraction gave -100 %.
 
 **Fix.** C_pex is characterised in two parts, the direct capacitance to
 ground (C_pex_direct) and the path through the strips. The annotator deletes
 strip nodes with their capacitors, takes out C_pex_direct alone, takes out
-nothing for a line on GND and places the characterised pad, tee and bend
+nothing for a line on VSS and places the characterised pad, tee and bend
 capacitance at their map nodes. Every run checks that each extracted
 capacitance appears exactly once.
 

@@ -59,7 +59,7 @@ The values per unit length are given below (fF/um, from the committed table).
 
 ============== ========= ========= ========== ========== ========== ==========
 Cross-         pex       pex       pex        full       full       full
-section        direct    strips    S-sub      S-GND      S-sub      GND-sub
+section        direct    strips    S-sub      S-VSS      S-sub      VSS-sub
 ============== ========= ========= ========== ========== ========== ==========
 swcpw_w90      0.1253    0.0868    0.2006     0.0325     0.1733     0.1971
 swcpw_w180     0.1059    0.0711    0.1663     0.0202     0.1524     0.3654
@@ -499,7 +499,7 @@ both fills in the next table, from the same run. C is in fF/um, and dC is
 Magic's deviation from the field solution.
 
 =========== ======= ======= ======= ======= ======= ======= ======= =======
-Cross-      C       C field dC (%)  C field dC (%)  S-GND   S-GND   S-GND
+Cross-      C       C field dC (%)  C field dC (%)  S-VSS   S-VSS   S-VSS
 section     Magic   top             bottom          Magic   top     bottom
 =========== ======= ======= ======= ======= ======= ======= ======= =======
 cpw_w90     0.1807  0.2027  -10.9   0.1788  +1.0    0.0484  0.0655  0.0433

@@ -24,11 +24,11 @@ stubs, T are tees, and P are the GSG probe pads with their feeds.
   RFIN  P_in ── C_in ── TL_in ── T_in ── TL_b ──────────── BASE   Q1 (hbt_pair, 2 x 3 emitters)
                                    │                                collector ── T_c ── TL_out ── C_dc ── P_out  RFOUT
                                  ST_in                                            │  │
-                                   │                                   B_st ─ R_st ─ C_st ─ GND
-                                 bias ── C_bias ── GND                           ST_c
+                                   │                                   B_st ─ R_st ─ C_st ─ VSS
+                                 bias ── C_bias ── VSS                           ST_c
                                    │                                              │
-  VCC ── bias core (R_ref, Qref, R_ballast, PD switch)   VCC ── R_feed ── VDEC ── C_dec (mim_array) ── GND
-                                                         emitter ── TL_e ── GND
+  VCC ── bias core (R_ref, Qref, R_ballast, PD switch)   VCC ── R_feed ── VDEC ── C_dec (mim_array) ── VSS
+                                                         emitter ── TL_e ── VSS
 
 C_in and C_dc are cap_cmim DC blocks, so neither RF port touches a bias
 node. ST_in ends on C_bias, an RF short, and the bias core's ballast feeds
@@ -57,8 +57,14 @@ RFIN   RF input, GSG pad, DC-blocked by C_in
 RFOUT  RF output, GSG pad, DC-blocked by C_dc
 VCC    supply, 1.35 to 1.65 V
 PD     power-down, high turns Q1 off
-GND    ground of the pads, the lines and every device
+VSS    ground of the pads, the lines and every device
 ====== ==================================================================
+
+No net or subcircuit port of the project is named gnd or 0, because ngspice
+takes a node of either name as the global ground inside every subcircuit.
+Each line piece's ladder has its own ground port (``ground``), which the
+schematic ties to VSS, so an impedance placed in a piece's ground return
+acts in simulation. Only a testbench's own top level uses node 0.
 
 1.2 Views
 ~~~~~~~~~
@@ -90,12 +96,12 @@ Q1        hbt_pair     2 x 3 emitters  col, BASE, emit; REF         6 to 1 to QR
 bias      mirror       R_ref 1 x 2.7,  VCC, PD, REF, bias           764 ohm,
                        ballast 0.5 x                                1054 ohm
                        1.8
-C_dec     mim_array    6 x 75 x 75     VDEC, GND                    34.6 pF
+C_dec     mim_array    6 x 75 x 75     VDEC, VSS                    34.6 pF
 C_in      cap_cmim     60 x 60         in_feed, in                  5.41 pF
-C_bias    cap_cmim     60 x 60         bias, GND                    5.41 pF
+C_bias    cap_cmim     60 x 60         bias, VSS                    5.41 pF
 C_dc      cap_cmim     10.5 x 10.5     out, out_feed                0.167 pF
 R_st      rppd         2 x 1.7         col_st, ST                   255 ohm
-C_st      cap_cmim     40 x 40         ST, GND                      2.41 pF
+C_st      cap_cmim     40 x 40         ST, VSS                      2.41 pF
 R_feed    rppd         10 x 2.1        VCC, VDEC                    61.5 ohm
 ========= ============ =============== ============================ ===============
 
@@ -114,7 +120,7 @@ TL_in    line   series   43                in, t_in_a
 T_in     tee    series   arms 60, 60, 60   t_in_a, t_in_b, t_in_c
 ST_in    line   stub     320               t_in_c, bias
 TL_b     line   series   405               t_in_b, BASE
-TL_e     short  series   154               emit, GND
+TL_e     short  series   154               emit, VSS
 T_c      tee    series   arms 60, 60, 60   col, t_c_b, t_c_c
 B_st     bend   series   40                col, col_st
 ST_c     line   stub     473               t_c_c, VDEC

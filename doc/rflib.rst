@@ -108,12 +108,12 @@ The ports are given in the table below.
 Port   Layer     Label
 ====== ========= =====================================================
 S      TopMetal2 at both ends of the signal, one port name
-GND    TopMetal2 at x = 0 on each ground
+VSS    TopMetal2 at x = 0 on each ground
 ====== ========= =====================================================
 
 The two coplanar grounds are not tied inside the cell. They are two
-labelled pieces of GND that the level above joins, and the sign-off
-configuration lists GND under ``joined``. A tie under the signal would add
+labelled pieces of VSS that the level above joins, and the sign-off
+configuration lists VSS under ``joined``. A tie under the signal would add
 capacitance at every cell end.
 
 -----------
@@ -127,7 +127,7 @@ pex, lef, logic, spec, rebuilt and faults passing. Area and wiring
 capacitance are signoff's own figures. The wiring capacitance is the sum of
 every capacitor of signoff's extraction, strip to ground and strip to strip
 included. The capacitance at S is printed by each cell's line bench, with
-GND and the substrate at ground and the floating strip nodes eliminated. Line figures (Z0, effective permittivity and Q) are
+VSS and the substrate at ground and the floating strip nodes eliminated. Line figures (Z0, effective permittivity and Q) are
 given in the line model datasheet.
 
 =================== ========= =========== ==========
@@ -204,7 +204,7 @@ ring_width     4 um   at least 2 um to hold a TopVia2, at most 30 um
                       (Slt.c)
 ============== ====== ==============================================
 
-Its one port is GND on TopMetal2 at the lower left corner. Its xschem
+Its one port is VSS on TopMetal2 at the lower left corner. Its xschem
 schematic and symbol (``xschem/guard_ring.sch`` and ``.sym``, written by
 hand) hold that port alone, and xschem exports the LVS netlist. Magic places the
 cut arrays, and its TopVia1 and TopVia2 areas are drawn 0.42 and 0.5 um

@@ -43,7 +43,7 @@ def test_emitters_reach_ground_only_through_their_line():
                    for pin, net in device.pins.items() if net == "ln_emit"]
     assert on_emitters == [("XQ1_XQ1A", "e"), ("XQ1_XQ1B", "e")]
     assert [line.pins for line in lines if "ln_emit" in line.pins.values()] == \
-        [{"a": "ln_emit", "ground": "GND"}]
+        [{"a": "ln_emit", "ground": "VSS"}]
     assert annotate.line_graph(netlist, line_map) == {
         "TL_b": {"a": (CAP_MINUS,), "b": (NPN_B,)},
         "TL_e": {"a": (NPN_E,)},
@@ -58,8 +58,8 @@ def test_written_netlist_reads_back(tmp_path):
     path.write_text(annotate.write(netlist))
     again = annotate.read(path, pieces=annotate.piece_pins(line_map))
     assert again == netlist
-    assert "XR_feed VCC VDEC GND rppd w=10e-6 l=2e-6 b=0\n" in path.read_text()
-    assert "xtl_e ln_emit GND lp_tl_e\n" in path.read_text()
+    assert "XR_feed VCC VDEC VSS rppd w=10e-6 l=2e-6 b=0\n" in path.read_text()
+    assert "xtl_e ln_emit VSS lp_tl_e\n" in path.read_text()
 
 
 def test_plain_element_off_the_line_nets_is_kept():
@@ -74,7 +74,7 @@ def test_plain_element_off_the_line_nets_is_kept():
     ("no_feed", PlaceCountError, "net VDEC: node VDEC place rppd pin 2 .* found 0: none"),
     ("twin_feed", PlaceCountError, "node VDEC place rppd pin 2 .* found 2: XR_feed, XR_twin"),
     ("no_vdec", MissingNetError, "net VDEC of nodes col, VDEC is not in no_vdec"),
-    ("plain_on_line", PlainElementError, "net GND: plain element R_bleed"),
+    ("plain_on_line", PlainElementError, "net VSS: plain element R_bleed"),
     ("clash", NameClashError, "node col would become ln_col, .* LN_COL"),
 ])
 def test_refused_splits(top, error, message):
@@ -91,7 +91,8 @@ def test_terminal_matching_two_places_fails():
     ("nokit", "nokit_rppd, which is neither"),
     ("short_pins", r"XR_feed \(rppd\) has 2 nodes, expected 3"),
     ("short_instance", "gives 3 nodes to pair, which has 4 ports"),
-    ("case", "net gnd clashes with net GND"),
+    ("case", "net vss clashes with net VSS"),
+    ("global", "net gnd is ngspice's global ground"),
     ("other", "no subcircuit other"),
 ])
 def test_refused_netlists(top, message):
@@ -119,18 +120,18 @@ def test_lna_splits_where_the_map_says():
     lna = design.load(ROOT / "design" / "lna24.toml")
     netlist = annotate.split(annotate.read(CASES / "lna24_lvs.spice"), lna)
     pins = {device.name: device.pins for device in netlist.devices}
-    assert netlist.ports == ("RFIN", "RFOUT", "VCC", "PD", "GND")
+    assert netlist.ports == ("RFIN", "RFOUT", "VCC", "PD", "VSS")
     assert len(netlist.devices) == 21 + len(lna.pieces)
 
     assert pins["XQ1_XQ1A"] == pins["XQ1_XQ1B"] == \
-        {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "GND"}
-    assert pins["XQ1_XQREF"] == {"c": "REF", "b": "REF", "e": "GND", "bn": "GND"}
-    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "ln_bias", "bn": "GND"}
-    assert pins["XC_bias"] == {"PLUS": "ln_bias", "MINUS": "GND"}
+        {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "VSS"}
+    assert pins["XQ1_XQREF"] == {"c": "REF", "b": "REF", "e": "VSS", "bn": "VSS"}
+    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "ln_bias", "bn": "VSS"}
+    assert pins["XC_bias"] == {"PLUS": "ln_bias", "MINUS": "VSS"}
     assert pins["XC_in"] == {"PLUS": "ln_in_feed", "MINUS": "ln_in"}
     assert pins["XC_dc"] == {"PLUS": "ln_out", "MINUS": "ln_out_feed"}
-    assert pins["XR_st"] == {"1": "ln_col_st", "2": "ST", "bn": "GND"}
-    assert pins["XR_feed"] == {"1": "VCC", "2": "VDEC", "bn": "GND"}
+    assert pins["XR_st"] == {"1": "ln_col_st", "2": "ST", "bn": "VSS"}
+    assert pins["XR_feed"] == {"1": "VCC", "2": "VDEC", "bn": "VSS"}
     assert {pins[f"XC_dec_XC{unit}"]["PLUS"] for unit in range(1, 7)} == {"VDEC"}
 
     assert annotate.line_graph(netlist, lna) == {
@@ -163,8 +164,8 @@ def test_command_writes_the_split_netlist(tmp_path):
     assert annotate.main([str(CASES / "lna24_lvs.spice"), "--design",
                           str(ROOT / "design" / "lna24.toml"), "-o", str(output)]) == 0
     text = output.read_text()
-    assert "\n.subckt lna24 RFIN RFOUT VCC PD GND\n" in text
-    assert "\nxt_c ln_col ln_t_c_b ln_t_c_c GND lp_t_c\n" in text
+    assert "\n.subckt lna24 RFIN RFOUT VCC PD VSS\n" in text
+    assert "\nxt_c ln_col ln_t_c_b ln_t_c_c VSS lp_t_c\n" in text
     assert text.endswith(".ends lna24\n")
 
 

@@ -35,14 +35,14 @@ def test_conductors_of_table_one_row():
     section = cpw.cross_section({k: v for k, v in case("cells.toml")["swcpw_w90"].items()
                                  if k in cpw.CPW_KEYS})
     assert section.width == 90_000
-    assert cpw.conductors(section) == [("GND", 0, 10_000), ("S", 31_000, 59_000),
-                                       ("GND", 80_000, 90_000)]
+    assert cpw.conductors(section) == [("VSS", 0, 10_000), ("S", 31_000, 59_000),
+                                       ("VSS", 80_000, 90_000)]
 
 
 def test_ports_label_both_signal_ends():
     drawing = cpw.draw("line", case("cells.toml")["narrow"])
     signal = [rect for text, _, rect, port in drawing.labels if text == "S"]
-    grounds = [rect for text, _, rect, port in drawing.labels if text == "GND"]
+    grounds = [rect for text, _, rect, port in drawing.labels if text == "VSS"]
     assert sorted(rect[0] for rect in signal) == [0, 100_000]
     assert len(grounds) == 2
 
@@ -212,9 +212,9 @@ def test_magic_builds_cell(tmp_path):
     assert build.main([str(design), "--build", str(tmp_path)]) == 0
     for path in ("mag/trial_sw.mag", "gds/trial_sw.gds", "lef/trial_sw.lef", "spice/trial_sw.spice"):
         assert (tmp_path / path).stat().st_size > 0
-    assert ".subckt trial_sw S GND" in (tmp_path / "spice/trial_sw.spice").read_text()
+    assert ".subckt trial_sw S VSS" in (tmp_path / "spice/trial_sw.spice").read_text()
     lef = (tmp_path / "lef/trial_sw.lef").read_text()
-    assert "SIZE 40.000 BY 90.000" in lef and "PIN S" in lef and "PIN GND" in lef
+    assert "SIZE 40.000 BY 90.000" in lef and "PIN S" in lef and "PIN VSS" in lef
 
 
 def test_output_check_catches_lost_shape(tmp_path):

@@ -11,13 +11,13 @@ from venstrip.lna.design import DesignError
 
 def test_lna_design_file_loads():
     lna = design.load(ROOT / "design" / "lna24.toml")
-    assert list(lna.nets()) == ["RFIN", "BASE", "GND", "VDEC", "RFOUT"]
+    assert list(lna.nets()) == ["RFIN", "BASE", "VSS", "VDEC", "RFOUT"]
     assert lna.piece("TL_e").nodes == ("emit",)
 
 
 def test_small_line_map_loads():
     small = design.load(CASES / "split.toml")
-    assert [node.name for node in small.nets()["GND"]] == ["emit", "GND"]
+    assert [node.name for node in small.nets()["VSS"]] == ["emit", "VSS"]
 
 
 @pytest.mark.parametrize("name, message", [

@@ -96,7 +96,7 @@ def test_two_dielectrics_in_series_by_hand():
 def test_thin_cpw_in_vacuum_by_conformal_mapping():
     boxes = field.coplanar_boxes(20 * UM, 55 * UM, 25 * UM, 0.0, 0.0)
     hand = 4 * epsilon_0 * conformal.k_ratio(conformal.modulus(20 * UM, 55 * UM, 25 * UM))
-    assert field.solve(boxes).pair("S", "GND") == pytest.approx(hand, rel=0.015)
+    assert field.solve(boxes).pair("S", "VSS") == pytest.approx(hand, rel=0.015)
 
 
 def test_plate_field_points_down_to_the_substrate():

@@ -36,7 +36,7 @@ def test_top_vias_sit_inside_their_enclosures():
 
 def test_one_ground_port_on_topmetal2():
     labels = guard_ring.draw("ring", RING).labels
-    assert [(text, layer, port) for text, layer, _, port in labels] == [("GND", "TopMetal2", 1)]
+    assert [(text, layer, port) for text, layer, _, port in labels] == [("VSS", "TopMetal2", 1)]
 
 
 @pytest.mark.parametrize("change, message", [

@@ -38,7 +38,7 @@ def between(network, first, second):
 # Halo against the gap
 # ----------------------------------------------------------------------------
 # The 55 um gap is beyond the 8 um default, so only the 100 um halo couples S
-# to GND across it, and that field is taken from the substrate.
+# to VSS across it, and that field is taken from the substrate.
 
 
 def test_wide_halo_moves_signal_to_ground(layout, tmp_path):
@@ -48,8 +48,8 @@ def test_wide_halo_moves_signal_to_ground(layout, tmp_path):
         networks[halo_um] = read_subckt(path, CELL)
 
     narrow, wide = networks[8], networks[100]
-    assert between(wide, "S", "GND") > 0.1e-15
-    assert between(wide, "S", "GND") > 10 * between(narrow, "S", "GND")
+    assert between(wide, "S", "VSS") > 0.1e-15
+    assert between(wide, "S", "VSS") > 10 * between(narrow, "S", "VSS")
     assert between(wide, "S", halo.SUBSTRATE) < between(narrow, "S", halo.SUBSTRATE)
 
 
@@ -57,9 +57,9 @@ def test_netlist_read_back(layout, tmp_path):
     out = tmp_path / "line.spice"
     assert halo.extract(layout, CELL, 100, out) == out
     network = read_subckt(out, CELL)
-    assert network.ports == ["S", "GND"]
+    assert network.ports == ["S", "VSS"]
     nodes = {node for a, b, _ in network.capacitors for node in (a, b)}
-    assert {"S", "GND", halo.SUBSTRATE} <= nodes
+    assert {"S", "VSS", halo.SUBSTRATE} <= nodes
     assert not list(layout.parent.glob("*.ext"))
 
 
@@ -82,9 +82,9 @@ def test_bad_halo_fails(layout, tmp_path, halo_um):
     (None, "venstrip halo 100", "wrote no netlist"),
     ("garbage\n", "venstrip halo 100", "no subcircuit"),
     (f".subckt {CELL} S\nC0 S sub 1f\n.ends\n", "venstrip halo 100", "ports are 'S'"),
-    (f".subckt {CELL} S GND\nC0 S GND 1f\n.ends\n", "venstrip halo 100", "no capacitance at sub"),
-    (f".subckt {CELL} S GND\nC0 S GND 1f\nC1 GND sub 1f\n.ends\n", "venstrip halo 8", "did not take"),
-    (f".subckt {CELL} S GND\nC0 S GND 1f\nC1 S sub 1f\n.ends\n", "Error: stop", "reported 'Error'"),
+    (f".subckt {CELL} S VSS\nC0 S VSS 1f\n.ends\n", "venstrip halo 100", "no capacitance at sub"),
+    (f".subckt {CELL} S VSS\nC0 S VSS 1f\nC1 VSS sub 1f\n.ends\n", "venstrip halo 8", "did not take"),
+    (f".subckt {CELL} S VSS\nC0 S VSS 1f\nC1 S sub 1f\n.ends\n", "Error: stop", "reported 'Error'"),
 ])
 def test_garbled_run_fails(layout, tmp_path, monkeypatch, text, log, message):
     def fake_run(tcl_path, folder):
@@ -94,7 +94,7 @@ def test_garbled_run_fails(layout, tmp_path, monkeypatch, text, log, message):
 
     monkeypatch.setattr(magic, "run", fake_run)
     out = tmp_path / "line.spice"
-    out.write_text(f".subckt {CELL} S GND\nC0 S GND 1f\nC1 S sub 1f\n.ends\n")
+    out.write_text(f".subckt {CELL} S VSS\nC0 S VSS 1f\nC1 S sub 1f\n.ends\n")
     with pytest.raises(halo.ExtractionError, match=message):
         halo.extract(layout, CELL, 100, out)
     assert not out.exists()

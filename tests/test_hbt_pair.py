@@ -194,9 +194,9 @@ def test_schematic_has_one_instance_per_pcell():
 def test_schematic_emitters():
     text = hbt_pair.schematic(hbt_pair.placement(6, 1), DESIGN)
     emitters = dict(re.findall(r"name=l_(\w+)_E lab=(\w+)", text))
-    assert emitters == {"Q1A": "E_RF", "QREF": "GND", "Q1B": "E_RF"}
+    assert emitters == {"Q1A": "E_RF", "QREF": "VSS", "Q1B": "E_RF"}
     substrates = set(re.findall(r"name=l_\w+_S lab=(\w+)", text))
-    assert substrates == {"GND"}
+    assert substrates == {"VSS"}
 
 
 def test_halved_design_halves_the_schematic():
@@ -264,11 +264,11 @@ def test_missing_netlist(tmp_path):
 def test_extracted_emitters():
     assert EXTRACTED.is_file(), f"no {EXTRACTED}"
     text = EXTRACTED.read_text()
-    assert re.search(r"^\.subckt hbt_pair C_RF B_RF E_RF C_REF B_REF GND$", text, re.MULTILINE)
+    assert re.search(r"^\.subckt hbt_pair C_RF B_RF E_RF C_REF B_REF VSS$", text, re.MULTILINE)
     devices = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) npn13g2 nx=(\d+)$", text,
                          re.MULTILINE | re.IGNORECASE)
-    assert sorted(devices) == sorted([("C_RF", "B_RF", "E_RF", "GND", "3")] * 2
-                                     + [("C_REF", "B_REF", "GND", "GND", "1")])
+    assert sorted(devices) == sorted([("C_RF", "B_RF", "E_RF", "VSS", "3")] * 2
+                                     + [("C_REF", "B_REF", "VSS", "VSS", "1")])
 
 
 def test_extracted_ratio_against_hand_calculation():

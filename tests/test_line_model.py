@@ -323,7 +323,7 @@ def test_line_bench_refuses_bad_corner(tmp_path, monkeypatch, capsys, res, temp,
 def test_line_bench_on_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
     environment(monkeypatch, tmp_path, "cpw_w180_l250")
     garbled = tmp_path / "cells.spice"
-    garbled.write_text(".subckt cpw_w180_l250 S GND\nC1 S GND one\n.ends cpw_w180_l250\n")
+    garbled.write_text(".subckt cpw_w180_l250 S VSS\nC1 S VSS one\n.ends cpw_w180_l250\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
     assert bench.main(["cpw_w180_l250"]) == 1
     assert "not a number" in capsys.readouterr().err

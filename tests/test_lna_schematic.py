@@ -16,7 +16,7 @@ from venstrip.lna.schematic import SchematicError
 
 DESIGN = ROOT / "design" / "lna24.toml"
 COMMITTED = ROOT / "xschem" / "lna24.sch"
-LINE_NETS = {"BASE", "VDEC", "RFIN", "RFOUT", "GND"}
+LINE_NETS = {"BASE", "VDEC", "RFIN", "RFOUT", "VSS"}
 
 
 # ----------------------------------------------------------------------------
@@ -91,7 +91,7 @@ def test_lvs_netlist_has_no_ladder(lvs, design):
 
 def test_lvs_netlist_merges_the_lines(lvs, design):
     q1 = device_nets(lvs, next(d for d in design.devices if d.name == "Q1"))
-    assert q1["E_RF"] == "GND"
+    assert q1["E_RF"] == "VSS"
     assert q1["C_RF"] == "VDEC"
     assert q1["B_RF"] == "BASE"
 
@@ -121,7 +121,7 @@ def test_simulation_netlist_has_one_ladder_per_piece(simulation, design):
     for piece in design.pieces:
         assert simulation[f"x{piece.name}"][1] == f"lp_{piece.name.lower()}"
         *ends, ground = ladders[f"x{piece.name}"]
-        assert ground == "GND" and len(ends) == len(piece.nodes)
+        assert ground == "VSS" and len(ends) == len(piece.nodes)
         assert len(set(ends)) == len(ends), piece.name
 
 
@@ -143,7 +143,7 @@ def test_simulation_nodes_stay_apart(simulation, design):
             assert net == node
         else:
             assert net not in design.nets(), f"node {node} is on {net}"
-    assert found["emit"] != "GND"
+    assert found["emit"] != "VSS"
 
 
 # ----------------------------------------------------------------------------
@@ -187,7 +187,7 @@ def test_generator_refuses_two_labelled_nets_by_itself(design):
 @pytest.mark.parametrize("old, new, message", [
     ('a       = "col"\nb       = "t_c_b"', 'a       = "out"\nb       = "t_c_b"',
      "col, col_st of net VDEC reach node VDEC through no piece"),
-    ('pins = {VCC = "VDEC", GND = "GND"}', 'pins = {VCC = "vdec", GND = "GND"}',
+    ('pins = {VCC = "VDEC", VSS = "VSS"}', 'pins = {VCC = "vdec", VSS = "VSS"}',
      "neither a node of the line map"),
     ('E_RF = "emit", ', "", "hbt_pair.sym has"),
 ])

@@ -37,7 +37,7 @@ def test_lowest_row_is_damped():
     assert plan.bare_units == 3 and plan.damped_units == 3
     assert all(damped == (y == 0) for _, y, damped in plan.units)
     assert len(plan.resistors) == 3
-    assert {text for text, _, _ in plan.labels} == {"VCC", "GND"}
+    assert {text for text, _, _ in plan.labels} == {"VCC", "VSS"}
 
 
 def test_without_damping_every_unit_is_bare():
@@ -93,7 +93,7 @@ def test_design_file_entry_plans():
 def test_resistor_bodies_on_ground():
     text = mim_array.schematic(mim_array.plan_cell(entry()), "design.toml")
     bodies = re.findall(r"rppd\.sym\}.* body=(\S+) ", text)
-    assert bodies == ["GND"] * 3
+    assert bodies == ["VSS"] * 3
     assert "sub!" not in text
 
 
@@ -248,7 +248,7 @@ def test_layout_holds_every_unit(tmp_path):
               if (p.layer, p.datatype) == mim_array.MIM_LAYER]
     assert len(plates) == 6
     assert max(p.area() for p in plates) == pytest.approx(5625.0)
-    assert {label.text for label in top.labels} == {"VCC", "GND"}
+    assert {label.text for label in top.labels} == {"VCC", "VSS"}
     assert (tmp_path / "schematics" / "mim_array.sch").read_text().count("cap_cmim.sym") == 6
     assert plan.damped_units == 3
 
@@ -262,7 +262,7 @@ def test_gds_without_port_label_fails(tmp_path):
                                  layer=36, datatype=0))
     path = tmp_path / "mim_array.gds"
     library.write_gds(str(path))
-    with pytest.raises(RuntimeError, match="no GND label"):
+    with pytest.raises(RuntimeError, match="no VSS label"):
         mim_array.check_gds(plan, path)
 
 

@@ -168,7 +168,7 @@ def test_magnetic_field_carries_one_ampere():
     boxes, _ = field.coplanar_section(signal, gap, ground, itf.read(), "TopMetal2")
     vacuum = field.solve(boxes)
     ex, ez = vacuum.field("S")
-    scale = epsilon_0 / vacuum.pair("S", "GND")
+    scale = epsilon_0 / vacuum.pair("S", "VSS")
     half, low, high = 20 * UM, 4 * UM, 20 * UM
     x = vacuum.x[(vacuum.x >= -half) & (vacuum.x <= half)]
     z = vacuum.z[(vacuum.z >= low) & (vacuum.z <= high)]

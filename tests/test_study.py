@@ -135,7 +135,7 @@ def test_garbled_extraction_fails(tmp_path):
     (tmp_path / "halo").mkdir()
     for length in study.LENGTHS_UM:
         (tmp_path / "halo" / f"c01_l{length}.spice").write_text(
-            f".subckt c01_l{length} S GND\nC1 S GND 1.5ff oops\n.ends\n")
+            f".subckt c01_l{length} S VSS\nC1 S VSS 1.5ff oops\n.ends\n")
     with pytest.raises(extracted.NetlistError):
         study.capacitance(tmp_path, "c01")
 
@@ -150,8 +150,8 @@ def write_lengths(folder, short, long):
     (folder / "halo").mkdir()
     for length, values in ((250, short), (500, long)):
         (folder / "halo" / f"c01_l{length}.spice").write_text(
-            f".subckt c01_l{length} S GND\nC1 S GND {values[0]}f\nC2 S 0 {values[1]}f\n"
-            f"C3 GND 0 {values[2]}f\n.ends\n")
+            f".subckt c01_l{length} S VSS\nC1 S VSS {values[0]}f\nC2 S 0 {values[1]}f\n"
+            f"C3 VSS 0 {values[2]}f\n.ends\n")
 
 
 def test_capacitance_by_difference(tmp_path):

@@ -18,7 +18,7 @@ from venstrip.lna import design as lna_design
 from venstrip.lna.design import PIECE_NODES, DesignError
 
 TOP = "lna24"
-GROUND = "GND"
+GROUND = lna_design.GROUND
 GLOBAL_NETS = ("0",)
 NODE_PREFIX = "ln_"
 
@@ -222,11 +222,21 @@ def flatten(subckts, top, pieces, source):
         if known != (flat, origin):
             raise NetlistError(f"{where}: net {flat} clashes with net {known[0]}")
 
+    # A node called gnd is the global ground to ngspice in every subcircuit,
+    # whatever it is wired to, so the split would not be what ngspice runs.
+    def check_ground(node, where):
+        if node.lower() == "gnd":
+            raise NetlistError(f"{where}: net {node} is ngspice's global ground inside "
+                               f"every subcircuit; the ground net is {GROUND}")
+
     def expand(subckt, path, nets, stack):
+        for port in subckt.ports:
+            check_ground(port, f"{source}: .subckt {subckt.name}")
         for where, fields in subckt.lines:
             name, model, nodes, params, plain = element(where, fields)
             local = {}
             for node in nodes:
+                check_ground(node, where)
                 if node in nets:
                     local[node] = nets[node]
                 elif node in GLOBAL_NETS or not path:

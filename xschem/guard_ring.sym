@@ -12,7 +12,7 @@ L 4 -30 -30 -30 30 {}
 L 4 30 -30 30 30 {}
 L 4 -30 30 30 30 {}
 L 4 0 30 0 50 {}
-B 5 -2.5 47.5 2.5 52.5 {name=GND dir=inout}
-T {GND} 5 34 0 0 0.2 0.2 {}
+B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
+T {VSS} 5 34 0 0 0.2 0.2 {}
 T {@symname} -30 -50 0 0 0.2 0.2 {}
 T {@name} 35 -10 0 0 0.2 0.2 {}

@@ -10,7 +10,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=B_RF}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=E_RF}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=C_REF}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=B_REF}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=GND}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 100 0 0 0 {name=Q1A
 model=npn13G2
 spiceprefix=X
@@ -19,7 +19,7 @@ Nx=3
 C {lab_pin.sym} 120 -30 0 1 {name=l_Q1A_C lab=C_RF}
 C {lab_pin.sym} 80 0 0 0 {name=l_Q1A_B lab=B_RF}
 C {lab_pin.sym} 120 30 0 1 {name=l_Q1A_E lab=E_RF}
-C {lab_pin.sym} 120 0 0 1 {name=l_Q1A_S lab=GND}
+C {lab_pin.sym} 120 0 0 1 {name=l_Q1A_S lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=QREF
 model=npn13G2
 spiceprefix=X
@@ -27,8 +27,8 @@ Nx=1
 }
 C {lab_pin.sym} 320 -30 0 1 {name=l_QREF_C lab=C_REF}
 C {lab_pin.sym} 280 0 0 0 {name=l_QREF_B lab=B_REF}
-C {lab_pin.sym} 320 30 0 1 {name=l_QREF_E lab=GND}
-C {lab_pin.sym} 320 0 0 1 {name=l_QREF_S lab=GND}
+C {lab_pin.sym} 320 30 0 1 {name=l_QREF_E lab=VSS}
+C {lab_pin.sym} 320 0 0 1 {name=l_QREF_S lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 500 0 0 0 {name=Q1B
 model=npn13G2
 spiceprefix=X
@@ -37,4 +37,4 @@ Nx=3
 C {lab_pin.sym} 520 -30 0 1 {name=l_Q1B_C lab=C_RF}
 C {lab_pin.sym} 480 0 0 0 {name=l_Q1B_B lab=B_RF}
 C {lab_pin.sym} 520 30 0 1 {name=l_Q1B_E lab=E_RF}
-C {lab_pin.sym} 520 0 0 1 {name=l_Q1B_S lab=GND}
+C {lab_pin.sym} 520 0 0 1 {name=l_Q1B_S lab=VSS}

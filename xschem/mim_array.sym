@@ -18,8 +18,8 @@ L 4 -10 4 10 4 {}
 L 4 0 -30 0 -4 {}
 L 4 0 4 0 30 {}
 B 5 -2.5 -52.5 2.5 -47.5 {name=VCC dir=inout}
-B 5 -2.5 47.5 2.5 52.5 {name=GND dir=inout}
+B 5 -2.5 47.5 2.5 52.5 {name=VSS dir=inout}
 T {VCC} 5 -48 0 0 0.2 0.2 {}
-T {GND} 5 36 0 0 0.2 0.2 {}
+T {VSS} 5 36 0 0 0.2 0.2 {}
 T {@symname} 25 -10 0 0 0.2 0.2 {}
 T {@name} 25 -30 0 0 0.2 0.2 {}

@@ -3,7 +3,7 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=primitive
-format="x@name @pinlist GND @ladder"
+format="x@name @pinlist VSS @ladder"
 template="name=T1 ladder=lp_t1 section=series arms=\\"20 20 20\\" lvs_ignore=short"
 }
 V {}

@@ -15,12 +15,12 @@ Venstrip follower bias probe
 * ----------------------------------------------------------------------------
 * Reference, follower and Q1
 * ----------------------------------------------------------------------------
-.subckt follower_bias vcc collector follower_width=2u reference_length=0.57u
-xrref   vcc       ref  0      rppd         w=2u               l={reference_length} b=0 m=1
-xqref   ref       bias 0      0            npn13G2            Nx=1
-xhelper vcc       ref  bias   0            sg13_lv_nmos       w={follower_width} l=0.13u ng=1 m=1
-xrball  bias      base 0      rppd         w=0.5u             l=3.6u b=0 m=1
-xq1     collector base 0      0            npn13G2            Nx=6
+.subckt follower_bias vcc collector vss follower_width=2u reference_length=0.57u
+xrref   vcc       ref  vss    rppd         w=2u               l={reference_length} b=0 m=1
+xqref   ref       bias vss    vss          npn13G2            Nx=1
+xhelper vcc       ref  bias   vss          sg13_lv_nmos       w={follower_width} l=0.13u ng=1 m=1
+xrball  bias      base vss    rppd         w=0.5u             l=3.6u b=0 m=1
+xq1     collector base vss    vss          npn13G2            Nx=6
 .ends follower_bias
 
 * ----------------------------------------------------------------------------
@@ -30,8 +30,8 @@ xq1     collector base 0      0            npn13G2            Nx=6
 vcc     vcc              0    1.5
 vnarrow collector_narrow 0    1.2
 vwide   collector_wide   0    1.2
-xnarrow vcc collector_narrow  follower_bias follower_width=2u  reference_length=0.57u
-xwide   vcc collector_wide    follower_bias follower_width=10u reference_length=1.6u
+xnarrow vcc collector_narrow 0 follower_bias follower_width=2u  reference_length=0.57u
+xwide   vcc collector_wide   0 follower_bias follower_width=10u reference_length=1.6u
 
 .control
 set num_threads=1

@@ -2,10 +2,10 @@
 * of the noise figure and S-parameter reading. With K = 2 in voltage the
 * series arm is 50 (K^2 - 1) / 2K = 37.5 ohm and each shunt arm 50 (K + 1)
 * / (K - 1) = 150 ohm; at 290 K its noise figure equals its loss.
-.subckt lna24 RFIN RFOUT VCC PD GND
-rshunt1 RFIN GND 150
+.subckt lna24 RFIN RFOUT VCC PD VSS
+rshunt1 RFIN VSS 150
 rseries RFIN RFOUT 37.5
-rshunt2 RFOUT GND 150
-rvcc VCC GND 1k
-rpd PD GND 1k
+rshunt2 RFOUT VSS 150
+rvcc VCC VSS 1k
+rpd PD VSS 1k
 .ends lna24

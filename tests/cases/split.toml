@@ -48,12 +48,12 @@ terminals = [{model = "npn13G2", pin = "b", nets = {c = "VDEC"}, count = 2}]
 
 [[node]]
 name      = "emit"
-net       = "GND"
+net       = "VSS"
 terminals = [{model = "npn13G2", pin = "e", nets = {c = "VDEC"}, count = 2}]
 
 [[node]]
-name      = "GND"
-net       = "GND"
+name      = "VSS"
+net       = "VSS"
 terminals = []
 others    = true
 

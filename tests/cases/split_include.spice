@@ -1,5 +1,5 @@
 * a netlist that takes its pair from another file
 .include pair.spice
-.subckt lna24 RFIN VCC GND
-XQ1 VDEC BASE GND GND pair
+.subckt lna24 RFIN VCC VSS
+XQ1 VDEC BASE VSS VSS pair
 .ends lna24

@@ -2,7 +2,7 @@
 # cpw.py    plain coplanar waveguide on TopMetal2
 # ============================================================================
 """Straight CPW along x. The lower ground starts at y = 0, the signal is
-labelled S at both ends and both grounds are labelled GND at x = 0."""
+labelled S at both ends and both grounds are labelled VSS at x = 0."""
 
 import math
 from dataclasses import dataclass
@@ -95,9 +95,9 @@ def slit_rows(length):
 def conductors(section):
     """(name, y0, y1) of the lower ground, the signal and the upper ground."""
     s0, s1 = section.signal_y
-    return [("GND", 0, section.ground_width),
+    return [("VSS", 0, section.ground_width),
             ("S", s0, s1),
-            ("GND", s1 + section.gap, section.width)]
+            ("VSS", s1 + section.gap, section.width)]
 
 
 def draw_lines(drawing, section):
@@ -113,8 +113,8 @@ def draw_lines(drawing, section):
     drawing.label("S", LINE_LAYER, 0, s0, 0, s1, 1)
     drawing.label("S", LINE_LAYER, length, s0, length, s1, 1)
     for name, y0, y1 in conductors(section):
-        if name == "GND":
-            drawing.label("GND", LINE_LAYER, 0, y0, 0, y1, 2)
+        if name == "VSS":
+            drawing.label("VSS", LINE_LAYER, 0, y0, 0, y1, 2)
 
 
 def draw(name, params):

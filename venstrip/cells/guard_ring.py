@@ -63,5 +63,5 @@ def draw(name, params):
         x0, y0, x1, y1 = rect
         for contact, inset in CONTACTS:
             drawing.contact(contact, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-    drawing.label("GND", "TopMetal2", 0, 0, width, width, 1)
+    drawing.label("VSS", "TopMetal2", 0, 0, width, width, 1)
     return drawing

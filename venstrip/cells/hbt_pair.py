@@ -77,7 +77,7 @@ BUS_WIDTH = 1_000
 BUS_CLEARANCE = 720            # device outline to the first bus
 PAD_GAP = 700                  # first bus to the reference pad
 PAD_HEIGHT = 800
-RING_GAP = 500                 # Metal3, E_RF ring to the GND island of QREF
+RING_GAP = 500                 # Metal3, E_RF ring to the VSS island of QREF
 RING_WIDTH = 1_000
 
 
@@ -209,7 +209,7 @@ def vias(layout, via, rect):
 
 
 def substrate_tie(layout, x, centre_y):
-    """A p+ tie from Activ x to x + TAP_WIDTH, stacked up to the GND strip on Metal4."""
+    """A p+ tie from Activ x to x + TAP_WIDTH, stacked up to the VSS strip on Metal4."""
     activ = (x, centre_y - TAP_HEIGHT // 2, x + TAP_WIDTH, centre_y + TAP_HEIGHT // 2)
     layout.add("Activ", activ)
     layout.add("pSD", grown(activ, PSD_OVER_ACTIV))
@@ -224,7 +224,7 @@ def substrate_tie(layout, x, centre_y):
 
 
 def rf_emitters(layout, rf_devices, reference):
-    """Q1's emitter bars joined on Metal3 by a ring around QREF's GND island.
+    """Q1's emitter bars joined on Metal3 by a ring around QREF's VSS island.
 
     The ring is centred on QREF, so both halves reach the E_RF label at its
     lower side through equal metal.
@@ -259,7 +259,7 @@ def draw(rf, reference):
     # Q1 emitters, E_RF
     rf_emitters(layout, rf_devices, reference_device)
 
-    # QREF emitter and substrate ties, GND
+    # QREF emitter and substrate ties, VSS
     left = devices[0].outline()[0] - TAP_SPACE - PSD_OVER_ACTIV - TAP_WIDTH
     right = devices[-1].outline()[2] + TAP_SPACE + PSD_OVER_ACTIV
     substrate_tie(layout, left, 0)
@@ -270,7 +270,7 @@ def draw(rf, reference):
     vias(layout, "Via3", island)
     _, ey0, _, ey1 = EMITTER_BAR
     layout.add("Metal4", (left, ey0, right + TAP_WIDTH, ey1))
-    layout.label("GND", "Metal2", (left, ey0, left + TAP_WIDTH, ey1))
+    layout.label("VSS", "Metal2", (left, ey0, left + TAP_WIDTH, ey1))
 
     # collectors up, bases down
     top = max(device.outline()[3] for device in devices)
@@ -397,7 +397,7 @@ def check_gds(layout, gds):
 # ----------------------------------------------------------------------------
 
 PORTS = [("C_RF", "iopin"), ("B_RF", "iopin"), ("E_RF", "iopin"), ("C_REF", "iopin"),
-         ("B_REF", "iopin"), ("GND", "iopin")]
+         ("B_REF", "iopin"), ("VSS", "iopin")]
 
 
 def schematic(devices, design_path):
@@ -411,11 +411,11 @@ def schematic(devices, design_path):
     for index, device in enumerate(devices):
         x = 100 + index * 200
         terminal = "RF" if device.role == "rf" else "REF"
-        emitter = "E_RF" if device.role == "rf" else "GND"
+        emitter = "E_RF" if device.role == "rf" else "VSS"
         lines.append(f"C {{sg13g2_pr/npn13G2.sym}} {x} 0 0 0 "
                      f"{{name={device.name}\nmodel=npn13G2\nspiceprefix=X\nNx={device.emitters}\n}}")
         for pin, dx, dy, net in (("C", 20, -30, f"C_{terminal}"), ("B", -20, 0, f"B_{terminal}"),
-                                 ("E", 20, 30, emitter), ("S", 20, 0, "GND")):
+                                 ("E", 20, 30, emitter), ("S", 20, 0, "VSS")):
             lines.append(f"C {{lab_pin.sym}} {x + dx} {dy} 0 {1 if dx > 0 else 0} "
                          f"{{name=l_{device.name}_{pin} lab={net}}}")
     return "\n".join(lines) + "\n"

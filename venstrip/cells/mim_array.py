@@ -188,12 +188,12 @@ def plan_cell(entry):
         for column in range(columns):
             plan.units.append((column * pitch_x, row * pitch_y, damping is not None and row == 0))
 
-    # bottom plates of the bare rows as one GND sheet
+    # bottom plates of the bare rows as one VSS sheet
     first_bare = 1 if damping else 0
     sheet_bottom = first_bare * pitch_y - ring
     plan.add("Metal5", -ring, sheet_bottom, right + ring, top + ring)
 
-    # GND spine and bus on the left and below
+    # VSS spine and bus on the left and below
     spine_x1 = -ring - SPINE_GAP
     spine_x0 = spine_x1 - SPINE_WIDTH
     bottom = sheet_bottom
@@ -203,9 +203,9 @@ def plan_cell(entry):
         bottom = body_bottom + RPPD_CONTACT_LOW[1] - PAD_HEIGHT - BUS_HEIGHT
     plan.add("Metal5", spine_x0, bottom, spine_x1, top + ring)
     plan.add("Metal5", spine_x1, sheet_bottom, -ring, top + ring)
-    plan.labels.append(("GND", "Metal5", ((spine_x0 + spine_x1) // 2, (sheet_bottom + top) // 2)))
+    plan.labels.append(("VSS", "Metal5", ((spine_x0 + spine_x1) // 2, (sheet_bottom + top) // 2)))
 
-    # rppd under each damped unit, its lower end on the GND bus
+    # rppd under each damped unit, its lower end on the VSS bus
     if damping:
         low_pad_top = body_bottom + RPPD_CONTACT_LOW[1]
         plan.add("Metal5", spine_x0, bottom, right + ring, low_pad_top - PAD_HEIGHT)
@@ -269,7 +269,7 @@ def strap_inductance(width, height):
 def feed_inductance(plan, stack):
     """Series inductance from the VCC label to the top bare row, H.
 
-    The row strap over the GND sheet is taken as a line fed at one end and
+    The row strap over the VSS sheet is taken as a line fed at one end and
     loaded evenly along the array, so it counts a third of its length. The
     top plates and the vias inside each unit are left out.
     """
@@ -381,11 +381,11 @@ def check_gds(plan, path):
 # schematic needs no wires. Pins of cap_cmim.sym and rppd.sym sit 30 units
 # above and below the symbol's origin, the top plate (PLUS) above.
 #
-# The rppd body is written as GND in place of the symbol's sub!. ngspice
+# The rppd body is written as VSS in place of the symbol's sub!. ngspice
 # keeps sub! as a node of each instance that nothing else reaches, and an
 # instance of the cell then fails with a singular matrix on it.
 
-PORTS = ("VCC", "GND")
+PORTS = ("VCC", "VSS")
 SCHEMATIC_PITCH = 200
 
 
@@ -412,7 +412,7 @@ def schematic(plan, design_path):
         label("VCC", x, -30, labels)
         labels += 1
         if not is_damped:
-            label("GND", x, 30, labels)
+            label("VSS", x, 30, labels)
             labels += 1
             continue
         damped += 1
@@ -420,9 +420,9 @@ def schematic(plan, design_path):
         label(net, x, 30, labels)
         lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} 150 0 0 {{name=R{damped} "
                      f"w={size(plan.damping['width'])} l={size(plan.damping['length'])} "
-                     "model=rppd body=GND spiceprefix=X b=0 m=1}")
+                     "model=rppd body=VSS spiceprefix=X b=0 m=1}")
         label(net, x, 120, labels + 1)
-        label("GND", x, 180, labels + 2)
+        label("VSS", x, 180, labels + 2)
         labels += 3
     return "\n".join(lines) + "\n"
 

@@ -122,7 +122,7 @@ RECTS = [
     (CONT, (580, 2_780, 740, 2_940)),
     (METAL1, (500, 2_720, 820, 3_040)),
 
-    # substrate tie and ground bar, GND
+    # substrate tie and ground bar, VSS
     (ACTIV, (-1_300, 0, -500, 2_500)),
     (PSD, (-1_480, -180, -320, 2_680)),
     (METAL1, (-1_300, -700, -500, 2_500)),
@@ -152,7 +152,7 @@ def ports(sizes):
         ("PD", (500, 2_720, 820, 3_040)),
         ("REF", (4_200, -430, 5_300, -130)),
         ("BASE", (5_520, ballast + 130, 5_980, ballast + 430)),
-        ("GND", (-1_300, -700, -500, 2_500)),
+        ("VSS", (-1_300, -700, -500, 2_500)),
     ]
 
 # Contacts of the tie, 0.16 um at a 0.36 um pitch in one column

@@ -166,9 +166,9 @@ def pair_capacitances(network, substrate=SUBSTRATE_NODES):
 def line_pairs(network, substrate=SUBSTRATE_NODES):
     """Pair capacitances of a line cell by part, 0 where a pair is absent."""
     pairs = pair_capacitances(network, substrate)
-    return {"signal_ground": pairs.get(("S", "GND"), 0.0),
+    return {"signal_ground": pairs.get(("S", "VSS"), 0.0),
             "signal_substrate": pairs.get(("S", "SUB"), 0.0),
-            "ground_substrate": pairs.get(("GND", "SUB"), 0.0)}
+            "ground_substrate": pairs.get(("VSS", "SUB"), 0.0)}
 
 
 def signal_capacitance(network, signal, substrate=SUBSTRATE_NODES):

@@ -276,8 +276,8 @@ def coplanar_boxes(signal_width, gap, ground_width, bottom, top):
     half = signal_width / 2
     outer = half + gap
     return [Box("S", -half, half, bottom, top),
-            Box("GND", -outer - ground_width, -outer, bottom, top),
-            Box("GND", outer, outer + ground_width, bottom, top)]
+            Box("VSS", -outer - ground_width, -outer, bottom, top),
+            Box("VSS", outer, outer + ground_width, bottom, top)]
 
 
 def stack_layers(stack, fill, conductor):
@@ -301,8 +301,8 @@ def coplanar(signal_width, gap, ground_width, stack=None, layer="TopMetal2", fil
     boxes, conductor = coplanar_section(signal_width, gap, ground_width, stack, layer)
     medium = solve(boxes, stack_layers(stack, fill, conductor), substrate=0.0, halvings=halvings)
     vacuum = solve(boxes, halvings=halvings)
-    return CoplanarField(medium.pair("S", "GND"), medium.pair("S", SUBSTRATE),
-                         medium.pair("GND", SUBSTRATE), vacuum.pair("S", "GND"),
+    return CoplanarField(medium.pair("S", "VSS"), medium.pair("S", SUBSTRATE),
+                         medium.pair("VSS", SUBSTRATE), vacuum.pair("S", "VSS"),
                          medium, vacuum)
 
 
@@ -310,7 +310,7 @@ def coplanar_inductance(signal_width, gap, ground_width, stack=None, layer="TopM
     """L per metre of a CPW from its air capacitance alone, H/m."""
     stack = stack if stack is not None else itf.read()
     boxes, _ = coplanar_section(signal_width, gap, ground_width, stack, layer)
-    return mu_0 * epsilon_0 / solve(boxes).pair("S", "GND")
+    return mu_0 * epsilon_0 / solve(boxes).pair("S", "VSS")
 
 
 def coplanar_section(signal_width, gap, ground_width, stack, layer):

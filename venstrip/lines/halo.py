@@ -12,7 +12,7 @@ from venstrip.cells import magic
 from venstrip.lines.extracted import NetlistError, read_subckt
 
 GENERATOR = "venstrip.lines.halo"
-PORTS     = ["S", "GND"]
+PORTS     = ["S", "VSS"]
 SUBSTRATE = "sub"              # ext2spice's name for the kit's sub! node
 GRID_UM   = 0.005              # Magic rounds the halo to its internal grid
 LOG_ERROR = ("Error", "error:")
@@ -43,7 +43,7 @@ def script(cell, halo_um, netlist):
         "extract all",
 
         # The netlist keeps couplings under 2 fF, which ext2spice drops by
-        # default and which hold the S to GND coupling across a wide gap.
+        # default and which hold the S to VSS coupling across a wide gap.
         "ext2spice cthresh 0",
         "ext2spice subcircuit top on",
         f"ext2spice -o {netlist}",

@@ -261,7 +261,7 @@ def strip_boxes(signal_width, gap, ground_width, stack, shield):
 def field_integrals(vacuum, box, samples=THICKNESS_SAMPLES):
     """Integrals over the strip of |H|^2 along and normal to it, per A^2 on the line."""
     ex, ez = vacuum.field("S")
-    scale = epsilon_0 / vacuum.pair("S", "GND")          # H per amp from E per volt
+    scale = epsilon_0 / vacuum.pair("S", "VSS")          # H per amp from E per volt
     heights = np.linspace(box.bottom, box.top, samples)
     inside = (vacuum.x >= box.left) & (vacuum.x <= box.right)
     x = vacuum.x[inside]

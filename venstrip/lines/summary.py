@@ -153,7 +153,7 @@ def main():
                      inductances))
     print()
     print(rows_table(("Cross-section", "C Magic", "C top", "dC (%)", "C bottom", "dC (%)",
-                      "S-GND Magic", "S-GND top", "S-GND bottom"), capacitances))
+                      "S-VSS Magic", "S-VSS top", "S-VSS bottom"), capacitances))
     return 0
 
 

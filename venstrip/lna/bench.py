@@ -115,8 +115,8 @@ def split_netlist(path, design):
 def prepare(env, design):
     """Writes the split netlist and the ladders into the run folder; returns the includes."""
     text, nets, ports = split_netlist(env["netlist"], design)
-    if tuple(ports) != ("RFIN", "RFOUT", "VCC", "PD", "GND"):
-        raise BenchError(f"lna24's ports are {' '.join(ports)}, expected RFIN RFOUT VCC PD GND")
+    if tuple(ports) != ("RFIN", "RFOUT", "VCC", "PD", "VSS"):
+        raise BenchError(f"lna24's ports are {' '.join(ports)}, expected RFIN RFOUT VCC PD VSS")
     folder = env["folder"].resolve()
     (folder / "lna24_split.spice").write_text(text)
     (folder / "lna24_ladders.spice").write_text(

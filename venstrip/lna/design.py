@@ -24,6 +24,12 @@ PIECE_NODES = {
     "tee":   ("a", "b", "c"),
     "pad":   ("a", "b"),
 }
+
+# Ground is named VSS because ngspice takes a node called gnd, in any case,
+# or 0 as the global ground inside every subcircuit. Such a name would tie
+# each cell's ground straight to the reference, past any return impedance.
+GROUND = "VSS"
+
 KIT_MODELS = {"cap_cmim": ("PLUS", "MINUS"), "rppd": ("1", "2")}
 CELLS = ("hbt_pair", "mirror", "mim_array")
 
@@ -245,7 +251,7 @@ def check(design):
                               f"which the line map does not hold")
         nets = {design.nodes[node].net for node in piece.nodes}
         if piece.kind == "short":
-            nets.add("GND")
+            nets.add(GROUND)
         if len(nets) != 1:
             raise DesignError(f"{where}: piece {piece.name} joins nets {', '.join(sorted(nets))}; "
                               f"a line is one net to LVS")

@@ -24,8 +24,8 @@ ROOT = Path(__file__).resolve().parents[2]
 SYMBOLS = ROOT / "xschem"
 KIT = "ihp-sg13g2"
 
-PORTS = ("RFIN", "RFOUT", "VCC", "PD", "GND")
-GROUND = "GND"
+GROUND = lna_design.GROUND
+PORTS = ("RFIN", "RFOUT", "VCC", "PD", GROUND)
 
 PIECE_SYMBOLS = {
     "line":  "line.sym",
