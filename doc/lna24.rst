@@ -330,6 +330,12 @@ TL_e's DC resistance                       hand calculation     0.0831 ohm,
                                                                 within 2 %
 noise figure and S21 of a 6.02 dB          the attenuator's     6.02 dB each,
 attenuator                                 loss                 within 0.01 dB
+S21 at 24 GHz with 30 pH between TL_e's    the same deck        9.984 against
+ladder ground and VSS, slow_hot            without it           11.313 dB, more
+                                                                than 0.5 dB down
+the same with the ladder's ground port     the same deck        11.313 dB in
+named gnd                                  without it           both, within
+                                                                0.01 dB
 ========================================== ==================== ================
 
 Finding 8 asks the op bench to agree within 0.5 % with the netlist in which
@@ -339,6 +345,10 @@ sits in Q1's emitter, where 0.4 mV of drop moves the current by that much,
 so the difference is the line's own resistance and not a leak. Every other
 piece's ladder is open at DC within 1 pA (test_lna_ladders_are_open_at_dc).
 The case stays a listed miss, venstrip:miss:lna_op_shorted.
+
+With the ladder's ground port named gnd, the 30 pH in TL_e's ground return
+has no effect, because ngspice ties that port to the global ground inside
+the ladder (Section 1.1).
 
 --------------------
 6 Design attempts

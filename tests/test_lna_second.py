@@ -5,6 +5,7 @@
 # schematics: the LVS view, which the benches split at the line map, and
 # xschem's simulation view, which places the same ladders itself.
 
+import re
 import shutil
 from pathlib import Path
 
@@ -12,6 +13,8 @@ import numpy as np
 import pytest
 import skrf
 
+from venstrip import annotate
+from venstrip.lines import ladder
 from venstrip.lna import bench, design, ladders, report
 from venstrip.rf import stability
 
@@ -172,3 +175,104 @@ def test_emitter_line_resistance_by_hand(run_folder):
     hand = 154 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
     current = piece_dc(run_folder, ladders.write(lna, "typ", 27.0), piece)
     assert 1 / current == pytest.approx(hand, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Ground return of a ladder
+# ----------------------------------------------------------------------------
+# 30 pH between TL_e's ladder ground and VSS lies in Q1's emitter return, so
+# it must cost S21. With the ladder's ground port named gnd, ngspice takes
+# the port for the global ground and the inductance is shorted out.
+
+RETURN_HENRY = 30e-12
+RETURN_NET = "tl_e_return"
+
+
+def with_return(text, piece, henry):
+    """Split netlist text with HENRY between PIECE's ladder ground and VSS."""
+    instance, model = annotate.piece_instance(piece)
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [instance]]
+    assert len(found) == 1
+    fields = lines[found[0]].split()
+    assert fields[-2:] == [design.GROUND, model]
+    lines[found[0]] = " ".join(fields[:-2] + [RETURN_NET, model])
+    lines.insert(lines.index(".ends lna24"), f"l{RETURN_NET} {RETURN_NET} {design.GROUND} "
+                                             f"{henry!r}")
+    return "\n".join(lines) + "\n"
+
+
+def s21_24ghz_db(folder, env, lna, henry=0.0, ground_port=ladder.GROUND):
+    """S21 at 24 GHz on the 1 nH lead from the sp bench's deck."""
+    includes, nets = bench.prepare(env, lna)
+    if henry:
+        split = folder / "lna24_split.spice"
+        split.write_text(with_return(split.read_text(), lna.piece("TL_e"), henry))
+    if ground_port != ladder.GROUND:
+        text = folder / "lna24_ladders.spice"
+        text.write_text(re.sub(rf"\b{ladder.GROUND}\b", ground_port, text.read_text()))
+    bench.run("ground_return", folder,
+              bench.sp_lines(includes, folder, bench.nodeset(nets, env["vdd"])))
+    return db(s_at_24ghz(folder, f"band_{bench.LEADS_NH.index(bench.OP_LEAD_NH)}.txt")[1, 0])
+
+
+def test_inductance_in_a_ladder_ground_return_moves_s21(run_folder):
+    lna = design.load()
+    env = environment(run_folder, "slow_hot")
+    plain = s21_24ghz_db(run_folder, env, lna)
+    returned = s21_24ghz_db(run_folder, env, lna, RETURN_HENRY)
+    hidden = s21_24ghz_db(run_folder, env, lna, RETURN_HENRY, ground_port="gnd")
+    assert plain - returned > 0.5
+    assert hidden == pytest.approx(plain, abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# No global ground inside a subcircuit
+# ----------------------------------------------------------------------------
+
+def element_nodes(fields, where):
+    letter = fields[0][0].lower()
+    if letter in "xrc":
+        return annotate.element(where, fields)[2]
+    if letter in "lvi":
+        return tuple(fields[1:3])
+    raise AssertionError(f"{where}: no node rule for element {fields[0]}")
+
+
+def global_grounds(text, source):
+    """(subcircuit, element, node) of every gnd or 0 inside a subcircuit."""
+    found, current = [], None
+    for where, line in annotate.logical_lines(text, source):
+        fields = annotate.tokens(line, where)
+        head = fields[0].lower()
+        if head == ".subckt":
+            current = fields[1]
+            nodes = [(".subckt", port) for port in fields[2:]
+                     if "=" not in port and port.lower() != "params:"]
+        elif head == ".ends":
+            current = None
+            continue
+        elif current is None or head.startswith("."):
+            continue
+        else:
+            nodes = [(fields[0], node) for node in element_nodes(fields, where)]
+        found += [(current, name, node) for name, node in nodes
+                  if node.lower() == "gnd" or node == "0"]
+    return found
+
+
+def test_global_ground_check_finds_both_names():
+    text = ".subckt t a GND\nR1 a 0 1\nC1 a b 1f\nXc a b gnd cell w=1\n.ends t\nR2 a 0 1\n"
+    assert global_grounds(text, "t") == [("t", ".subckt", "GND"), ("t", "R1", "0"),
+                                         ("t", "Xc", "gnd")]
+
+
+def test_no_subcircuit_of_the_lna_names_a_global_ground(run_folder):
+    lna = design.load()
+    texts = {path.name: path.read_text()
+             for path in sorted((ROOT / "build" / "schematic").glob("*.spice"))}
+    assert {LVS.name, SIMULATION.name} <= set(texts)
+    texts["split"] = bench.split_netlist(LVS, lna)[0]
+    texts["ladders"] = ladders.write(lna, "typ", 27.0)
+    for name, text in texts.items():
+        assert global_grounds(text, name) == [], name
