@@ -59,7 +59,7 @@ The values per unit length are given below (fF/um, from the committed table).
 
 ============== ========= ========= ========== ========== ========== ==========
 Cross-         pex       pex       pex        full       full       full
-section        direct    strips    S-sub      S-GND      S-sub      GND-sub
+section        direct    strips    S-sub      S-VSS      S-sub      VSS-sub
 ============== ========= ========= ========== ========== ========== ==========
 swcpw_w90      0.1253    0.0868    0.2006     0.0325     0.1733     0.1971
 swcpw_w180     0.1059    0.0711    0.1663     0.0202     0.1524     0.3654
@@ -232,7 +232,7 @@ the LNA's base net would take a large part of Q1's bias current.
 ~~~~~~~~~~
 
 ``venstrip.lines.ladder`` writes one ngspice subcircuit per line with ports
-(a, b, gnd), in pi sections of at most 1/40 of the guided wavelength at
+(a, b, ground), in pi sections of at most 1/40 of the guided wavelength at
 40 GHz, taking the low-frequency capacitance for the wavelength. Each
 section holds the external inductance and a Foster network (R0 and L0 in
 series with four parallel R-L branches) fitted to Z_int from 10 MHz to
@@ -244,9 +244,14 @@ printed by every line bench. It lay between 0.03 and 0.91 % in the
 sign-off run of Section 2.
 
 The silicon nodes of the substrate branch lie between two oxide
-capacitors, so each is tied to gnd through 1 Tohm, which gives ngspice an
-operating point and lies far above the impedance of those capacitors at
-10 MHz. No port of a ladder has a DC path to gnd.
+capacitors, so each is tied to the ground port through 1 Tohm, which gives
+ngspice an operating point and lies far above the impedance of those
+capacitors at 10 MHz. Neither a nor b has a DC path to the ground port.
+
+The ground port must never be named gnd or 0. ngspice takes a node of
+either name as the global ground inside every subcircuit, whatever the
+instance connects to it, so an inductance in the ladder's ground return
+would be shorted out and leave S21 unchanged.
 
 ------------------
 2 Line figures
@@ -494,7 +499,7 @@ both fills in the next table, from the same run. C is in fF/um, and dC is
 Magic's deviation from the field solution.
 
 =========== ======= ======= ======= ======= ======= ======= ======= =======
-Cross-      C       C field dC (%)  C field dC (%)  S-GND   S-GND   S-GND
+Cross-      C       C field dC (%)  C field dC (%)  S-VSS   S-VSS   S-VSS
 section     Magic   top             bottom          Magic   top     bottom
 =========== ======= ======= ======= ======= ======= ======= ======= =======
 cpw_w90     0.1807  0.2027  -10.9   0.1788  +1.0    0.0484  0.0655  0.0433

@@ -166,7 +166,7 @@ DC_RESULT = re.compile(r"^venstrip dc (\w+) (\S+)\s*$", re.MULTILINE)
 
 
 def dc_resistances(text, folder):
-    """Ohms from port a and from port b to gnd, the other port open, by an ngspice .op."""
+    """Ohms from port a and from port b to ground, the other port open, by an ngspice .op."""
     deck = "\n".join(["* ladder at DC", text.rstrip(),
                       "va pa 0 dc 1", "xa pa fa 0 tl", "vb pb 0 dc 1", "xb fb pb 0 tl",
                       ".control", "set num_threads=1", "op",
@@ -186,7 +186,7 @@ def test_ladder_is_open_at_dc(tmp_path, cell):
     typical, length = line(cell)
     text, _ = ladder.subckt("tl", typical, length)
     for port, ohm in dc_resistances(text, tmp_path).items():
-        assert ohm > 1e12, f"{cell} port {port}: {ohm:.3g} ohm to gnd"
+        assert ohm > 1e12, f"{cell} port {port}: {ohm:.3g} ohm to ground"
 
 
 def test_parallel_form_leaks_at_dc(tmp_path):
@@ -245,7 +245,7 @@ def test_simulation_without_ngspice_fails(tmp_path, monkeypatch):
 
 
 def test_broken_deck_fails(tmp_path):
-    text = sparams.deck("broken", [], ".subckt tl a b gnd\nR1 a b\n.ends tl", "tl", [1e9])
+    text = sparams.deck("broken", [], ".subckt tl a b ground\nR1 a b\n.ends tl", "tl", [1e9])
     with pytest.raises(sparams.SimulationError, match="ngspice failed"):
         sparams.run(text, tmp_path, "broken")
 
@@ -323,7 +323,7 @@ def test_line_bench_refuses_bad_corner(tmp_path, monkeypatch, capsys, res, temp,
 def test_line_bench_on_garbled_netlist_fails(tmp_path, monkeypatch, capsys):
     environment(monkeypatch, tmp_path, "cpw_w180_l250")
     garbled = tmp_path / "cells.spice"
-    garbled.write_text(".subckt cpw_w180_l250 S GND\nC1 S GND one\n.ends cpw_w180_l250\n")
+    garbled.write_text(".subckt cpw_w180_l250 S VSS\nC1 S VSS one\n.ends cpw_w180_l250\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(garbled))
     assert bench.main(["cpw_w180_l250"]) == 1
     assert "not a number" in capsys.readouterr().err

@@ -13,11 +13,12 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
+from venstrip.lines import ladder
 from venstrip.lna import design as lna_design
 from venstrip.lna.design import PIECE_NODES, DesignError
 
 TOP = "lna24"
-GROUND = "GND"
+GROUND = lna_design.GROUND
 GLOBAL_NETS = ("0",)
 NODE_PREFIX = "ln_"
 
@@ -221,11 +222,21 @@ def flatten(subckts, top, pieces, source):
         if known != (flat, origin):
             raise NetlistError(f"{where}: net {flat} clashes with net {known[0]}")
 
+    # A node called gnd is the global ground to ngspice in every subcircuit,
+    # whatever it is wired to, so the split would not be what ngspice runs.
+    def check_ground(node, where):
+        if node.lower() == "gnd":
+            raise NetlistError(f"{where}: net {node} is ngspice's global ground inside "
+                               f"every subcircuit; the ground net is {GROUND}")
+
     def expand(subckt, path, nets, stack):
+        for port in subckt.ports:
+            check_ground(port, f"{source}: .subckt {subckt.name}")
         for where, fields in subckt.lines:
             name, model, nodes, params, plain = element(where, fields)
             local = {}
             for node in nodes:
+                check_ground(node, where)
                 if node in nets:
                     local[node] = nets[node]
                 elif node in GLOBAL_NETS or not path:
@@ -307,7 +318,7 @@ def piece_instance(piece):
 
 def piece_pins(design):
     """Model name of each piece's ladder and its pins, ground last."""
-    return {piece_instance(piece)[1]: PIECE_NODES[piece.kind] + ("gnd",)
+    return {piece_instance(piece)[1]: PIECE_NODES[piece.kind] + (ladder.GROUND,)
             for piece in design.pieces}
 
 
