@@ -80,19 +80,20 @@ def check_log(cell, halo_um, log, log_path):
                               f"see {log_path}")
 
 
-def check_netlist(cell, netlist):
+def check_netlist(cell, netlist, ports=PORTS):
+    ports = list(ports)
     if not netlist.is_file() or netlist.stat().st_size == 0:
         raise ExtractionError(f"{cell}: magic wrote no netlist {netlist}")
     try:
         network = read_subckt(netlist, cell)
     except NetlistError as error:
         raise ExtractionError(f"{cell}: {error}") from None
-    if network.ports != PORTS:
+    if network.ports != ports:
         raise ExtractionError(f"{cell}: netlist ports are '{' '.join(network.ports)}', "
-                              f"not '{' '.join(PORTS)}'")
+                              f"not '{' '.join(ports)}'")
 
     nodes = {node for a, b, _ in network.capacitors for node in (a, b)}
-    missing = [node for node in PORTS + [SUBSTRATE] if node not in nodes]
+    missing = [node for node in ports + [SUBSTRATE] if node not in nodes]
     if missing:
         raise ExtractionError(f"{cell}: netlist has no capacitance at {', '.join(missing)}")
 
@@ -101,7 +102,7 @@ def check_netlist(cell, netlist):
 # Extraction
 # ----------------------------------------------------------------------------
 
-def extract(mag_path, cell, halo_um, out_path):
+def extract(mag_path, cell, halo_um, out_path, ports=PORTS):
     """Extracts CELL from MAG_PATH with a side halo of HALO_UM into OUT_PATH.
 
     Magic runs on a copy of the .mag in a folder next to OUT_PATH, named
@@ -135,6 +136,6 @@ def extract(mag_path, cell, halo_um, out_path):
 
     # Checks and output
     check_log(cell, halo_um, log, log_path)
-    check_netlist(cell, netlist)
+    check_netlist(cell, netlist, ports)
     shutil.copyfile(netlist, out_path)
     return out_path

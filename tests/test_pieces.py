@@ -1,0 +1,145 @@
+# ============================================================================
+# test_pieces.py    two-part capacitance of the line pieces
+# ============================================================================
+
+from pathlib import Path
+
+import pytest
+
+from venstrip.lines import extracted, piece_bench, pieces
+
+CASES = Path(__file__).parent / "cases"
+TWO_PORTS = CASES / "piece_two_ports.spice"
+TABLE = CASES / "piece_table.toml"
+
+
+def network(name="piece_two_ports", path=TWO_PORTS):
+    return extracted.read_subckt(path, name)
+
+
+# ----------------------------------------------------------------------------
+# Split at a port, by hand
+# ----------------------------------------------------------------------------
+# At A: 10 fF to VSS plus the strip's 6 fF in series with 3 fF (2 fF), 4 fF
+# to the substrate and 1 fF to B. Only the strip's 2 fF is not direct.
+
+def test_split_of_a_port_by_hand():
+    ground, substrate, others, direct = (value * 1e15 for value in pieces.split(network(), "A"))
+    assert ground == pytest.approx(12.0)
+    assert substrate == pytest.approx(4.0)
+    assert others == pytest.approx(1.0)
+    assert direct == pytest.approx(15.0)
+
+
+def test_port_figures_put_the_strip_path_in_its_own_part():
+    own = network()
+    figures = pieces.port_figures(own, own, "A")
+    assert figures["pex_strips"] == pytest.approx(2.0)
+    assert figures["pex_direct"] + figures["pex_strips"] == pytest.approx(17.0)
+    assert pieces.port_figures(own, own, "B")["pex_strips"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_every_port_but_the_ground_is_characterised():
+    assert pieces.signal_ports(network()) == ["A", "B"]
+
+
+def test_a_piece_without_a_ground_port_fails():
+    with pytest.raises(pieces.PieceError, match="no VSS port"):
+        pieces.signal_ports(network("piece_no_ground", CASES / "piece_no_ground.spice"))
+
+
+# ----------------------------------------------------------------------------
+# Halo
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("params", [{"gap": 22.25, "stub_gap": 40.0},
+                                    {"gap": 40.0, "stub_gap": 22.25}])
+def test_halo_follows_the_widest_gap_in_either_order(params):
+    assert pieces.halo_um(params) == pytest.approx(80.0)
+
+
+def test_halo_keeps_its_floor_under_a_narrow_gap():
+    assert pieces.halo_um({"gap": 24.995}) == pieces.HALO_FLOOR_UM
+    assert pieces.halo_um({"gap": 25.005}) == pytest.approx(50.01)
+    assert pieces.halo_um({"pitch": 100}) == pieces.HALO_FLOOR_UM
+
+
+# ----------------------------------------------------------------------------
+# Table
+# ----------------------------------------------------------------------------
+
+def test_table_round_trip(tmp_path):
+    own = network()
+    entries = [("piece_two_ports", "dc_pads", port, 50.0, pieces.port_figures(own, own, port))
+               for port in ("A", "B")]
+    path = tmp_path / "table.toml"
+    path.write_text(pieces.table(entries, "design.toml"))
+    assert pieces.entry("piece_two_ports", "A", path)["pex_direct"] == pytest.approx(15.0)
+    assert pieces.read_table(path) == pieces.read_table(TABLE)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(pieces.PieceError, match="cannot read"):
+        pieces.read_table(tmp_path / "none.toml")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE.read_text().replace("pex_direct     = 15", "pex_direct     = [15"))
+    with pytest.raises(pieces.PieceError, match="cannot read"):
+        pieces.read_table(path)
+
+
+def test_entry_without_a_figure_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE.read_text().replace("pex_strips     = 2\n", ""))
+    with pytest.raises(pieces.PieceError, match="pex_strips"):
+        pieces.read_table(path)
+
+
+def test_port_listed_twice_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(TABLE.read_text().replace('port           = "B"', 'port           = "A"'))
+    with pytest.raises(pieces.PieceError, match="twice"):
+        pieces.read_table(path)
+
+
+def test_port_not_in_the_table_fails():
+    with pytest.raises(pieces.PieceError, match="no entry"):
+        pieces.entry("piece_two_ports", "C", TABLE)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def test_table_error_is_the_largest_part_in_either_order():
+    committed = pieces.entry("piece_two_ports", "A", TABLE)
+    lower = dict(committed, pex_direct=14.7)
+    higher = dict(committed, pex_ground=12.6)
+    assert piece_bench.table_error_pct(lower, committed) == pytest.approx(0.3 / 15 * 100)
+    assert piece_bench.table_error_pct(higher, committed) == pytest.approx(0.6 / 12.6 * 100)
+    both = dict(committed, pex_direct=14.7, pex_ground=12.6)
+    assert piece_bench.table_error_pct(both, committed) == pytest.approx(0.6 / 12.6 * 100)
+    reversed_ = dict(committed, pex_direct=15.6, pex_ground=11.7)
+    assert piece_bench.table_error_pct(reversed_, committed) == pytest.approx(0.6 / 15.6 * 100)
+
+
+def test_bench_simulates_the_hand_capacitance(tmp_path):
+    result = piece_bench.figures("piece_two_ports", TWO_PORTS, tmp_path, TABLE)
+    assert result["c_a_ff"] == pytest.approx(17.0)
+    assert result["c_a_sim_ff"] == pytest.approx(17.0, rel=1e-3)
+    assert result["c_b_sim_ff"] == pytest.approx(8.0, rel=1e-3)
+    assert result["floating_strips"] == 1
+    assert result["table_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bench_fails_on_a_netlist_without_the_cell(tmp_path):
+    with pytest.raises(extracted.NetlistError):
+        piece_bench.figures("piece_other", TWO_PORTS, tmp_path, TABLE)
+
+
+def test_bench_fails_without_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert piece_bench.main(["piece_two_ports"]) == 1
+    assert "SIGNOFF_NETLIST" in capsys.readouterr().err
