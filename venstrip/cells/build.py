@@ -14,9 +14,11 @@ import gdstk
 
 from venstrip import kit, tomlfile
 from venstrip.cells import cpw, guard_ring, magic, swcpw
+from venstrip.cells import bend, tee
 from venstrip.cells.rules import RuleError
 
 GENERATORS = {"cpw": cpw.draw, "swcpw": swcpw.draw, "guard_ring": guard_ring.draw}
+GENERATORS.update({"bend": bend.draw, "tee": tee.draw})
 GENERATOR = "venstrip.cells.build"
 AREA_TOLERANCE = 1e-6          # um2; one 5 nm grid square is 2.5e-5
 

@@ -19,6 +19,7 @@ class Drawing:
     erase: list = field(default_factory=list)
     labels: list = field(default_factory=list)     # (text, layer, rect, port index)
     contacts: list = field(default_factory=list)   # (Magic contact type, rect)
+    polygons: list = field(default_factory=list)   # (layer, ((x, y), ...)), 45 degree edges
 
     def add(self, layer, x0, y0, x1, y1):
         self.paint.append((layer, (x0, y0, x1, y1)))
@@ -27,6 +28,10 @@ class Drawing:
         """A contact or via area, whose cuts Magic places on output."""
         self.contacts.append((magic_type, (x0, y0, x1, y1)))
 
+    def polygon(self, layer, points):
+        """Paint bounded by straight edges; Magic takes Manhattan and 45 degree ones."""
+        self.polygons.append((layer, tuple(points)))
+
     def cut(self, layer, x0, y0, x1, y1):
         self.erase.append((layer, (x0, y0, x1, y1)))
 
@@ -34,12 +39,14 @@ class Drawing:
         self.labels.append((text, layer, (x0, y0, x1, y1), port))
 
     def layers(self):
-        return sorted({layer for layer, _ in self.paint})
+        return sorted({layer for layer, _ in self.paint + self.polygons})
 
     def region(self, layer, gds=(0, 0)):
         """The layer's paint less its erasures, as gdstk polygons in um on GDS layer gds."""
         def boxes(items):
             return [gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000))
                     for name, (x0, y0, x1, y1) in items if name == layer]
-        return gdstk.boolean(boxes(self.paint), boxes(self.erase), "not",
+        shapes = [gdstk.Polygon([(x / 1000, y / 1000) for x, y in points])
+                  for name, points in self.polygons if name == layer]
+        return gdstk.boolean(boxes(self.paint) + shapes, boxes(self.erase), "not",
                              layer=gds[0], datatype=gds[1])

@@ -37,6 +37,9 @@ def script(drawing, generator):
 
     for layer, rect in drawing.paint:
         lines += [box(rect), f"paint {metal(layer).magic}"]
+    for layer, points in drawing.polygons:
+        corners = " ".join(f"{um(x)} {um(y)}" for x, y in points)
+        lines += [f"polygon {metal(layer).magic} {corners}"]
     for layer, rect in drawing.erase:
         lines += [box(rect), f"erase {metal(layer).magic}"]
     for magic_type, rect in drawing.contacts:
