@@ -212,3 +212,155 @@ inside the ring because Magic's own arrays broke TV1.d by the ring's edge
 in a first build. In ``make signoff`` on this tree (signoff 1.6c,
 2026-12-25) the ring passed drc, lvs, pex and lef, with an area of
 2309.8 um2, and signoff extracted no wiring capacitance from it.
+
+-----------------
+5 Bends and tees
+-----------------
+
+The bends and tees join the LNA's slow-wave lines. Each is drawn by a
+generator in ``venstrip/cells`` (``bend.py`` and ``tee.py``) from its entry
+in ``design/rflib.toml`` with the cross-section of the line that it joins,
+over TopMetal1 strips of 1.64 um at 1.64 um spacing.
+
+5.1 Drawing
+~~~~~~~~~~~
+
+A bend turns arm a, which enters along x at x = 0, through 90 degrees into
+arm b, which leaves along y. The corner square is W by W. Every conductor
+is cut at 45 degrees across its outer corner, so the signal keeps its width
+Ws measured from the inner corner and the gap keeps S, both rounded outwards
+to the 5 nm grid. A tee runs the series cross-section from port a to port b
+and the stub cross-section from its upper side to port c. Its junction is
+not mitred.
+
+Each arm is given as a centre-line length, measured from the point where
+the two centre lines cross to the arm's port. The centre-line length of a
+bend is the sum of its two arms. An arm must reach past half the width
+that it crosses and hold its ties, so it is at least W/2 + n (wt + SS)
+for n ties of width wt. With two ties of 2 um this is 97.28 um across the
+series section and 74.78 um across the stub section. The LNA's design file
+asks for a bend of 40 um (B_st) and tee arms of 60 um (T_in, T_c), which
+cannot be drawn in these cross-sections, so the cells of this release are
+drawn at the round lengths next to the least ones. The cells are listed in
+the table below.
+
+================ ====== =================== ================ ======= ===========
+Cell             Kind   Cross-section       Arms (um)        Ties    Signal area
+                                                             per arm (um2)
+================ ====== =================== ================ ======= ===========
+bend_series      bend   swcpw_tm1_s110      100, 100         2       18699.95
+bend_stub        bend   swcpw_tm1_s77       75, 75           2       9851.90
+tee_series_stub  tee    s110 (a, b), s77    75, 75, 100      2       18662.41
+                        (c)
+================ ====== =================== ================ ======= ===========
+
+The signal area is the drawn TopMetal2 area of the signal with the slits
+taken out, from ``signal_area_um2`` in each generator, and the centre-line
+lengths come from ``centre_line_um`` (run on this tree, 2026-12-25). By hand,
+a bend without slits has a signal area of Ws (a + b) less the mitred
+triangle, whose legs are Ws (2 - sqrt 2), and a tee one of Ws1 (a + b) +
+Ws2 (c - Ws1/2). The tests hold both generators to these sums within
+0.05 um2.
+
+5.2 Ground ties
+~~~~~~~~~~~~~~~
+
+A line cell leaves its two grounds apart, but at a bend or a junction the
+two grounds see different path lengths and would carry a slotline mode.
+Each arm therefore ends, next to the corner square or the junction, in
+``ties`` TopMetal1 strips of width ``tie_width`` that run under the whole
+cross-section and meet both TopMetal2 grounds through TopVia2 arrays. In a
+tee the ties of arms a and b join the lower ground to each upper ground, and
+those of arm c join the two stub grounds, so every ground is tied across
+every signal. Where two arms' ties meet at a corner, both are shortened by
+SS/2 so that they stay SS apart in x and in y.
+
+The other strips float, as in a line. In the arms they cross the whole
+cross-section from the port. In the corner square of a bend, the half on
+arm a's side of the diagonal holds strips across arm a, which end SS short
+of the diagonal, and the other half the same strips turned. In a tee the
+junction holds strips across the series signal, and those under the foot of
+the stub end under its signal.
+
+5.3 Rules
+~~~~~~~~~
+
+Besides the rules of the line cells (Section 1.1), the generators refuse
+the parameters below with the rule's name, and no file of any cell is
+written.
+
+================== ================================================ ============
+Check              Limit                                            Rule
+================== ================================================ ============
+tie width          at least 1.9 um, one 0.9 um cut with 0.5 um of   TV2.a, TV2.c
+                   TopMetal1 around it
+strip layer        TopMetal1, the layer that TopVia2 reaches        
+arm length         at least W/2 + n (wt + SS) of the width crossed  
+cross-section      W a multiple of 10 nm, so the centre line lies   3.1
+                   on the 5 nm grid
+solid TopMetal2    no patch wider than 30 um, by the deck's own     Slt.c
+                   steps (shrink 3 and 12 um, grow 15 um) on the
+                   drawn metal
+================== ================================================ ============
+
+Magic places the TopVia2 cuts, 0.9 um at 1.06 um spacing with 0.5 um inside
+each contact area, which is the whole tie width over a ground (TV2.b and
+TV2.d). The slits follow cpw.py (Section 1.2). In a bend each slit column
+runs as an L path through the corner, a slit with two 20 um legs is centred
+on each turn because a bridge there left a solid patch along the diagonal,
+and a column that the mitre cuts stops one bridge half short of it. In a
+tee the series columns run through the junction and the stub columns come
+down to one bridge above the series signal's top column.
+
+5.4 Ports
+~~~~~~~~~
+
+The ports are given in the table below.
+
+====== ========= ===========================================================
+Port   Layer     Label
+====== ========= ===========================================================
+S      TopMetal2 at the end of every arm's signal, one port name
+VSS    TopMetal2 at the end of every arm's grounds
+====== ========= ===========================================================
+
+The grounds of a piece are joined inside it through the ties, so VSS is one
+net in its extraction.
+
+5.5 Sign-off and counts
+~~~~~~~~~~~~~~~~~~~~~~~
+
+In ``signoff run signoff/rflib.toml --only drc,lvs,pex,lef`` on this tree
+after ``make layouts schematics`` (signoff 1.6c, 2026-12-25), the three
+cells passed drc, lvs, pex and lef. Area and wiring capacitance are
+signoff's own figures and are given in the table below. The piece benches
+(``venstrip.lines.piece_bench``) were not run.
+
+================ ========= ==========
+Cell             Area      Wiring C
+                 (um2)     (fF)
+================ ========= ==========
+bend_series      36100     1267.85
+bend_stub        20306     725.10
+tee_series_stub  28500     1117.84
+================ ========= ==========
+
+The strip count reads each piece's GDS and sorts every TopMetal1 shape
+under the signal into floating strips that cross the signal, floating
+strips that end under it, and grounded ties, which must cross the signal
+and hold a TopVia2 cut on a ground on each side of it. A cut under the
+signal, or a tie that is grounded on one side only, fails. The expected
+counts are the same sort applied to the generator's own drawing, whose tie
+count must also be the arms times ``ties``. ``make check-strips`` on this
+tree (2026-12-25) gave the counts in the table below.
+
+================ ========= ======= =====
+Cell             Crossing  Ending  Ties
+================ ========= ======= =====
+bend_series      20        48      4
+bend_stub        16        34      4
+tee_series_stub  18        23      6
+================ ========= ======= =====
+
+Note that a floating strip that ends under the signal is counted but not
+measured, so a corner strip drawn short would pass.

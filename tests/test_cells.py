@@ -177,7 +177,7 @@ def test_refused_design_writes_nothing(tmp_path, capsys):
 @pytest.mark.parametrize("text, message", [
     ("", "no [[cell]]"),
     ("[[cell]\nname = 1\n", "design.toml"),
-    ('[[cell]]\nname = "x"\nkind = "bend"\n', "kind 'bend'"),
+    ('[[cell]]\nname = "x"\nkind = "spiral"\n', "kind 'spiral'"),
     ('[[cell]]\nname = "a b"\nkind = "cpw"\n', "identifier"),
     ("cell = [1, 2]\n", "not a table"),
 ])
