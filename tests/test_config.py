@@ -12,6 +12,9 @@ from venstrip.lines import characterise, library, summary
 from venstrip.rules.strip_count import expected_strips
 
 
+PIECE_KINDS = {"bend", "tee"}
+
+
 def load(path):
     with open(ROOT / path, "rb") as handle:
         return tomllib.load(handle)
@@ -35,8 +38,11 @@ def test_every_design_cell_is_signed_off():
     assert config["library"]["cells"] == [name for name, _, _ in design_cells() + other_cells()]
     benches = {bench["name"]: bench for bench in config["bench"]}
     lines = {name for name, _, _ in design_cells()}
+    pieces = {name for name, kind, _ in other_cells() if kind in PIECE_KINDS}
     for cell in config["cell"]:
-        if cell["name"] not in lines:
+        if cell["name"] in pieces:
+            assert cell["bench"] == "piece_" + cell["name"]
+        elif cell["name"] not in lines:
             assert "bench" not in cell and cell["reason"]
             continue
         bench = benches[cell["bench"]]
