@@ -90,10 +90,11 @@ extract-active: active schematics
 check-strips: setup
 	$(PYTHON) -m venstrip.rules.strip_count $(DESIGN) --build build
 
-# The line benches read the committed table in design/, and signoff's
-# rebuilt check holds it equal to this fresh one.
+# The line and piece benches read the committed tables in design/, and
+# signoff's rebuilt check holds each equal to this fresh one.
 characterise: layouts
 	$(PYTHON) -m venstrip.lines.characterise $(DESIGN) --build build
+	$(PYTHON) -m venstrip.lines.pieces $(DESIGN) --build build
 
 check-rules: layouts active
 	$(PYTHON) -m venstrip.rules.latchup build/gds

@@ -9,10 +9,10 @@ import tomllib
 from conftest import ROOT
 from venstrip.cells import build
 from venstrip.lines import characterise, library, summary
+from venstrip.lines import pieces as pieces_module
 from venstrip.rules.strip_count import expected_strips
 
 
-PIECE_KINDS = {"bend", "tee"}
 
 
 def load(path):
@@ -38,7 +38,7 @@ def test_every_design_cell_is_signed_off():
     assert config["library"]["cells"] == [name for name, _, _ in design_cells() + other_cells()]
     benches = {bench["name"]: bench for bench in config["bench"]}
     lines = {name for name, _, _ in design_cells()}
-    pieces = {name for name, kind, _ in other_cells() if kind in PIECE_KINDS}
+    pieces = {name for name, kind, _ in other_cells() if kind in pieces_module.PIECE_KINDS}
     for cell in config["cell"]:
         if cell["name"] in pieces:
             assert cell["bench"] == "piece_" + cell["name"]

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from venstrip.lines import extracted, piece_bench, pieces
+from conftest import ROOT
+from venstrip.cells import bend, build
+from venstrip.lines import extracted, library, piece_bench, pieces
 
 CASES = Path(__file__).parent / "cases"
 TWO_PORTS = CASES / "piece_two_ports.spice"
@@ -143,3 +145,43 @@ def test_bench_fails_without_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert piece_bench.main(["piece_two_ports"]) == 1
     assert "SIGNOFF_NETLIST" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# A bend against its line
+# ----------------------------------------------------------------------------
+# A bend holds its line's capacitance per unit length over its centre-line
+# length within 5 %, in both parts' sum. The split differs, because the
+# bend's ties are grounded and the line's strips float.
+
+BEND_TOLERANCE = 0.05
+
+
+def design_params(name):
+    for entry in build.read_design(ROOT / "design" / "rflib.toml"):
+        cell, kind, params = build.cell_params(entry)
+        if cell == name:
+            return params
+    raise AssertionError(f"no cell {name}")
+
+
+@pytest.mark.parametrize("bend_cell, line_cell", [("bend_series", "swcpw_tm1_s110_l250"),
+                                                  ("bend_stub", "swcpw_tm1_s77_l250")])
+def test_bend_holds_its_line_per_unit_length(bend_cell, line_cell):
+    length = bend.centre_line_um(design_params(bend_cell))
+    line = library.section(line_cell, ROOT / "design" / "line_capacitance.toml")
+    piece = pieces.entry(bend_cell, "S", ROOT / pieces.TABLE)
+
+    by_hand = (line["pex_direct"] + line["pex_strips"]) * length
+    assert piece["pex_direct"] + piece["pex_strips"] == pytest.approx(by_hand, rel=BEND_TOLERANCE)
+    by_hand = (line["full_signal_ground"] + line["full_signal_substrate"]) * length
+    assert piece["full_ground"] + piece["full_substrate"] == pytest.approx(by_hand,
+                                                                           rel=BEND_TOLERANCE)
+
+
+def test_bend_check_catches_a_halved_length():
+    length = bend.centre_line_um(design_params("bend_series")) / 2
+    line = library.section("swcpw_tm1_s110_l250", ROOT / "design" / "line_capacitance.toml")
+    piece = pieces.entry("bend_series", "S", ROOT / pieces.TABLE)
+    by_hand = (line["pex_direct"] + line["pex_strips"]) * length
+    assert piece["pex_direct"] + piece["pex_strips"] != pytest.approx(by_hand, rel=BEND_TOLERANCE)
