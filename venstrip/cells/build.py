@@ -17,6 +17,11 @@ from venstrip.cells import cpw, guard_ring, magic, swcpw
 from venstrip.cells.rules import RuleError
 
 GENERATORS = {"cpw": cpw.draw, "swcpw": swcpw.draw, "guard_ring": guard_ring.draw}
+
+# Via transitions
+from venstrip.cells import transition  # noqa: E402
+GENERATORS["transition"] = transition.draw
+
 GENERATOR = "venstrip.cells.build"
 AREA_TOLERANCE = 1e-6          # um2; one 5 nm grid square is 2.5e-5
 
