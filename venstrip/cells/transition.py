@@ -131,15 +131,15 @@ def check(entry):
     check_width(cpw.LINE_LAYER, entry.ground_width, "ground width")
     check_space(cpw.LINE_LAYER, entry.gap, entry.signal_width, entry.ground_width, "gap")
 
-    # Footprint, one cut of every via
+    # Footprint, one cut of the widest via (TopVia2 in every stack)
+    via = max(vias_from(entry.landing_metal), key=lambda via: via.least_side)
     for side, what in ((entry.landing_width, "landing width"), (length, "landing length")):
-        for via in vias_from(entry.landing_metal):
-            if side < via.least_side:
-                raise RuleError(
-                    f"{what} of {side / 1000:g} um holds no {via.name} cut: it needs "
-                    f"{via.size / 1000:g} um ({via.size_rule}) and at least "
-                    f"{via.enclosure / 1000:g} um on each side ({via.enclosure_rule}), "
-                    f"{via.least_side / 1000:g} um in all as drawn")
+        if side < via.least_side:
+            raise RuleError(
+                f"{what} of {side / 1000:g} um holds no {via.name} cut: it needs "
+                f"{via.size / 1000:g} um ({via.size_rule}) and at least "
+                f"{via.enclosure / 1000:g} um on each side ({via.enclosure_rule}), "
+                f"{via.least_side / 1000:g} um in all as drawn")
     for layer in metals_from(entry.landing_metal)[:-1]:
         check_width(layer, min(entry.landing_width, length), f"landing on {layer}")
     if entry.landing_width > entry.signal_width:
