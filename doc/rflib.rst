@@ -212,3 +212,170 @@ inside the ring because Magic's own arrays broke TV1.d by the ring's edge
 in a first build. In ``make signoff`` on this tree (signoff 1.6c,
 2026-12-25) the ring passed drc, lvs, pex and lef, with an area of
 2309.8 um2, and signoff extracted no wiring capacitance from it.
+
+--------------------
+5 Via transitions
+--------------------
+
+A via transition takes the signal of a line down from TopMetal2 to the
+metal of a device pin. It is the line's last few micrometres: the signal and
+both grounds on TopMetal2 with the line's widths and gaps, and under the
+signal a stack of plates, one on every metal from the landing metal to
+TopMetal1, joined level by level by via areas that fill the stack's
+footprint. The line abuts at x = 0, and the footprint runs from x = 0 to the
+landing length, centred on the signal. The landing plate reaches past a pin
+narrower than the footprint onto free area beside it. Magic places the cuts
+of each via area (``drawing.contact`` with the contact types via1 to via4,
+via5 for TopVia1 and via6 for TopVia2), and the generator is
+``venstrip/cells/transition.py``.
+
+The LNA lands on five metals, and the library holds one cell for each, all
+with the series cross-section (110.5/22.25/12.5 um) and a 6 by 6 um
+footprint, which holds 3 by 3 TopVia2 cuts. The cells are listed in the
+table below.
+
+=============== =========== ===============================================
+Cell            Landing     Pins of the LNA
+=============== =========== ===============================================
+transition_m1   Metal1      rppd terminals (R_st, R_feed), mirror's BASE
+transition_m2   Metal2      hbt_pair's C_RF and B_RF
+transition_m3   Metal3      hbt_pair's E_RF
+transition_m5   Metal5      cap_cmim bottom plate (C_in, C_dc)
+transition_tm1  TopMetal1   cap_cmim top plate, reached through Vmim
+=============== =========== ===============================================
+
+A stub-width cell (77.5/18.75/10 um) is a new design entry of the same kind,
+for example where ST_in and ST_c end on the mirror, C_bias or R_feed.
+
+5.1 Grounds
+~~~~~~~~~~~
+
+The grounds stay on TopMetal2 and do not come down beside the signal. The
+pins that the LNA's lines end on have no ground metal next to them at a
+fixed place (hbt_pair's VSS is on Metal2 and Metal4 at its substrate ties,
+a cap_cmim's grounded plate is on Metal5, and Q1's emitter is reached through
+TL_e), so a ground stack beside every signal stack would land on nothing at
+most pins. The ground returns are drawn as the ground pieces of the line
+map, between ground nodes where the layout has ground metal. A ground stack
+would also put ground plates on the lower metals a few micrometres from the
+pin, where the device's own wiring runs.
+
+5.2 Rules
+~~~~~~~~~
+
+The generator refuses an entry that breaks one of the rules in the table
+below, with a RuleError that names the rule (SG13G2 Layout Rules, Sections
+3.1, 5.19 to 5.21, 5.24, 5.25 and 7.3).
+
+======================================= ======================================
+Rule                                    Check
+======================================= ======================================
+TopVia2 cut in the footprint            landing width at least 1.91 um: 0.9 um
+(TV2.a, TV2.c, TV2.d)                   cut, 0.5 um enclosure and 5 nm of plain
+                                        metal at the rim on each side
+TM2.a                                   signal and ground at least 2 um, and
+                                        the signal's end (landing length) too
+TM2.b, TM2.bR                           gap at least 2 um, or 5 um beside a
+                                        conductor wider than 5 um
+Slt.c                                   landing and signal end at most 30 um
+                                        in their narrower direction
+TM1.a, M1.a, Mn.a                       each plate at least its metal's width
+3.1                                     every length on the 5 nm grid
+======================================= ======================================
+
+A landing wider than the signal is refused as well, because TopMetal2 over
+the stack would narrow the gap. Each via area is drawn inside the footprint
+so that its cuts keep the larger of the two metals' enclosures: 45 nm for
+Via1 to Via4, which with Magic's 5 nm border gives the 0.05 um endcap of
+V1.c1 and Vn.c1 on every side, 0.32 um for TopVia1 (TV1.d 0.42 um with
+Magic's 0.1 um border) and 5 nm for TopVia2, whose 0.5 um Magic's border
+keeps. The 5 nm is there because Magic put a port label over a via area
+that filled the whole landing on the metal above.
+
+Magic draws Via1 to Via4 at a 0.29 um space both ways once an array
+exceeds 3 by 3 cuts. V1.b1 and Vn.b1 ask that space in one direction only,
+so an array drawn cut by cut could hold about 17 % more cuts on those
+levels (12 by 14 in place of 12 by 12 in a 6 um footprint).
+
+5.3 Ports
+~~~~~~~~~
+
+The ports are given in the table below.
+
+====== ================= ================================================
+Port   Layer             Label
+====== ================= ================================================
+S      TopMetal2         at x = 0 across the signal
+S      landing metal     over the footprint, the same port
+VSS    TopMetal2         at x = 0 on each ground
+====== ================= ================================================
+
+The two grounds are labelled pieces of VSS that the level above joins, as
+in the line cells.
+
+5.4 Figures
+~~~~~~~~~~~
+
+R is the sum over the levels of the stack of one cut's resistance over the
+number of cuts, counted in the cell's GDS. The typical cut resistances are
+those of the kit's ITF stack (9 ohm for Via1 to Via4, 2.2 ohm for TopVia1
+and 1.1 ohm for TopVia2), which Magic's nominal extraction rules also hold.
+The fast and slow columns take the low-end and high-end sets of Magic's
+extraction rules (5, 1.0 and 0.5 ohm, and 20, 4.0 and 2.2 ohm). The kit's
+digital flow configuration gives lower values (2, 0.4 and 0.22 ohm), which
+are a router's estimate and lie below even the low-end set, so they are not
+used. The plates' sheet resistance is left out of R. The Via1 to Via4
+arrays are stacked cut over cut, so no current runs along Metal2 to Metal4,
+and the spreading between arrays of other pitches in Metal5 and TopMetal1
+is under 1 mohm by hand. The largest term left out is the current's
+crowding from the 110.5 um signal into the 6 um stack in the TopMetal2 end,
+about 0.011 ohm/sq x ln(110.5 / 6) / pi = 0.010 ohm by hand, which is 2 %
+of R for the Metal1 landing and 8 % for TopMetal1.
+
+L is the partial self-inductance of the stack as a solid bar of its
+footprint, from the landing metal's mid-plane to TopMetal2's (ITF
+thicknesses). It is the mutual inductance of two parallel filaments
+averaged over every pair of points of the footprint, so it holds for a bar
+as short as this one. A bundle of thin cuts has a little more inductance
+than the solid bar.
+
+C is the capacitance at S in signoff's extraction of the cell, with VSS and
+the substrate as the other terminals. Signoff's extraction finds no
+capacitance from the signal to the grounds across the 22.25 um gap, so the
+whole C is to the substrate and is all direct.
+
+The cuts column gives the cuts on each level from the bottom up, with the
+number of Via1 to Via4 levels in parentheses. The figures below come from
+``signoff extract signoff/rflib.toml CELL`` for each cell and ``python -m venstrip.lines.via_stack transition_m1
+transition_m2 transition_m3 transition_m5 transition_tm1`` on this tree
+(2026-12-25).
+
+=============== ======== ======== ======== ======== ======== ====== ======
+Cell            Height   Cuts     R typ    R fast   R slow   L      C
+                (um)     per      (ohm)    (ohm)    (ohm)    (pH)   (fF)
+                         level
+=============== ======== ======== ======== ======== ======== ====== ======
+transition_m1   11.440   144 (4), 0.4333   0.2222   0.9111   3.191  15.345
+                         36, 9
+transition_m2   10.485   144 (3), 0.3708   0.1875   0.7722   2.785  13.789
+                         36, 9
+transition_m3   9.455    144 (2), 0.3083   0.1528   0.6333   2.366  12.731
+                         36, 9
+transition_m5   7.395    36, 9    0.1833   0.0833   0.3556   1.594  11.106
+transition_tm1  5.300    9        0.1222   0.0556   0.2444   0.917  10.391
+=============== ======== ======== ======== ======== ======== ====== ======
+
+Most of C is the TopMetal2 end of the signal. Extracted alone, without the
+stack, the same 110.5 by 6 um end holds 9.41 fF, which is Magic's area and
+perimeter capacitance of TopMetal2 by hand (663 um2 at 3.233 aF/um2 and
+233 um at 31.175 aF/um). The stack itself adds 0.98 fF (TopMetal1) to
+5.94 fF (Metal1). Note that the cell's C includes the fringe of the
+signal's edge at x = 0, 3.44 fF, which is the line's once a line abuts
+there, so a piece that is placed after a line carries about 3.4 fF less
+than the table gives.
+
+In ``signoff run signoff/rflib.toml --only drc,lvs,pex,lef`` (signoff 1.6c,
+2026-12-25) every transition passed drc, lvs, pex and lef, each with an
+area of 1080 um2 and a wiring capacitance of 18.14, 16.58, 15.52, 13.90 and
+13.18 fF (Metal1 to TopMetal1 landing), which includes both grounds to the
+substrate. The piece bench of each cell is not merged yet.
