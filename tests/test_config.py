@@ -37,6 +37,11 @@ def test_every_design_cell_is_signed_off():
     lines = {name for name, _, _ in design_cells()}
     for cell in config["cell"]:
         if cell["name"] not in lines:
+            if cell.get("bench") == f"piece_{cell['name']}":
+                bench = benches[cell["bench"]]
+                assert bench["cell"] == cell["name"]
+                assert bench["command"].endswith(" venstrip.lines.piece_bench " + cell["name"])
+                continue
             assert "bench" not in cell and cell["reason"]
             continue
         bench = benches[cell["bench"]]
