@@ -41,8 +41,12 @@ def test_every_design_cell_is_signed_off():
     pieces = {name for name, kind, _ in other_cells() if kind in pieces_module.PIECE_KINDS}
     for cell in config["cell"]:
         if cell["name"] in pieces:
+            bench = benches[cell["bench"]]
             assert cell["bench"] == "piece_" + cell["name"]
-        elif cell["name"] not in lines:
+            assert bench["cell"] == cell["name"]
+            assert bench["command"].endswith(" venstrip.lines.piece_bench " + cell["name"])
+            continue
+        if cell["name"] not in lines:
             assert "bench" not in cell and cell["reason"]
             continue
         bench = benches[cell["bench"]]
