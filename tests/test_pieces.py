@@ -185,3 +185,34 @@ def test_bend_check_catches_a_halved_length():
     piece = pieces.entry("bend_series", "S", ROOT / pieces.TABLE)
     by_hand = (line["pex_direct"] + line["pex_strips"]) * length
     assert piece["pex_direct"] + piece["pex_strips"] != pytest.approx(by_hand, rel=BEND_TOLERANCE)
+
+
+# ----------------------------------------------------------------------------
+# Series R and L of a bend
+# ----------------------------------------------------------------------------
+
+def test_bend_series_matches_its_line_per_unit_length():
+    params = design_params("bend_series")
+    _, _, geometry = library.design_cell("swcpw_tm1_s110_l250", ROOT / "design" / "rflib.toml")
+    line = piece_bench.model.Line.at_corner(geometry, piece_bench.NO_CAPACITANCE, "typ", 27.0)
+    per_metre = complex(line.series(24e9))
+    r, l = piece_bench.arm_series(params, "", 200.0, "typ", 27.0)
+    assert r == pytest.approx(per_metre.real * 200e-6, rel=1e-9)
+    assert l == pytest.approx(per_metre.imag / (2 * 3.141592653589793 * 24e9) * 200e-6 * 1e12,
+                              rel=1e-9)
+
+
+def test_bend_series_resistance_follows_the_corner():
+    params = design_params("bend_series")
+    slow, _ = piece_bench.arm_series(params, "", 200.0, "wcs", 85.0)
+    fast, _ = piece_bench.arm_series(params, "", 200.0, "bcs", -40.0)
+    typical, _ = piece_bench.arm_series(params, "", 200.0, "typ", 27.0)
+    assert fast < typical < slow
+
+
+def test_bench_needs_the_resistor_corner(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(TWO_PORTS))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_RES", raising=False)
+    assert piece_bench.main(["piece_two_ports"]) == 1
+    assert "SIGNOFF_RES" in capsys.readouterr().err

@@ -3,10 +3,12 @@
 # ============================================================================
 """python -m venstrip.lines.piece_bench CELL
 Run by signoff as a command bench at every corner, with SIGNOFF_NETLIST,
-SIGNOFF_DIR and SIGNOFF_HEADER set. Prints, for each port besides VSS, the
-capacitance that ngspice sees there with every other port held at 0, the
-same from the reduced network, its direct part, and how far the committed
-piece table lies from this extraction."""
+SIGNOFF_DIR, SIGNOFF_RES and SIGNOFF_TEMP set. Prints, for each port besides
+VSS, the capacitance that ngspice sees there with every other port held at
+0, the same from the reduced network, its direct part, and how far the
+committed piece table lies from this extraction. A bend or tee also prints
+the series R at 24 GHz and L of its centre line at the corner, and a
+transition the R and L of its via stack."""
 
 import argparse
 import math
@@ -15,10 +17,21 @@ import re
 import sys
 from pathlib import Path
 
-from venstrip.lines import extracted, pieces, sparams
+import numpy as np
+
+from venstrip import kit
+from venstrip.cells import bend, build, tee
+from venstrip.cells.rules import RuleError
+from venstrip.lines import extracted, itf, model, pieces, resistance, sparams, via_stack
 from venstrip.lines.extracted import NetlistError
 
 CAPACITANCE_FREQUENCY = 1e9
+SERIES_FREQUENCY = 24e9
+DESIGN = Path("design/rflib.toml")
+NO_CAPACITANCE = model.Capacitance(0.0, 0.0, 0.0)
+
+# Magic's resistance sets of the via stack at each of signoff's resistor corners
+VIA_CORNERS = {"typ": "typical", "bcs": "fast", "wcs": "slow"}
 RESULT = re.compile(r"^venstrip c_sim_ff (\S+)\s*$", re.MULTILINE)
 
 
@@ -85,6 +98,49 @@ def figures(cell, netlist, folder, table=pieces.TABLE):
     return result
 
 
+# ----------------------------------------------------------------------------
+# Series R and L
+# ----------------------------------------------------------------------------
+# A bend or tee arm is taken as its line's conductors over its centre-line
+# length, as the LNA's ladders place it. The strips' eddy and charging loss,
+# which the LNA's ladders add from the field solution, is left out here.
+
+def design_entry(cell, design=DESIGN):
+    for entry in build.read_design(design):
+        name, kind, params = build.cell_params(entry)
+        if name == cell:
+            return kind, params
+    raise pieces.PieceError(f"no cell {cell} in {design}")
+
+
+def arm_series(params, prefix, length_um, corner, temp_c):
+    """(R at 24 GHz in ohm, L in pH) of LENGTH_UM of the cross-section named by PREFIX."""
+    section = bend.section(params, prefix)
+    geometry = model.Geometry(section.signal_width * 1e-9, section.gap * 1e-9,
+                              section.ground_width * 1e-9)
+    line = model.Line.at_corner(geometry, NO_CAPACITANCE, corner, temp_c)
+    impedance = complex(line.series(SERIES_FREQUENCY)) * length_um * 1e-6
+    return impedance.real, impedance.imag / (2 * np.pi * SERIES_FREQUENCY) * 1e12
+
+
+def series_figures(cell, kind, params, corner, temp_c, build_folder=Path("build")):
+    if kind == "bend":
+        r, l = arm_series(params, "", bend.centre_line_um(params), corner, temp_c)
+        return {"r_24ghz_ohm": r, "l_ph": l}
+    if kind == "tee":
+        result = {}
+        for arm, prefix, length in zip("abc", ("", "", "stub_"), tee.centre_line_um(params)):
+            r, l = arm_series(params, prefix, length, corner, temp_c)
+            result[f"r_{arm}_24ghz_ohm"], result[f"l_{arm}_ph"] = r, l
+        return result
+    if kind == "transition":
+        stack = via_stack.figures(cell, DESIGN, build_folder / "gds" / f"{cell}.gds",
+                                  build_folder / "extracted" / f"{cell}.spice")
+        return {"r_ohm": stack.resistance[VIA_CORNERS[corner]],
+                "l_ph": stack.inductance * 1e12}
+    return {}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m venstrip.lines.piece_bench")
     parser.add_argument("cell")
@@ -94,8 +150,12 @@ def main(argv=None):
         netlist, folder = os.environ.get("SIGNOFF_NETLIST"), os.environ.get("SIGNOFF_DIR")
         if not netlist or not folder:
             raise BenchError("SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+        corner, temp_c = resistance.signoff_corner()
         result = figures(args.cell, netlist, folder)
+        kind, params = design_entry(args.cell)
+        result.update(series_figures(args.cell, kind, params, corner, temp_c))
     except (BenchError, NetlistError, pieces.PieceError, sparams.SimulationError,
+            via_stack.StackError, kit.KitError, itf.ItfError, build.DesignError, RuleError,
             ValueError) as error:
         print(f"piece bench failed: {error}", file=sys.stderr)
         return 1
