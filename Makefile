@@ -25,7 +25,7 @@ export OPENBLAS_NUM_THREADS := 1
 export MKL_NUM_THREADS      := 1
 
 .PHONY: all setup layouts active schematics extract-active check-strips check-rules characterise \
-        study check-study signoff test clean
+        study check-study signoff test clean kit-parasitics
 
 all: signoff
 
@@ -52,6 +52,7 @@ active: setup
 	$(PYTHON) -m venstrip.cells.hbt_pair $(ACTIVE) --build build
 	$(PYTHON) -m venstrip.cells.mirror $(ACTIVE) --build build
 	$(PYTHON) -m venstrip.cells.mim_array $(ACTIVE) --build build
+	$(PYTHON) -m venstrip.cells.kit_devices $(ACTIVE) --build build
 
 # xschem needs a ~/.xschem folder, so it gets a HOME of its own, and it
 # exits 0 even when it writes nothing or misses a symbol, so every netlist
@@ -87,6 +88,13 @@ schematics: setup
 extract-active: active schematics
 	signoff extract signoff/lna24.toml hbt_pair
 
+# The kit devices' table reads signoff's extraction of their lone cells,
+# and signoff's rebuilt check holds design/device_parasitics.toml to it.
+kit-parasitics: active schematics
+	signoff extract signoff/lna24.toml $$($(PYTHON) -m venstrip.cells.kit_devices $(ACTIVE) --list)
+	$(PYTHON) -m venstrip.cells.kit_parasitics $(ACTIVE) --extracted build/extracted \
+	    -o build/device_parasitics.toml
+
 check-strips: setup
 	$(PYTHON) -m venstrip.rules.strip_count $(DESIGN) --build build
 
@@ -121,7 +129,7 @@ check-study: setup
 # Only a last line of SIGNOFF PASS is signed off. OPEN means that all that
 # failed stands in signoff/pending.
 
-signoff: layouts active schematics check-strips check-rules characterise check-study
+signoff: layouts active schematics check-strips check-rules characterise check-study kit-parasitics
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
