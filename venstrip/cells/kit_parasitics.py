@@ -151,6 +151,11 @@ def capacitances(network, device):
                 raise ParasiticsError(f"{device.name}: {first} to {second} is "
                                       f"{direct:.3e} F direct and {full:.3e} F in full")
             result[(first, second)] = (direct, full)
+
+    # Every drawn terminal lies over the substrate, so a zero is a lost capacitor.
+    for port in device.ports:
+        if not result[(port, SUBSTRATE)][1] > 0:
+            raise ParasiticsError(f"{device.name}: {port} has no capacitance to the substrate")
     return result
 
 
@@ -297,6 +302,8 @@ def main(argv=None):
         rows, hand, density, fringe = characterise(found, args.extracted, itf.read(args.itf))
         write(args.output, table(rows, hand, density, fringe, args.design))
     except (DesignError, ParasiticsError, itf.ItfError, OSError) as error:
+        # A stale table from an earlier run would pass for this one.
+        args.output.unlink(missing_ok=True)
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
     print(f"wrote {args.output}: {len(rows)} devices, bottom plates "
