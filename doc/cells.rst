@@ -458,3 +458,147 @@ cpw_w204, and the Metal5 strips keep 2.760 um (M5.e). The slits in the
 grounds and signals of the slit cells are 3 um wide and 40 um long, so their
 run stays under the 50 um of TM2.bR and they are not measured by it. A slit
 longer than 50 um would break TM2.bR.
+
+--------------------------
+5 Kit devices of the LNA
+--------------------------
+
+The LNA draws cap_cmim capacitors at four sizes and two rppd resistors
+outside the device cells. The kit's cap_cmim model holds the area and
+perimeter capacitance between the plates, but not the capacitance of the
+Metal5 bottom plate to the substrate. Each size is therefore drawn as a lone cell
+of ``signoff/lna24.toml``, extracted by signoff and characterised, so that
+the benches can carry each device's parasitics.
+
+5.1 Cells
+~~~~~~~~~
+
+``python -m venstrip.cells.kit_devices design/lna24.toml`` (run by
+``make active``) reads every ``[[device]]`` of model cap_cmim or rppd and
+the mim_array's unit, and draws one cell for each size with the kit's
+SG13_dev cmim or rppd PCell through KLayout. Devices of equal size share a
+cell. The generator adds only the port labels and writes the xschem
+schematic, whose committed copy in ``xschem/`` is held by the rebuilt check.
+The cells are listed in the table below.
+
+============== ========= =================== ====================
+Cell           Model     Size (um)           Devices of the LNA
+============== ========= =================== ====================
+mim_60x60      cap_cmim  60 x 60             C_in, C_bias
+mim_40x40      cap_cmim  40 x 40             C_st
+mim_10p5x10p5  cap_cmim  10.5 x 10.5         C_dc
+mim_75x75      cap_cmim  75 x 75             unit of mim_array
+rppd_2x1p7     rppd      w 2, l 1.7, b 0     R_st
+rppd_10x2p1    rppd      w 10, l 2.1, b 0    R_feed
+============== ========= =================== ====================
+
+The ports of the cells are given in the next table.
+
+====== ========= ==================================================
+Port   Layer     Connection
+====== ========= ==================================================
+PLUS   TopMetal1 top plate of the MIM, in the middle of the plate
+MINUS  Metal5    bottom plate, on its 0.6 um rim left of the MIM
+A      Metal1    lower contact row of the rppd (pin 1)
+B      Metal1    upper contact row of the rppd (pin 2)
+====== ========= ==================================================
+
+The cells hold no substrate tie, so that the extraction keeps each
+terminal's capacitance to the substrate apart from every port. The rppd's
+substrate terminal is written on a net of its own in the schematic, because
+the kit's LVS does not compare it. In ``signoff run signoff/lna24.toml
+--only drc,lvs,pex,rebuilt`` (signoff 1.6c, 2026-12-25) every cell passed
+drc, lvs and pex, and the rebuilt check held the six schematics and the
+table of Section 5.2. ``make check-rules`` on the same tree found no N+
+Activ in PWell in them and no Metal5 neighbour within 100 um of the plates.
+
+5.2 Parasitics
+~~~~~~~~~~~~~~
+
+``make kit-parasitics`` runs ``signoff extract signoff/lna24.toml CELL``
+for every cell, and ``python -m venstrip.cells.kit_parasitics
+design/lna24.toml`` reads the six netlists and writes
+``design/device_parasitics.toml``, which the rebuilt check holds equal to
+the committed copy. Each capacitance is taken between a port and the
+substrate (SUB) or between the two ports. The rppd's poly body is extracted
+as a node of its own with no DC path. The full value eliminates it as a
+floating node, and the direct value counts only the capacitors between the
+two terminals. The MIM cells have no such node, so both values are equal.
+
+The figures of the run of 2026-12-25 are listed below, in fF.
+
+============== ============= ============= ============= ============
+Cell           Bottom plate  Top plate     Across        Plate by
+               (MINUS, A)    (PLUS, B)     the ports     hand
+               to SUB        to SUB
+============== ============= ============= ============= ============
+mim_60x60      33.466        8.476         3.778         25.772
+mim_40x40      16.649        5.591         2.350         11.680
+mim_10p5x10p5  2.265         1.442         0.723         0.942
+mim_75x75      49.825        10.639        4.944         39.954
+rppd_2x1p7     0.353 (0.304) 0.353 (0.304) 0.039 (0.032)
+rppd_10x2p1    1.533 (1.277) 1.533 (1.277) 0.176 (0.133)
+============== ============= ============= ============= ============
+
+The rppd figures are the full values, with the direct values in
+parentheses. The capacitance across a MIM's ports lies in parallel with the
+kit's model, and comes from the fringe of the TopMetal1 edge to the Metal5
+rim.
+
+Magic gives the top plate a substrate capacitance of a quarter of the
+bottom plate's at 60 um and of 0.64 of it at 10.5 um. Its area lies wholly over the bottom plate and is
+shielded, but the fringe of its edge is counted to the substrate although
+the Metal5 rim reaches 0.93 um beyond it. The figure is therefore Magic's
+estimate, and probably high.
+
+5.3 Bottom plate by hand
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The parallel-plate part of the bottom plate is computed from the kit's ITF
+stack. The oxides from the silicon surface to the underside of Metal5
+(5.49 um) lie in series, with a sum of thickness over relative
+permittivity of 1.287 um, which gives 6.881 aF/um2. The plate is the PCell's Metal5, 1.2 um longer and wider than
+the MIM. The characteriser fits the four bottom plates as an area term and
+a perimeter term by least squares, and the table's ``[plate]`` holds the
+result: 7.136 aF/um2 and 27.527 aF/um, which are Magic's own Metal5
+coefficients. The area term lies 3.7 % above the hand value. The run fails,
+and writes no table, when the area term lies more than 10 % from the hand
+value or when any plate lies more than 2 % off the fit. The fringe is
+large at the small sizes, and the 10.5 um plate holds 2.4 times its
+parallel-plate part.
+
+The side halo does not change these figures. mim_60x60 and rppd_10x2p1,
+read from their GDS into Magic with ``gds readonly true`` and extracted by
+a script of the halo characterisation's settings with side halos of 8 and
+50 um (2026-12-25, outside the build), gave the same capacitors to within
+the printed digits.
+
+5.4 Use in the benches
+~~~~~~~~~~~~~~~~~~~~~~
+
+The LNA's benches do not carry these figures yet. Each should be placed as
+a capacitor from the device's node to VSS, because the LNA ties the
+substrate to VSS, with the across value in parallel with the device. The
+table below gives the nodes of the line map for the devices of
+``design/lna24.toml``.
+
+======== ================ ===================== =====================
+Device   Cell             To VSS                Across
+======== ================ ===================== =====================
+C_in     mim_60x60        in 33.466, in_feed    in_feed to in 3.778
+                          8.476
+C_bias   mim_60x60        bias 8.476            bias to VSS 3.778
+C_st     mim_40x40        ST 5.591              ST to VSS 2.350
+C_dc     mim_10p5x10p5    out_feed 2.265,       out to out_feed 0.723
+                          out 1.442
+R_st     rppd_2x1p7       col_st 0.353, ST      0.039
+                          0.353
+R_feed   rppd_10x2p1      VCC 1.533, VDEC 1.533 0.176
+======== ================ ===================== =====================
+
+The bottom plates of C_bias and C_st are on VSS, so their substrate
+capacitance is shorted. The extracted netlists must not be included as
+they are, because signoff ties their untied substrate to node 0 through
+1 mohm, which would put an ideal ground under the device. The mim_array's
+units are held by the cell's own extraction, and mim_75x75 serves only as
+the reference of its unit.
