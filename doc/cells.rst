@@ -8,7 +8,9 @@ Venstrip LNA device cells
 
 The LNA's devices are held in three cells, signed off in
 ``signoff/lna24.toml``: the HBT pair of Q1 and its bias reference, the bias
-core with its power-down switch, and the supply decoupling array. Each is
+core with its power-down switch, and the supply decoupling array. The kit's
+MIM capacitors and rppd resistors that the LNA places on its own are drawn
+as lone cells for their parasitics (Section 5). Each is
 drawn from the kit's KLayout PCells by a generator in ``venstrip/cells``,
 with the wiring added by the generator, and each has an xschem schematic and
 symbol in ``xschem/`` whose LVS netlist xschem exports in CI. The
