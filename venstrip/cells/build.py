@@ -14,9 +14,14 @@ import gdstk
 
 from venstrip import kit, tomlfile
 from venstrip.cells import cpw, guard_ring, magic, swcpw
+from venstrip.cells import pad
 from venstrip.cells.rules import RuleError
 
 GENERATORS = {"cpw": cpw.draw, "swcpw": swcpw.draw, "guard_ring": guard_ring.draw}
+
+# Probe pads
+GENERATORS.update({"gsg_pad": pad.draw_gsg, "dc_pads": pad.draw_dc})
+
 GENERATOR = "venstrip.cells.build"
 AREA_TOLERANCE = 1e-6          # um2; one 5 nm grid square is 2.5e-5
 
