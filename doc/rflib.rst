@@ -212,3 +212,159 @@ inside the ring because Magic's own arrays broke TV1.d by the ring's edge
 in a first build. In ``make signoff`` on this tree (signoff 1.6c,
 2026-12-25) the ring passed drc, lvs, pex and lef, with an area of
 2309.8 um2, and signoff extracted no wiring capacitance from it.
+
+--------------------
+5 GSG and DC pads
+--------------------
+
+gsg_pad_s110 is the LNA's probe pad. Three 60 um TopMetal2 squares stand at
+a 100 um pitch, ground, signal and ground, and each has a 46 um passivation
+opening 7 um inside its metal. The signal pad tapers over 30 um, in six
+5 um steps whose widths move linearly, into swcpw_tm1_s110, the LNA's
+series cross-section (110.5/22.25/12.5 um). Each ground pad joins the
+line's ground on its side through the taper's ground, which narrows from
+20 um to the line's 12.5 um. The two grounds are not tied across the signal
+inside the cell, as in the line cells, and the probe or the level above
+joins them. dc_pads holds VCC, PD and VSS for a DC probe, on the same pitch
+with the same pads and openings, and each pad has a 10 by 10 um TopMetal2
+exit for the wiring. Both cells are drawn by ``venstrip/cells/pad.py``.
+
+The pitch is the common GSG probe pitch for this band. The rules would let
+60 um pads stand 65 um apart (TM2.bR), so the pitch is set by the probe and
+not by the layout. The kit's deck checks Pad.fR as 7 um of metal beyond
+every edge of the opening, and a first build with the 2.1 um of Pas.c gave
+14 and 15 Pad.fR errors in the two cells in signoff's drc, so the opening
+is held 7 um inside the metal.
+
+No shield strips are drawn under the pad or the taper. The pad with its
+taper is 90 um long, a small fraction of the guided wavelength at 24 GHz,
+so it acts as a shunt capacitance at the probe, and the strips, whose
+purpose is to add capacitance per unit length, would only raise it. Without
+strips the pad piece has no floating nodes, so its direct and full
+capacitance differ by the side halo alone.
+
+5.1 Drawing
+~~~~~~~~~~~
+
+The taper's signal is over 30 um wide, so it is slit (Slt.c). Its slits
+take the three columns of the line's own slits, 3 um wide, and run from
+2 um past the pad's metal to 5 um before the line end, which meets the
+5 um bridge at the start of an abutted line cell. The pads lie within the
+opening's dfpad outline, where no slit is needed (Slt.e). Magic's glass
+type writes the opening as Passiv (9/0) and dfpad (41/0) on one outline.
+The parameters of both cells are given in the table below.
+
+===================== ============ ======== ================================
+Parameter             gsg_pad_s110 dc_pads  Rule checked by the generator
+===================== ============ ======== ================================
+pitch                 100 um       100 um   TM2.bR 5 um between the pads
+size                  60 um        60 um    opening at least 30 um (Pad.aR)
+                                            and at most 150 um (Pad.a1)
+passivation_enclosure 7 um         7 um     at least 7 um (Pad.fR)
+feed                  30 um                 at least 7 um (Pad.fR), taper
+                                            slits at most 50 um (TM2.bR)
+signal_width          110.5 um              TM2.a, Slt.c with slits
+gap                   22.25 um              TM2.bR 5 um on every step
+ground_width          12.5 um               TM2.a and Slt.c on every step,
+                                            and the grounds must reach the
+                                            ground pads
+exit_width                         10 um    at least 7 um (Pad.eR)
+exit_length                        10 um    at least 7 um (Pad.fR)
+ports                              VCC, PD, distinct names, none gnd or 0
+                                   VSS
+===================== ============ ======== ================================
+
+Every finger beside the taper's slits must be at least 2 um (TM2.a) and at
+most 30 um (Slt.c) wide on every step. A parameter that breaks a rule is
+refused with the rule's name, and no file of any cell is written. With
+TM2.bR and Pad.fR met, the openings are at least 19 um apart, so Pad.bR
+(8.4 um) and Pas.b (3.5 um) always hold.
+
+5.2 Ports
+~~~~~~~~~
+
+The ports are given in the table below. Each is labelled on its pad's
+opening and at the far end of its metal, with one port name.
+
+============ ========= ===================================================
+Cell         Port      Label
+============ ========= ===================================================
+gsg_pad_s110 S         signal pad and the line end (x = 90 um)
+gsg_pad_s110 VSS       each ground pad and each ground at the line end
+dc_pads      VCC       lower pad and its exit
+dc_pads      PD        middle pad and its exit
+dc_pads      VSS       upper pad and its exit
+============ ========= ===================================================
+
+5.3 Sign-off
+~~~~~~~~~~~~
+
+In ``signoff run signoff/rflib.toml --only drc,lvs,pex,lef`` on this tree
+(signoff 1.6c, 2026-12-25) both cells passed drc, lvs, pex and lef. The
+area and the wiring capacitance are signoff's own figures, given in the
+table below.
+
+============ ========= ==========
+Cell         Area      Wiring C
+             (um2)     (fF)
+============ ========= ==========
+gsg_pad_s110 23400     78.25
+dc_pads      18200     60.20
+============ ========= ==========
+
+The piece bench of gsg_pad_s110 (``venstrip.lines.piece_bench``) was not
+run here.
+
+5.4 Capacitance and loss
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m venstrip.lines.probe_pad gsg_pad_s110`` prints the pad's
+capacitance at S three ways: signoff's extraction (``signoff extract``),
+Magic with the side halo raised to twice the pads' 40 um gap, and the 2-D
+field solution of the kit's typical ITF stack. The field solution sums the
+cross-sections of the pad and of every stretch of the taper, slits
+included, over their lengths, and gives each of the cell's two open ends
+the edge fringe of the pad's own cross-section. The figures of its run on
+this tree (2026-12-25) are given in the table below.
+
+======================== ======== ======== ========
+Source                   S to VSS S to sub Total
+                         (fF)     (fF)     (fF)
+======================== ======== ======== ========
+signoff extract          0.00     33.23    33.23
+Magic, 80 um side halo   1.10     31.56    32.65
+field solution           0.83     30.52    31.35
+======================== ======== ======== ========
+
+Magic with the raised halo lies 4.2 % above the field solution. The
+tolerance is 15 %, within which the two must agree in the command and in
+its test, because the field solution leaves the passivation over the
+opening in place and gives the ends a 2-D fringe. In the field solution
+the 60 um signal pad alone holds 15.56 fF, of which 11.45 fF is its
+parallel plate to the silicon (epsilon_0 A over the sum of t / epsilon_r
+of the stack under TopMetal2, 2.784 um), and the two open ends hold
+5.16 fF. With a line abutted the line end is no longer open, so the piece
+in place holds about 29.31 fF, Magic's 32.65 fF less the line end's
+3.35 fF.
+
+The loss at 24 GHz is taken with the line model at the typical corner and
+27 degC. Each stretch is a short line: the internal impedance of its metal
+over its length, from the pad's centre where the probe lands, and its
+shunt admittance, in which the capacitance to the substrate is in series
+with the silicon branch of the Quasi-TEM Model for CPW on Silicon. The
+figures are given in the table below, once with the field solution's
+capacitance and once with it scaled to Magic's. C is Im(Y) / omega of the
+shunt admittance.
+
+============ ========= ======== ======== ===== ================
+Capacitance  R         G        C        Q     Dissipated, 50
+             (mohm)    (uS)     (fF)           ohm ports
+============ ========= ======== ======== ===== ================
+field        66.10     82.32    9.22     16.9  0.541 %
+Magic        66.10     83.78    9.59     17.3  0.548 %
+============ ========= ======== ======== ===== ================
+
+Note that the silicon branch, which the line model draws from the
+cross-section's half-space factor, carries the pad's 31 fF to the
+substrate to the grounds as about 9 fF at 24 GHz, whereas the extraction
+and the LNA benches take the same capacitance straight to ground.

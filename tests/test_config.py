@@ -36,9 +36,11 @@ def test_every_design_cell_is_signed_off():
     benches = {bench["name"]: bench for bench in config["bench"]}
     lines = {name for name, _, _ in design_cells()}
     for cell in config["cell"]:
-        if cell["name"] not in lines:
-            assert "bench" not in cell and cell["reason"]
+        if cell["name"] not in lines and "bench" not in cell:
+            assert cell["reason"]
             continue
+        if cell["name"] not in lines:
+            assert cell["bench"] == f"piece_{cell['name']}"
         bench = benches[cell["bench"]]
         assert bench["cell"] == cell["name"] and bench["command"].endswith(" " + cell["name"])
 
