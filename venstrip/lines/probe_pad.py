@@ -13,7 +13,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 from scipy.constants import epsilon_0
 
 from venstrip.cells import cpw, pad
