@@ -9,7 +9,7 @@ from scipy.constants import epsilon_0
 
 from conftest import ROOT
 from venstrip.cells import build
-from venstrip.lines import halo, itf, probe_pad
+from venstrip.lines import halo, itf, probe_pad, resistance
 
 CELL = "gsg_pad_s110"
 DESIGN = ROOT / "design" / "rflib.toml"
@@ -151,3 +151,23 @@ def test_garbled_netlist_fails(tmp_path, body, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(Exception, match="cannot read"):
         probe_pad.magic_pairs(tmp_path / "none.spice", "pad")
+
+
+# ----------------------------------------------------------------------------
+# Series R at the corners
+# ----------------------------------------------------------------------------
+
+def test_series_resistance_is_the_loss_figure_at_typical(params, solved):
+    assert probe_pad.series_resistance(params) == pytest.approx(probe_pad.loss(solved).resistance,
+                                                                rel=1e-12)
+
+
+def test_series_resistance_follows_the_sheet_resistance(params):
+    slow = probe_pad.series_resistance(params, "wcs", 85.0)
+    fast = probe_pad.series_resistance(params, "bcs", -40.0)
+    typical = probe_pad.series_resistance(params, "typ", 27.0)
+    assert fast < typical < slow
+    # Above the skin-depth crossover R grows as the square root of the sheet
+    # resistance, so the ratio lies between 1 and the sheets' own ratio.
+    ratio = resistance.sheet_resistance("wcs", 85.0) / resistance.sheet_resistance("typ", 27.0)
+    assert 1 < slow / typical <= ratio

@@ -8,7 +8,8 @@ VSS, the capacitance that ngspice sees there with every other port held at
 0, the same from the reduced network, its direct part, and how far the
 committed piece table lies from this extraction. A bend or tee also prints
 the series R at 24 GHz and L of its centre line at the corner, and a
-transition the R and L of its via stack."""
+transition the R and L of its via stack, and a GSG pad the series R from
+the probe point to the line end."""
 
 import argparse
 import math
@@ -22,7 +23,7 @@ import numpy as np
 from venstrip import kit
 from venstrip.cells import bend, build, tee
 from venstrip.cells.rules import RuleError
-from venstrip.lines import extracted, itf, model, pieces, resistance, sparams, via_stack
+from venstrip.lines import extracted, itf, model, pieces, probe_pad, resistance, sparams, via_stack
 from venstrip.lines.extracted import NetlistError
 
 CAPACITANCE_FREQUENCY = 1e9
@@ -133,6 +134,8 @@ def series_figures(cell, kind, params, corner, temp_c, build_folder=Path("build"
             r, l = arm_series(params, prefix, length, corner, temp_c)
             result[f"r_{arm}_24ghz_ohm"], result[f"l_{arm}_ph"] = r, l
         return result
+    if kind == "gsg_pad":
+        return {"r_24ghz_ohm": probe_pad.series_resistance(params, corner, temp_c)}
     if kind == "transition":
         stack = via_stack.figures(cell, DESIGN, build_folder / "gds" / f"{cell}.gds",
                                   build_folder / "extracted" / f"{cell}.spice")
@@ -155,8 +158,8 @@ def main(argv=None):
         kind, params = design_entry(args.cell)
         result.update(series_figures(args.cell, kind, params, corner, temp_c))
     except (BenchError, NetlistError, pieces.PieceError, sparams.SimulationError,
-            via_stack.StackError, kit.KitError, itf.ItfError, build.DesignError, RuleError,
-            ValueError) as error:
+            via_stack.StackError, probe_pad.PadError, kit.KitError, itf.ItfError,
+            build.DesignError, RuleError, ValueError) as error:
         print(f"piece bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -13,6 +13,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from scipy.constants import epsilon_0
 
 from venstrip.cells import cpw, pad
@@ -256,18 +258,32 @@ def segment_line(piece, scale=(1.0, 1.0)):
     return model.Line.at_corner(geometry, capacitance, CORNER, TEMP_C)
 
 
+def segment_resistance(segment, first, corner=CORNER, temp_c=TEMP_C):
+    """Series R of one segment at FREQUENCY, ohm; the pad carries over half its length."""
+    low = segment.fingers[0][0]
+    high = segment.fingers[-1][1]
+    width, gap = high - low, segment.ground_inner - high
+    metal = resistance.internal_impedance(FREQUENCY, width, gap,
+                                          segment.ground_outer - segment.ground_inner,
+                                          resistance.sheet_resistance(corner, temp_c),
+                                          resistance.width_delta(corner))
+    carried = segment.length / 2 if first else segment.length
+    return float(np.real(metal)) * carried * width / segment.metal_width
+
+
+def series_resistance(params, corner=CORNER, temp_c=TEMP_C):
+    """Probe point to line end, ohm at FREQUENCY, at a resistor corner and temperature."""
+    return sum(segment_resistance(segment, index == 0, corner, temp_c)
+               for index, segment in enumerate(segments(params)))
+
+
 def loss(field_result, scale=(1.0, 1.0)):
     omega = 2 * math.pi * FREQUENCY
     series, shunt = 0.0, 0j
     for index, piece in enumerate(field_result.pieces):
         line = segment_line(piece, scale)
-        length = piece.segment.length
-        shunt += complex(line.shunt(FREQUENCY)) * length
-        carried = length / 2 if index == 0 else length
-        g = line.geometry
-        metal = resistance.internal_impedance(FREQUENCY, g.signal_width, g.gap, g.ground_width,
-                                              line.sheet, line.width_delta)
-        series += metal.real * carried * g.signal_width / piece.segment.metal_width
+        shunt += complex(line.shunt(FREQUENCY)) * piece.segment.length
+        series += segment_resistance(piece.segment, index == 0)
 
     # The open ends' fringe goes to the substrate through the pad's silicon branch.
     end_line = segment_line(field_result.pieces[0], scale)
