@@ -11,7 +11,10 @@ SG13G2. The slow-wave cells (swcpw) lay floating strips across the whole line
 on a lower metal, Metal5 by default, which raise the capacitance per unit
 length and leave the inductance nearly unchanged (High-Q Slow-Wave Coplanar
 Waveguides, Section II). The plain cells (cpw) are the same lines without the
-strips. The library also holds the substrate guard ring of Section 4. Each
+strips. The library also holds the substrate guard ring of Section 4 and
+the pieces from which the LNA's lines are assembled: bends and tees
+(Section 5), via transitions to the device pins (Section 6) and the GSG and
+DC probe pads (Section 7), each characterised as Section 8 describes. Each
 cell is drawn by a generator in ``venstrip/cells`` from its entry in
 ``design/rflib.toml``.
 
@@ -334,7 +337,7 @@ In ``signoff run signoff/rflib.toml --only drc,lvs,pex,lef`` on this tree
 after ``make layouts schematics`` (signoff 1.6c, 2026-12-25), the three
 cells passed drc, lvs, pex and lef. Area and wiring capacitance are
 signoff's own figures and are given in the table below. The piece benches
-(``venstrip.lines.piece_bench``) were not run.
+are described in Section 8.
 
 ================ ========= ==========
 Cell             Area      Wiring C
@@ -530,7 +533,7 @@ In ``signoff run signoff/rflib.toml --only drc,lvs,pex,lef`` (signoff 1.6c,
 2026-12-25) every transition passed drc, lvs, pex and lef, each with an
 area of 1080 um2 and a wiring capacitance of 18.14, 16.58, 15.52, 13.90 and
 13.18 fF (Metal1 to TopMetal1 landing), which includes both grounds to the
-substrate. The piece bench of each cell is not merged yet.
+substrate. The piece benches are described in Section 8.
 
 --------------------
 7 GSG and DC pads
@@ -631,8 +634,7 @@ gsg_pad_s110 23400     78.25
 dc_pads      18200     60.20
 ============ ========= ==========
 
-The piece bench of gsg_pad_s110 (``venstrip.lines.piece_bench``) was not
-run here.
+The piece benches of both cells are described in Section 8.
 
 7.4 Capacitance and loss
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -687,3 +689,97 @@ Note that the silicon branch, which the line model draws from the
 cross-section's half-space factor, carries the pad's 31 fF to the
 substrate to the grounds as about 9 fF at 24 GHz, whereas the extraction
 and the LNA benches take the same capacitance straight to ground.
+
+------------------------
+8 Piece characterisation
+------------------------
+
+Most of a slow-wave line's capacitance passes through its floating strips,
+so each piece is characterised in the two parts that the post-layout
+annotation needs. ``python -m venstrip.lines.pieces design/rflib.toml``
+(run by ``make characterise``) reads signoff's extraction of every piece
+(``signoff extract``) and Magic's with the side halo raised to twice the
+widest gap of the piece, at least 50 um, and writes
+``design/piece_capacitance.toml``, which signoff's rebuilt check holds equal
+to a fresh build. At each port besides VSS it gives the direct part, which
+passes through no floating node, and the part through the strips, both from
+signoff's extraction, and the full capacitance to VSS, to the substrate and
+to the other ports with the halo raised and the strips eliminated. The
+figures of the table in fF are given below.
+
+================ ==== ======== ======== ======== ========
+Cell             Port pex      pex      full to  full to
+                      direct   strips   VSS      sub
+================ ==== ======== ======== ======== ========
+bend_series      S    72.86    105.60   51.69    124.22
+bend_stub        S    43.61    59.26    33.27    68.61
+tee_series_stub  S    78.84    94.19    53.01    117.67
+transition_m1    S    15.34    0        0.11     15.20
+transition_m2    S    13.79    0        0.11     13.64
+transition_m3    S    12.73    0        0.11     12.59
+transition_m5    S    11.11    0        0.11     10.96
+transition_tm1   S    10.39    0        0.11     10.25
+gsg_pad_s110     S    33.23    0        1.10     31.56
+dc_pads          VCC  20.07    0        0        19.63
+dc_pads          PD   20.07    0        0.33     19.19
+================ ==== ======== ======== ======== ========
+
+The ties of a bend or tee are grounded, so what couples the signal to them
+is direct, and a bend's direct part is a larger share of its total than a
+line's (0.41 against 0.27 for the series section). The total still follows
+the line: a bend holds its line's capacitance per unit length over its
+centre-line length within 5 %, which test_bend_holds_its_line_per_unit_length
+checks on the committed tables. bend_series holds 178.46 fF against
+179.15 fF by hand (0.8957 fF/um over 200 um) and 175.92 fF full against
+176.01 fF, and bend_stub 102.87 against 100.33 fF and 101.88 against
+98.39 fF. A tee's arms overlap in the junction, so no such sum holds for
+it. The DC pads' full part to the other pad (0.33 fF) is in the
+``others`` column of the table.
+
+Each piece has a piece bench (``python -m venstrip.lines.piece_bench
+CELL``), which signoff runs at every corner on its own extraction. It
+prints the capacitance at each port from the reduced network and from an
+ngspice AC run at 1 GHz with every other port at 0, the direct part, the
+count of floating strips and the largest difference of the committed table
+from the extraction. Own rows hold the strip count (the drawing's strips
+less the ties), the table within 0.1 % and the ngspice run within 0.5 % of
+the reduced network. A bend or tee arm also gets the series R at 24 GHz
+and L that the LNA's ladders place for it, the line model's conductor
+impedance over its centre-line length (without the strips' eddy and
+charging loss, which the ladders add from the field solution). A
+transition gets its via stack's R at the corner's set of cut resistances
+and L (Section 6.4), and the GSG pad the R of its metal from the probe
+point to the line end (Section 7.4). The DC pads' bench has only
+capacitances and runs with no corner dependence. The figures of
+``signoff sim signoff/rflib.toml`` of every piece bench on this tree
+(2026-12-25), in which all 31 own rows of the pieces were met, are given
+below.
+
+================ ============ ========= ========= ========= ======
+Cell             Figure       tt        slow_hot  fast_cold Unit
+================ ============ ========= ========= ========= ======
+bend_series      R at 24 GHz  0.194     0.261     0.132     ohm
+bend_series      L            78.35     78.55     78.08     pH
+bend_stub        R at 24 GHz  0.187     0.251     0.127     ohm
+bend_stub        L            59.82     60.02     59.57     pH
+tee_series_stub  R, arm a, b  0.073     0.098     0.050     ohm
+tee_series_stub  L, arm a, b  29.38     29.46     29.28     pH
+tee_series_stub  R, arm c     0.124     0.168     0.085     ohm
+tee_series_stub  L, arm c     39.88     40.01     39.71     pH
+transition_m1    R            0.433     0.911     0.222     ohm
+transition_m2    R            0.371     0.772     0.188     ohm
+transition_m3    R            0.308     0.633     0.153     ohm
+transition_m5    R            0.183     0.356     0.083     ohm
+transition_tm1   R            0.122     0.244     0.056     ohm
+gsg_pad_s110     R at 24 GHz  0.066     0.086     0.046     ohm
+================ ============ ========= ========= ========= ======
+
+The LNA's benches take each pad piece's capacitance from this table. The
+pad node holds the cell's full capacitance (32.65 fF) less what the
+feed's ladder carries (26.40 fF for 30 um of the series section), in place
+of the earlier 19.6 fF estimate on top of the feed's own. The bends and
+tees of the LNA's design file (a 40 um bend and 60 um tee arms) are shorter
+than these cross-sections can be drawn (Section 5.1), so the LNA's benches
+still place them from their centre-line lengths, and the match is tuned on
+the drawn lengths in the next step.
+

@@ -7,12 +7,14 @@ import os
 import pickle
 import shutil
 import struct
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from venstrip.cells.build import DesignError
-from venstrip.lines import itf, library, strips
+from venstrip.lines import itf, library, model, pieces, strips
+from venstrip.lna import design as lna_design
 from venstrip.lna import ladders
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,3 +222,59 @@ def test_garbled_cache_is_solved_again(tree, garble):
     assert tree.loss().floating == 2
     assert tree.loss().floating == 2
     assert tree.solved == 2
+
+
+# ----------------------------------------------------------------------------
+# Drawn pad
+# ----------------------------------------------------------------------------
+# The pad piece holds its drawn cell's full capacitance: the feed's ladder
+# its line's share, the pad node the rest.
+
+@pytest.fixture(scope="module")
+def pad_piece():
+    loaded = lna_design.load(ROOT / "design" / "lna24.toml")
+    return next(piece for piece in loaded.pieces if piece.kind == "pad")
+
+
+@pytest.fixture(scope="module")
+def series_line():
+    return model.Line(model.Geometry(110.5e-6, 22.25e-6, 12.5e-6),
+                      model.Capacitance(0.18e-9, 0.70e-9, 0.25e-9), 11e-3, 0.0)
+
+
+def test_pad_node_and_feed_hold_the_drawn_capacitance(pad_piece, series_line):
+    drawn = pieces.entry(pad_piece.cell, "S", ROOT / pieces.TABLE)
+    total = (drawn["full_ground"] + drawn["full_substrate"]) * 1e-15
+    feed = (0.18e-9 + 0.70e-9) * pad_piece.feed * 1e-6
+    at_pad = ladders.pad_capacitance(pad_piece, series_line, ROOT / pieces.TABLE,
+                                     ROOT / library.DESIGN)
+    assert at_pad == pytest.approx(total - feed, rel=1e-12)
+    assert at_pad + feed == pytest.approx(32.65e-15, rel=0.01)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"size": 60.005}, "size of 60.005 um"),
+    ({"feed": 29.995}, "feed of 29.995 um"),
+    ({"cell": "bend_series"}, "not a gsg_pad"),
+    ({"cell": "nopad"}, "no cell nopad"),
+])
+def test_pad_piece_that_is_not_its_drawing_fails(pad_piece, series_line, change, message):
+    with pytest.raises(ladders.LadderError, match=message):
+        ladders.pad_capacitance(replace(pad_piece, **change), series_line,
+                                ROOT / pieces.TABLE, ROOT / library.DESIGN)
+
+
+def test_pad_without_a_table_entry_fails(pad_piece, series_line, tmp_path):
+    table = tmp_path / "pieces.toml"
+    text = (ROOT / pieces.TABLE).read_text().replace('cell           = "gsg_pad_s110"',
+                                                      'cell           = "other_pad"')
+    table.write_text(text)
+    with pytest.raises(ladders.LadderError, match="no entry for gsg_pad_s110"):
+        ladders.pad_capacitance(pad_piece, series_line, table, ROOT / library.DESIGN)
+
+
+def test_feed_holding_more_than_the_cell_fails(pad_piece):
+    heavy = model.Line(model.Geometry(110.5e-6, 22.25e-6, 12.5e-6),
+                       model.Capacitance(0.5e-9, 0.6e-9, 0.25e-9), 11e-3, 0.0)
+    with pytest.raises(ladders.LadderError, match="no more than its 30 um feed"):
+        ladders.pad_capacitance(pad_piece, heavy, ROOT / pieces.TABLE, ROOT / library.DESIGN)

@@ -69,6 +69,7 @@ class Piece:
     arms: tuple = ()              # um: tee arms to a, b and c
     size: float = 0.0             # um: pad side
     feed: float = 0.0             # um: pad feed
+    cell: str = ""                # pad: the drawn rflib cell
 
     @property
     def ladder(self):
@@ -178,7 +179,7 @@ def read_piece(entry, where, sections):
         return Piece(name, kind, section, nodes, arms=arms)
     if kind == "pad":
         return Piece(name, kind, section, nodes, size=number(entry, "size", where),
-                     feed=number(entry, "feed", where))
+                     feed=number(entry, "feed", where), cell=text(entry, "cell", where))
     return Piece(name, kind, section, nodes, length=number(entry, "length", where))
 
 

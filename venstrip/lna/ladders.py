@@ -3,38 +3,62 @@
 # ============================================================================
 
 import hashlib
+import math
 import os
 import pickle
 import tempfile
 from pathlib import Path
 
-from venstrip.lines import field, itf, ladder, library, model, strips
+from venstrip.cells.build import cell_params, read_design
+from venstrip.lines import field, itf, ladder, library, model, pieces, strips
 
 CACHE = Path("build/lna24/strips")
 
 # ----------------------------------------------------------------------------
 # GSG pad
 # ----------------------------------------------------------------------------
-# The pad is not drawn yet. Its capacitance to the substrate is an area term
-# and an edge term. A 2-D field solution of a 60 um TopMetal2 strip between
-# ground pads 40 um away, on the kit's typical stack, gives 0.251 fF/um
-# with both long edges, and the Sakurai-Tamaru edge term gives 0.038 fF/um
-# per edge, so a 60 um pad holds about 19.6 fF. Coupling to the ground pads
-# (0.5 fF) is left out.
+# A pad piece holds the full capacitance of its drawn cell (design/
+# piece_capacitance.toml), which covers the pad and its taper. The feed's
+# ladder carries its line's share of that, and the pad node the rest.
 
-PAD_AREA_FF_UM2 = 0.00292
-PAD_EDGE_FF_UM = 0.038
+PAD_PORT = "S"
 
 
 class LadderError(ValueError):
     """A piece whose ladder cannot be written."""
 
 
-def pad_capacitance(size_um):
-    """Capacitance of a square GSG signal pad of side SIZE_UM, F."""
-    if not size_um > 0:
-        raise LadderError(f"pad size {size_um!r} um must be positive")
-    return (PAD_AREA_FF_UM2 * size_um ** 2 + PAD_EDGE_FF_UM * 4 * size_um) * 1e-15
+def pad_cell(piece, design=library.DESIGN):
+    """The drawn pad cell's parameters, checked against the piece's size and feed."""
+    for entry in read_design(design):
+        name, kind, params = cell_params(entry)
+        if name == piece.cell:
+            break
+    else:
+        raise LadderError(f"piece {piece.name}: no cell {piece.cell} in {design}")
+    if kind != "gsg_pad":
+        raise LadderError(f"piece {piece.name}: cell {piece.cell} is a {kind}, not a gsg_pad")
+    for key in ("size", "feed"):
+        if float(params.get(key, math.nan)) != getattr(piece, key):
+            raise LadderError(f"piece {piece.name}: {key} of {getattr(piece, key):g} um, but "
+                              f"cell {piece.cell} is drawn with {params.get(key)!r}")
+    return params
+
+
+def pad_capacitance(piece, line, table=pieces.TABLE, design=library.DESIGN):
+    """Capacitance at the pad node, F: the drawn cell's less the feed ladder's."""
+    pad_cell(piece, design)
+    try:
+        drawn = pieces.entry(piece.cell, PAD_PORT, table)
+    except pieces.PieceError as error:
+        raise LadderError(f"piece {piece.name}: {error}") from None
+    total = (drawn["full_ground"] + drawn["full_substrate"]) * 1e-15
+    c = line.capacitance
+    feed = (c.signal_ground + c.signal_substrate) * piece.feed * 1e-6
+    if not total > feed:
+        raise LadderError(f"piece {piece.name}: cell {piece.cell} holds {total * 1e15:.4g} fF, "
+                          f"no more than its {piece.feed:g} um feed ({feed * 1e15:.4g} fF)")
+    return total - feed
 
 
 # ----------------------------------------------------------------------------
@@ -144,7 +168,7 @@ def piece_subckt(piece, line, foster):
     if piece.kind == "pad":
         inner = ladder.subckt(f"{name}_feed", line, piece.feed * um, foster, count=1)[0]
         return inner + wrapper(name, ("a", "b", ground), [
-            f"cpad a {ground} {ladder.value(pad_capacitance(piece.size))}",
+            f"cpad a {ground} {ladder.value(pad_capacitance(piece, line))}",
             f"xfeed a b {ground} {name}_feed"])
     raise LadderError(f"piece {piece.name}: no ladder for kind {piece.kind!r}")
 
