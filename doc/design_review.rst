@@ -6,13 +6,15 @@
 Venstrip Design Review Findings and Tests
 ==========================================
 
-The architecture was reviewed twice. The first review raised seven findings
-against the plan before any design work started. The second, after the line
-cells and the line model had landed, raised five more, and a second reading
-of the plan (Cases from a second review of the plan) raised five cases. Each
-finding is fixed in the plan and has a test or run that must show the fix
-holds. The numbers below are those of the design review and of that
-reading.
+The architecture was reviewed four times. The first review raised seven
+findings against the plan before any design work started. The second, after
+the line cells and the line model had landed, raised five more, and a second
+reading of the plan (Cases from a second review of the plan) raised five
+cases. The third took the signed-off LNA schematic and raised five findings
+(13 to 17), and the fourth read the plan as changed for the layout and
+raised five more (18 to 22). Each finding is fixed in the plan and has a
+test or run that must show the fix holds. The numbers below are those of
+the design review and of that reading.
 
 -----------
 1 Summary
@@ -27,25 +29,27 @@ table below.
 | 1   | No DC block at the RF input                     | blocker  | built         | step 6, LNA schematic with benches        |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 2   | Lines collapse their end nets in the extraction | blocker  | built (split  | step 6, split of the schematic's LVS      |
-|     |                                                 |          | of line nets) | netlist; step 9, post-layout annotation   |
+|     |                                                 |          | of line nets) | netlist; step 10, post-layout annotation  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 3   | Line capacitance counted twice or taken from    | blocker  | not built yet | step 2, line model (split of C, built),   |
-|     | nothing                                         |          | (split of C   | step 9, post-layout annotation            |
+|     | nothing                                         |          | (split of C   | step 10, post-layout annotation           |
 |     |                                                 |          | built)        | (annotation test)                         |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 4   | Capacitance-implied length check fails clean    | major    | not built yet | step 8, LNA layout with line LVS and the  |
+| 4   | Capacitance-implied length check fails clean    | major    | not built yet | step 9, LNA layout with line LVS and the  |
 |     | nets and misses the stub fault                  |          |               | stub fault                                |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 5   | Vce of Q1 above BVceo with no check             | major    | built (Vce;   | step 6, LNA schematic with benches; p1db  |
-|     |                                                 |          | P1dB to come) | at slow_hot with step 7                   |
+| 5   | Vce of Q1 above BVceo with no check             | major    | built         | step 6, vce_max rows; step 7, ip1db_min   |
+|     |                                                 |          |               | and ip1db_range at 1.35 V and 85 degC     |
+|     |                                                 |          |               | among every point                         |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 6   | K bench cannot see the supply lead and the      | major    | built         | step 6, LNA schematic with benches        |
 |     | decoupling resonance                            |          |               |                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 7   | An NMOS mirror cannot feed the reference npn    | major    | not built yet | step 5, bias core                         |
+| 7   | An NMOS mirror cannot feed the reference npn    | major    | built         | step 5, bias core: rows mirror_ic and     |
+|     |                                                 |          |               | mirror_iref                               |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 8   | The line ladder conducts at DC and halves the   | blocker  | built (ladder | step 3, line model; step 6, LNA op bench  |
-|     | simulated bias current                          |          | part)         | with lines shorted                        |
+|     | simulated bias current                          |          | part)         | with lines shorted (listed miss)          |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 9   | The follower bias starves, and no series enable | blocker  | built (bias   | step 5, bias core: rows mirror_ic,        |
 |     | works                                           |          | current and   | mirror_iref, ic_off; step 6, Vce          |
@@ -60,13 +64,48 @@ table below.
 | 12  | The line model's only outside check is wrong    | major    | built         | step 3, field solution; step 6, raised-C  |
 |     | for thick metal, and the line C is uncertain    |          |               | LNA rows                                  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 13  | The layout's parasitics take about 1.8 dB of    | blocker  | not built yet | step 8, pieces and extracted device cells |
+|     | S21 at the slow corner                          |          |               | in the benches, match tuned at slow_hot   |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 14  | Locked S21 and current rows with mismatch       | major    | built         | step 7, the four locked rows;             |
+|     | samples judged at tt alone                      |          |               | s21_min_mismatch missed at slow_hot,      |
+|     |                                                 |          |               | listed                                    |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 15  | The raised line capacitance is held at tt alone | major    | not built yet | step 8, rows with the field-solution C at |
+|     |                                                 |          |               | slow_hot and fast_cold                    |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 16  | Every ladder's ground port is ngspice's global  | blocker  | built         | step 7, ladder port and ground net        |
+|     | ground                                          | (after   |               | renamed, ground-return test               |
+|     |                                                 | layout)  |               |                                           |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 17  | Vce passes BVceo under the RF swing at          | minor    | built         | step 7, p1db bench's Vce peaks and base   |
+|     | compression                                     |          |               | impedance                                 |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 18  | Pieces counted twice or not at all in the       | blocker  | not built yet | step 8, pieces characterised in two       |
+|     | annotation                                      |          |               | parts; step 10, annotation                |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 19  | Remainder capacitance on a line net has no      | blocker  | not built yet | step 8, extracted device cells in the     |
+|     | place                                           |          |               | benches; step 10, remainder placed by the |
+|     |                                                 |          |               | line LVS's cut copy                       |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 20  | No netlist carries a ground-return inductance   | major    | not built yet | step 8, 20 pH ground pieces; step 9,      |
+|     |                                                 |          | (ground port  | drawn ground pieces                       |
+|     |                                                 |          | built)        |                                           |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 21  | Met schematic items turn into misses once the   | major    | not built yet | step 8, schematic items judged with the   |
+|     | pieces are in                                   |          |               | pieces                                    |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 22  | A settled P1dB at every supply and temperature  | minor    | built         | step 7, settled staircase, its time and   |
+|     | does not fit the CI budget                      |          |               | the own row's points                      |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
 The step numbers are those of the order of work (Venstrip architecture,
 Section 9). Steps 1 to 5 are built: the line cells, the line model with its
 field solution and strip loss, the Table I study, and the device cells (the
 HBT pair, the bias core with its power-down switch, the decoupling array and
-the guard ring), and so is step 6, the LNA's schematic with its op, op_off,
-sp and noise benches (Venstrip 24 GHz LNA).
+the guard ring). So are step 6, the LNA's schematic with its op, op_off, sp
+and noise benches, and step 7, its P1dB bench, the emitter faults and the
+mismatch samples at every corner (Venstrip 24 GHz LNA).
 
 The cases of the second reading and their state are listed in the next
 table. Every case held for the plan as it then stood, and the plan was
@@ -75,14 +114,14 @@ changed for each.
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 | Case | Case                                              | State         | Where it stands                                      |
 +======+===================================================+===============+======================================================+
-| 1    | A short across a line, or a device at the wrong   | not built yet | line LVS with connectivity, step 8; venstrip:cell:   |
+| 1    | A short across a line, or a device at the wrong   | not built yet | line LVS with connectivity, step 9; venstrip:cell:   |
 |      | end, passes every check                           |               | lna24 in signoff/pending                             |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 | 2    | The bias starves at 1.35 V and -40 degC           | built         | bias core, step 5; row mirror_ic at 1.35 and 1.65 V  |
 |      |                                                   |               | with -40 and 85 degC, make signoff of 2026-12-25     |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 | 3    | Bends, tees and pads have no series L or R        | built (sche-  | series R-L in the schematic's benches, step 6;       |
-|      |                                                   | matic)        | annotation, step 9, venstrip:cell:lna24              |
+|      |                                                   | matic)        | annotation, step 10, venstrip:cell:lna24             |
 +------+---------------------------------------------------+---------------+------------------------------------------------------+
 | 4    | Vce is sized at the fast corner but is highest    | built         | vce_max_range own row, step 6, worst 1.349 V at      |
 |      | at the slow one                                   |               | slow_hot, 85 degC, 1.65 V                            |
@@ -200,8 +239,12 @@ case 4).
 zero at every corner, supply and temperature, and p1db at slow_hot must
 still meet -20 dBm. The rows vce_max and vce_max_range hold the schematic
 (worst 1.349 V at slow_hot, 85 degC and 1.65 V, with R_feed of 61.5 ohm at
-tt), and ib_range holds the base current at 1.65 uA or more. The p1db part
-comes with the P1dB bench.
+tt), and ib_range holds the base current at 1.65 uA or more. The p1db
+bench holds ip1db_min at the three corners, -14.71 dBm at slow_hot (85 degC,
+1.35 V, the point that the finding names), and the own row ip1db_range at
+1.35 and 1.65 V with -40 and 85 degC at every corner, worst -15.78 dBm at
+slow_hot, -40 degC and 1.35 V. Both are in the sign-off run of CI on this
+tree (Venstrip 24 GHz LNA, Section 4.7).
 
 2.6 Finding 6, K bench and the supply lead
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -233,8 +276,9 @@ would break the Vbe match with Q1.
 source follower first added as a beta helper was removed again by finding 9.
 
 **Test.** The op bench must hold Q1's current and the reference current
-within their budgets at every corner, supply and temperature. This test is
-not built yet and comes with the bias core.
+within their budgets at every corner, supply and temperature. Built with the
+bias core: the own rows mirror_ic and mirror_iref hold both at every corner
+with the supply at 1.35 and 1.65 V and -40 and 85 degC (finding 9).
 
 2.8 Finding 8, the line ladder conducts at DC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -332,6 +376,87 @@ fills (Magic 3 to 11 % below it with the gaps filled, 1 to 8 % above it
 with them empty). The rows s21_min_c17, s11_max_c17 and nf_max_c17 hold
 the LNA's schematic at tt with every line piece's C raised by 17 % (11.62 dB,
 -10.63 dB and 2.78 dB).
+
+2.13 Finding 14, mismatch judged at tt alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** signoff judges a row with mismatch samples at the typical
+corner unless the row names its corners, so the locked s21_min never saw
+slow_hot, where its 20 samples reach 9.94 dB.
+
+**Fix.** The lock holds s21_min and icc_max at every corner without
+samples, and s21_min_mismatch and icc_max_mismatch with 20 samples at each
+of the three corners.
+
+**Test.** The four locked rows. In the sign-off run of CI on this tree,
+s21_min is 10.22 dB at slow_hot (met), icc_max 6.07 mA at fast_cold (met),
+icc_max_mismatch 7.45 mA at fast_cold, sample 14 (met), and
+s21_min_mismatch 9.94 dB at slow_hot, sample 11, which misses the 10 dB
+limit. The miss stands in ``signoff/pending`` as
+``lna24:spec:s21_min_mismatch/schematic`` until the match is tuned again on
+the layout pieces.
+
+2.14 Finding 16, the ladders' ground port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** Every ladder subcircuit named its ground port gnd, which
+ngspice takes as node 0 inside any subcircuit, so nothing in a ladder's
+ground return could act. The project's ground net, GND, had the same
+hazard, because ngspice reads names without regard to case.
+
+**Fix.** The ladders' ground port is named ``ground`` and the project's
+ground net VSS, in the design file, the cells' labels, the schematics, the
+symbols and the benches. The split of the line nets refuses a net or port
+named gnd in any case.
+
+**Test.** test_inductance_in_a_ladder_ground_return_moves_s21 puts 30 pH
+between TL_e's ladder ground and VSS at slow_hot: S21 at 24 GHz falls from
+11.313 to 9.984 dB, and with the port named gnd it stays at 11.313 dB.
+test_no_subcircuit_of_the_lna_names_a_global_ground reads every netlist
+that make schematics writes, the benches' split netlist and the ladders,
+and finds no gnd or 0 inside a subcircuit. Magic's extraction of a line cell
+still ties the cell's substrate to 0 inside its subcircuit
+(``Rsubstrate untied_substrate 0``), which is signoff's output, and the
+post-layout step must account for it.
+
+2.15 Finding 17, Vce under the RF swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** Quiescent Vce reaches 1.349 V at slow_hot, 85 degC and
+1.65 V, and the RF swing at -20 dBm input adds about 0.11 V, past the
+1.4 V BVceo, which is an open-base figure.
+
+**Fix.** The P1dB bench prints Q1's peak Vce at -20 dBm input and at
+compression, and the impedance that the base sees, and the LNA datasheet
+states them against BVceo and BVcbo.
+
+**Test.** The p1db bench's printed peaks at every corner, supply and
+temperature in the sign-off run (Venstrip 24 GHz LNA, Section 4.7). Vce
+peaks at 1.29 to 1.55 V at -20 dBm and at 1.36 to 1.81 V at compression,
+above the 1.4 V minimum BVceo at several points and under half of the
+3.8 V minimum BVcbo (SG13G2 Process Specification, Section 3.1). The base
+sees 1.0 to 1.24 kohm at 1 kHz and about 56 + j63 ohm at 24 GHz, and Q1's
+mean base current at compression stays positive. No row holds the peak,
+because the specification's row is on quiescent Vce.
+
+2.16 Finding 22, P1dB run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+**Failing case.** The bias settles for 10 to 20 ns under drive, so an
+unsettled run reads compression early, and a settled search at every
+supply and temperature was estimated at 37 minutes on two cores.
+
+**Fix.** The P1dB bench is a settled staircase: one transient run a tone,
+ten steps of 20 ns, each starting from the state that the step below it
+settled into, with a fixed count of steps and time steps.
+
+**Test.** test_p1db_with_twice_the_settling repeats the least tone at tt
+with 40 ns a step: -13.00 against -12.93 dBm, within 0.3 dB.
+test_p1db_with_twice_the_time_steps gives -13.04 dBm there. One corner
+takes about two and a half minutes on one core, and the own row holds all
+twelve supply and temperature points. With them, the lna24 spec check took
+2025 s and the whole CI job 53 minutes on two cores (``taskset -c 0,1
+.ci/run`` on a clean clone with an empty HOME, 2026-12-25).
 
 ----------
 3 Cases

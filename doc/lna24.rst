@@ -9,8 +9,8 @@ Venstrip 24 GHz LNA (schematic)
 The LNA is one common-emitter npn13G2 stage matched with slow-wave coplanar
 lines and line stubs only, with no spiral inductor. This datasheet covers
 the schematic, which is signed off at every corner, supply and temperature
-before any layout. The layout, its extraction and the input compression
-point come later and are listed in ``signoff/pending``.
+before any layout. The layout and its extraction come later and are listed
+in ``signoff/pending``.
 
 --------
 1 Design
@@ -167,6 +167,12 @@ sp       S-parameters with a lead of 0.5, 1 and 3 nH:     s21_min_db, s11_max_db
          from 10 MHz to 40 GHz; the worst lead counts
 noise    .noise from 22 to 26 GHz, noiseless source and   nf_max_db, nf_24ghz_db
          load, F = 1 + input noise / (4 k 290 K 50 ohm)
+p1db     transient staircase of the available input       ip1db_min_dbm, ip1db_22ghz_dbm (24,
+         power at 22, 24 and 26 GHz, one run a tone       26), gain_ss_22ghz_db (24, 26),
+         (Section 3.1); AC probe of Q1's base             vce_peak_m20dbm_v, vce_peak_p1db_v,
+                                                          icc_p1db_ma, ib_p1db_ua,
+                                                          settle_drift_db, zbase_low_ohm,
+                                                          zbase_24ghz_re_ohm, zbase_24ghz_im_ohm
 ======== ================================================ =====================================
 
 K comes from scikit-rf's Network.stability. mu, which scikit-rf does not
@@ -180,15 +186,58 @@ warning voids a run. Each bench gives ngspice a first guess of the biased
 nodes (.nodeset), without which some operating points were found only after
 gmin stepping with singular-matrix warnings.
 
+3.1 Input compression bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The p1db bench (``python -m venstrip.lna.p1db``) drives RFIN from a 50 ohm
+source whose EMF is one tone, terminates RFOUT in 50 ohm, and feeds VCC
+through the 1 nH lead, on the same split netlist as the other benches. One
+transient run a tone steps the available power up a staircase of ten
+steps: -30 dBm, whose gain is the small-signal gain, then -20 to -4 dBm in
+2 dB steps. Each step lasts 20 ns rounded to whole periods (440, 480 and
+520 periods at 22, 24 and 26 GHz) and ends in a one-period ramp to the next
+level. The time step is at most a twentieth of a period, and ngspice's
+output is resampled on that grid (linearize). The fundamentals of the
+source and of the output are taken by an FFT over the 24 whole periods
+before each ramp, and the gain is twice the output over the source EMF.
+Interpolation takes about 1 % off both tones at the same instants, so it
+cancels in the gain. The input P1dB is the power at which the gain first
+falls 1 dB under the small-signal gain, interpolated in dB between the two
+steps around it, and ip1db_min_dbm is the least of the three tones. A gain
+that never falls 1 dB within the staircase stops the bench, as do a
+missing or short waveform table and a source tone more than 3 % off its set
+level.
+
+Under drive the bias drifts. Q1's mean base current rises, and C_bias and
+C_in (10.8 pF together) recharge through the ballast and the reference
+(about 1.1 kohm, near 12 ns), while Q1 heats (about 5 ns in the kit's
+model). A single step from -30 to -11 dBm at slow_hot and 24 GHz read
+10.37 dB of gain 2 ns after the step and 9.95 dB settled, with 0.08 dB left
+after 20 ns. Each step of the staircase starts from the state that the step
+below settled into, so only the drift between neighbouring steps is left
+to settle. The bench prints the gain change over the second half of the
+step just past compression (settle_drift_db). At slow_hot and 22 GHz, 20 ns
+a step gave -14.72 dBm, 40 ns a step -14.88 dBm, and a 1 dB staircase with
+40 ns a step -14.90 dBm, so the 2 dB grid costs about 0.02 dB.
+
+The bench also prints Q1's peak Vce over the window at -20 dBm and at
+compression (interpolated between steps), the supply current and Q1's mean
+base current at compression, and the impedance that Q1's base sees. For
+the last, an AC run lifts the base off its node, ties it to the emitter and
+drives 1 A into the node, at 1 kHz and at 24 GHz. One corner, with the three
+tones and the probe, takes 142 s on one core (tt, ``taskset`` on one core,
+with other runs on the remaining cores).
+
 ----------
 4 Results
 ----------
 
-The figures below come from ``signoff run signoff/lna24.toml`` on this tree
-(signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN``: every row's
-schematic item was met, and each row's layout item is open because the
-layout is not drawn yet. The run took 193 s on two cores (``taskset -c
-0,1``) and 54 s on eight.
+The figures below come from the sign-off run of ``.ci/run`` on a clean
+clone of this tree with an empty HOME, on two cores (``taskset -c 0,1``,
+signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN`` for lna24: every
+row's schematic item was met but s21_min_mismatch, and each row's layout
+item is open because the layout is not drawn yet. The lna24 spec check took
+2025 s of that run, and the whole CI job 53 minutes.
 
 4.1 Locked rows
 ~~~~~~~~~~~~~~~
@@ -199,24 +248,41 @@ worst figure and where it occurred.
 =================== ========= ============ ====================================
 Row                 Limit     Worst        Where
 =================== ========= ============ ====================================
-s21_min             >= 10 dB  11.93 dB     tt, 20 mismatch samples (11.93 to
-                                           12.36)
+s21_min             >= 10 dB  10.22 dB     slow_hot (tt 12.10, fast_cold
+                                           13.57)
+s21_min_mismatch    >= 10 dB  9.94 dB      slow_hot, sample 11 of 20 (missed)
 nf_max              <= 5 dB   4.17 dB      slow_hot (tt 3.15, fast_cold 2.14)
-s11_max             <= -10 dB -11.44 dB    slow_hot
-icc_max             <= 8 mA   6.44 mA      tt at 1.5 V, 20 mismatch samples
-                                           (4.64 to 6.44)
-ip1db_min           >= -20    not measured the P1dB bench comes with the next step
-                    dBm
+s11_max             <= -10 dB -11.44 dB    slow_hot (tt -13.06, fast_cold
+                                           -15.09)
+icc_max             <= 8 mA   6.07 mA      fast_cold at 1.5 V (tt 5.33,
+                                           slow_hot 4.51)
+icc_max_mismatch    <= 8 mA   7.45 mA      fast_cold at 1.5 V, sample 14 of
+                                           20
+ip1db_min           >= -20    -14.71 dBm   slow_hot (tt -12.93, fast_cold
+                    dBm                    -11.52)
 k_min               > 1       1.135        tt (slow_hot 1.159, fast_cold 1.161)
 vce_max             <= 1.4 V  1.278 V      fast_cold
 s22_max (stretch)   <= -8 dB  -10.93 dB    slow_hot
 =================== ========= ============ ====================================
 
-Over the 20 mismatch samples at tt, S21's lowest in-band value has a mean of
-12.17 dB and a sigma of 0.12 dB, and the supply current a mean of 5.30 mA
-and a sigma of 0.48 mA. The kit gives every npn13G2 its own area factor with
-a sigma of 10 %, so the mirror's ratio, and with it Q1's current, spreads
-more than the gain does.
+The lowest in-band S21 and the supply current over the 20 mismatch samples
+at each corner are given in the next table.
+
+========== ============================= ==============================
+Corner     S21 (dB): least to most,      Supply current (mA): least to
+           mean, sigma                   most, mean, sigma
+========== ============================= ==============================
+tt         11.93 to 12.36, 12.17, 0.12   4.64 to 6.44, 5.30, 0.48
+slow_hot   9.94 to 10.47, 10.27, 0.13    3.98 to 5.33, 4.48, 0.36
+fast_cold  13.27 to 13.92, 13.67, 0.15   5.23 to 7.45, 6.04, 0.59
+========== ============================= ==============================
+
+The kit gives every npn13G2 its own area factor with a sigma of 10 %, so
+the mirror's ratio, and with it Q1's current, spreads more than the gain
+does. At slow_hot the samples lie only 0.22 to 0.5 dB above the limit, and
+one of the 20 falls 0.06 dB under it. The miss stands in
+``signoff/pending``, and the match is tuned again on the drawn pieces in
+the pre-layout step.
 
 4.2 Every supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -238,6 +304,8 @@ vce_max_range  <= 1.4 V  1.349 V      slow_hot, 85 degC, 1.65 V (lowest
 ib_range       >= 1 uA   1.65 uA      fast_cold, -40 degC, 1.35 V
 icc_temp       <= 8 mA   6.51 mA      fast_cold, 85 degC, 1.5 V
 lna_ic_off     <= 10 uA  0.27 nA      fast_cold, 85 degC, 1.65 V
+ip1db_range    >= -20    -15.78 dBm   slow_hot, -40 degC, 1.35 V (highest
+               dBm                    -11.12 dBm)
 ============== ========= ============ ======================================
 
 The supply current's own row varies the temperature at 1.5 V only, as the
@@ -301,13 +369,80 @@ S21 10.40 dB (slow devices, 1.35 V, 85 degC), S11 -10.60 dB (fast devices,
 1.35 V, -40 degC), K 1.047 (fast devices, 1.35 V, -40 degC), Vce 1.348 V
 (slow devices, 1.65 V, 85 degC) and a base current of at least 1.33 uA.
 
+4.7 Input compression
+~~~~~~~~~~~~~~~~~~~~~
+
+The input P1dB at each tone is given in the table below for every point
+of the sign-off run, in dBm. The least tone is always 22 GHz, where the gain
+is highest. The locked corners are tt at 1.5 V and 27 degC, slow_hot at
+1.35 V and 85 degC and fast_cold at 1.65 V and -40 degC.
+
+============ ======== ======= ======== ======== ========
+Corner       Supply   Temp    22 GHz   24 GHz   26 GHz
+             (V)      (degC)
+============ ======== ======= ======== ======== ========
+tt           1.5      27      -12.93   -10.56   -9.23
+tt           1.35     -40     -14.99   -11.93   -10.04
+tt           1.35     85      -13.87   -11.53   -9.88
+tt           1.65     -40     -11.88   -9.79    -8.53
+tt           1.65     85      -11.64   -9.63    -8.15
+slow_hot     1.35     85      -14.71   -12.23   -10.57
+slow_hot     1.35     -40     -15.78   -12.79   -11.05
+slow_hot     1.65     -40     -12.87   -10.32   -8.95
+slow_hot     1.65     85      -12.85   -10.49   -9.10
+fast_cold    1.65     -40     -11.52   -9.83    -8.74
+fast_cold    1.35     -40     -13.98   -11.76   -10.09
+fast_cold    1.35     85      -13.27   -11.42   -9.81
+fast_cold    1.65     85      -11.12   -9.47    -7.99
+============ ======== ======= ======== ======== ========
+
+The worst point is slow_hot at -40 degC and 1.35 V, -15.78 dBm, 4.2 dB
+inside the -20 dBm limit. Compression follows the supply more than the
+corner: every 1.65 V point lies 1.9 to 3.1 dB above the 1.35 V point of
+the same corner and temperature, because Vce and Q1's current, which bound
+the output swing, both rise with the supply. At 1.35 V compression comes
+0.7 to 1.1 dB earlier at -40 degC than at 85 degC. The gain over the second half of the step just past
+compression moved by at most 0.054 dB (settle_drift_db).
+
+Q1's peak collector-emitter voltage at -20 dBm and at compression, the
+supply current and Q1's mean base current at compression, and the
+impedance that Q1's base sees are given in the next table, as the least
+and the greatest over the same points.
+
+=============================== ================ =========================
+Figure                          Range            Where highest
+=============================== ================ =========================
+peak Vce at -20 dBm             1.285 to 1.550 V fast_cold, 1.65 V, -40 degC
+peak Vce at compression         1.358 to 1.815 V fast_cold, 1.65 V, -40 degC
+supply current at compression   5.40 to 10.70 mA fast_cold, 1.65 V, -40 degC
+mean base current at            2.90 to 26.41 uA slow_hot, 1.65 V, 85 degC
+compression
+base impedance at 1 kHz         1017 to 1242 ohm slow_hot
+base impedance at 24 GHz        55.2 to 57.1 ohm real, 61.8 to 64.1 ohm
+                                imaginary
+=============================== ================ =========================
+
+The peaks pass the 1.4 V minimum BVceo (1.6 V typical) at -20 dBm at every
+1.65 V point and at tt at 1.5 V, and at compression at 11 of the 13
+points. BVceo
+is an open-base figure. The base sees about 1.1 kohm at low frequency (the
+ballast and the reference's diode behind C_bias) and 56 + j63 ohm at
+24 GHz, far from an open base, and Q1's mean base current stays positive
+(at least 2.9 uA) at compression at every point, so no point reaches the
+base-current reversal that an open base would show. Every peak stays under
+half the 3.8 V minimum BVcbo (4.8 V typical). The breakdown figures are
+those of the SG13G2 Process Specification, Section 3.1. No row holds the
+peaks, because the specification's row is on quiescent Vce (vce_max and
+vce_max_range, Sections 4.1 and 4.2).
+
 --------------------
 5 Second simulations
 --------------------
 
 Each kind of figure that signoff does not simulate again was compared once
-with a second simulation, in ``tests/test_lna_second.py``. The figures of
-the table were printed by the same steps run by hand at tt (2026-12-25).
+with a second simulation, in ``tests/test_lna_second.py`` and, for the
+p1db bench, ``tests/test_lna_compression.py``. The figures of the table
+were printed by the same steps run at tt (2026-12-25).
 
 ========================================== ==================== ================
 Figure                                     Against              Result
@@ -336,6 +471,24 @@ ladder ground and VSS, slow_hot            without it           11.313 dB, more
 the same with the ladder's ground port     the same deck        11.313 dB in
 named gnd                                  without it           both, within
                                                                 0.01 dB
+p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.918 and
+and 26 GHz                                 1 nH lead            13.952, 13.096
+                                                                and 13.213,
+                                                                11.977 and
+                                                                12.101 dB,
+                                                                within 0.3 dB
+p1db bench's supply current at -30 dBm     the op bench         within 2 %
+P1dB of the least tone (22 GHz)            twice as many time   -13.04 against
+                                           steps                -12.93 dBm,
+                                                                within 0.3 dB
+the same                                   twice the settling   -13.00 against
+                                           time (40 ns a step)  -12.93 dBm,
+                                                                within 0.3 dB
+Vce swing (peak less mean) at -20 dBm,     the AC swing of the  within 10 %
+24 GHz                                     collector (0.207 V)
+base impedance at 1 kHz                    hand sum, 1054 +     1112 against
+                                           (34.5 + 28.5) ||     1124.9 ohm,
+                                           764 ohm              within 3 %
 ========================================== ==================== ================
 
 Finding 8 asks the op bench to agree within 0.5 % with the netlist in which
@@ -379,17 +532,72 @@ Eight emitters (two halves of four) gave 0.36 to 0.43 dB less MSG at about
 the same current per emitter, and more current in Q1 would break the bias core's 7 mA
 and 1.2 mA rows at the fast corner and 1.65 V.
 
+---------
+7 Faults
+---------
+
+The specification's fault is an emitter length halved. The kit's npn13G2
+has a fixed emitter of 0.07 by 0.9 um, and its model takes no emitter
+length, so the fault is planted two ways, each a patch in ``tests/faults/``
+that signoff applies to a copy of the tree.
+
+emitter_halved gives Q1 three emitters in place of six in the design file
+and in the HBT pair's schematic, which halves its total emitter length in
+every view, so LVS passes and the spec rows must catch it. signoff's fault
+check names s11_max, which fails at every corner. The rows that the fault
+breaks are given below, from ``signoff sim signoff/lna24.toml op sp
+hbt_ratio bias --schematic`` and the same for noise on a patched copy at
+each of the three corners (2026-12-25).
+
+=================== =============== =============================
+Row                 Limit           With the fault
+=================== =============== =============================
+s11_max             <= -10 dB       -3.00, -3.18 and -2.94 dB
+                                    (tt, slow_hot, fast_cold)
+s21_min             >= 10 dB        9.42 and 6.51 dB (tt,
+                                    slow_hot); 12.05 dB at
+                                    fast_cold holds
+vce_max             <= 1.4 V        1.450 V at fast_cold
+hbt_ratio_corners   5.7 to 6.9      3.12 to 3.15
+hbt_ic_rf           4.0 to 5.2 mA   2.30 to 2.36 mA
+mirror_ic           2.2 to 7.0 mA   1.55 mA at slow_hot, -40 degC
+                                    and 1.35 V
+nf_max              <= 5 dB         no figure at slow_hot (see
+                                    below)
+=================== =============== =============================
+
+Without the fault every one of these rows holds (Sections 4.1 and 4.2,
+and the LNA device cells datasheet). With half the emitters the mirror's
+ratio to the one-emitter reference halves, so Q1 draws about half its
+current, its input resistance rises and the match no longer holds, which
+takes S11 to about -3 dB. The gain falls most at slow_hot, where Q1's
+current is lowest. At slow_hot (85 degC, 1.35 V) the noise bench's run
+under the fault stopped on ngspice's singular-matrix
+warning at R_st's internal node, which voids the run, so nf_max has no
+figure there. That run fails rather than passes, and the bench has not
+been made to converge at such a point (listed as
+``venstrip:miss:noise_singular_under_fault``).
+
+emitter_length_layout draws Q1's two PCells with an emitter length of
+0.45 um in the layout alone. The kit's PCell draws it without complaint,
+but Magic's extraction recognises no npn13G2 in the shorter emitter, so
+LVS of hbt_pair fails on missing devices rather than on a property
+mismatch, and DRC fails as well (M2.c1, V1.c1 and V2.c1). signoff's fault
+check names lvs:hbt_pair. The fault is caught, but not by the size
+comparison that the specification's fault has in mind.
+
 --------------------
-7 Not covered yet
+8 Not covered yet
 --------------------
 
 The following items remain open, each listed in ``signoff/pending``.
 
-- The input compression point (ip1db_min) has no bench yet.
 - The layout and its extraction. The annotation of the extracted netlist
   must place each bend, tee arm and pad feed as the schematic's benches do.
 - The GSG pad is not drawn, and its capacitance is an estimate.
-- The emitter and stub faults.
+- The stub fault, which needs the layout.
+- S21 over the mismatch samples at slow_hot (s21_min_mismatch), 9.94 dB
+  against 10 dB, which the next step's match tuning takes up.
 
 Every binding row holds the schematic with a margin of 0.22 dB in S21 and
 0.027 in K at the worst points, so the layout's parasitics must be small

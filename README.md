@@ -13,16 +13,16 @@ Tcl script, and Magic writes its .mag, GDS and LEF.
 
 The line cells, the line model and the LNA's device cells (the HBT pair, the
 bias core with its power-down switch and the decoupling array) are built and
-signed off, and the LNA's schematic meets every binding row that its op,
-op_off, sp and noise benches serve at every corner, supply and temperature
-(Venstrip 24 GHz LNA). Each line is modelled by its R, L, G and C per unit length, with
-C from Magic's extraction, and simulated as an ngspice ladder at every
-corner. A two-dimensional field
-solution of each cross-section on the kit's ITF stack, written with
-scipy.sparse, is the second simulation of L and C, and its fields give the
-eddy-current and charging loss of the shield strips. The LNA's layout and
-its input compression bench are not built yet, and `signoff/pending` lists
-each open item. `signoff/lna24.toml` therefore ends SIGNOFF OPEN.
+signed off. The LNA's schematic meets every binding row that its op, op_off,
+sp, noise and p1db benches serve at every corner, supply and temperature,
+except S21 over the mismatch samples at the slow corner (Venstrip 24 GHz
+LNA). Each line is modelled by its R, L, G and C per unit length, with C
+from Magic's extraction, and simulated as an ngspice ladder at every corner.
+A two-dimensional field solution of each cross-section on the kit's ITF
+stack, written with scipy.sparse, is the second simulation of L and C, and
+its fields give the eddy-current and charging loss of the shield strips.
+The LNA's layout is not built yet, and `signoff/pending` lists each open
+item. `signoff/lna24.toml` therefore ends SIGNOFF OPEN.
 
 ## Set-up
 
@@ -71,7 +71,9 @@ schematic at the three locked corners, prints their figures and draws
 `doc/lna24_response.png` (matplotlib, as for the study's plot).
 `python -m venstrip.lna.report --crossings` runs the op and sp benches at
 slow devices with fast passives and the reverse, at both supplies and both
-temperature extremes.
+temperature extremes. The input compression bench runs under signoff alone
+(`signoff sim signoff/lna24.toml p1db --schematic`), about two and a half
+minutes a corner on one core.
 
 ## Repository
 
@@ -82,8 +84,8 @@ The folders are listed below.
 | `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
 | `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
 | `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
-| `venstrip/lna/` | the LNA's design file reader, schematic generator, line piece ladders, benches and report |
-| `venstrip/rf/` | Rollett K (through scikit-rf) and the mu factor |
+| `venstrip/lna/` | the LNA's design file reader, schematic generator, line piece ladders, benches (the P1dB bench in `p1db.py`) and report |
+| `venstrip/rf/` | Rollett K (through scikit-rf), the mu factor and the input compression search |
 | `venstrip/annotate.py` | the split of line nets at the LNA's line map |
 | `xschem/` | xschem schematics and symbols of the device cells, the LNA and its line pieces |
 | `benches/` | ngspice decks of the device cells' benches, and the bias probes of the plan's review |
