@@ -64,8 +64,10 @@ table below.
 | 12  | The line model's only outside check is wrong    | major    | built         | step 3, field solution; step 6, raised-C  |
 |     | for thick metal, and the line C is uncertain    |          |               | LNA rows                                  |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 13  | The layout's parasitics take about 1.8 dB of    | blocker  | not built yet | step 8, pieces and extracted device cells |
-|     | S21 at the slow corner                          |          |               | in the benches, match tuned at slow_hot   |
+| 13  | The layout's parasitics take about 1.8 dB of    | blocker  | part built    | step 8, pieces and extracted device cells |
+|     | S21 at the slow corner                          |          | (pieces drawn | in the benches, match tuned at slow_hot   |
+|     |                                                 |          | and           |                                           |
+|     |                                                 |          | characterised)|                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 14  | Locked S21 and current rows with mismatch       | major    | built         | step 7, the four locked rows;             |
 |     | samples judged at tt alone                      |          |               | s21_min_mismatch missed at slow_hot,      |
@@ -81,12 +83,12 @@ table below.
 | 17  | Vce passes BVceo under the RF swing at          | minor    | built         | step 7, p1db bench's Vce peaks and base   |
 |     | compression                                     |          |               | impedance                                 |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 18  | Pieces counted twice or not at all in the       | blocker  | not built yet | step 8, pieces characterised in two       |
-|     | annotation                                      |          |               | parts; step 10, annotation                |
+| 18  | Pieces counted twice or not at all in the       | blocker  | part built    | step 8, pieces characterised in two       |
+|     | annotation                                      |          | (piece table) | parts; step 10, annotation                |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 19  | Remainder capacitance on a line net has no      | blocker  | not built yet | step 8, extracted device cells in the     |
-|     | place                                           |          |               | benches; step 10, remainder placed by the |
-|     |                                                 |          |               | line LVS's cut copy                       |
+| 19  | Remainder capacitance on a line net has no      | blocker  | part built    | step 8, extracted device cells in the     |
+|     | place                                           |          | (kit devices  | benches; step 10, remainder placed by the |
+|     |                                                 |          | characterised)| line LVS's cut copy                       |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 20  | No netlist carries a ground-return inductance   | major    | not built yet | step 8, 20 pH ground pieces; step 9,      |
 |     |                                                 |          | (ground port  | drawn ground pieces                       |
@@ -105,7 +107,11 @@ field solution and strip loss, the Table I study, and the device cells (the
 HBT pair, the bias core with its power-down switch, the decoupling array and
 the guard ring). So are step 6, the LNA's schematic with its op, op_off, sp
 and noise benches, and step 7, its P1dB bench, the emitter faults and the
-mismatch samples at every corner (Venstrip 24 GHz LNA).
+mismatch samples at every corner (Venstrip 24 GHz LNA). Of step 8, the
+pieces are drawn and characterised (Venstrip line library, Sections 5 to 8)
+and the kit devices' parasitics are characterised (Venstrip LNA device
+cells, Section 5). The benches carry the drawn pad, and the match is not yet
+tuned on the pieces.
 
 The cases of the second reading and their state are listed in the next
 table. Every case held for the plan as it then stood, and the plan was

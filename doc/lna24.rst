@@ -132,10 +132,13 @@ Every line is a ladder of its section's R, L, G and C at the corner's
 TopMetal2 sheet resistance and temperature, with C from the characterised
 table (the raised-halo value) and the strips' loss, one section per 1/40 of
 a wavelength at 40 GHz. Each bend, tee arm and pad feed is one pi section
-of the same values, a short series R-L with its capacitance. The pad holds
-19.6 fF to the substrate, an estimate from a 2-D field solution of a 60 um
-TopMetal2 strip between ground pads on the kit's stack (0.251 fF/um) and an
-edge term of 0.038 fF/um per edge, until the pad cell is drawn.
+of the same values, a short series R-L with its capacitance. Each pad
+piece is the drawn cell gsg_pad_s110 and holds its full capacitance from
+the piece table (32.65 fF, Venstrip line library, Section 8): the feed's
+pi section carries its line's share (26.40 fF) and the pad node the rest.
+The bends and tees are still placed from the design file's centre-line
+lengths, which are shorter than the drawn cells (the line library,
+Section 5.1), until the match is tuned on the drawn pieces.
 
 ----------
 3 Benches
@@ -594,7 +597,9 @@ The following items remain open, each listed in ``signoff/pending``.
 
 - The layout and its extraction. The annotation of the extracted netlist
   must place each bend, tee arm and pad feed as the schematic's benches do.
-- The GSG pad is not drawn, and its capacitance is an estimate.
+- The bends and tees of the design file are shorter than the drawn cells
+  can be, and the benches do not yet carry the via transitions or the kit
+  devices' parasitics (the LNA device cells datasheet, Section 5).
 - The stub fault, which needs the layout.
 - S21 over the mismatch samples at slow_hot (s21_min_mismatch), 9.94 dB
   against 10 dB, which the next step's match tuning takes up.
