@@ -11,12 +11,14 @@ times that of a plain CPW of the same impedance over TopMetal1 strips at
 Section 3). Every cell is drawn by a Python generator that writes a Magic
 Tcl script, and Magic writes its .mag, GDS and LEF.
 
-The line cells, the line model and the LNA's device cells (the HBT pair, the
-bias core with its power-down switch and the decoupling array) are built and
-signed off. The LNA's schematic meets every binding row that its op, op_off,
-sp, noise and p1db benches serve at every corner, supply and temperature,
-except S21 over the mismatch samples at the slow corner (Venstrip 24 GHz
-LNA). Each line is modelled by its R, L, G and C per unit length, with C
+The line cells, the line model, the pieces from which the LNA's lines are
+assembled (GSG and DC pads, bends, tees and via transitions, each
+characterised in two parts) and the LNA's device cells (the HBT pair, the
+bias core with its power-down switch, the decoupling array and the kit's
+MIM capacitors and rppd resistors at the LNA's sizes) are built and signed
+off. The LNA's schematic, with the drawn pad, meets every binding row that
+its op, op_off, sp, noise and p1db benches serve at every corner, supply and
+temperature (Venstrip 24 GHz LNA). Each line is modelled by its R, L, G and C per unit length, with C
 from Magic's extraction, and simulated as an ngspice ladder at every corner.
 A two-dimensional field solution of each cross-section on the kit's ITF
 stack, written with scipy.sparse, is the second simulation of L and C, and
@@ -82,14 +84,14 @@ The folders are listed below.
 | folder | content |
 |---|---|
 | `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
-| `venstrip/lines/` | line model, characterisation, ladder, field solution and line benches |
+| `venstrip/lines/` | line model, characterisation of lines and pieces, ladder, field solution, the pad's and the via stack's figures, and line and piece benches |
 | `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
 | `venstrip/lna/` | the LNA's design file reader, schematic generator, line piece ladders, benches (the P1dB bench in `p1db.py`) and report |
 | `venstrip/rf/` | Rollett K (through scikit-rf), the mu factor and the input compression search |
 | `venstrip/annotate.py` | the split of line nets at the LNA's line map |
 | `xschem/` | xschem schematics and symbols of the device cells, the LNA and its line pieces |
 | `benches/` | ngspice decks of the device cells' benches, and the bias probes of the plan's review |
-| `design/` | cell sizes (`rflib.toml`, `lna24.toml`), the generated capacitance table (`line_capacitance.toml`) and the generated Table I study (`table1/`) |
+| `design/` | cell sizes (`rflib.toml`, `lna24.toml`), the generated capacitance tables of lines and pieces (`line_capacitance.toml`, `piece_capacitance.toml`), the generated parasitics of the kit devices (`device_parasitics.toml`) and the generated Table I study (`table1/`) |
 | `signoff/` | sign-off configuration, locked limits and pending list |
 | `tests/` | pytest, hand-written inputs in `cases/`, fault patches in `faults/` |
 | `doc/` | datasheets of the line cells, the line model, the device cells (`cells.rst`), the LNA (`lna24.rst`) and the Table I study with their plots, and the design review table |
