@@ -246,11 +246,12 @@ zero at every corner, supply and temperature, and p1db at slow_hot must
 still meet -20 dBm. The rows vce_max and vce_max_range hold the schematic
 (worst 1.349 V at slow_hot, 85 degC and 1.65 V, with R_feed of 61.5 ohm at
 tt), and ib_range holds the base current at 1.65 uA or more. The p1db
-bench holds ip1db_min at the three corners, -14.71 dBm at slow_hot (85 degC,
+bench holds ip1db_min at the three corners, -14.80 dBm at slow_hot (85 degC,
 1.35 V, the point that the finding names), and the own row ip1db_range at
-1.35 and 1.65 V with -40 and 85 degC at every corner, worst -15.78 dBm at
-slow_hot, -40 degC and 1.35 V. Both are in the sign-off run of CI on this
-tree (Venstrip 24 GHz LNA, Section 4.7).
+1.35 V with -40 and 85 degC at every corner, worst -15.91 dBm at slow_hot,
+-40 degC and 1.35 V. Both are in the sign-off run of CI on this tree
+(Venstrip 24 GHz LNA, Section 4.7). The run of the tree of step 7 held
+1.65 V as well, where every point lay 1.9 to 3.1 dB higher.
 
 2.6 Finding 6, K bench and the supply lead
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -340,8 +341,9 @@ chosen K at tt and slow.
 **Test.** The k_min and S21 rows at every corner, supply and temperature,
 with the three supply leads. R_st (255 ohm) and C_st (2.4 pF) sit at the
 collector, and k_min_range and s21_min_range hold the schematic (worst K
-1.027, worst S21 10.22 dB). The S21 targets of 13 and 11 dB were missed
-(12.10 and 10.22 dB), with three attempts in the LNA datasheet.
+1.027, worst S21 10.32 dB with the drawn pad). The S21 targets of 13 and
+11 dB were missed (12.20 and 10.32 dB), with three attempts in the LNA
+datasheet.
 
 2.11 Finding 11, bias budget figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -394,13 +396,13 @@ slow_hot, where its 20 samples reach 9.94 dB.
 samples, and s21_min_mismatch and icc_max_mismatch with 20 samples at each
 of the three corners.
 
-**Test.** The four locked rows. In the sign-off run of CI on this tree,
-s21_min is 10.22 dB at slow_hot (met), icc_max 6.07 mA at fast_cold (met),
-icc_max_mismatch 7.45 mA at fast_cold, sample 14 (met), and
-s21_min_mismatch 9.94 dB at slow_hot, sample 11, which misses the 10 dB
-limit. The miss stands in ``signoff/pending`` as
-``lna24:spec:s21_min_mismatch/schematic`` until the match is tuned again on
-the layout pieces.
+**Test.** The four locked rows. In the sign-off run of CI on the tree of
+step 7, s21_min was 10.22 dB at slow_hot (met), icc_max 6.07 mA at
+fast_cold (met), icc_max_mismatch 7.45 mA at fast_cold, sample 14 (met),
+and s21_min_mismatch 9.94 dB at slow_hot, sample 11, which missed the
+10 dB limit. With the drawn pad in the benches (step 8, CI on this tree)
+s21_min is 10.32 dB and s21_min_mismatch 10.05 dB, both met, and the
+supply current rows are unchanged.
 
 2.14 Finding 16, the ladders' ground port
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -417,7 +419,8 @@ named gnd in any case.
 
 **Test.** test_inductance_in_a_ladder_ground_return_moves_s21 puts 30 pH
 between TL_e's ladder ground and VSS at slow_hot: S21 at 24 GHz falls from
-11.313 to 9.984 dB, and with the port named gnd it stays at 11.313 dB.
+11.347 to 9.947 dB on this tree, and with the port named gnd it stays at
+11.347 dB.
 test_no_subcircuit_of_the_lna_names_a_global_ground reads every netlist
 that make schematics writes, the benches' split netlist and the ladders,
 and finds no gnd or 0 inside a subcircuit. Magic's extraction of a line cell
@@ -436,13 +439,16 @@ post-layout step must account for it.
 compression, and the impedance that the base sees, and the LNA datasheet
 states them against BVceo and BVcbo.
 
-**Test.** The p1db bench's printed peaks at every corner, supply and
-temperature in the sign-off run (Venstrip 24 GHz LNA, Section 4.7). Vce
-peaks at 1.29 to 1.55 V at -20 dBm and at 1.36 to 1.81 V at compression,
-above the 1.4 V minimum BVceo at several points and under half of the
-3.8 V minimum BVcbo (SG13G2 Process Specification, Section 3.1). The base
-sees 1.0 to 1.24 kohm at 1 kHz and about 56 + j63 ohm at 24 GHz, and Q1's
-mean base current at compression stays positive. No row holds the peak,
+**Test.** The p1db bench's printed peaks at every point of the sign-off run
+(Venstrip 24 GHz LNA, Section 4.7). In the CI run of the tree of step 7,
+with all twelve supply and temperature points, Vce peaked at 1.29 to
+1.55 V at -20 dBm and at 1.36 to 1.81 V at compression, above the 1.4 V
+minimum BVceo at several points and under half of the 3.8 V minimum BVcbo
+(SG13G2 Process Specification, Section 3.1). The base saw 1.0 to
+1.24 kohm at 1 kHz and about 56 + j63 ohm at 24 GHz, and Q1's mean base
+current at compression stayed positive (2.9 uA or more). On this tree,
+with the drawn pad and the own row at 1.35 V, the peaks are 1.28 to 1.54 V
+and 1.33 to 1.80 V and the base sees about 53 + j66 ohm at 24 GHz. No row holds the peak,
 because the specification's row is on quiescent Vce.
 
 2.16 Finding 22, P1dB run time
@@ -457,12 +463,16 @@ ten steps of 20 ns, each starting from the state that the step below it
 settled into, with a fixed count of steps and time steps.
 
 **Test.** test_p1db_with_twice_the_settling repeats the least tone at tt
-with 40 ns a step: -13.00 against -12.93 dBm, within 0.3 dB.
-test_p1db_with_twice_the_time_steps gives -13.04 dBm there. One corner
-takes about two and a half minutes on one core, and the own row holds all
-twelve supply and temperature points. With them, the lna24 spec check took
-2025 s and the whole CI job 53 minutes on two cores (``taskset -c 0,1
-.ci/run`` on a clean clone with an empty HOME, 2026-12-25).
+with 40 ns a step: -13.11 against -13.03 dBm on this tree, within 0.3 dB.
+test_p1db_with_twice_the_time_steps gives -13.08 dBm there. One corner
+takes about two and a half minutes on one core. With the own row at all
+twelve supply and temperature points, the lna24 spec check took 2025 s and
+the whole CI job 53 minutes on two cores (``taskset -c 0,1 .ci/run`` on a
+clean clone of the tree of step 7 with an empty HOME, 2026-12-25). The
+pieces of step 8 added cells, tests and characterisation, so the own row
+now holds 1.35 V only, the lower supply at which every point of that run
+compressed 1.9 to 3.1 dB earlier, and CI took 57 minutes with other runs on
+the remaining cores.
 
 ----------
 3 Cases
@@ -497,7 +507,7 @@ cover the case: at 1.35 V and -40 degC Q1 carried 3.46 mA at tt on the
 extracted netlists (mirror_ic, in ``signoff run signoff/lna24.toml`` of
 2026-12-25, with R_ref at 2.7 um and the ballast at 1.8 um). The LNA's own
 rows at every supply and temperature hold the case on the whole schematic:
-S21 is 10.22 dB or more and K 1.027 or more at every point.
+S21 is 10.32 dB or more and K 1.027 or more at every point.
 
 3.3 Case 3, bends, tees and pads without series L or R
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

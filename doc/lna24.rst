@@ -219,9 +219,10 @@ model). A single step from -30 to -11 dBm at slow_hot and 24 GHz read
 after 20 ns. Each step of the staircase starts from the state that the step
 below settled into, so only the drift between neighbouring steps is left
 to settle. The bench prints the gain change over the second half of the
-step just past compression (settle_drift_db). At slow_hot and 22 GHz, 20 ns
-a step gave -14.72 dBm, 40 ns a step -14.88 dBm, and a 1 dB staircase with
-40 ns a step -14.90 dBm, so the 2 dB grid costs about 0.02 dB.
+step just past compression (settle_drift_db). At slow_hot and 22 GHz, on
+the tree with the pad's estimate, 20 ns a step gave -14.72 dBm, 40 ns a
+step -14.88 dBm, and a 1 dB staircase with 40 ns a step -14.90 dBm, so the
+2 dB grid costs about 0.02 dB.
 
 The bench also prints Q1's peak Vce over the window at -20 dBm and at
 compression (interpolated between steps), the supply current and Q1's mean
@@ -236,11 +237,11 @@ with other runs on the remaining cores).
 ----------
 
 The figures below come from the sign-off run of ``.ci/run`` on a clean
-clone of this tree with an empty HOME, on two cores (``taskset -c 0,1``,
+clone of this tree with an empty HOME, on two cores (``taskset -c 2,3``,
 signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN`` for lna24: every
-row's schematic item was met but s21_min_mismatch, and each row's layout
-item is open because the layout is not drawn yet. The lna24 spec check took
-2025 s of that run, and the whole CI job 53 minutes.
+row's schematic item was met, and each row's layout item is open because
+the layout is not drawn yet. The lna24 spec check took 1797 s of that run,
+and the whole CI job 57 minutes, with other runs on the remaining cores.
 
 4.1 Locked rows
 ~~~~~~~~~~~~~~~
@@ -251,21 +252,21 @@ worst figure and where it occurred.
 =================== ========= ============ ====================================
 Row                 Limit     Worst        Where
 =================== ========= ============ ====================================
-s21_min             >= 10 dB  10.22 dB     slow_hot (tt 12.10, fast_cold
-                                           13.57)
-s21_min_mismatch    >= 10 dB  9.94 dB      slow_hot, sample 11 of 20 (missed)
-nf_max              <= 5 dB   4.17 dB      slow_hot (tt 3.15, fast_cold 2.14)
-s11_max             <= -10 dB -11.44 dB    slow_hot (tt -13.06, fast_cold
-                                           -15.09)
+s21_min             >= 10 dB  10.32 dB     slow_hot (tt 12.20, fast_cold
+                                           13.67)
+s21_min_mismatch    >= 10 dB  10.05 dB     slow_hot, sample 11 of 20
+nf_max              <= 5 dB   4.33 dB      slow_hot (tt 3.29, fast_cold 2.25)
+s11_max             <= -10 dB -11.59 dB    slow_hot (tt -12.86, fast_cold
+                                           -12.61)
 icc_max             <= 8 mA   6.07 mA      fast_cold at 1.5 V (tt 5.33,
                                            slow_hot 4.51)
 icc_max_mismatch    <= 8 mA   7.45 mA      fast_cold at 1.5 V, sample 14 of
                                            20
-ip1db_min           >= -20    -14.71 dBm   slow_hot (tt -12.93, fast_cold
-                    dBm                    -11.52)
+ip1db_min           >= -20    -14.80 dBm   slow_hot (tt -13.03, fast_cold
+                    dBm                    -11.43)
 k_min               > 1       1.135        tt (slow_hot 1.159, fast_cold 1.161)
 vce_max             <= 1.4 V  1.278 V      fast_cold
-s22_max (stretch)   <= -8 dB  -10.93 dB    slow_hot
+s22_max (stretch)   <= -8 dB  -9.22 dB     slow_hot
 =================== ========= ============ ====================================
 
 The lowest in-band S21 and the supply current over the 20 mismatch samples
@@ -275,40 +276,41 @@ at each corner are given in the next table.
 Corner     S21 (dB): least to most,      Supply current (mA): least to
            mean, sigma                   most, mean, sigma
 ========== ============================= ==============================
-tt         11.93 to 12.36, 12.17, 0.12   4.64 to 6.44, 5.30, 0.48
-slow_hot   9.94 to 10.47, 10.27, 0.13    3.98 to 5.33, 4.48, 0.36
-fast_cold  13.27 to 13.92, 13.67, 0.15   5.23 to 7.45, 6.04, 0.59
+tt         12.02 to 12.46, 12.27, 0.12   4.64 to 6.44, 5.30, 0.48
+slow_hot   10.05 to 10.57, 10.37, 0.13   3.98 to 5.33, 4.48, 0.36
+fast_cold  13.36 to 14.01, 13.76, 0.15   5.23 to 7.45, 6.04, 0.59
 ========== ============================= ==============================
 
 The kit gives every npn13G2 its own area factor with a sigma of 10 %, so
 the mirror's ratio, and with it Q1's current, spreads more than the gain
-does. At slow_hot the samples lie only 0.22 to 0.5 dB above the limit, and
-one of the 20 falls 0.06 dB under it. The miss stands in
-``signoff/pending``, and the match is tuned again on the drawn pieces in
-the pre-layout step.
+does. At slow_hot the least sample lies only 0.05 dB above the limit. With
+the pad's earlier estimate (19.6 fF on top of its feed's 26.4 fF), the same
+sample gave 9.94 dB, under the limit, in the CI run of the tree before the
+pad was drawn.
 
 4.2 Every supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The own rows hold each binding figure at 1.35 and 1.65 V with -40 and 85
-degC at every corner, twelve points each. Their worst figures are given in
+degC at every corner, twelve points each, except the input P1dB, which is
+held at 1.35 V only (Section 4.7). Their worst figures are given in
 the next table.
 
 ============== ========= ============ ======================================
 Row            Limit     Worst        Where
 ============== ========= ============ ======================================
-s21_min_range  >= 10 dB  10.22 dB     slow_hot, 85 degC, 1.35 V (highest
-                                      13.57 dB)
-nf_max_range   <= 5 dB   4.17 dB      slow_hot, 85 degC, 1.35 V
-s11_max_range  <= -10 dB -11.44 dB    slow_hot, 85 degC, 1.35 V
+s21_min_range  >= 10 dB  10.32 dB     slow_hot, 85 degC, 1.35 V (highest
+                                      13.67 dB)
+nf_max_range   <= 5 dB   4.33 dB      slow_hot, 85 degC, 1.35 V
+s11_max_range  <= -10 dB -10.43 dB    fast_cold, -40 degC, 1.35 V
 k_min_range    >= 1      1.027        slow_hot, -40 degC, 1.35 V
 vce_max_range  <= 1.4 V  1.349 V      slow_hot, 85 degC, 1.65 V (lowest
                                       1.096 V)
 ib_range       >= 1 uA   1.65 uA      fast_cold, -40 degC, 1.35 V
 icc_temp       <= 8 mA   6.51 mA      fast_cold, 85 degC, 1.5 V
 lna_ic_off     <= 10 uA  0.27 nA      fast_cold, 85 degC, 1.65 V
-ip1db_range    >= -20    -15.78 dBm   slow_hot, -40 degC, 1.35 V (highest
-               dBm                    -11.12 dBm)
+ip1db_range    >= -20    -15.91 dBm   slow_hot, -40 degC, 1.35 V (highest
+               dBm                    -13.14 dBm)
 ============== ========= ============ ======================================
 
 The supply current's own row varies the temperature at 1.5 V only, as the
@@ -325,9 +327,9 @@ C raised by 17 % (SIGNOFF_LINE_C). The results are given below.
 ============ ========= ==========
 Row          Limit     Figure
 ============ ========= ==========
-s21_min_c17  >= 10 dB  11.62 dB
-s11_max_c17  <= -10 dB -10.63 dB
-nf_max_c17   <= 5 dB   2.78 dB
+s21_min_c17  >= 10 dB  11.78 dB
+s11_max_c17  <= -10 dB -10.89 dB
+nf_max_c17   <= 5 dB   2.94 dB
 ============ ========= ==========
 
 4.4 Design targets
@@ -340,10 +342,10 @@ stands in ``signoff/pending`` with its figure.
 ============================ =========== ============ =====================
 Target                       Value       Figure       Where
 ============================ =========== ============ =====================
-S21 at tt                    >= 13 dB    12.10 dB     tt
-S21 at the slow corner       >= 11 dB    10.22 dB     slow_hot
-NF                           <= 3 dB     4.17 dB      slow_hot
-S11                          <= -12 dB   -11.44 dB    slow_hot
+S21 at tt                    >= 13 dB    12.20 dB     tt
+S21 at the slow corner       >= 11 dB    10.32 dB     slow_hot
+NF                           <= 3 dB     4.33 dB      slow_hot
+S11                          <= -12 dB   -11.59 dB    slow_hot
 K, every supply and          >= 1.1      1.027        slow_hot, -40 degC,
 temperature                                           1.35 V
 Vce at 1.65 V                <= 1.38 V   1.349 V      slow_hot, 85 degC (met)
@@ -355,9 +357,9 @@ Vce at 1.65 V                <= 1.38 V   1.349 V      slow_hot, 85 degC (met)
 The S-parameters with the 1 nH lead and the noise figure at the three
 locked corners are plotted below, from ``python -m venstrip.lna.report``
 (2026-12-25), which drew ``doc/lna24_response.png``. It printed S21 at
-24 GHz of 13.21, 11.31 and 14.61 dB at tt, slow_hot and fast_cold. The gain
-peaks near 22 GHz and falls by about 1.1 dB across the band at tt, which is
-why the in-band minimum lies at 26 GHz.
+24 GHz of 13.25, 11.35 and 14.64 dB at tt, slow_hot and fast_cold. The gain
+peaks near 22 GHz and falls across the band, so the in-band minimum lies at
+26 GHz, 1.05 dB under the 24 GHz value at tt (12.20 dB).
 
 .. image:: lna24_response.png
 
@@ -367,45 +369,51 @@ why the in-band minimum lies at 26 GHz.
 The op and sp benches were also run outside CI with slow devices (ss MOS,
 wcs HBT) against fast passives (bcs rppd and MIM) and the reverse, at 1.35
 and 1.65 V with -40 and 85 degC (``python -m venstrip.lna.report
---crossings``, 2026-12-25). Every binding figure held. The worst values were
-S21 10.40 dB (slow devices, 1.35 V, 85 degC), S11 -10.60 dB (fast devices,
-1.35 V, -40 degC), K 1.047 (fast devices, 1.35 V, -40 degC), Vce 1.348 V
-(slow devices, 1.65 V, 85 degC) and a base current of at least 1.33 uA.
+--crossings``, 2026-12-25). Every binding figure held but S11. The worst
+values were S21 10.51 dB (slow devices, 1.35 V, 85 degC), S11 -9.40 dB
+(fast devices, 1.35 V, -40 degC, and -9.67 dB at 85 degC), K 1.047 (fast
+devices, 1.35 V, -40 degC), Vce 1.348 V (slow devices, 1.65 V, 85 degC) and
+a base current of at least 1.33 uA. The S11 miss came with the drawn pad,
+whose 32.65 fF replaced the 46 fF of the estimate and its feed: with the
+estimate the same crossing gave -10.60 dB. It is listed as
+``venstrip:miss:crossing_s11_fast_devices`` until the match is tuned on the
+drawn pieces.
 
 4.7 Input compression
 ~~~~~~~~~~~~~~~~~~~~~
 
 The input P1dB at each tone is given in the table below for every point
-of the sign-off run, in dBm. The least tone is always 22 GHz, where the gain
+of the sign-off run, in dBm (slow_hot at 85 degC and 1.35 V is both a
+locked corner and a point of the own row, and is listed once). The least tone is always 22 GHz, where the gain
 is highest. The locked corners are tt at 1.5 V and 27 degC, slow_hot at
-1.35 V and 85 degC and fast_cold at 1.65 V and -40 degC.
+1.35 V and 85 degC and fast_cold at 1.65 V and -40 degC, and the own row
+adds 1.35 V at -40 and 85 degC at every corner.
 
 ============ ======== ======= ======== ======== ========
 Corner       Supply   Temp    22 GHz   24 GHz   26 GHz
              (V)      (degC)
 ============ ======== ======= ======== ======== ========
-tt           1.5      27      -12.93   -10.56   -9.23
-tt           1.35     -40     -14.99   -11.93   -10.04
-tt           1.35     85      -13.87   -11.53   -9.88
-tt           1.65     -40     -11.88   -9.79    -8.53
-tt           1.65     85      -11.64   -9.63    -8.15
-slow_hot     1.35     85      -14.71   -12.23   -10.57
-slow_hot     1.35     -40     -15.78   -12.79   -11.05
-slow_hot     1.65     -40     -12.87   -10.32   -8.95
-slow_hot     1.65     85      -12.85   -10.49   -9.10
-fast_cold    1.65     -40     -11.52   -9.83    -8.74
-fast_cold    1.35     -40     -13.98   -11.76   -10.09
-fast_cold    1.35     85      -13.27   -11.42   -9.81
-fast_cold    1.65     85      -11.12   -9.47    -7.99
+tt           1.5      27      -13.03   -10.66   -9.36
+tt           1.35     -40     -15.11   -12.03   -10.18
+tt           1.35     85      -13.91   -11.65   -9.98
+slow_hot     1.35     85      -14.80   -12.48   -10.74
+slow_hot     1.35     -40     -15.91   -13.08   -11.24
+fast_cold    1.65     -40     -11.43   -9.82    -8.77
+fast_cold    1.35     -40     -14.03   -11.77   -10.20
+fast_cold    1.35     85      -13.14   -11.43   -9.83
 ============ ======== ======= ======== ======== ========
 
-The worst point is slow_hot at -40 degC and 1.35 V, -15.78 dBm, 4.2 dB
-inside the -20 dBm limit. Compression follows the supply more than the
-corner: every 1.65 V point lies 1.9 to 3.1 dB above the 1.35 V point of
-the same corner and temperature, because Vce and Q1's current, which bound
-the output swing, both rise with the supply. At 1.35 V compression comes
-0.7 to 1.1 dB earlier at -40 degC than at 85 degC. The gain over the second half of the step just past
-compression moved by at most 0.054 dB (settle_drift_db).
+The worst point is slow_hot at -40 degC and 1.35 V, -15.91 dBm, 4.1 dB
+inside the -20 dBm limit. At 1.35 V compression comes 0.9 to 1.2 dB earlier
+at -40 degC than at 85 degC. The gain over the second half of the step just
+past compression moved by at most 0.050 dB (settle_drift_db).
+
+The own row leaves 1.65 V out to hold CI under 60 minutes on two cores. In
+the CI run of the tree before the pad was drawn, which held all twelve
+points, every 1.65 V point lay 1.9 to 3.1 dB above the 1.35 V point of the
+same corner and temperature, because Vce and Q1's current, which bound the
+output swing, both rise with the supply. The whole CI job took 53 minutes
+there.
 
 Q1's peak collector-emitter voltage at -20 dBm and at compression, the
 supply current and Q1's mean base current at compression, and the
@@ -415,28 +423,29 @@ and the greatest over the same points.
 =============================== ================ =========================
 Figure                          Range            Where highest
 =============================== ================ =========================
-peak Vce at -20 dBm             1.285 to 1.550 V fast_cold, 1.65 V, -40 degC
-peak Vce at compression         1.358 to 1.815 V fast_cold, 1.65 V, -40 degC
-supply current at compression   5.40 to 10.70 mA fast_cold, 1.65 V, -40 degC
-mean base current at            2.90 to 26.41 uA slow_hot, 1.65 V, 85 degC
+peak Vce at -20 dBm             1.278 to 1.536 V fast_cold, 1.65 V, -40 degC
+peak Vce at compression         1.334 to 1.799 V fast_cold, 1.65 V, -40 degC
+supply current at compression   5.43 to 10.83 mA fast_cold, 1.65 V, -40 degC
+mean base current at            3.10 to 17.62 uA slow_hot, 1.35 V, 85 degC
 compression
 base impedance at 1 kHz         1017 to 1242 ohm slow_hot
-base impedance at 24 GHz        55.2 to 57.1 ohm real, 61.8 to 64.1 ohm
+base impedance at 24 GHz        51.7 to 53.8 ohm real, 65.0 to 67.0 ohm
                                 imaginary
 =============================== ================ =========================
 
-The peaks pass the 1.4 V minimum BVceo (1.6 V typical) at -20 dBm at every
-1.65 V point and at tt at 1.5 V, and at compression at 11 of the 13
-points. BVceo
-is an open-base figure. The base sees about 1.1 kohm at low frequency (the
-ballast and the reference's diode behind C_bias) and 56 + j63 ohm at
-24 GHz, far from an open base, and Q1's mean base current stays positive
-(at least 2.9 uA) at compression at every point, so no point reaches the
-base-current reversal that an open base would show. Every peak stays under
-half the 3.8 V minimum BVcbo (4.8 V typical). The breakdown figures are
-those of the SG13G2 Process Specification, Section 3.1. No row holds the
-peaks, because the specification's row is on quiescent Vce (vce_max and
-vce_max_range, Sections 4.1 and 4.2).
+The peaks pass the 1.4 V minimum BVceo (1.6 V typical) at -20 dBm at
+fast_cold (1.65 V) and at tt (1.5 V), and at compression at 5 of the 8
+points, and in the run with all twelve points every 1.65 V point passed it
+at -20 dBm (1.51 to 1.55 V). BVceo is an open-base figure. The base sees
+about 1.1 kohm at low frequency (the ballast and the reference's diode
+behind C_bias) and about 53 + j66 ohm at 24 GHz, far from an open base, and
+Q1's mean base current stays positive (at least 3.1 uA) at compression at
+every point, so no point reaches the base-current reversal that an open
+base would show. Every peak stays under half the 3.8 V minimum BVcbo
+(4.8 V typical). The breakdown figures are those of the SG13G2 Process
+Specification, Section 3.1. No row holds the peaks, because the
+specification's row is on quiescent Vce (vce_max and vce_max_range,
+Sections 4.1 and 4.2).
 
 --------------------
 5 Second simulations
@@ -445,52 +454,57 @@ vce_max_range, Sections 4.1 and 4.2).
 Each kind of figure that signoff does not simulate again was compared once
 with a second simulation, in ``tests/test_lna_second.py`` and, for the
 p1db bench, ``tests/test_lna_compression.py``. The figures of the table
-were printed by the same steps run at tt (2026-12-25).
+were printed by those tests at tt on this tree (2026-12-25), the ground
+return at slow_hot.
 
 ========================================== ==================== ================
 Figure                                     Against              Result
 ========================================== ==================== ================
-S21 and S11 at 24 GHz, split netlist       xschem's simulation  13.213 and
-                                           netlist in ngspice   -19.284 dB in
+S21 and S11 at 24 GHz, split netlist       xschem's simulation  13.252 and
+                                           netlist in ngspice   -24.353 dB in
                                                                 both, within
                                                                 0.2 dB
-NF at 24 GHz from .noise                   .sp with noise       2.416 and
-                                                                2.411 dB, within
+NF at 24 GHz from .noise                   .sp with noise       2.500 and
+                                                                2.501 dB, within
                                                                 0.2 dB
 K of the bench, 1 nH lead                  scikit-rf from the   equal, within
                                            written lna24.s2p    1e-6
 icc of the op bench                        the sp bench's       equal at every
                                            operating point      corner, within
                                                                 1 % (finding 1)
-icc of the op bench                        LVS netlist, every   0.56 % apart
-                                           line shorted         (listed miss)
-TL_e's DC resistance                       hand calculation     0.0831 ohm,
-                                                                within 2 %
+icc of the op bench                        LVS netlist, every   5.331 against
+                                           line shorted         5.362 mA (listed
+                                                                miss)
+TL_e's DC resistance                       hand calculation     0.0839 ohm in
+                                                                both, within 2 %
 noise figure and S21 of a 6.02 dB          the attenuator's     6.02 dB each,
 attenuator                                 loss                 within 0.01 dB
-S21 at 24 GHz with 30 pH between TL_e's    the same deck        9.984 against
-ladder ground and VSS, slow_hot            without it           11.313 dB, more
+S21 at 24 GHz with 30 pH between TL_e's    the same deck        9.947 against
+ladder ground and VSS, slow_hot            without it           11.347 dB, more
                                                                 than 0.5 dB down
-the same with the ladder's ground port     the same deck        11.313 dB in
+the same with the ladder's ground port     the same deck        11.347 dB in
 named gnd                                  without it           both, within
                                                                 0.01 dB
-p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.918 and
-and 26 GHz                                 1 nH lead            13.952, 13.096
-                                                                and 13.213,
-                                                                11.977 and
-                                                                12.101 dB,
+p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.803 and
+and 26 GHz                                 1 nH lead            13.818, 13.145
+                                                                and 13.252,
+                                                                12.080 and
+                                                                12.202 dB,
                                                                 within 0.3 dB
-p1db bench's supply current at -30 dBm     the op bench         within 2 %
-P1dB of the least tone (22 GHz)            twice as many time   -13.04 against
-                                           steps                -12.93 dBm,
+p1db bench's supply current at -30 dBm,    the op bench         5.370, 5.359 and
+22, 24 and 26 GHz                          (5.331 mA)           5.351 mA, within
+                                                                2 %
+P1dB of the least tone (22 GHz)            twice as many time   -13.08 against
+                                           steps                -13.03 dBm,
                                                                 within 0.3 dB
-the same                                   twice the settling   -13.00 against
-                                           time (40 ns a step)  -12.93 dBm,
+the same                                   twice the settling   -13.11 against
+                                           time (40 ns a step)  -13.03 dBm,
                                                                 within 0.3 dB
-Vce swing (peak less mean) at -20 dBm,     the AC swing of the  within 10 %
-24 GHz                                     collector (0.207 V)
-base impedance at 1 kHz                    hand sum, 1054 +     1112 against
-                                           (34.5 + 28.5) ||     1124.9 ohm,
+Vce swing (peak less mean) at -20 dBm,     the AC swing of the  0.190 against
+24 GHz                                     collector            0.201 V, within
+                                                                10 %
+base impedance at 1 kHz                    hand sum, 1054 +     1124.9 against
+                                           (34.5 + 28.5) ||     1112 ohm,
                                            764 ohm              within 3 %
 ========================================== ==================== ================
 
@@ -529,7 +543,8 @@ recorded as follows, each tuned at tt and the slow corner.
    halved to 1.8 um), with the match, TL_e, R_st and C_dc tuned in the full
    bench at five points (tt, the slow corner at 85 and -40 degC, the fast
    corner at 1.65 and 1.35 V) for the largest least margin: 12.10 dB at tt
-   and 10.22 dB at the slow corner, the design above.
+   and 10.22 dB at the slow corner, the design above, with the pad's
+   estimate. With the drawn pad the same design gives 12.20 and 10.32 dB.
 
 Eight emitters (two halves of four) gave 0.36 to 0.43 dB less MSG at about
 the same current per emitter, and more current in Q1 would break the bias core's 7 mA
@@ -550,7 +565,9 @@ every view, so LVS passes and the spec rows must catch it. signoff's fault
 check names s11_max, which fails at every corner. The rows that the fault
 breaks are given below, from ``signoff sim signoff/lna24.toml op sp
 hbt_ratio bias --schematic`` and the same for noise on a patched copy at
-each of the three corners (2026-12-25).
+each of the three corners (2026-12-25), on the tree with the pad's
+estimate. On this tree signoff's fault check caught it again through
+s11_max.
 
 =================== =============== =============================
 Row                 Limit           With the fault
@@ -601,9 +618,9 @@ The following items remain open, each listed in ``signoff/pending``.
   can be, and the benches do not yet carry the via transitions or the kit
   devices' parasitics (the LNA device cells datasheet, Section 5).
 - The stub fault, which needs the layout.
-- S21 over the mismatch samples at slow_hot (s21_min_mismatch), 9.94 dB
-  against 10 dB, which the next step's match tuning takes up.
+- S11 at the crossing of fast devices with slow passives, -9.40 dB
+  (Section 4.6).
 
-Every binding row holds the schematic with a margin of 0.22 dB in S21 and
-0.027 in K at the worst points, so the layout's parasitics must be small
+Every binding row holds the schematic with a margin of 0.32 dB in S21
+(0.05 dB over the mismatch samples) and 0.027 in K at the worst points, so the layout's parasitics must be small
 against these, or the match must be tuned again on the extracted block.
