@@ -98,7 +98,7 @@ def characterise(design, build):
 
 
 def number(value):
-    return f"{value:.6g}" if math.isfinite(value) else "nan"
+    return f"{value + 0.0:.6g}" if math.isfinite(value) else "nan"
 
 
 def table(entries, design):

@@ -17,7 +17,7 @@ from pathlib import Path
 from venstrip.cells.build import DesignError, cell_params, read_design
 from venstrip.cells.rules import RuleError
 from venstrip.lines import extracted, halo
-from venstrip.lines.characterise import CharacteriseError, signoff_extract
+from venstrip.lines.characterise import CharacteriseError, number, signoff_extract
 
 GENERATOR = "venstrip.lines.pieces"
 PIECE_KINDS = ("gsg_pad", "dc_pads", "bend", "tee", "transition")
@@ -106,10 +106,6 @@ def characterise(design, build):
         for port in signal_ports(default):
             entries.append((name, kind, port, side, port_figures(default, full, port)))
     return entries
-
-
-def number(value):
-    return f"{value + 0.0:.6g}" if math.isfinite(value) else "nan"
 
 
 def table(entries, design):
