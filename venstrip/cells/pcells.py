@@ -6,6 +6,7 @@ import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -31,12 +32,19 @@ def run_klayout(script):
         raise FileNotFoundError("klayout is not on the PATH")
     environment = dict(os.environ, KLAYOUT_PATH=str(klayout_folder()))
     environment.setdefault("PYTHONPYCACHEPREFIX", "/tmp")
-    try:
-        result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment,
-                                stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=KLAYOUT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"klayout took over {KLAYOUT_TIMEOUT} s on {script}") from None
+
+    # The kit's PCell library writes and then deletes one preprocessed module
+    # under the temp folder by a fixed name, so two KLayout runs at once (two
+    # fault copies building side by side) can delete each other's. Each run
+    # gets a temp folder of its own.
+    with tempfile.TemporaryDirectory(prefix="venstrip_klayout_") as private:
+        environment["TMPDIR"] = private
+        try:
+            result = subprocess.run(["klayout", "-zz", "-r", str(script)], env=environment,
+                                    stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                    timeout=KLAYOUT_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise RuntimeError(f"klayout took over {KLAYOUT_TIMEOUT} s on {script}") from None
     log = result.stdout + result.stderr
     if result.returncode != 0 or "ERROR" in log or "Traceback" in log:
         raise RuntimeError(f"klayout failed on {script} (exit {result.returncode}):\n{log[-2000:]}")
