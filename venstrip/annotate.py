@@ -316,10 +316,18 @@ def piece_instance(piece):
     return "x" + piece.name.lower(), piece.ladder
 
 
+def piece_ends(piece):
+    """The piece's pins and the map node of each, the ground port last where it has one."""
+    pins = PIECE_NODES[piece.kind]
+    nodes = piece.nodes
+    if piece.kind not in lna_design.GROUNDLESS:
+        pins, nodes = pins + (ladder.GROUND,), nodes + (piece.ground,)
+    return dict(zip(pins, nodes))
+
+
 def piece_pins(design):
     """Model name of each piece's ladder and its pins, ground last."""
-    return {piece_instance(piece)[1]: PIECE_NODES[piece.kind] + (ladder.GROUND,)
-            for piece in design.pieces}
+    return {piece_instance(piece)[1]: tuple(piece_ends(piece)) for piece in design.pieces}
 
 
 def fits(place, device, pin):
@@ -398,11 +406,10 @@ def split(netlist, design):
                                      for pin, net in device.pins.items()})
                for position, device in enumerate(netlist.devices)]
 
-    pins = piece_pins(design)
     for piece in design.pieces:
         name, model = piece_instance(piece)
-        nets = [renamed[node] for node in piece.nodes] + [GROUND]
-        devices.append(Device(name, model, dict(zip(pins[model], nets))))
+        devices.append(Device(name, model, {pin: renamed[node]
+                                            for pin, node in piece_ends(piece).items()}))
     check_names(devices, netlist.name)
     return Netlist(netlist.name, netlist.ports, tuple(devices))
 
@@ -426,7 +433,9 @@ def write(netlist):
 
 
 def line_graph(netlist, design):
-    """{piece: {end: sorted (model, pin) terminals on that end's net}} of a split Netlist."""
+    """{piece: {end: sorted (model, pin) terminals on that end's net}} of a split Netlist.
+
+    The ends are every pin of the piece, its ground port included."""
     models = piece_pins(design)
     instances, terminals = {}, {}
     for device in netlist.devices:
@@ -444,7 +453,7 @@ def line_graph(netlist, design):
         if model not in instances:
             raise NetlistError(f"{netlist.name}: no instance of {model} for piece {piece.name}")
         graph[piece.name] = {end: tuple(sorted(terminals.get(instances[model].pins[end], ())))
-                             for end in PIECE_NODES[piece.kind]}
+                             for end in piece_ends(piece)}
     return graph
 
 
