@@ -617,11 +617,16 @@ base impedance at 1 kHz                    hand sum, 1054 +     1112 against
 ========================================== ==================== ================
 
 Finding 8 asks the op bench to agree within 0.5 % with the netlist in which
-every line is a short. It gives 5.331 mA against 5.362 mA, 0.56 % apart,
-and shorting TL_e alone closes the difference. TL_e's 0.084 ohm of metal
-sits in Q1's emitter, where 0.4 mV of drop moves the current by that much,
-so the difference is the line's own resistance and not a leak. Every other
-piece's ladder is open at DC within 1 pA (test_lna_ladders_are_open_at_dc).
+every line is a short. Before the transitions it gave 5.331 mA against
+5.362 mA, 0.56 % apart, and shorting TL_e alone closed the difference.
+TL_e's 0.084 ohm of metal sits in Q1's emitter, where 0.4 mV of drop moves
+the current by that much, so the difference is the line's own resistance
+and not a leak. With the transitions and ground pieces the op bench gives
+5.211 mA at tt (Section 4.8), 2.8 % apart, because V_emit's via stack
+(0.308 ohm at the typical set) and G_emit's 30 mohm join TL_e in the
+emitter. Every other
+piece's ladder but the ground pieces, which are returns, is open at DC
+within 1 pA (test_lna_ladders_are_open_at_dc).
 The case stays a listed miss, venstrip:miss:lna_op_shorted.
 
 With the ladders' ground port named gnd, neither the 30 pH in TL_e's ground

@@ -229,7 +229,8 @@ def test_ground_named_by_a_property_on_no_pin_fails(design):
     pieces = tuple(dataclasses.replace(piece, ground="vss_lone") if piece.name == "TL_in"
                    else piece for piece in design.pieces)
     lone = dataclasses.replace(design, nodes=nodes, pieces=pieces)
-    with pytest.raises(SchematicError, match="nodes vss_lone of net VSS reach node VSS through no piece"):
+    with pytest.raises(SchematicError,
+                       match="nodes vss_lone of net VSS reach node VSS through no piece"):
         schematic.schematic(lone)
 
 

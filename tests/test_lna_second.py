@@ -173,12 +173,13 @@ def test_beta_of_missing_or_garbled_currents_fails(figures):
 
 
 # Finding 8 asks the op bench to agree within 0.5 % with the LVS netlist,
-# where every line is a short. TL_e's own resistance (0.084 ohm, below) sits
-# in Q1's emitter and lowers the supply current by about 0.6 %, so the case
-# fails and is a listed miss; the next two tests hold the ladders open at DC
-# and their resistance to a hand calculation.
-@pytest.mark.xfail(strict=True, reason="venstrip:miss:lna_op_shorted, TL_e's DC resistance "
-                                       "moves icc by about 0.6 %")
+# where every line is a short. TL_e's own resistance (0.084 ohm, below),
+# V_emit's via stack (0.308 ohm) and G_emit's 30 mohm sit in Q1's emitter
+# and lower the supply current by about 2.8 %, so the case fails and is a
+# listed miss; the next two tests hold the ladders open at DC and their
+# resistance to a hand calculation.
+@pytest.mark.xfail(strict=True, reason="venstrip:miss:lna_op_shorted, the DC resistance of "
+                                       "TL_e, V_emit and G_emit moves icc by about 2.8 %")
 def test_ladders_leave_the_operating_point_alone(run_folder):
     lna = design.load()
     env = environment(run_folder, "tt")
@@ -195,7 +196,7 @@ def test_ladders_leave_the_operating_point_alone(run_folder):
 def piece_dc(folder, text, piece):
     """Current out of node a with 1 V on it and every other end open, A."""
     ends = {"line": "a far", "bend": "a far", "pad": "a far", "open": "a",
-            "tee": "a far other", "short": "a"}[piece.kind]
+            "tee": "a far other", "short": "a", "transition": "a far"}[piece.kind]
     lines = [f"* DC of {piece.name}", text, f"xpiece {ends} 0 {piece.ladder}",
              "vtest a 0 1", ".control", "op", "let leak = -i(vtest)",
              'echo "venstrip leak = $&leak"', ".endc", ".end"]
@@ -206,7 +207,7 @@ def test_lna_ladders_are_open_at_dc(run_folder):
     lna = design.load()
     text = ladders.write(lna, "typ", 27.0)
     for piece in lna.pieces:
-        if piece.kind == "short":
+        if piece.kind in ("short", "ground"):
             continue
         assert abs(piece_dc(run_folder, text, piece)) < 1e-12, piece.name
 

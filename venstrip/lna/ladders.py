@@ -101,9 +101,9 @@ def drawn_arms(piece, design=library.DESIGN):
     else:
         ours, theirs = piece.arms, tuple(float(arm) for arm in arms)
     if any(abs(mine - drawn) > ARM_TOLERANCE_UM for mine, drawn in zip(ours, theirs)):
-        raise LadderError(f"piece {piece.name}: centre-line lengths "
-                          f"{', '.join(f'{value:g}' for value in ours)} um, but cell "
-                          f"{piece.cell} is drawn with {', '.join(f'{value:g}' for value in theirs)}")
+        mine, drawn = (", ".join(f"{value:g}" for value in values) for values in (ours, theirs))
+        raise LadderError(f"piece {piece.name}: centre-line lengths {mine} um, but cell "
+                          f"{piece.cell} is drawn with {drawn}")
     return ours
 
 
