@@ -55,9 +55,10 @@ def db(value):
 # Split netlist against xschem's simulation netlist
 # ----------------------------------------------------------------------------
 
+# xschem's netlist holds the cells' schematics, so the split takes them too.
 def test_bench_s_parameters_match_the_simulation_netlist(run_folder):
     lna = design.load()
-    env = environment(run_folder, "tt")
+    env = environment(run_folder, "tt") | {"view": "schematic"}
     includes, _ = bench.prepare(env, lna)
     bench.run("split", run_folder, [line.replace("band_", "split_band_").replace(
         "wide_", "split_wide_") for line in bench.sp_lines(includes, run_folder)])
