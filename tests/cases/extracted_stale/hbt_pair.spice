@@ -1,4 +1,4 @@
-* hbt_pair as signoff's extraction writes it, values chosen by hand
+* hbt_pair extracted from an older layout with one RF half: a stale view
 .subckt hbt_pair C_RF B_RF E_RF C_REF B_REF VSS
 X0 C_RF B_RF E_RF untied_substrate npn13g2 nx=3
 
