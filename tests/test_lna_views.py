@@ -137,6 +137,18 @@ def test_refused_views(folder, message):
         assemble_small(folder)
 
 
+def test_parallel_devices_merge_as_in_lvs():
+    devices = [device for device in assemble_small("extracted_split").devices
+               if device.model == "npn13G2" and device.pins["c"] == "VDEC"]
+    assert [device.name for device in devices] == ["xQ1_XQ1A", "xQ1_XQ1B"]
+    assert [device.params for device in devices] == [("Nx=3",), ("Nx=3",)]
+    assert len(annotate.split(assemble_small("extracted_split"), small()).devices) == \
+        len(annotate.split(assemble_small(), small()).devices)
+    assert views.inventory(annotate.parse((CASES / "extracted_split" / "hbt_pair.spice")
+                                          .read_text(), "split")["hbt_pair"]) == {
+        ("npn13g2", "C_RF", "B_RF", "E_RF"): 6.0, ("npn13g2", "C_REF", "B_REF", "*"): 1.0}
+
+
 def test_schematic_view_has_no_parasitics():
     netlist = views.assemble(CASES / "split_cells.spice", small(), "schematic")
     assert capacitors(netlist) == {}

@@ -108,25 +108,65 @@ def tie_substrate(subckt, ground=GROUND):
     return annotate.Subckt(tied.name, tied.ports, lines)
 
 
+# Devices in parallel are merged as LVS merges them, because the layout may
+# draw an npn of three emitters as three of one. Inner nets take no name,
+# since the extraction names them afresh.
+
+def device_group(subckt, where, fields):
+    """(group, size) of a kit device line of SUBCKT, None for a plain element."""
+    _, model, nodes, values, plain = annotate.element(where, fields)
+    if plain:
+        return None
+    model = model.lower()
+    sizes = params(values)
+    nets = [node if node in subckt.ports else "*" for node in nodes]
+
+    def number(key, default="0"):
+        return spice_number(sizes.get(key, default), where)
+
+    if model == "npn13g2":
+        return (model, *nets[:3]), number("nx", "1")
+    if model.startswith("sg13_lv_"):
+        return (model, tuple(sorted((nets[0], nets[2]))), *nets[1:4:2]), number("w")
+    if model == "rppd":
+        return (model, tuple(sorted(nets[:2])), number("w"), number("l")), 1
+    return (model, *nets[:2]), number("w") * number("l")
+
+
 def inventory(subckt):
-    """Kit devices of SUBCKT by model, as LVS would count them."""
+    """Kit devices of SUBCKT by model and port nets, parallel devices merged."""
     found = {}
     for where, fields in subckt.lines:
-        name, model, _, values, plain = annotate.element(where, fields)
-        if plain:
-            continue
-        model = model.lower()
-        sizes = params(values)
-        if model == "npn13g2":
-            found.setdefault(model, []).append(spice_number(sizes.get("nx", "1"), where))
-        elif model.startswith("sg13_lv_"):
-            width = spice_number(sizes.get("w", "0"), where) * 1e6
-            found[model] = [round(sum(found.get(model, [0.0])) + width, 4)]
-        else:
-            found.setdefault(model, []).append(tuple(round(spice_number(sizes.get(key, "0"),
-                                                                        where) * 1e6, 4)
-                                                     for key in ("w", "l")))
-    return {model: sorted(values) for model, values in found.items()}
+        group = device_group(subckt, where, fields)
+        if group:
+            found[group[0]] = found.get(group[0], 0.0) + group[1]
+    return {key: float(f"{value:.6g}") for key, value in found.items()}
+
+
+# The line map counts Q1's halves as the schematic draws them, so a group of
+# parallel npn13G2 that the layout splits otherwise (the emitter fault draws
+# three emitters as three devices) takes the schematic's devices. The
+# inventory has already held both equal. Other devices keep the layout's
+# split and its drawn junctions.
+
+def schematic_split(view, schematic):
+    """VIEW with each group of parallel npn13G2 split as in SCHEMATIC."""
+    def groups(subckt):
+        found = {}
+        for where, fields in subckt.lines:
+            group = device_group(subckt, where, fields)
+            if group:
+                found.setdefault(group[0], []).append((where, fields))
+        return found
+
+    ours, theirs = groups(view), groups(schematic)
+    swapped = {key for key, lines in ours.items()
+               if key[0] == "npn13g2" and len(lines) != len(theirs.get(key, []))
+               and "*" not in key}
+    lines = [(where, fields) for where, fields in view.lines
+             if (device_group(view, where, fields) or (None,))[0] not in swapped]
+    lines += [line for key in sorted(swapped, key=str) for line in theirs[key]]
+    return annotate.Subckt(view.name, view.ports, lines)
 
 
 def extracted_cell(cell, schematic, folder=EXTRACTED):
@@ -147,7 +187,7 @@ def extracted_cell(cell, schematic, folder=EXTRACTED):
     if inventory(view) != inventory(schematic):
         raise ViewError(f"{path}: {cell} holds devices {inventory(view)}, but its schematic "
                         f"{inventory(schematic)}; the view is stale, extract it again")
-    return view
+    return schematic_split(view, schematic)
 
 
 # ----------------------------------------------------------------------------
