@@ -586,7 +586,11 @@ device of ``design/lna24.toml`` given the figures of Section 5.2
 schematic views without these parasitics, and ``extracted`` is the default.
 An extracted view whose ports or kit devices differ from the cell's
 schematic (a stale extraction), a missing view, or a kit device that the
-table does not list stops the bench.
+table does not list stops the bench. Parallel devices on the same ports are
+compared by their summed size, as LVS merges them. A group of parallel
+npn13G2 that the layout splits otherwise than the schematic (three emitters
+drawn as three devices under the emitter fault) takes the schematic's
+devices, because the line map counts Q1's two halves.
 
 Each capacitor is placed from the device's node to VSS, because the LNA
 ties the substrate to VSS, or across the device, as the table below gives
