@@ -10,7 +10,7 @@ joins the nodes again through one instance per line piece."""
 import argparse
 import re
 import sys
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from venstrip.lines import ladder
@@ -38,10 +38,6 @@ KIT_PINS = {
 PLAIN_PINS = ("1", "2")
 PLAIN = ("R", "C")
 
-# The rppd is symmetric, and an extraction numbers its ends either way, so
-# a place of the line map fits it in both readings.
-SWAPPED = {"rppd": {"1": "2", "2": "1"}}
-
 
 class AnnotateError(ValueError):
     """A netlist that cannot be split at the line map."""
@@ -68,11 +64,7 @@ class PlaceCountError(AnnotateError):
 
 
 class PlainElementError(AnnotateError):
-    """A plain R or C element on a line net that nothing places."""
-
-
-class MisplacedTerminalError(AnnotateError):
-    """A terminal that the design file and the line map put at different nodes."""
+    """A plain R or C element on a line net."""
 
 
 class NameClashError(AnnotateError):
@@ -85,7 +77,6 @@ class Device:
     model: str
     pins: dict                    # pin name to net, in the model's pin order
     params: tuple = ()            # tokens after the model, as read
-    at: dict = field(default_factory=dict, compare=False)   # pin to the design's node
 
 
 @dataclass(frozen=True)
@@ -215,19 +206,8 @@ def element(where, fields):
     return name, positional[-1], tuple(positional[:-1]), params, False
 
 
-def anchors(design):
-    """Node or net of each pin of every device of DESIGN, by instance name."""
-    return {f"x{device.name}".lower(): dict(device.pins) for device in design.devices}
-
-
-def flatten(subckts, top, pieces, source, anchored=None):
-    """Netlist of TOP down to kit devices, plain R and C, and the PIECES' instances.
-
-    ANCHORED maps the top's instance names to the design's node or net of
-    each port (see anchors); every element reached through such a port
-    carries that node in its at.
-    """
-    anchored = anchored or {}
+def flatten(subckts, top, pieces, source):
+    """Netlist of TOP down to kit devices, plain R and C, and the PIECES' instances."""
     models = {model.lower(): (model, pins) for model, pins in (KIT_PINS | pieces).items()}
     opaque = {model.lower() for model in pieces}
     if top.lower() not in subckts:
@@ -249,7 +229,7 @@ def flatten(subckts, top, pieces, source, anchored=None):
             raise NetlistError(f"{where}: net {node} is ngspice's global ground inside "
                                f"every subcircuit; the ground net is {GROUND}")
 
-    def expand(subckt, path, nets, stack, given):
+    def expand(subckt, path, nets, stack):
         for port in subckt.ports:
             check_ground(port, f"{source}: .subckt {subckt.name}")
         for where, fields in subckt.lines:
@@ -266,12 +246,6 @@ def flatten(subckts, top, pieces, source, anchored=None):
                     local[node] = "_".join(path + (node,))
                     claim(local[node], (path, node), where)
             mapped = tuple(local[node] for node in nodes)
-            ports = inner_ports(subckts, model, plain, opaque, nodes)
-            if not path and name.lower() in anchored:
-                at = {port: anchored[name.lower()][port] for port in ports
-                      if port in anchored[name.lower()]}
-            else:
-                at = {port: given[node] for port, node in zip(ports, nodes) if node in given}
 
             inner = None if plain or model.lower() in opaque else subckts.get(model.lower())
             if inner is not None:
@@ -281,7 +255,7 @@ def flatten(subckts, top, pieces, source, anchored=None):
                     raise NetlistError(f"{where}: {name} gives {len(nodes)} nodes to "
                                        f"{inner.name}, which has {len(inner.ports)} ports")
                 expand(inner, path + (name,), dict(zip(inner.ports, mapped)),
-                       stack | {inner.name.lower()}, at)
+                       stack | {inner.name.lower()})
                 continue
 
             if plain:
@@ -296,27 +270,13 @@ def flatten(subckts, top, pieces, source, anchored=None):
                 raise NetlistError(f"{where}: {name} ({spelling}) has {len(nodes)} nodes, "
                                    f"expected {len(pins)} ({' '.join(pins)})")
             devices.append(Device(flat_name(path, name), spelling, dict(zip(pins, mapped)),
-                                  params, {pin: at[port] for pin, port in zip(pins, ports)
-                                           if port in at}))
+                                  params))
 
     for port in chosen.ports:
         claim(port, (), f"{source}: .subckt {chosen.name}")
-    expand(chosen, (), {port: port for port in chosen.ports}, {chosen.name.lower()}, {})
+    expand(chosen, (), {port: port for port in chosen.ports}, {chosen.name.lower()})
     check_names(devices, source)
     return Netlist(chosen.name, chosen.ports, tuple(devices))
-
-
-def inner_ports(subckts, model, plain, opaque, nodes):
-    """Names of an element's nodes as its own subcircuit or model calls them."""
-    if plain:
-        return PLAIN_PINS[:len(nodes)]
-    inner = None if model.lower() in opaque else subckts.get(model.lower())
-    if inner is not None:
-        return tuple(inner.ports)
-    for kit, pins in KIT_PINS.items():
-        if kit.lower() == model.lower():
-            return pins
-    return tuple(nodes)
 
 
 def check_names(devices, where):
@@ -356,30 +316,15 @@ def piece_instance(piece):
     return "x" + piece.name.lower(), piece.ladder
 
 
-def piece_ends(piece):
-    """The piece's pins and the map node of each, the ground port last where it has one."""
-    pins = PIECE_NODES[piece.kind]
-    nodes = piece.nodes
-    if piece.kind not in lna_design.GROUNDLESS:
-        pins, nodes = pins + (ladder.GROUND,), nodes + (piece.ground,)
-    return dict(zip(pins, nodes))
-
-
 def piece_pins(design):
     """Model name of each piece's ladder and its pins, ground last."""
-    return {piece_instance(piece)[1]: tuple(piece_ends(piece)) for piece in design.pieces}
+    return {piece_instance(piece)[1]: PIECE_NODES[piece.kind] + (ladder.GROUND,)
+            for piece in design.pieces}
 
 
 def fits(place, device, pin):
-    def reading(pins, pin):
-        return (pin == place.pin
-                and all(pins.get(other) == net for other, net in place.nets.items()))
-
-    if device.model != place.model:
-        return False
-    swap = SWAPPED.get(device.model, {})
-    swapped = {swap.get(name, name): net for name, net in device.pins.items()}
-    return reading(device.pins, pin) or (bool(swap) and reading(swapped, swap.get(pin, pin)))
+    return (device.model == place.model and pin == place.pin
+            and all(device.pins.get(other) == net for other, net in place.nets.items()))
 
 
 def terminal(device, pin):
@@ -391,25 +336,16 @@ def split_net(netlist, net, nodes):
     places = [(node, index, place) for node in nodes for index, place in enumerate(node.places)]
     found = {(node.name, index): [] for node, index, _ in places}
     others = next((node for node in nodes if node.others), None)
-    names = {node.name for node in nodes}
     moves = {}
 
     for position, device in enumerate(netlist.devices):
         for pin, pin_net in device.pins.items():
             if pin_net != net:
                 continue
-            given = device.at.get(pin)
-            if given is not None and given not in names:
-                raise MisplacedTerminalError(
-                    f"net {net}: the design puts {terminal(device, pin)} at {given}, which "
-                    f"is not a node of this net ({', '.join(sorted(names))})")
             if device.model in PLAIN:
-                if given is None:
-                    raise PlainElementError(
-                        f"net {net}: plain element {device.name} is on a line net, and no "
-                        f"device cell port or kit device gives it a node")
-                moves[(position, pin)] = given
-                continue
+                raise PlainElementError(
+                    f"net {net}: plain element {device.name} is on a line net, which is not "
+                    f"supported until the post-layout annotation")
             matches = [(node, index, place) for node, index, place in places
                        if fits(place, device, pin)]
             if len(matches) > 1:
@@ -426,10 +362,6 @@ def split_net(netlist, net, nodes):
                 raise StrayTerminalError(f"net {net}: {terminal(device, pin)} matches no place "
                                          f"of nodes {', '.join(node.name for node in nodes)}, "
                                          f"and the net has no others node")
-            if given is not None and given != node.name:
-                raise MisplacedTerminalError(
-                    f"net {net}: the line map puts {terminal(device, pin)} at node {node.name}, "
-                    f"the design at {given}")
             moves[(position, pin)] = node.name
 
     for node, index, place in places:
@@ -466,10 +398,11 @@ def split(netlist, design):
                                      for pin, net in device.pins.items()})
                for position, device in enumerate(netlist.devices)]
 
+    pins = piece_pins(design)
     for piece in design.pieces:
         name, model = piece_instance(piece)
-        devices.append(Device(name, model, {pin: renamed[node]
-                                            for pin, node in piece_ends(piece).items()}))
+        nets = [renamed[node] for node in piece.nodes] + [GROUND]
+        devices.append(Device(name, model, dict(zip(pins[model], nets))))
     check_names(devices, netlist.name)
     return Netlist(netlist.name, netlist.ports, tuple(devices))
 
@@ -493,9 +426,7 @@ def write(netlist):
 
 
 def line_graph(netlist, design):
-    """{piece: {end: sorted (model, pin) terminals on that end's net}} of a split Netlist.
-
-    The ends are every pin of the piece, its ground port included."""
+    """{piece: {end: sorted (model, pin) terminals on that end's net}} of a split Netlist."""
     models = piece_pins(design)
     instances, terminals = {}, {}
     for device in netlist.devices:
@@ -513,7 +444,7 @@ def line_graph(netlist, design):
         if model not in instances:
             raise NetlistError(f"{netlist.name}: no instance of {model} for piece {piece.name}")
         graph[piece.name] = {end: tuple(sorted(terminals.get(instances[model].pins[end], ())))
-                             for end in piece_ends(piece)}
+                             for end in PIECE_NODES[piece.kind]}
     return graph
 
 

@@ -12,7 +12,6 @@ section = "series"
 length  = 0
 a       = "col"
 b       = "VDEC"
-ground  = "VSS"
 
 [[node]]
 name      = "col"
@@ -22,9 +21,4 @@ terminals = []
 [[node]]
 name      = "VDEC"
 net       = "VDEC"
-terminals = []
-
-[[node]]
-name      = "VSS"
-net       = "VSS"
 terminals = []

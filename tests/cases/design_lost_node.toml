@@ -12,14 +12,8 @@ section = "series"
 length  = 500
 a       = "col"
 b       = "VDEC"
-ground  = "VSS"
 
 [[node]]
 name      = "VDEC"
 net       = "VDEC"
-terminals = []
-
-[[node]]
-name      = "VSS"
-net       = "VSS"
 terminals = []

@@ -12,7 +12,6 @@ section = "series"
 length  = 500
 a       = "col"
 b       = "VDEC"
-ground  = "VSS"
 
 [[node]]
 name      = "col"
@@ -25,8 +24,3 @@ name      = "VDEC"
 net       = "VDEC"
 terminals = []
 others    = true
-
-[[node]]
-name      = "VSS"
-net       = "VSS"
-terminals = []

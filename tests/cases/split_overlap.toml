@@ -12,7 +12,6 @@ section = "series"
 length  = 500
 a       = "col"
 b       = "VDEC"
-ground  = "VSS"
 
 [[piece]]
 name    = "TL_tap"
@@ -21,7 +20,6 @@ section = "series"
 length  = 100
 a       = "tap"
 b       = "VDEC"
-ground  = "VSS"
 
 [[node]]
 name      = "col"
@@ -38,8 +36,3 @@ name      = "VDEC"
 net       = "VDEC"
 terminals = []
 others    = true
-
-[[node]]
-name      = "VSS"
-net       = "VSS"
-terminals = []
