@@ -359,7 +359,7 @@ def test_transition_without_a_table_entry_fails(tmp_path):
 
 def test_ground_piece_is_its_inductance():
     piece = lna_piece("G_emit")
-    text = ladders.ground_subckt(piece)
+    text = ladders.series_subckt(piece)
     assert ".subckt lp_g_emit a b\n" in text
     assert "\nR0 a s 0.03\nL0 s b 2e-11\n" in text
     elements = [line for line in text.splitlines() if not line.startswith("*")]

@@ -26,9 +26,12 @@ PIECE_NODES = {
     "pad":        ("a", "b"),
     "transition": ("a", "b"),
     "ground":     ("a", "b"),
+    "wire":       ("a", "b"),
 }
-GROUNDLESS = ("ground",)
-UNSECTIONED = ("transition", "ground")
+# A ground piece joins two ground nodes, a wire two nodes of a signal net;
+# both are a series R-L with no ground port of their own.
+GROUNDLESS = ("ground", "wire")
+UNSECTIONED = ("transition", "ground", "wire")
 
 # Keys of each kind besides name, kind and its end nodes
 PIECE_KEYS = {
@@ -40,6 +43,7 @@ PIECE_KEYS = {
     "pad":        {"section", "size", "feed", "cell", "ground"},
     "transition": {"cell", "ground"},
     "ground":     {"inductance_ph", "resistance_mohm", "reason"},
+    "wire":       {"inductance_ph", "resistance_mohm", "reason"},
 }
 
 # Ground is named VSS because ngspice takes a node called gnd, in any case,
@@ -94,9 +98,9 @@ class Piece:
     feed: float = 0.0             # um: pad feed
     cell: str = ""                # the drawn rflib cell: pad, transition, bend or tee
     ground: str = ""              # node of the ground port, every kind but ground
-    inductance: float = 0.0       # H: ground piece
-    resistance: float = 0.0       # ohm: ground piece
-    reason: str = ""              # ground piece: why its inductance is what it is
+    inductance: float = 0.0       # H: ground piece or wire
+    resistance: float = 0.0       # ohm: ground piece or wire
+    reason: str = ""              # ground piece or wire: where its values come from
 
     @property
     def ladder(self):
@@ -201,7 +205,7 @@ def read_piece(entry, where, sections):
     if len(set(nodes)) != len(nodes):
         raise DesignError(f"{where}: a piece cannot join a node to itself")
 
-    if kind == "ground":
+    if kind in GROUNDLESS:
         henry = number(entry, "inductance_ph", where) * 1e-12
         ohm = number(entry, "resistance_mohm", where) * 1e-3
         return Piece(name, kind, "", nodes, inductance=henry, resistance=ohm,
@@ -317,6 +321,10 @@ def check(design):
         if piece.kind == "ground" and nets != {GROUND}:
             raise DesignError(f"{where}: ground piece {piece.name} joins nodes of net "
                               f"{', '.join(sorted(nets))}, not {GROUND}")
+        if piece.kind == "wire" and set(piece.nodes) <= ground_nodes(design):
+            raise DesignError(f"{where}: wire {piece.name} joins ground nodes "
+                              f"{' and '.join(piece.nodes)}; a return between ground nodes "
+                              f"is a ground piece")
     check_grounds(design)
 
     touched = {node for piece in design.pieces
@@ -342,7 +350,7 @@ def check(design):
 def ground_nodes(design):
     """Nodes that some piece's ground port or a ground piece stands on."""
     found = {piece.ground for piece in design.pieces if piece.ground}
-    found |= {node for piece in design.pieces if piece.kind in GROUNDLESS
+    found |= {node for piece in design.pieces if piece.kind == "ground"
               for node in piece.nodes}
     return found
 
@@ -360,7 +368,7 @@ def check_grounds(design):
 
     links = {}
     for piece in design.pieces:
-        if piece.kind in GROUNDLESS:
+        if piece.kind == "ground":
             a, b = piece.nodes
             links.setdefault(a, set()).add(b)
             links.setdefault(b, set()).add(a)

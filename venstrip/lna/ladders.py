@@ -13,6 +13,7 @@ from pathlib import Path
 from venstrip import kit
 from venstrip.cells.build import DesignError, cell_params, read_design
 from venstrip.lines import field, itf, ladder, library, model, pieces, strips, via_stack
+from venstrip.lna import design as lna_design
 from venstrip.lines.piece_bench import VIA_CORNERS
 
 CACHE = Path("build/lna24/strips")
@@ -248,8 +249,10 @@ def wrapper(name, ports, body):
     return "\n".join([f".subckt {name} {' '.join(ports)}", *body, f".ends {name}", ""])
 
 
-def ground_subckt(piece):
-    return (f"* {piece.ladder}: ground return of {piece.inductance * 1e12:g} pH and "
+def series_subckt(piece):
+    """A ground piece's or a wire's series R-L."""
+    what = "ground return" if piece.kind == "ground" else "wire"
+    return (f"* {piece.ladder}: {what} of {piece.inductance * 1e12:g} pH and "
             f"{piece.resistance * 1e3:g} mohm\n"
             + wrapper(piece.ladder, ("a", "b"), [f"R0 a s {ladder.value(piece.resistance)}",
                                                  f"L0 s b {ladder.value(piece.inductance)}"]))
@@ -303,8 +306,8 @@ def write(design, corner, temp_c, c_scale=1.0, cache=CACHE):
     parts = [f"* ladders of {design.path} at {corner}, {temp_c:g} degC, "
              f"line C times {c_scale}"]
     for piece in design.pieces:
-        if piece.kind == "ground":
-            parts.append(ground_subckt(piece))
+        if piece.kind in lna_design.GROUNDLESS:
+            parts.append(series_subckt(piece))
             continue
         if piece.kind == "transition":
             parts.append(transition_subckt(piece, corner))

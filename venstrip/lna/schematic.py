@@ -40,7 +40,8 @@ PIECE_SYMBOLS = {
     "tee":   "tee.sym",
     "pad":   "gsg_pad.sym",
     "transition": "transition.sym",
-    "ground": "ground_return.sym",
+    "ground":     "ground_return.sym",
+    "wire":       "wire.sym",
 }
 STUBS = ("open", "short")
 KIT_PINS = {
@@ -212,7 +213,7 @@ def piece_instance(design, piece, order):
     if piece.kind == "short":
         pins["g"] = ("node", piece.ground)
     properties = f"ladder={piece.ladder}"
-    if piece.kind == "ground":
+    if piece.kind in lna_design.GROUNDLESS:
         properties += (f" inductance={piece.inductance * 1e12:g}p"
                        f" resistance={piece.resistance * 1e3:g}m")
     elif piece.kind == "transition":
