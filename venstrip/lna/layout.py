@@ -27,6 +27,7 @@ from venstrip import tomlfile
 from venstrip.cells import build as cell_build
 from venstrip.cells import hbt_pair as hbt_cells
 from venstrip.cells.rules import RuleError
+from venstrip.lines import itf, via_stack
 from venstrip.lna import design as lna_design
 
 NAME = "lna24"
@@ -344,9 +345,101 @@ class LineMap:
                             "rotation_deg": 90 * rotation, **extra})
 
     def terminal(self, device, pin, node, point):
-        self.node(node, point) if node in self.nodes else None
         self.terminals.append({"device": device, "pin": pin, "node": node,
                                "at": [round(point[0], 3), round(point[1], 3)]})
+
+
+# ----------------------------------------------------------------------------
+# Returns and wires
+# ----------------------------------------------------------------------------
+# A ground piece or a wire is the straps that the generator draws for it:
+# one or more paths side by side, each a chain of straps. A strap's partial
+# self-inductance is that of one bar spanning its metals, and its
+# resistance that of the metals side by side at their typical sheet
+# resistance. The paths are taken as independent, with no mutual
+# inductance, and the vias between metals are left out.
+
+@dataclass(frozen=True)
+class Strap:
+    metals: tuple
+    length: float              # um along the current
+    width: float               # um across it
+
+
+@dataclass(frozen=True)
+class Return:
+    name: str
+    kind: str                  # "ground" or "wire"
+    ends: tuple                # the two nodes
+    paths: tuple               # each a tuple of Straps in series
+
+
+def strap_values(strap, stack):
+    """(henry, ohm) of one strap on the kit's stack."""
+    try:
+        layers = [stack.conductor(metal) for metal in strap.metals]
+    except itf.ItfError as error:
+        raise LayoutError(str(error)) from None
+    if strap.length <= 0 or strap.width <= 0:
+        raise LayoutError(f"a strap of {strap.length} by {strap.width} um")
+    depth = max(layer.top for layer in layers) - min(layer.bottom for layer in layers)
+    try:
+        henry = via_stack.bar_inductance(strap.width * 1e-6, depth, strap.length * 1e-6)
+    except via_stack.StackError as error:
+        raise LayoutError(str(error)) from None
+    ohm = 1 / sum(strap.width / (layer.sheet * strap.length) for layer in layers)
+    return henry, ohm
+
+
+def return_values(item, stack):
+    """(henry, ohm) of a Return: straps in series along a path, paths side by side."""
+    if not item.paths or not all(item.paths):
+        raise LayoutError(f"{item.name} has no strap")
+    henries, ohms = [], []
+    for path in item.paths:
+        values = [strap_values(strap, stack) for strap in path]
+        henries.append(sum(h for h, _ in values))
+        ohms.append(sum(r for _, r in values))
+    return 1 / sum(1 / h for h in henries), 1 / sum(1 / r for r in ohms)
+
+
+RETURN_TOLERANCE = 0.02        # design file's value against the drawing, relative
+
+
+def check_returns(design, drawn, stack):
+    """Each ground piece and wire of the design file against the one drawn.
+
+    Returns {name: (pH, mohm)} as drawn; a piece that is not drawn, is
+    drawn between other nodes, or whose values are off stops the generator.
+    """
+    pieces = {piece.name: piece for piece in design.pieces if piece.kind in lna_design.GROUNDLESS}
+    found, errors = {}, []
+    for item in drawn:
+        henry, ohm = return_values(item, stack)
+        found[item.name] = (henry * 1e12, ohm * 1e3)
+        piece = pieces.get(item.name)
+        if piece is None:
+            errors.append(f"{item.name} is drawn between {' and '.join(item.ends)} but the "
+                          f"design file has no {item.kind} piece of that name")
+            continue
+        if piece.kind != item.kind or set(piece.nodes) != set(item.ends):
+            errors.append(f"{item.name} is drawn as a {item.kind} between "
+                          f"{' and '.join(item.ends)}, the design file has a {piece.kind} "
+                          f"between {' and '.join(piece.nodes)}")
+            continue
+        for what, drawn_value, given in (("inductance", henry, piece.inductance),
+                                         ("resistance", ohm, piece.resistance)):
+            if abs(given - drawn_value) > RETURN_TOLERANCE * drawn_value:
+                unit, scale = ("pH", 1e12) if what == "inductance" else ("mohm", 1e3)
+                errors.append(f"{item.name}: the design file gives {given * scale:.3g} {unit} "
+                              f"of {what}, the drawing {drawn_value * scale:.3g} {unit}")
+    for name in sorted(set(pieces) - {item.name for item in drawn}):
+        errors.append(f"{name} is a {pieces[name].kind} piece of the design file that the "
+                      f"layout does not draw")
+    if errors:
+        raise LayoutError("the returns and wires differ from the design file:\n  "
+                          + "\n  ".join(errors))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -361,12 +454,41 @@ class Plan:
         self.entries = entries
         self.canvas = canvas
         self.map = LineMap()
+        self.returns = []
+
+    def strap(self, name, ends, *paths):
+        """Records the straps drawn for ground piece or wire NAME between ENDS."""
+        kind = self.design.piece(name).kind if any(p.name == name for p in self.design.pieces) \
+            else ("wire" if name.startswith("W_") else "ground")
+        self.returns.append(Return(name, kind, tuple(ends), tuple(tuple(path) for path in paths)))
+
+    def ground_of(self, name):
+        return self.design.piece(name).ground
+
+    def pin(self, name, pin, point):
+        """Records where device NAME's PIN is wired, on the node that the design file gives it."""
+        entry = device(self, name)
+        if pin not in entry.pins:
+            raise LayoutError(f"device {name} has no pin {pin}")
+        self.map.terminal(name, pin, entry.pins[pin], point)
 
     def ports(self, piece):
         if piece.kind in LINE_KINDS:
             section = self.entries[self.design.sections[piece.section]]
             return line_cell_name(piece), ports_of(section, piece.length)
         entry = entry_of(self.entries, piece.cell, f"piece {piece.name}")
+        drawn = {"tee": ("arms", piece.arms), "pad": ("feed", piece.feed)}.get(piece.kind)
+        if drawn:
+            key, given = drawn
+            held = entry.get(key)
+            held = tuple(held) if isinstance(held, list) else held
+            if held != given:
+                raise LayoutError(f"piece {piece.name}: {key} {given} in the design file, but cell "
+                                  f"{piece.cell} is drawn with {held}; the generator draws no "
+                                  f"other {piece.kind}")
+        if piece.kind == "pad" and entry.get("size") != piece.size:
+            raise LayoutError(f"piece {piece.name}: size {piece.size:g} in the design file, but "
+                              f"cell {piece.cell} is drawn with {entry.get('size')}")
         return piece.cell, ports_of(entry)
 
     def attach(self, name, node, at, out):
@@ -393,7 +515,7 @@ class Plan:
             named[piece_node] = ends[key]
         if piece.kind == "short":
             named["far"] = ends["b"]
-        length = piece.length if piece.kind in LINE_KINDS else 0.0
+        length = {"tee": sum(piece.arms), "pad": piece.feed}.get(piece.kind, piece.length)
         self.map.piece(piece, cell, length,
                        {n: p for n, (p, _) in named.items() if n != "far"}, rotation)
         return named
@@ -416,6 +538,9 @@ HBT_BOX = (-2.3, -6.55, 31.8, 7.0)         # the cell's own outline
 LANDING_X = 17.5               # |x| of the emitter and base transitions' pins
 CHANNEL = 12.5                 # |x| of TopMetal2 between the hub's transitions
 RAIL = (77.5, 90.0)            # the series section's grounds, from its middle
+RAIL_WIDTH = RAIL[1] - RAIL[0]
+TOP = ("TopMetal2",)
+TONGUE_TOP = 1.7
 COLLECTOR_Y = 95.0             # V_col's pin, 5 um past the rails of TL_e and TL_b
 EMITTER_Y = -5.5               # TL_e's centre line, level with the emitter's plate
 
@@ -468,6 +593,16 @@ def hub(plan):
         canvas.cuts("TopVia1", x0, -0.785, x1, 0.77)
         canvas.box("TopMetal1", x0, -1.2, x1, 1.2)
         canvas.cuts("TopVia2", x0, -1.2, x1, 1.2)
+
+    plan.strap("W_emit", ("emit_land", "emit"),
+               [Strap(("Metal3", "Metal4"), -2.285 - EMITTER_Y, 4.8),
+                Strap(("Metal3", "Metal4", "Metal5"), LANDING_X, 6.0)])
+    plan.strap("W_base", ("base_land", "BASE"),
+               [Strap(("Metal2", "Metal3"), LANDING_X - 12.375, 2.55)])
+    plan.strap("W_col", ("col_land", "col"), [Strap(("TopMetal1",), COLLECTOR_Y - 7.5, 12.0)])
+    for pin, point in (("C_RF", (0.0, 5.0)), ("B_RF", (12.375, -4.55)), ("E_RF", (0.0, -1.8)),
+                       ("C_REF", (0.0, 6.6)), ("B_REF", (0.0, -6.15)), ("VSS", (5.5, 0.0))):
+        plan.pin("Q1", pin, point)
 
     # Pieces at the hub
     emit = plan.attach("V_emit", "emit_land", (-LANDING_X, EMITTER_Y), EAST)
@@ -530,6 +665,9 @@ def series_cap(plan, name, start, direction, first_metal):
     y0 = min(corner[1], corner[1] + direction[1] * side + across[1] * side)
     canvas.place(mim_cell(entry), 0, (0, 0), (x0, y0))
     end = moved(edge, direction, side + far)
+    plates = {"Metal5": "MINUS", "TopMetal1": "PLUS"}
+    plan.pin(name, plates[first_metal], edge)
+    plan.pin(name, plates[second_metal], moved(end, direction, -far))
     for metal, a, b in ((first_metal, start, edge), (second_metal, moved(end, direction, -far), end)):
         a0, b0 = moved(a, direction, -1.0), moved(b, direction, 1.0)
         lo, hi = moved(a0, across, -BRIDGE), moved(b0, across, BRIDGE)
@@ -571,6 +709,8 @@ def input_run(plan, base):
     top = moved(pin, leaving, PLATE_TOUCH)
     corner = (top[0] - entry.width / 2, top[1] - entry.width)
     canvas.place(mim_cell(entry), 0, (0, 0), corner)
+    plan.pin("C_bias", "PLUS", top)
+    plan.pin("C_bias", "MINUS", (pin[0], corner[1]))
     canvas.box("TopMetal1", pin[0] - BRIDGE, top[1] - 1.0, pin[0] + BRIDGE, pin[1] + 1.0)
     plan.bias_end = (pin[0], pin[1] + 1.0)
     # C_bias's bottom plate to a TopMetal2 bar across the ends of ST_in's grounds
@@ -586,12 +726,19 @@ def input_run(plan, base):
     canvas.box("TopMetal2", pin[0] - half, bar[0], pin[0] + half, bar[1])
     for sign in (1, -1):
         canvas.box("TopMetal2", pin[0] + sign * inner, bar[0], pin[0] + sign * half, pin[1])
+    down = pin[1] - (bar[0] + bar[1]) / 2
+    across = (inner + half) / 2 - 15.0
+    path = [Strap(TOP, down, section["ground_width"]), Strap(TOP, across, bar[1] - bar[0])]
+    plan.strap("G_bias", (entry.pins["MINUS"], plan.ground_of("V_bias_cap")), path, path)
 
     ends = follow(plan, "TL_in", "t_in_a", tee)
     ends = follow(plan, "V_in", "in_line", ends)
     start, leaving = ends["in"]
     end = series_cap(plan, "C_in", start, leaving, "Metal5")
-    rails(plan, start, end, leaving)
+    _, rail = rails(plan, start, end, leaving)
+    gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
+    plan.strap("G_in", (plan.ground_of("V_in_feed"), plan.ground_of("V_in")),
+               [Strap(TOP, gap, RAIL_WIDTH)], [Strap(TOP, gap, RAIL_WIDTH)])
     ends = plan.attach("V_in_feed", "in_feed", end, opposite(leaving))
     pad = follow(plan, "P_in", "in_pad", ends)
     return pad
@@ -607,6 +754,9 @@ def output_run(plan, col):
     start, leaving = ends["out"]
     end = series_cap(plan, "C_dc", start, leaving, "TopMetal1")
     rails(plan, start, end, leaving)
+    gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
+    plan.strap("G_out", (plan.ground_of("V_out"), plan.ground_of("V_out_feed")),
+               [Strap(TOP, gap, RAIL_WIDTH)], [Strap(TOP, gap, RAIL_WIDTH)])
     ends = plan.attach("V_out_feed", "out_feed", end, opposite(leaving))
     pad = follow(plan, "P_out", "out_pad", ends)
     return stub, pad
@@ -631,10 +781,29 @@ def hub_grounds(plan):
     # the emitter's and base's southern grounds joined under Q1, and the
     # tongue up to Q1's VSS stacks
     canvas.box("TopMetal2", -LANDING_X - 6.0, -high, LANDING_X + 6.0, -low)
-    canvas.box("TopMetal2", -CHANNEL, -low, CHANNEL, 1.7)
+    canvas.box("TopMetal2", -CHANNEL, -low, CHANNEL, TONGUE_TOP)
     # the output run's grounds on the emitter's and the base's
     canvas.box("TopMetal2", -high, high + EMITTER_Y - 1.0, -low, COLLECTOR_Y + 1.0)
     canvas.box("TopMetal2", low, high - 1.0, high, COLLECTOR_Y + 1.0)
+
+    # the returns that these draw: the bar either side of the tongue, the
+    # tongue from the bar to C_st's, the mirror's and Q1's stacks, and the
+    # two bridges of the output run
+    bar = -(low + high) / 2
+    rail = LANDING_X + 3.0
+    vss = {name: device(plan, name).pins for name in ("Q1", "bias", "C_st")}
+    c_st = -30.0 - device(plan, "C_st").width - 4.5
+    core, q1 = -12.5, 0.0
+    plan.strap("G_emit", (plan.ground_of("V_emit"), "vss_hub"), [Strap(TOP, rail - CHANNEL, RAIL_WIDTH)])
+    plan.strap("G_base", (plan.ground_of("V_base"), "vss_hub"), [Strap(TOP, rail - CHANNEL, RAIL_WIDTH)])
+    tongue = 2 * CHANNEL
+    plan.strap("G_st", ("vss_hub", vss["C_st"]["MINUS"]), [Strap(TOP, c_st - bar, tongue)])
+    plan.strap("G_core", (vss["C_st"]["MINUS"], vss["bias"]["VSS"]), [Strap(TOP, core - c_st, tongue)])
+    plan.strap("G_q1", (vss["bias"]["VSS"], vss["Q1"]["VSS"]), [Strap(TOP, q1 - core, tongue)])
+    plan.strap("G_col_w", (plan.ground_of("V_col"), plan.ground_of("V_emit")),
+               [Strap(TOP, COLLECTOR_Y - (high + EMITTER_Y), RAIL_WIDTH)])
+    plan.strap("G_col_e", (plan.ground_of("V_col"), plan.ground_of("V_base")),
+               [Strap(TOP, COLLECTOR_Y - high, RAIL_WIDTH)])
 
 
 def bias_core(plan):
@@ -645,6 +814,9 @@ def bias_core(plan):
     """
     canvas = plan.canvas
     canvas.place("mirror", 0, (0, 0), (-2.36, -10.2), flipped=True)
+    for pin, point in (("VCC", (1.14, -13.18)), ("PD", (-1.7, -13.08)), ("REF", (0.0, -10.7)),
+                       ("BASE", (3.39, -12.28)), ("VSS", (-7.0, -12.5))):
+        plan.pin("bias", pin, point)
     # REF on the mirror's own Metal2 between R_ref, the ballast and M_pd
     canvas.stack("Metal2", "Metal5", -0.6, -11.5, 0.6, -9.87)
 
@@ -670,6 +842,8 @@ def stabiliser(plan):
     canvas = plan.canvas
     r_st, c_st = device(plan, "R_st"), device(plan, "C_st")
     canvas.place(rppd_cell(r_st), 0, (0, 0), (10.0, -21.0))
+    plan.pin("R_st", "1", (11.0, -19.02))
+    plan.pin("R_st", "2", (11.0, -21.28))
     canvas.box("Metal5", 9.5, -18.5, 12.0, 10.5)
     # the collector end, on the resistor's upper head
     canvas.cuts("Via1", 10.02, -19.17, 11.98, -18.87)
@@ -683,6 +857,8 @@ def stabiliser(plan):
     canvas.box("TopMetal1", 9.5, -31.0, 12.5, -23.5)
     side = c_st.width
     canvas.place(mim_cell(c_st), 0, (0, 0), (-side / 2, -30.0 - side))
+    plan.pin("C_st", "PLUS", (11.0, -30.0))
+    plan.pin("C_st", "MINUS", (0.0, -30.0 - side - 4.5))
     # C_st's bottom plate up to the tongue
     bottom = -30.0 - side
     canvas.box("Metal5", -12.0, bottom - 7.0, 12.0, bottom + 0.3)
@@ -777,7 +953,9 @@ def decoupling(plan, stub, trunk_start):
     """C_dec at the end of ST_c with its ground ring, R_feed and the supply trunk."""
     canvas = plan.canvas
     at, leaving = stub["VDEC"]
+    plan.map_stub_end = stub["VDEC"]
     canvas.place("mim_array", 0, (259.6, 77.5), at)
+    plan.pin("C_dec", "VCC", at)
     dx, dy = at[0] - 259.6, at[1] - 77.5
 
     def local(x, y):
@@ -801,6 +979,10 @@ def decoupling(plan, stub, trunk_start):
         canvas.cuts("TopVia1", *a, *b)
         canvas.box("TopMetal1", *a, *b)
         canvas.cuts("TopVia2", *a, *b)
+    near = local((202.5 + 235.0) / 2, 0)[0]
+    rail = at[1] - (inner + section["signal_width"] / 2 + section["gap"] + section["ground_width"]) / 2
+    plan.strap("G_dec", (plan.ground_of("ST_c"), device(plan, "C_dec").pins["VSS"]),
+               [Strap(TOP, rail - (bottom + 2.5), 10.0), Strap(TOP, at[0] + 5.0 - near, 5.0)])
     for y0, y1 in ((-10.0, 40.0), (75.0, 150.0)):
         a, b = local(-10.6, y0), local(-4.7, y1)
         canvas.cuts("TopVia1", *a, *b)
@@ -812,6 +994,8 @@ def decoupling(plan, stub, trunk_start):
     origin = local(-45.0, 62.0)
     canvas.place(rppd_cell(r_feed), 3, (0, 0), origin)
     x, y = origin
+    plan.pin("R_feed", "1", (x - 0.28, y - 5.0))
+    plan.pin("R_feed", "2", (x + 2.38, y - 5.0))
     vcc = (x - 0.43, y - 9.98, x - 0.13, y - 0.02)
     vdec = (x + 2.23, y - 9.98, x + 2.53, y - 0.02)
     for x0, y0, x1, y1 in (vcc, vdec):
@@ -828,6 +1012,12 @@ def decoupling(plan, stub, trunk_start):
     canvas.box("TopMetal2", column, ty - TRUNK, tx + 5.0, ty)
     canvas.box("TopMetal2", column, ty - TRUNK, column + TRUNK, y)
     canvas.box("TopMetal2", column, y - 10.0, x - 2.0, y)
+
+
+def local_vss(plan):
+    """The stack into C_dec's ground nearest ST_c, where G_dec ends."""
+    at, _ = plan.map_stub_end
+    return (at[0] - 259.6 + (202.5 + 235.0) / 2, at[1] - 77.5 - 15.6)
 
 
 def labels(plan, dc):
@@ -854,7 +1044,55 @@ def draw(design, entries, build):
     base_route(plan, plan.bias_end)
     decoupling(plan, stub, trunk)
     labels(plan, dc)
+    plan.pin("C_dec", "VSS", local_vss(plan))
+    drawn = {piece["name"] for piece in plan.map.pieces} | {item.name for item in plan.returns}
+    missing = sorted({piece.name for piece in design.pieces} - drawn)
+    if missing:
+        raise LayoutError(f"the layout draws no {', '.join(missing)}")
+    wired = {(t["device"], t["pin"]) for t in plan.map.terminals}
+    unwired = sorted(f"{entry.name}.{pin}" for entry in design.devices for pin in entry.pins
+                     if (entry.name, pin) not in wired)
+    if unwired:
+        raise LayoutError(f"the layout wires no {', '.join(unwired)}")
     return plan
+
+
+# ----------------------------------------------------------------------------
+# Line map file
+# ----------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def point(value):
+    return f"[{number(value[0])}, {number(value[1])}]"
+
+
+def map_text(plan, found, design_path):
+    lines = [f"# line map of {NAME}, written by {GENERATOR} from {design_path}; do not edit",
+             "# Lengths and places in um, the origin at the middle of Q1's emitter ring.", ""]
+    for piece in plan.map.pieces:
+        lines += ["[[piece]]", f'name     = "{piece["name"]}"', f'kind     = "{piece["kind"]}"',
+                  f'cell     = "{piece["cell"]}"', f'length   = {number(piece["length_um"])}',
+                  f'rotation = {piece["rotation_deg"]}',
+                  "ends     = {" + ", ".join(f"{node} = {point(at)}"
+                                             for node, at in piece["ends"].items()) + "}", ""]
+    for item in plan.returns:
+        henry, ohm = found[item.name]
+        paths = ", ".join("[" + ", ".join(f'{{metals = [{", ".join(repr(m).replace(chr(39), chr(34)) for m in strap.metals)}], '
+                                           f"length = {number(strap.length)}, width = {number(strap.width)}}}"
+                                           for strap in path) + "]" for path in item.paths)
+        lines += ["[[return]]", f'name            = "{item.name}"', f'kind            = "{item.kind}"',
+                  f'a               = "{item.ends[0]}"', f'b               = "{item.ends[1]}"',
+                  f"inductance_ph   = {number(henry)}", f"resistance_mohm = {number(ohm)}",
+                  f"paths           = [{paths}]", ""]
+    for terminal in plan.map.terminals:
+        lines += ["[[terminal]]", f'device = "{terminal["device"]}"', f'pin    = "{terminal["pin"]}"',
+                  f'node   = "{terminal["node"]}"', f'at     = {point(terminal["at"])}', ""]
+    for name, at in sorted(plan.map.nodes.items()):
+        lines += ["[[node]]", f'name = "{name}"', f"at   = {point(at)}", ""]
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -867,12 +1105,17 @@ def main(argv=None):
         entries = rflib_entries()
         build_lines(design, entries, args.build)
         plan = draw(design, entries, args.build)
+        found = check_returns(design, plan.returns, itf.read())
         gds = args.build / "gds" / f"{NAME}.gds"
+        line_map = args.build / NAME / "line_map.toml"
+        text = map_text(plan, found, args.design)
         plan.canvas.write(gds)
-    except (LayoutError, lna_design.DesignError, RuleError) as error:
+        line_map.parent.mkdir(parents=True, exist_ok=True)
+        line_map.write_text(text)
+    except (LayoutError, lna_design.DesignError, RuleError, itf.ItfError) as error:
         print(f"{GENERATOR}: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {gds}")
+    print(f"wrote {gds} and {line_map}")
     return 0
 
 
