@@ -24,8 +24,8 @@ export OMP_NUM_THREADS      := 1
 export OPENBLAS_NUM_THREADS := 1
 export MKL_NUM_THREADS      := 1
 
-.PHONY: all setup layouts active schematics extract-active check-strips check-rules characterise \
-        study check-study signoff test clean kit-parasitics
+.PHONY: all setup layouts active lna-layout schematics extract-active check-strips check-rules \
+        characterise study check-study signoff test clean kit-parasitics
 
 all: signoff
 
@@ -53,6 +53,11 @@ active: setup
 	$(PYTHON) -m venstrip.cells.mirror $(ACTIVE) --build build
 	$(PYTHON) -m venstrip.cells.mim_array $(ACTIVE) --build build
 	$(PYTHON) -m venstrip.cells.kit_devices $(ACTIVE) --build build
+
+# The LNA is assembled by KLayout from the line cells, each line built at
+# its own length, and the device cells; the line map goes to build/lna24.
+lna-layout: layouts active
+	$(PYTHON) -m venstrip.lna.layout $(ACTIVE) --build build
 
 # xschem needs a ~/.xschem folder, so it gets a HOME of its own, and it
 # exits 0 even when it writes nothing or misses a symbol, so every netlist
@@ -105,7 +110,7 @@ characterise: layouts
 	$(PYTHON) -m venstrip.lines.characterise $(DESIGN) --build build
 	$(PYTHON) -m venstrip.lines.pieces $(DESIGN) --build build
 
-check-rules: layouts active
+check-rules: layouts active lna-layout
 	$(PYTHON) -m venstrip.rules.latchup build/gds
 	$(PYTHON) -m venstrip.rules.wide_spacing build/gds
 
@@ -131,14 +136,15 @@ check-study: setup
 # Only a last line of SIGNOFF PASS is signed off. OPEN means that all that
 # failed stands in signoff/pending.
 
-signoff: layouts active schematics extract-active check-strips check-rules characterise check-study \
-         kit-parasitics
+signoff: layouts active lna-layout schematics extract-active check-strips check-rules characterise \
+         check-study kit-parasitics
 	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
 
-# The LNA's tests read the via transitions' GDS for their cut counts.
-test: setup layouts extract-active
+# The LNA's tests read the via transitions' GDS for their cut counts, and
+# the layout's tests the whole LNA.
+test: setup layouts extract-active lna-layout
 	$(PYTHON) -m pytest -q
 	$(MAKE) signoff
 
