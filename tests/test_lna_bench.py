@@ -204,3 +204,39 @@ def test_s21_of_an_attenuator(attenuator):
     assert figures["s21_min_db"] == pytest.approx(-20 * math.log10(2), abs=0.01)
     assert figures["s11_max_db"] < -40
     assert figures["k_min"] > 1
+
+
+# ----------------------------------------------------------------------------
+# Extracted layout
+# ----------------------------------------------------------------------------
+
+def extraction_of(tmp_path, head):
+    text = (ROOT / "build" / "schematic" / "lna24.spice").read_text()
+    path = tmp_path / "lna24.spice"
+    path.write_text(head + "\n" + text.split("\n", 1)[1])
+    return path
+
+
+def test_benches_stop_on_the_extraction(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    path = extraction_of(tmp_path, "* lna24, extracted by Magic")
+    with pytest.raises(bench.BenchError, match="line capacitance is not annotated yet"):
+        bench.split_netlist(path, design.load(), "schematic")
+    for name, value in BASE_ENVIRON.items():
+        monkeypatch.setenv(name, value)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.execute("op", bench.BENCHES["op"], design.DESIGN) == 1
+    assert "the extraction's line capacitance is not annotated yet" in capsys.readouterr().err
+
+
+def test_schematic_netlist_runs_past_the_extraction_check(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    path = extraction_of(tmp_path, "* lna24")
+    bench.check_schematic(path)
+    bench.split_netlist(path, design.load(), "schematic")
+
+
+def test_missing_netlist_fails_before_the_extraction_check(tmp_path):
+    with pytest.raises(bench.BenchError, match="cannot read"):
+        bench.check_schematic(tmp_path / "lna24.spice")

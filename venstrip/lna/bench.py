@@ -106,8 +106,27 @@ def rf_transistor(netlist, design):
     return [device.name for device in halves], nets
 
 
+# signoff's extraction of the LNA joins each line's ends into one net and
+# holds the lines' own capacitance. Until the line map places that
+# capacitance and the ladders take the lines' place, no row may be judged
+# on it.
+EXTRACTED = re.compile(r"^\*\s*\S+, extracted by Magic\s*$")
+
+
+def check_schematic(path):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            first = handle.readline()
+    except (OSError, UnicodeDecodeError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if EXTRACTED.match(first):
+        raise BenchError(f"{path} is signoff's extraction of the layout: the extraction's line "
+                         f"capacitance is not annotated yet")
+
+
 def split_netlist(path, design, view=views.VIEWS[0]):
     """Split netlist text with ammeters in Q1's base and collector, and the node nets."""
+    check_schematic(path)
     netlist = annotate.split(views.assemble(path, design, view), design)
     halves, nets = rf_transistor(netlist, design)
     devices = []

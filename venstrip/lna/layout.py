@@ -184,6 +184,7 @@ class Canvas:
         moved = turn * db.Point(snap(local[0]), snap(local[1]))
         trans = db.Trans(rotation, flipped, snap(at[0]) - moved.x, snap(at[1]) - moved.y)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
+        self.last = (cell, trans)
         self.instances.append((name, rotation, at))
         return trans
 
@@ -455,6 +456,7 @@ class Plan:
         self.canvas = canvas
         self.map = LineMap()
         self.returns = []
+        self.placed = {}
 
     def strap(self, name, ends, *paths):
         """Records the straps drawn for ground piece or wire NAME between ENDS."""
@@ -505,6 +507,7 @@ class Plan:
         anchor = ports[by_node[node]]
         rotation = rotation_for(anchor.out, out)
         self.canvas.place(cell, rotation, anchor.point, at)
+        self.placed[name] = self.canvas.last
         ends = {}
         for key, port in ports.items():
             offset = (port.point[0] - anchor.point[0], port.point[1] - anchor.point[1])
@@ -1029,6 +1032,34 @@ def labels(plan, dc):
         canvas.label(name, "TopMetal2", x, y)
 
 
+# A transition's TopMetal1 landing lies at the joint with the piece that it
+# ends, so that piece's own TopMetal1, the strips of a slow-wave line, must
+# keep TM1.b from it. Lines keep half a strip space at their ends, so about
+# half of all lengths put a strip too near.
+TM1_SPACE = 1.64
+
+
+def check_landings(plan):
+    layout = plan.canvas.layout
+    metal = plan.canvas.layer("TopMetal1")
+    errors = []
+    for piece in plan.design.pieces:
+        if piece.kind != "transition":
+            continue
+        line_end = piece.nodes[0]
+        for other in plan.design.pieces:
+            if other is piece or other.name not in plan.placed or line_end not in other.nodes:
+                continue
+            mine, theirs = (db.Region(cell.begin_shapes_rec(metal)).transformed(trans)
+                            for cell, trans in (plan.placed[piece.name], plan.placed[other.name]))
+            near = mine.sized(snap(TM1_SPACE) - GRID) & theirs
+            if not near.is_empty():
+                errors.append(f"{other.name} has TopMetal1 within {TM1_SPACE} um of {piece.name}'s "
+                              f"landing (TM1.b); its strips end too near the joint at this length")
+    if errors:
+        raise LayoutError("; ".join(errors))
+
+
 def draw(design, entries, build):
     canvas = Canvas(build)
     plan = Plan(design, entries, canvas)
@@ -1045,6 +1076,7 @@ def draw(design, entries, build):
     decoupling(plan, stub, trunk)
     labels(plan, dc)
     plan.pin("C_dec", "VSS", local_vss(plan))
+    check_landings(plan)
     drawn = {piece["name"] for piece in plan.map.pieces} | {item.name for item in plan.returns}
     missing = sorted({piece.name for piece in design.pieces} - drawn)
     if missing:
