@@ -129,7 +129,7 @@ def test_lna_splits_where_the_map_says():
     assert pins["XQ1_XQ1A"] == pins["XQ1_XQ1B"] == \
         {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "ln_vss_q1"}
     assert pins["XQ1_XQREF"] == {"c": "REF", "b": "REF", "e": "ln_vss_q1", "bn": "ln_vss_q1"}
-    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "ln_bias", "bn": "ln_vss_core"}
+    assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "ln_bias_cap", "bn": "ln_vss_core"}
     assert pins["Xbias_XM_pd"] == {"d": "REF", "g": "PD", "s": "ln_vss_core",
                                    "b": "ln_vss_core"}
     assert pins["XC_bias"] == {"PLUS": "ln_bias_cap", "MINUS": "ln_vss_bias"}
@@ -137,7 +137,7 @@ def test_lna_splits_where_the_map_says():
     assert pins["XC_dc"] == {"PLUS": "ln_out", "MINUS": "ln_out_feed"}
     assert pins["XR_st"] == {"1": "ln_col", "2": "ST", "bn": "ln_vss_st"}
     assert pins["XC_st"] == {"PLUS": "ST", "MINUS": "ln_vss_st"}
-    assert pins["XR_feed"] == {"1": "VCC", "2": "ln_vdec_feed", "bn": "ln_vss_dec"}
+    assert pins["XR_feed"] == {"1": "VCC", "2": "VDEC", "bn": "ln_vss_dec"}
     assert {pins[f"XC_dec_XC{unit}"]["PLUS"] for unit in range(1, 7)} == {"VDEC"}
     assert {pins[f"XC_dec_XC{unit}"]["MINUS"] for unit in range(4, 7)} == {"ln_vss_dec"}
     pieces = annotate.piece_pins(lna)
@@ -147,10 +147,11 @@ def test_lna_splits_where_the_map_says():
     assert not [device.name for device in netlist.devices if device.model not in pieces
                 and "VSS" in device.pins.values()]
 
-    # Every device terminal sits behind its transition, and every piece's
-    # ground port on its run's ground node.
+    # Every device terminal sits behind its transition and wire, and every
+    # piece's ground port on its run's ground node.
     none = {"a": (), "b": (), "ground": ()}
     q1 = (("npn13G2", "bn"), NPN_E)
+    core = (("rppd", "bn"), ("sg13_lv_nmos", "b"), ("sg13_lv_nmos", "s"))
     assert annotate.line_graph(netlist, lna) == {
         "P_in":       none,
         "V_in_feed":  {**none, "b": (CAP_PLUS,)},
@@ -158,30 +159,33 @@ def test_lna_splits_where_the_map_says():
         "TL_in":      none,
         "T_in":       {**none, "c": ()},
         "ST_in":      none,
-        "V_bias":     {**none, "b": (("rppd", "2"),)},
-        "V_bias_cap": {**none, "b": (CAP_PLUS,)},
+        "V_bias_cap": {**none, "b": (CAP_PLUS, ("rppd", "2"))},
         "TL_b":       none,
-        "V_base":     {**none, "b": (NPN_B,)},
-        "V_emit":     {**none, "b": (NPN_E,)},
+        "V_base":     none,
+        "W_base":     {"a": (), "b": (NPN_B,)},
+        "V_emit":     none,
+        "W_emit":     {"a": (), "b": (NPN_E,)},
         "TL_e":       {"a": (), "ground": ()},
-        "V_col":      {**none, "b": (NPN_C, ("rppd", "1"))},
+        "V_col":      none,
+        "W_col":      {"a": (), "b": (NPN_C, ("rppd", "1"))},
+        "TL_c":       none,
         "T_c":        {**none, "c": ()},
-        "ST_c":       {**none, "b": (CAP_PLUS,)},
-        "V_feed":     {**none, "a": (CAP_PLUS,), "b": (("rppd", "2"),)},
+        "ST_c":       {**none, "b": (CAP_PLUS, ("rppd", "2"))},
         "TL_out":     none,
         "V_out":      {**none, "b": (CAP_PLUS,)},
         "V_out_feed": {**none, "b": (CAP_MINUS,)},
         "P_out":      none,
         "G_in":       {"a": (), "b": ()},
-        "G_base":     {"a": (), "b": q1},
-        "G_emit":     {"a": (), "b": q1},
-        "G_col":      {"a": q1, "b": ()},
+        "G_emit":     {"a": (), "b": ()},
+        "G_base":     {"a": (), "b": ()},
+        "G_st":       {"a": (), "b": (CAP_MINUS, ("rppd", "bn"))},
+        "G_core":     {"a": (CAP_MINUS, ("rppd", "bn")), "b": core},
+        "G_q1":       {"a": core, "b": q1},
+        "G_col_w":    {"a": (), "b": ()},
+        "G_col_e":    {"a": (), "b": ()},
         "G_out":      {"a": (), "b": ()},
         "G_bias":     {"a": (CAP_MINUS,), "b": ()},
-        "G_core":     {"a": (("rppd", "bn"), ("sg13_lv_nmos", "b"), ("sg13_lv_nmos", "s")),
-                       "b": q1},
-        "G_st":       {"a": (CAP_MINUS, ("rppd", "bn")), "b": ()},
-        "G_dec":      {"a": (CAP_MINUS, ("rppd", "2"), ("rppd", "bn")), "b": ()},
+        "G_dec":      {"a": (), "b": (CAP_MINUS, ("rppd", "2"), ("rppd", "bn"))},
     }
 
 
@@ -193,7 +197,7 @@ def test_ground_pieces_are_no_ladders():
     assert pins["lp_v_base"] == ("a", "b", "ground")
     netlist = annotate.split(annotate.read(CASES / "lna24_lvs.spice"), lna)
     lines = annotate.write(netlist)
-    assert "\nxg_emit ln_vss_emit ln_vss_q1 lp_g_emit\n" in lines
+    assert "\nxg_emit ln_vss_emit ln_vss_hub lp_g_emit\n" in lines
     assert "\nxtl_e ln_emit_line ln_vss_emit lp_tl_e\n" in lines
     assert "\nxp_in RFIN ln_in_pad VSS lp_p_in\n" in lines
 
@@ -214,7 +218,7 @@ def test_command_writes_the_split_netlist(tmp_path):
                           str(ROOT / "design" / "lna24.toml"), "-o", str(output)]) == 0
     text = output.read_text()
     assert "\n.subckt lna24 RFIN RFOUT VCC PD VSS\n" in text
-    assert "\nxt_c ln_col_line ln_t_c_b ln_t_c_c ln_vss_out lp_t_c\n" in text
+    assert "\nxt_c ln_col_tee ln_t_c_b ln_t_c_c ln_vss_out lp_t_c\n" in text
     assert text.endswith(".ends lna24\n")
 
 

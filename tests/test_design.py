@@ -90,13 +90,13 @@ def test_transition_and_ground_pieces_load(tmp_path):
 def test_lna_grounds_reach_the_reference():
     lna = design.load(ROOT / "design" / "lna24.toml")
     grounds = design.ground_nodes(lna)
-    assert {"VSS", "vss_pad_out", "vss_in", "vss_out", "vss_emit", "vss_q1", "vss_bias",
-            "vss_core", "vss_st", "vss_dec"} == grounds
+    assert {"VSS", "vss_pad_out", "vss_in", "vss_out", "vss_emit", "vss_hub", "vss_q1",
+            "vss_bias", "vss_core", "vss_st", "vss_dec"} == grounds
     assert not lna.nodes["VSS"].places and not lna.nodes["VSS"].others
     for piece in lna.pieces:
-        if piece.kind == "ground":
-            assert piece.inductance == pytest.approx(20e-12) and piece.reason, piece.name
-            assert piece.resistance == pytest.approx(0.03), piece.name
+        if piece.kind in design.GROUNDLESS:
+            assert 0 < piece.inductance < 100e-12 and piece.reason, piece.name
+            assert 0 < piece.resistance < 0.2, piece.name
         else:
             assert piece.ground in grounds, piece.name
     assert {piece.ground for piece in lna.pieces if piece.kind == "pad"} == {"VSS", "vss_pad_out"}
@@ -133,6 +133,12 @@ def test_smallest_positive_return_loads(tmp_path):
     ('a               = "vss_q1"\nb               = "VSS"',
      'a               = "vss_q1"\nb               = "emit"',
      "ground nodes emit, vss_q1 reach VSS through no ground piece"),
+    ('name            = "G_q1"\nkind            = "ground"',
+     'name            = "G_q1"\nkind            = "wire"',
+     "wire G_q1 joins ground nodes vss_q1 and VSS; a return between ground nodes"),
+    ('name            = "G_q1"\nkind            = "ground"\na               = "vss_q1"',
+     'name            = "G_q1"\nkind            = "wire"\na               = "in"',
+     "piece G_q1 joins nets BASE, VSS"),
     ('name      = "VSS"\nnet       = "VSS"\nterminals = []\n',
      'name      = "VSS"\nnet       = "VSS"\nterminals = []\nothers    = true\n',
      "node VSS is a port's reference and may place no device terminal"),

@@ -297,6 +297,11 @@ def lna_piece(name):
     return lna_design.load(ROOT / "design" / "lna24.toml").piece(name)
 
 
+def m1_piece():
+    """A transition of the LNA's design file drawn as transition_m1, which the LNA no longer uses."""
+    return replace(lna_piece("V_base"), name="V_m1", cell="transition_m1")
+
+
 def gds_built(cell):
     path = ROOT / "build" / "gds" / f"{cell}.gds"
     if not path.exists():
@@ -306,8 +311,7 @@ def gds_built(cell):
 
 @pytest.mark.parametrize("corner", sorted(M1_OHM))
 def test_transition_resistance_by_hand(corner):
-    piece = lna_piece("V_bias")
-    assert piece.cell == "transition_m1"
+    piece = m1_piece()
     ohm, henry = ladders.transition_series(piece, corner, gds_built(piece.cell),
                                            ROOT / library.DESIGN)
     assert ohm == pytest.approx(M1_OHM[corner], rel=1e-3)
@@ -333,7 +337,7 @@ def test_transition_subcircuit_holds_the_drawn_capacitance():
     ({}, "fast", "no via resistance set for corner 'fast'"),
 ])
 def test_refused_transitions(change, corner, message):
-    piece = replace(lna_piece("V_bias"), **change)
+    piece = replace(m1_piece(), **change)
     with pytest.raises(ladders.LadderError, match=message):
         ladders.transition_series(piece, corner, gds_built("transition_m1"),
                                   ROOT / library.DESIGN)
@@ -341,7 +345,7 @@ def test_refused_transitions(change, corner, message):
 
 def test_transition_without_its_gds_fails(tmp_path):
     with pytest.raises(ladders.LadderError, match="transition_m1.gds"):
-        ladders.transition_series(lna_piece("V_bias"), "typ", tmp_path, ROOT / library.DESIGN)
+        ladders.transition_series(m1_piece(), "typ", tmp_path, ROOT / library.DESIGN)
 
 
 def test_transition_without_a_table_entry_fails(tmp_path):
@@ -349,7 +353,7 @@ def test_transition_without_a_table_entry_fails(tmp_path):
     table.write_text((ROOT / pieces.TABLE).read_text().replace(
         'cell           = "transition_m1"', 'cell           = "other_m1"'))
     with pytest.raises(ladders.LadderError, match="no entry for transition_m1 port S"):
-        ladders.transition_subckt(lna_piece("V_bias"), "typ", gds_built("transition_m1"),
+        ladders.transition_subckt(m1_piece(), "typ", gds_built("transition_m1"),
                                   ROOT / library.DESIGN, table)
 
 
@@ -361,9 +365,15 @@ def test_ground_piece_is_its_inductance():
     piece = lna_piece("G_emit")
     text = ladders.series_subckt(piece)
     assert ".subckt lp_g_emit a b\n" in text
-    assert "\nR0 a s 0.03\nL0 s b 2e-11\n" in text
+    assert "\nR0 a s 0.00704\nL0 s b 1.58e-12\n" in text
     elements = [line for line in text.splitlines() if not line.startswith("*")]
     assert not [line for line in elements if ladder.GROUND in line.split()]
+
+
+def test_wire_is_its_inductance():
+    text = ladders.series_subckt(lna_piece("W_col"))
+    assert text.startswith("* lp_w_col: wire of 53.7 pH and 131 mohm\n")
+    assert "\nR0 a s 0.131\nL0 s b 5.37e-11\n" in text
 
 
 # ----------------------------------------------------------------------------

@@ -121,7 +121,7 @@ def test_simulation_netlist_has_one_ladder_per_piece(simulation, design):
     for piece in design.pieces:
         assert simulation[f"x{piece.name}"][1] == f"lp_{piece.name.lower()}"
         ends = ladders[f"x{piece.name}"]
-        if piece.kind != "ground":
+        if piece.kind not in lna_design.GROUNDLESS:
             *ends, ground = ends
             assert ground == piece.ground, piece.name
         assert len(ends) == len(piece.nodes)
@@ -137,12 +137,15 @@ def test_simulation_grounds_are_joined_by_ground_pieces(simulation, design):
             a, b = ladders[f"x{piece.name}"]
             joined.setdefault(a, set()).add(b)
             joined.setdefault(b, set()).add(a)
-    assert joined["vss_emit"] == {next(iter(joined["vss_emit"]))}
     assert joined["VSS"] == {"vss_in"}
     assert joined["vss_pad_out"] == {"vss_out"}
-    assert {"vss_in", "vss_out", "vss_emit"} <= set(joined)
+    # vss_hub is on ground pieces alone, so xschem names it
+    hub, st = ladders["xG_emit"][1], ladders["xG_st"][1]
+    assert joined["vss_emit"] == {hub, "vss_out"}
+    assert joined[hub] == {"vss_emit", "vss_in", st}
     q1 = device_nets(simulation, next(d for d in design.devices if d.name == "Q1"))
-    assert q1["VSS"] in joined["vss_emit"]
+    core = ladders["xG_core"][1]
+    assert core in joined[st] and q1["VSS"] in joined[core]
     assert q1["VSS"] != "VSS"
 
 
@@ -211,8 +214,8 @@ def test_generator_refuses_two_labelled_nets_by_itself(design):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ('a       = "col_line"\nb       = "t_c_b"', 'a       = "out_line"\nb       = "t_c_b"',
-     "nodes col, col_line of net VDEC reach node VDEC through no piece"),
+    ('a       = "col_tee"\nb       = "t_c_b"', 'a       = "out_line"\nb       = "t_c_b"',
+     "nodes col, col_land, col_line, col_tee of net VDEC reach node VDEC through no piece"),
     ('pins = {VCC = "VDEC", VSS = "vss_dec"}', 'pins = {VCC = "vdec", VSS = "vss_dec"}',
      "neither a node of the line map"),
     ('E_RF = "emit", ', "", "hbt_pair.sym has"),

@@ -219,7 +219,7 @@ def test_lna_ladders_are_open_at_dc(run_folder):
     lna = design.load()
     text = ladders.write(lna, "typ", 27.0)
     for piece in lna.pieces:
-        if piece.kind in ("short", "ground"):
+        if piece.kind in ("short", *design.GROUNDLESS):
             continue
         assert abs(piece_dc(run_folder, text, piece)) < 1e-12, piece.name
 
@@ -323,48 +323,64 @@ def test_inductance_in_a_ladder_ground_return_moves_s21(run_folder):
 
 
 # ----------------------------------------------------------------------------
-# Ground piece of a shorted stub
+# Ground pieces of a shorted stub
 # ----------------------------------------------------------------------------
-# Without G_emit, TL_e and its transition ground straight on Q1's ground
-# node, so its 20 pH leaves the emitter return. The review's sensitivity on
-# the bare schematic was 0.71 dB for 20 pH at slow_hot (finding 20); here
-# the other returns and pieces share the emitter's, and S21 must still rise
-# by more than 0.3 dB.
+# TL_e's grounds reach the rest of the ground through G_emit at the bar
+# under Q1 and through G_col_w and the output run's grounds at the bridge
+# north of it. Taking both out grounds TL_e and V_emit straight on the
+# bar's node, so their few pH leave the emitter's return; raising both to
+# the 20 pH of a stand-in return must take S21 down by more than 0.3 dB,
+# which the design review's 0.71 dB for 20 pH on the bare schematic
+# (finding 20) leaves room for.
 
 EMITTER_RETURN_DB = 0.3
 
 
 def without_ground_piece(lna, name):
-    """LNA with ground piece NAME taken out and its node merged into the other end."""
+    """LNA with ground piece NAME taken out and its first node merged into its second."""
     piece = lna.piece(name)
     lone, kept = piece.nodes
-    pieces = tuple(dataclasses.replace(other, ground=kept) if other.ground == lone else other
-                   for other in lna.pieces if other.name != name)
+
+    def moved(other):
+        if other.ground == lone:
+            other = dataclasses.replace(other, ground=kept)
+        if other.kind == "ground" and lone in other.nodes:
+            other = dataclasses.replace(other, nodes=tuple(kept if node == lone else node
+                                                           for node in other.nodes))
+        return other
+
+    pieces = tuple(moved(other) for other in lna.pieces if other.name != name)
     nodes = {key: node for key, node in lna.nodes.items() if key != lone}
     stripped = dataclasses.replace(lna, pieces=pieces, nodes=nodes)
     design.check(stripped)
     return stripped
 
 
-def test_removed_ground_piece_of_a_shorted_stub_moves_s21(run_folder):
+def with_returns(lna, henry, names):
+    return dataclasses.replace(lna, pieces=tuple(
+        dataclasses.replace(piece, inductance=henry) if piece.name in names else piece
+        for piece in lna.pieces))
+
+
+def test_ground_pieces_of_a_shorted_stub_move_s21(run_folder):
     lna = design.load()
-    assert lna.piece("G_emit").nodes == ("vss_emit", "vss_q1")
+    assert lna.piece("G_emit").nodes == ("vss_emit", "vss_hub")
+    assert lna.piece("G_col_w").nodes == ("vss_out", "vss_emit")
     assert lna.piece("TL_e").ground == "vss_emit"
     env = environment(run_folder, "slow_hot")
-    with_piece = s21_24ghz_db(run_folder, env, lna)
-    stripped = without_ground_piece(lna, "G_emit")
-    assert "vss_emit" not in stripped.nodes
-    assert stripped.piece("TL_e").ground == "vss_q1"
-    without = s21_24ghz_db(run_folder, env, stripped)
-    print(f"S21 at 24 GHz, slow_hot: {with_piece:.3f} dB with G_emit, {without:.3f} dB without")
-    assert without - with_piece > EMITTER_RETURN_DB
+    drawn = s21_24ghz_db(run_folder, env, lna)
+    raised = s21_24ghz_db(run_folder, env, with_returns(lna, 20e-12, ("G_emit", "G_col_w")))
+    print(f"S21 at 24 GHz, slow_hot: {drawn:.3f} dB as drawn, {raised:.3f} dB with G_emit and "
+          f"G_col_w at 20 pH")
+    assert drawn - raised > EMITTER_RETURN_DB
 
 
 def test_ground_piece_removal_keeps_the_map_whole():
     stripped = without_ground_piece(design.load(), "G_emit")
     assert "lp_g_emit" not in annotate.piece_pins(stripped)
     assert {piece.ground for piece in stripped.pieces if piece.name in ("TL_e", "V_emit")} == \
-        {"vss_q1"}
+        {"vss_hub"}
+    assert stripped.piece("G_col_w").nodes == ("vss_out", "vss_hub")
 
 
 # ----------------------------------------------------------------------------

@@ -222,7 +222,7 @@ def test_lna_bottom_plates_and_shorted_plates():
     assert found["Cpar_C_in_minus_sub"] == (("in", "vss_in"), pytest.approx(33.466e-15))
     assert found["Cpar_C_dc_minus_sub"] == (("out_feed", "vss_out"), pytest.approx(2.265e-15))
     assert "Cpar_C_bias_minus_sub" not in found and "Cpar_C_st_minus_sub" not in found
-    assert found["Cpar_R_feed_a_b"] == (("VCC", "vdec_feed"), pytest.approx(0.133e-15))
+    assert found["Cpar_R_feed_a_b"] == (("VCC", "VDEC"), pytest.approx(0.133e-15))
     assert not any(name.startswith(("Cpar_R_st_a_sub", "Cpar_R_feed_b_sub")) for name in found)
 
 
@@ -322,7 +322,7 @@ def hand_parts(lna):
 
 def hand_piece(piece, lna):
     """Signal capacitance of one piece, F, from the line and piece tables."""
-    if piece.kind == "ground":
+    if piece.kind in design.GROUNDLESS:
         return 0.0
     if piece.cell:
         drawn = pieces.entry(piece.cell, ladders.PAD_PORT)

@@ -37,12 +37,15 @@ def design_file(path, *cells):
 # Drawing
 # ----------------------------------------------------------------------------
 
-def test_design_file_draws_one_cell_per_landing():
+def test_design_file_draws_one_cell_per_landing_and_section():
     cells = build.read_design(ROOT / "design" / "rflib.toml")
-    landings = {entry["landing_metal"] for entry in cells if entry.get("kind") == "transition"}
-    assert landings == {"Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1"}
-    names = [entry["name"] for entry in cells if entry.get("kind") == "transition"]
-    assert len(build.drawings(cells, names)) == 5
+    transitions = [entry for entry in cells if entry.get("kind") == "transition"]
+    series = {entry["landing_metal"] for entry in transitions if entry["signal_width"] == 110.5}
+    assert series == {"Metal1", "Metal2", "Metal3", "Metal5", "TopMetal1"}
+    stub = [entry["landing_metal"] for entry in transitions if entry["signal_width"] == 77.5]
+    assert stub == ["TopMetal1"]
+    names = [entry["name"] for entry in transitions]
+    assert len(build.drawings(cells, names)) == 6
 
 
 def test_stack_is_centred_under_the_signal():
