@@ -429,10 +429,11 @@ rule and is not measured.
 ~~~~~~~~~~~
 
 The results below were printed by the two commands on ``build/gds`` in
-``make check-rules`` on this tree (2026-12-25), over the 25 cells of the
-line library and the three device cells. LU.b measured the two cells that
-hold N+ Activ in PWell, as given in the next table. The other 26 hold none
-and printed "no N+ Activ in PWell".
+``make check-rules`` on this tree (2026-12-26), over the cells of the line
+library, the device cells, the kit devices' lone cells, the LNA's lines at
+their own lengths and the whole LNA (``lna24``). LU.b measured the three
+cells that hold N+ Activ in PWell, as given in the next table. The others
+hold none and printed "no N+ Activ in PWell".
 
 ========== ================= ============= ========== ===========
 Cell       Farthest N+ Activ Distance to   Limit (um) Margin (um)
@@ -440,10 +441,15 @@ Cell       Farthest N+ Activ Distance to   Limit (um) Margin (um)
 ========== ================= ============= ========== ===========
 hbt_pair   (5.200, 0.980)    2.100         20.000     17.900
 mirror     (1.320, 2.500)    1.820         20.000     18.180
+lna24      (-9.550, 0.980)   2.100         20.000     17.900
 ========== ================= ============= ========== ===========
 
+In the LNA the farthest N+ Activ is an emitter of Q1's western half, whose
+nearest tie is hbt_pair's own at the cell's end. The guard ring around Q1,
+the mirror and R_st lies farther.
+
 The wide-line measurement found every cell clean. The worst margin of each
-device cell and of the line library is given below.
+device cell, of the line library and of the LNA is given below.
 
 ================== ========= ====== ========== ============= ===========
 Cell               Layer     Rule   Space (um) Required (um) Margin (um)
@@ -453,7 +459,14 @@ mirror             Metal1    M1.e   0.570      0.220         0.350
 mim_array          Metal2    M2.e   0.760      0.240         0.520
 guard_ring         Metal2    M2.e   40.000     0.240         39.760
 cpw_w204_l250/l500 TopMetal2 TM2.bR 7.000      5.000         2.000
+lna24              TopMetal2 TM2.bR 5.000      5.000         0.000
+lna24              Metal5    M5.e   0.400      0.240         0.160
 ================== ========= ====== ========== ============= ===========
+
+The LNA keeps TM2.bR with no margin where the ground tongue under Q1
+stands 5 um from the signals of V_emit and V_base, which the generator
+draws at exactly the rule, and its least Metal5 space is the 0.4 um
+between the emitter's plate and the REF strap over Q1.
 
 The smallest margin of the line cells is 2.000 um, at the 7 um gaps of
 cpw_w204, and the Metal5 strips keep 2.760 um (M5.e). The slits in the

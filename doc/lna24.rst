@@ -1,18 +1,21 @@
 .. ===========================================================================
-.. lna24.rst    datasheet of the 24 GHz LNA schematic
+.. lna24.rst    datasheet of the 24 GHz LNA
 .. ===========================================================================
 
-=================================
-Venstrip 24 GHz LNA (schematic)
-=================================
+=====================
+Venstrip 24 GHz LNA
+=====================
 
 The LNA is one common-emitter npn13G2 stage matched with slow-wave coplanar
-lines and line stubs only, with no spiral inductor. This datasheet covers
-the schematic with the layout's pieces in it: the drawn pads, tees and via
-transitions, a ground return between every pair of ground nodes, the device
-cells in their extracted views and the kit devices with their parasitics.
-It is held at every corner, supply and temperature before any layout. The
-layout and its extraction come later and are listed in ``signoff/pending``.
+lines and line stubs only, with no spiral inductor. It is laid out whole
+from its design file (Section 2.2), clean in the kit's DRC, in LVS against
+its schematic and in signoff's extraction. The rows are held on the
+schematic with the layout's pieces in it: the drawn pads, tees and via
+transitions, the wires from the transitions to Q1, the ground returns as
+the layout draws them, the device cells in their extracted views and the
+kit devices with their parasitics, at every corner, supply and
+temperature. The rows on the extracted layout come later and are listed in
+``signoff/pending``.
 
 --------
 1 Design
@@ -36,9 +39,9 @@ C_in and C_dc are cap_cmim DC blocks, so neither RF port touches a bias
 node. ST_in ends on C_bias, an RF short, and the bias core's ballast feeds
 the base through ST_in from there, so the ballast's noise is shorted at RF.
 ST_c ends on the decoupling array C_dec, which R_feed feeds from the VCC
-pad. The stabilising R-C (R_st and C_st) sits at the collector pin, behind
-the collector's via transition, where the device sees it at 24 GHz. TL_e degenerates the emitter and sets the real
-part of the input impedance.
+pad. The stabilising R-C (R_st and C_st) sits at the collector pin, at Q1's
+end of the collector's wire, where the device sees it at 24 GHz. TL_e
+degenerates the emitter and sets the real part of the input impedance.
 
 Q1 has six emitters at 4.40 mA at tt, 1.5 V and 27 degC. The bias core
 feeds the diode-connected reference from VCC through R_ref, so Q1's current
@@ -81,7 +84,7 @@ ground alone.
 venstrip.lna.schematic design/lna24.toml`` draws ``xschem/lna24.sch`` from it
 (the committed copy must equal a fresh one, the rebuilt check of sign-off),
 with the project's symbols of a line, an open stub, a shorted stub, a bend,
-a tee, a GSG pad, a via transition and a ground return. Each piece carries
+a tee, a GSG pad, a via transition, a wire and a ground return. Each piece carries
 ``lvs_ignore=short``, so the netlist
 that xschem exports with ``lvs_ignore`` set (``build/schematic/lna24.spice``,
 the LVS view signoff reads) holds every line as a wire, and the one made
@@ -106,8 +109,8 @@ The device cells are described in the LNA device cells datasheet.
 Device    Model/cell   Size (um)       Between                      Value at tt
 ========= ============ =============== ============================ ===============
 Q1        hbt_pair     2 x 3 emitters  col, BASE, emit; REF; vss_q1 6 to 1 to QREF
-bias      mirror       R_ref 1 x 2.7,  VCC, PD, REF, bias, vss_core 764 ohm,
-                       ballast 0.5 x                                1054 ohm
+bias      mirror       R_ref 1 x 2.7,  VCC, PD, REF, bias_cap,      764 ohm,
+                       ballast 0.5 x   vss_core                     1054 ohm
                        1.8
 C_dec     mim_array    6 x 75 x 75     VDEC, vss_dec                34.6 pF
 C_in      cap_cmim     60 x 60         in_feed, in                  5.41 pF
@@ -115,7 +118,7 @@ C_bias    cap_cmim     60 x 60         bias_cap, vss_bias           5.41 pF
 C_dc      cap_cmim     10.5 x 10.5     out, out_feed                0.167 pF
 R_st      rppd         2 x 1.7         col, ST                      255 ohm
 C_st      cap_cmim     40 x 40         ST, vss_st                   2.41 pF
-R_feed    rppd         10 x 2.1        VCC, vdec_feed               61.5 ohm
+R_feed    rppd         10 x 2.1        VCC, VDEC                    61.5 ohm
 ========= ============ =============== ============================ ===============
 
 The line pieces are listed in the next table. The series cross-section
@@ -157,12 +160,15 @@ cross-section but takes the series section's R and L, which is not
 corrected. The LNA has no bend.
 
 Every device terminal that sits on a line has a via transition between the
-line end and the pin, each the drawn cell of the pin's landing metal (the
-line library, Section 6). Each is placed as the R of its via stack at the
-corner's set of cut resistances, its L, and its full capacitance from the
-piece table at the line end, where most of it lies (the TopMetal2 end of
-the signal). The transitions are listed in the table below. C_dec's VCC is
-drawn on TopMetal2, so ST_c ends on it without one.
+line end and a landing on the pin's metal, each the drawn cell of that
+landing metal (the line library, Section 6), and Q1's three pins a wire
+from the landing to the pin (Section 2.2). Each transition is placed as the
+R of its via stack at the corner's set of cut resistances, its L, and its
+full capacitance from the piece table at the line end, where most of it
+lies (the TopMetal2 end of the signal). The transitions are listed in the
+table below. C_dec's VCC is drawn on TopMetal2, so ST_c ends on it without
+one, and the ballast's end and R_feed are wired to the top plates of C_bias
+and C_dec behind their transitions.
 
 =========== =============== ================== ======== ======== ========
 Piece       Cell            Pin                R slow   L        C
@@ -170,12 +176,11 @@ Piece       Cell            Pin                R slow   L        C
 =========== =============== ================== ======== ======== ========
 V_in_feed   transition_tm1  C_in PLUS          0.244    0.917    10.36
 V_in        transition_m5   C_in MINUS         0.356    1.594    11.07
-V_bias      transition_m1   ballast (mirror)   0.911    3.191    15.31
-V_bias_cap  transition_tm1  C_bias PLUS        0.244    0.917    10.36
-V_base      transition_m2   Q1's B_RF          0.772    2.785    13.76
-V_emit      transition_m3   Q1's E_RF          0.633    2.366    12.70
-V_col       transition_m2   Q1's C_RF, R_st 1  0.772    2.785    13.76
-V_feed      transition_m1   R_feed pin 2       0.911    3.191    15.31
+V_bias_cap  transition_stub C_bias PLUS,       0.244    0.917    7.66
+            _tm1            ballast
+V_base      transition_m2   W_base             0.772    2.785    13.76
+V_emit      transition_m3   W_emit             0.633    2.366    12.70
+V_col       transition_tm1  W_col              0.244    0.917    10.36
 V_out       transition_tm1  C_dc PLUS          0.244    0.917    10.36
 V_out_feed  transition_m5   C_dc MINUS         0.356    1.594    11.07
 =========== =============== ================== ======== ======== ========
@@ -196,44 +201,186 @@ the line grounds do not run on. The node VSS is the input GSG pad's ground
 and the benches' reference, and vss_pad_out the output pad's ground, the
 output port's reference. Neither places a device terminal. Every other
 ground node must reach VSS through ground pieces alone, which the design
-file's reader checks. The ground nodes are listed in the table below.
+file's reader checks.
 
-=========== ======================================= ===================
-Node        Holds                                   Ground piece to
-=========== ======================================= ===================
-VSS         P_in, V_in_feed                         (reference)
-vss_pad_out P_out, V_out_feed                       vss_out (G_out)
-vss_in      the input run, TL_in to V_base          VSS (G_in), vss_q1
-                                                    (G_base)
-vss_out     the output run, V_col to V_out          vss_pad_out
-                                                    (G_out), vss_q1
-                                                    (G_col)
-vss_emit    TL_e and its short, V_emit              vss_q1 (G_emit)
-vss_q1      hbt_pair's VSS (Q1's substrate, QREF)   vss_in, vss_out,
-                                                    vss_emit, vss_core
-vss_bias    C_bias's MINUS                          vss_in (G_bias)
-vss_core    the mirror's VSS                        vss_q1 (G_core)
-vss_st      C_st's MINUS and R_st's body            vss_out (G_st)
-vss_dec     C_dec's VSS and R_feed's body           vss_out (G_dec)
-=========== ======================================= ===================
+The ground pieces are the returns that the layout draws on TopMetal2
+(Section 2.2), each the series R and L of its straps, in the table below.
+The bar under Q1 joins the southern rails of TL_e and TL_b at vss_hub, and a
+tongue of 25 um runs from it north past C_st's and the mirror's stacks to
+Q1's. The output run's rails meet TL_e's and TL_b's northern rails at two
+bridges. Where a piece has two paths side by side, they are taken as
+independent.
+
+=========== ====================== ================================== ======= ========
+Piece       Between                Straps (um)                        L (pH)  R (mohm)
+=========== ====================== ================================== ======= ========
+G_in        VSS, vss_in            two rails across C_in, 62.5 x 12.5 16.6    27.5
+G_emit      vss_emit, vss_hub      bar, 8 x 12.5                      1.58    7.04
+G_base      vss_in, vss_hub        bar, 8 x 12.5                      1.58    7.04
+G_st        vss_hub, vss_st        tongue, 9.25 x 25                  1.39    4.07
+G_core      vss_st, vss_core       tongue, 62 x 25                    26.2    27.3
+G_q1        vss_core, vss_q1       tongue, 12.5 x 25                  2.29    5.50
+G_col_w     vss_out, vss_emit      bridge, 10.5 x 12.5                2.45    9.24
+G_col_e     vss_out, vss_in        bridge, 5 x 12.5                   0.719   4.40
+G_out       vss_out, vss_pad_out   two rails across C_dc, 13 x 12.5   1.71    5.72
+G_bias      vss_bias, vss_in       ST_in's rails past V_bias_cap,     31.9    63.5
+                                   68 x 10, and the bar, 47.5 x 10,
+                                   both sides
+G_dec       vss_out, vss_dec       ST_c's rail, 30.6 x 10, and the    40.6    135
+                                   bar under C_dec, 45.9 x 5, to the
+                                   nearest stack
+=========== ====================== ================================== ======= ========
+
+G_dec takes the nearest of C_dec's ground stacks alone, so it is an upper
+bound. The DC pads' VSS strap to TL_e's short carries no RF current and is
+not a piece. By hand, one rail across C_in, a bar of 62.5 by 12.5 by 3 um,
+has a partial self-inductance of 2e-7 l (ln(2 l / (w + t)) + 0.5 +
+0.2235 (w + t) / l) = 33.4 pH and, at 11 mohm/sq, 55 mohm, and the two
+side by side half of each, which ``tests/test_lna_layout.py`` holds against
+the generator's figures.
 
 Each MIM's capacitance to the substrate returns to the ground node under it
 (``substrate`` in the design file): vss_in for C_in, vss_out for C_dc, and
 the MINUS node for C_bias and C_st, whose bottom plates are grounded.
 
-Until the layout draws the returns, each ground piece is a fixed 20 pH in
-series with 30 mohm, the upper end of the design review's 10 to 20 pH for
-a drawn return (finding 20). By hand, a TopMetal2 strip of 50 by 20 um has
-a partial self-inductance of 0.2 l (ln(2 l / w) + 0.5) = 21 pH and, at
-11 mohm/sq, 28 mohm. Each ground piece carries its reason in the design
-file.
-
 With both pads' grounds on the benches' reference, as an earlier bench had
-them, G_in, G_base, G_col and G_out closed a loop through that reference,
-and K fell to 0.18 at 10 GHz at fast_cold (Section 4.8). No measurement has
-that loop, because two probes share no ground at 24 GHz and each port is
-calibrated to its own probe's tip, so the output port stands on its own
-pad's ground.
+them, the ground pieces closed a loop through that reference, and K fell
+to 0.18 at 10 GHz at fast_cold (Section 4.8). No measurement has that loop,
+because two probes share no ground at 24 GHz and each port is calibrated to
+its own probe's tip, so the output port stands on its own pad's ground.
+
+2.2 Layout
+~~~~~~~~~~
+
+``python -m venstrip.lna.layout design/lna24.toml`` (``make lna-layout``)
+draws the LNA whole into ``build/gds/lna24.gds`` and writes its line map to
+``build/lna24/line_map.toml``. The layout is plotted below, from ``python -m
+venstrip.lna.layout_plot`` on that GDS, which drew
+``doc/lna24_layout.png``. The block is 1536 by 753 um (1.157 mm2, signoff's
+``lna24.area_um2``).
+
+.. image:: lna24_layout.png
+
+The generator assembles the layout in KLayout's Python module. The line
+cells are Magic's GDS and the device cells KLayout's, drawn from the kit's
+PCells, and KLayout reads both and copies each cell's hierarchy unchanged,
+where Magic would have to read the PCells' cells after ``gds readonly``.
+Only the top cell keeps labels: a subcell's S, VSS or VCC would otherwise
+join unrelated nets of the same name in the extraction. Every line is the
+library's slow-wave cell of its section, built by the library's own
+generator and Magic at the piece's centre-line length (``lna24_tl_in`` and
+the like). Tees, transitions and pads are the library's cells as they
+stand, and the kit's MIMs and rppd resistors are their lone cells (the LNA
+device cells datasheet, Section 5). The generator stops with an error, and
+writes nothing, on a line that the library's generator refuses at its
+length, a tee or pad whose arms or feed differ from its drawn cell's, and a
+transition whose TopMetal1 landing comes within 1.64 um (TM1.b) of the
+strips of the piece that it ends. A line keeps half a strip space at each
+end, so about half of all lengths put a strip too near a landing.
+
+The pieces run from Q1 at the origin. TL_e runs west and ends on a 10 um
+TopMetal2 plate across both gaps. The input run runs east, TL_b to T_in,
+whose stub arm turns ST_in south to C_bias, then TL_in, C_in and the RFIN
+pad. The output run runs north, V_col, TL_c and T_c, whose stub arm turns
+ST_c west to C_dec, then TL_out, C_dc and the RFOUT pad. The DC pads stand
+south of Q1 (VCC, PD and VSS from east to west on the 100 um pitch of the
+GSG pads). The table below lists what is drawn beside the pieces.
+
+============================= ==============================================
+Item                          As drawn
+============================= ==============================================
+hbt_pair                      at the origin; base bus to the east, collector
+                              bus to the north
+mirror                        under Q1, mirrored, REF toward QREF; C_REF on
+                              Metal5 over QREF and B_REF on Metal2 join its
+                              own REF wiring
+R_st, C_st                    R_st beside the mirror, fed from the
+                              collector's stack on Metal5; C_st (40 by 40 um)
+                              under both
+guard ring                    p+ Activ and Metal1, 2 um wide, 42 by 40 um
+                              around Q1, the mirror and R_st, tied to the
+                              tongue
+C_in, C_dc                    in the break of the signal between their two
+                              transitions, joined by 6 um bridges on Metal5
+                              and TopMetal1; the rails run on across
+C_bias                        under V_bias_cap's landing, its bottom plate
+                              up to a TopMetal2 bar across ST_in's rails
+C_dec                         its TopMetal2 VCC on ST_c's end; a TopMetal2
+                              ground ring on its Metal5 VSS, tied to ST_c's
+                              rails
+R_feed                        west of C_dec, VDEC on TopMetal1 into the
+                              array's top plates
+BASE route                    TopMetal1, 5 um, from the ballast to C_bias's
+                              top plate south of TL_b
+VCC                           Metal2 from the pad to the mirror; a TopMetal2
+                              trunk of 20 um around the south and west to
+                              R_feed
+PD, VSS                       Metal2 to the mirror; the VSS pad on TL_e's
+                              short
+============================= ==============================================
+
+Q1's three lines are 180 um wide, so their transitions cannot all reach
+its pins. V_emit and V_base land 17.5 um either side of Q1's middle, the
+emitter taken from the bottom of the ring around QREF, where both halves of
+Q1 meet, and the base from the base bus's east end. V_col lands 95 um
+north, 5 um past the other two lines' grounds, and a TopMetal1 wire of
+12 um carries the collector there. Each of the three is a wire piece of
+the line map (W_emit, W_base and W_col), placed as the series R and L of
+its drawn straps, in the table below. TL_e's centre line lies 5.5 um south
+of Q1's, level with the emitter's plate.
+
+======= ========================= ============================ ======= ========
+Wire    From, to                  Straps (um)                  L (pH)  R (mohm)
+======= ========================= ============================ ======= ========
+W_emit  V_emit, Q1's emitter ring Metal3-4 3.2 x 4.8, Metal3-5 7.74    115
+                                  17.5 x 6
+W_base  V_base, Q1's base bus     Metal2-3 5.1 x 2.55          1.66    88.4
+W_col   V_col, Q1's collector     TopMetal1 87.5 x 12          53.7    131
+        stacks
+======= ========================= ============================ ======= ========
+
+A strap's L is the partial self-inductance of one bar spanning its metals
+(the bar integral of the via transitions, line library Section 6), and its
+R that of its metals side by side at the typical sheet resistance of the
+kit's stack. The vias between metals are left out. The generator computes
+every wire and ground piece from its straps and stops when the design
+file's value is more than 2 % off, so the design file, which the schematic
+and the benches read, carries the drawn values.
+
+The layout asked for six changes to the design file, each made in the
+design file so that every view follows it.
+
+- V_bias and V_feed are gone. Two transitions cannot end one line, so the
+  ballast's end is wired to C_bias's top plate and R_feed's to C_dec's
+  TopMetal2 VCC, behind their RF shorts.
+- V_bias_cap ends ST_in, so it is drawn in the stub's cross-section
+  (``transition_stub_tm1``, a new cell of the line library).
+- V_col lands on TopMetal1 (``transition_tm1``) at the end of W_col.
+- TL_c (14.76 um of the series section) stands between V_col and T_c,
+  because the tee's first strip lies 1.04 um from its arm's end. 14.76 um
+  is the shortest length that holds its slits (Slt.c) and keeps its own
+  strips 1.64 um from the landing.
+- TL_out's length must keep its strips from V_out's landing as well.
+- The ground pieces follow the drawn returns (Section 2.1).
+
+The layout's sign-off is given in the table below, from ``signoff run
+signoff/lna24.toml`` (Section 4).
+
+======== ============================================ ==========
+Check    Result                                       Time (s)
+======== ============================================ ==========
+drc      zero errors in the kit's full deck           DRCTIME
+lvs      against the schematic, ports and sizes       LVSTIME
+pex      signoff's extraction, capacitance alone      PEXTIME
+======== ============================================ ==========
+
+The benches stop on the extraction with "the extraction's line capacitance
+is not annotated yet", because signoff's flat extraction joins each line's
+two ends into one net and holds the lines' own capacitance, which the
+annotation of the next step places at the map's nodes. Each row's layout
+item stays open in ``signoff/pending`` until then. LU.b and the wide-line
+spacing are measured on the LNA's GDS as on every cell (the LNA device
+cells datasheet, Section 4).
 
 ----------
 3 Benches
@@ -249,7 +396,10 @@ nodes (``venstrip/annotate.py``). A terminal that no place holds on a net
 without an "others" node, a place matched by a number of terminals other
 than its count, and a line net that the netlist lacks each stop the bench.
 The same code is meant to serve the extracted layout, where devices are
-renumbered.
+renumbered. Until the extraction's line capacitance is placed at the map's
+nodes, a bench given signoff's extraction (a netlist headed "extracted by
+Magic") stops with "the extraction's line capacitance is not annotated
+yet", so no row is judged on it.
 
 Before the split, the three device cells are replaced by signoff's
 extraction of their layouts (``signoff extract signoff/lna24.toml hbt_pair

@@ -384,23 +384,26 @@ of each via area (``drawing.contact`` with the contact types via1 to via4,
 via5 for TopVia1 and via6 for TopVia2), and the generator is
 ``venstrip/cells/transition.py``.
 
-The LNA lands on five metals, and the library holds one cell for each, all
-with the series cross-section (110.5/22.25/12.5 um) and a 6 by 6 um
-footprint, which holds 3 by 3 TopVia2 cuts. The cells are listed in the
-table below.
+The LNA lands on five metals, and the library holds one cell for each in
+the series cross-section (110.5/22.25/12.5 um) and one in the stub
+cross-section (77.5/18.75/10 um), all with a 6 by 6 um footprint, which
+holds 3 by 3 TopVia2 cuts. The cells are listed in the table below.
 
-=============== =========== ===============================================
-Cell            Landing     Pins of the LNA
-=============== =========== ===============================================
-transition_m1   Metal1      rppd terminals (R_st, R_feed), mirror's BASE
-transition_m2   Metal2      hbt_pair's C_RF and B_RF
-transition_m3   Metal3      hbt_pair's E_RF
-transition_m5   Metal5      cap_cmim bottom plate (C_in, C_dc)
-transition_tm1  TopMetal1   cap_cmim top plate, reached through Vmim
-=============== =========== ===============================================
+=================== =========== ===============================================
+Cell                Landing     Pins of the LNA
+=================== =========== ===============================================
+transition_m1       Metal1      rppd terminals (R_st, R_feed), mirror's BASE
+transition_m2       Metal2      hbt_pair's C_RF and B_RF
+transition_m3       Metal3      hbt_pair's E_RF
+transition_m5       Metal5      cap_cmim bottom plate (C_in, C_dc)
+transition_tm1      TopMetal1   cap_cmim top plate, reached through Vmim
+transition_stub_tm1 TopMetal1   C_bias's top plate at the end of ST_in, in the
+                                stub cross-section
+=================== =========== ===============================================
 
-A stub-width cell (77.5/18.75/10 um) is a new design entry of the same kind,
-for example where ST_in and ST_c end on the mirror, C_bias or R_feed.
+The LNA's layout uses transition_m2, transition_m3, transition_m5,
+transition_tm1 and transition_stub_tm1. transition_m1 is kept in the
+library for an rppd or Metal1 pin at a line end.
 
 6.1 Grounds
 ~~~~~~~~~~~
@@ -503,22 +506,23 @@ The cuts column gives the cuts on each level from the bottom up, with the
 number of Via1 to Via4 levels in parentheses. The figures below come from
 ``signoff extract signoff/rflib.toml CELL`` for each cell and ``python -m venstrip.lines.via_stack transition_m1
 transition_m2 transition_m3 transition_m5 transition_tm1`` on this tree
-(2026-12-25).
+(2026-12-25), and the same for transition_stub_tm1 (2026-12-26).
 
-=============== ======== ======== ======== ======== ======== ====== ======
-Cell            Height   Cuts     R typ    R fast   R slow   L      C
-                (um)     per      (ohm)    (ohm)    (ohm)    (pH)   (fF)
-                         level
-=============== ======== ======== ======== ======== ======== ====== ======
-transition_m1   11.440   144 (4), 0.4333   0.2222   0.9111   3.191  15.345
-                         36, 9
-transition_m2   10.485   144 (3), 0.3708   0.1875   0.7722   2.785  13.789
-                         36, 9
-transition_m3   9.455    144 (2), 0.3083   0.1528   0.6333   2.366  12.731
-                         36, 9
-transition_m5   7.395    36, 9    0.1833   0.0833   0.3556   1.594  11.106
-transition_tm1  5.300    9        0.1222   0.0556   0.2444   0.917  10.391
-=============== ======== ======== ======== ======== ======== ====== ======
+=================== ======== ======== ======== ======== ======== ====== ======
+Cell                Height   Cuts     R typ    R fast   R slow   L      C
+                    (um)     per      (ohm)    (ohm)    (ohm)    (pH)   (fF)
+                             level
+=================== ======== ======== ======== ======== ======== ====== ======
+transition_m1       11.440   144 (4), 0.4333   0.2222   0.9111   3.191  15.345
+                             36, 9
+transition_m2       10.485   144 (3), 0.3708   0.1875   0.7722   2.785  13.789
+                             36, 9
+transition_m3       9.455    144 (2), 0.3083   0.1528   0.6333   2.366  12.731
+                             36, 9
+transition_m5       7.395    36, 9    0.1833   0.0833   0.3556   1.594  11.106
+transition_tm1      5.300    9        0.1222   0.0556   0.2444   0.917  10.391
+transition_stub_tm1 5.300    9        0.1222   0.0556   0.2444   0.917  7.694
+=================== ======== ======== ======== ======== ======== ====== ======
 
 Most of C is the TopMetal2 end of the signal. Extracted alone, without the
 stack, the same 110.5 by 6 um end holds 9.41 fF, which is Magic's area and
@@ -707,22 +711,23 @@ signoff's extraction, and the full capacitance to VSS, to the substrate and
 to the other ports with the halo raised and the strips eliminated. The
 figures of the table in fF are given below.
 
-================ ==== ======== ======== ======== ========
-Cell             Port pex      pex      full to  full to
-                      direct   strips   VSS      sub
-================ ==== ======== ======== ======== ========
-bend_series      S    72.86    105.60   51.69    124.22
-bend_stub        S    43.61    59.26    33.27    68.61
-tee_series_stub  S    78.84    94.19    53.01    117.67
-transition_m1    S    15.34    0        0.11     15.20
-transition_m2    S    13.79    0        0.11     13.64
-transition_m3    S    12.73    0        0.11     12.59
-transition_m5    S    11.11    0        0.11     10.96
-transition_tm1   S    10.39    0        0.11     10.25
-gsg_pad_s110     S    33.23    0        1.10     31.56
-dc_pads          VCC  20.07    0        0        19.63
-dc_pads          PD   20.07    0        0.33     19.19
-================ ==== ======== ======== ======== ========
+=================== ==== ======== ======== ======== ========
+Cell                Port pex      pex      full to  full to
+                         direct   strips   VSS      sub
+=================== ==== ======== ======== ======== ========
+bend_series         S    72.86    105.60   51.69    124.22
+bend_stub           S    43.61    59.26    33.27    68.61
+tee_series_stub     S    78.84    94.19    53.01    117.67
+transition_m1       S    15.34    0        0.11     15.20
+transition_m2       S    13.79    0        0.11     13.64
+transition_m3       S    12.73    0        0.11     12.59
+transition_m5       S    11.11    0        0.11     10.96
+transition_tm1      S    10.39    0        0.11     10.25
+transition_stub_tm1 S    7.69     0        0.13     7.53
+gsg_pad_s110        S    33.23    0        1.10     31.56
+dc_pads             VCC  20.07    0        0        19.63
+dc_pads             PD   20.07    0        0.33     19.19
+=================== ==== ======== ======== ======== ========
 
 The ties of a bend or tee are grounded, so what couples the signal to them
 is direct, and a bend's direct part is a larger share of its total than a
@@ -755,24 +760,25 @@ capacitances and runs with no corner dependence. The figures of
 (2026-12-25), in which all 31 own rows of the pieces were met, are given
 below.
 
-================ ============ ========= ========= ========= ======
-Cell             Figure       tt        slow_hot  fast_cold Unit
-================ ============ ========= ========= ========= ======
-bend_series      R at 24 GHz  0.194     0.261     0.132     ohm
-bend_series      L            78.35     78.55     78.08     pH
-bend_stub        R at 24 GHz  0.187     0.251     0.127     ohm
-bend_stub        L            59.82     60.02     59.57     pH
-tee_series_stub  R, arm a, b  0.073     0.098     0.050     ohm
-tee_series_stub  L, arm a, b  29.38     29.46     29.28     pH
-tee_series_stub  R, arm c     0.124     0.168     0.085     ohm
-tee_series_stub  L, arm c     39.88     40.01     39.71     pH
-transition_m1    R            0.433     0.911     0.222     ohm
-transition_m2    R            0.371     0.772     0.188     ohm
-transition_m3    R            0.308     0.633     0.153     ohm
-transition_m5    R            0.183     0.356     0.083     ohm
-transition_tm1   R            0.122     0.244     0.056     ohm
-gsg_pad_s110     R at 24 GHz  0.066     0.086     0.046     ohm
-================ ============ ========= ========= ========= ======
+=================== ============ ========= ========= ========= ======
+Cell                Figure       tt        slow_hot  fast_cold Unit
+=================== ============ ========= ========= ========= ======
+bend_series         R at 24 GHz  0.194     0.261     0.132     ohm
+bend_series         L            78.35     78.55     78.08     pH
+bend_stub           R at 24 GHz  0.187     0.251     0.127     ohm
+bend_stub           L            59.82     60.02     59.57     pH
+tee_series_stub     R, arm a, b  0.073     0.098     0.050     ohm
+tee_series_stub     L, arm a, b  29.38     29.46     29.28     pH
+tee_series_stub     R, arm c     0.124     0.168     0.085     ohm
+tee_series_stub     L, arm c     39.88     40.01     39.71     pH
+transition_m1       R            0.433     0.911     0.222     ohm
+transition_m2       R            0.371     0.772     0.188     ohm
+transition_m3       R            0.308     0.633     0.153     ohm
+transition_m5       R            0.183     0.356     0.083     ohm
+transition_tm1      R            0.122     0.244     0.056     ohm
+transition_stub_tm1 R            0.122     0.244     0.056     ohm
+gsg_pad_s110        R at 24 GHz  0.066     0.086     0.046     ohm
+=================== ============ ========= ========= ========= ======
 
 The LNA's benches take each pad piece's capacitance from this table. The
 pad node holds the cell's full capacitance (32.65 fF) less what the

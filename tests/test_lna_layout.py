@@ -85,6 +85,8 @@ def test_line_map_reads_back(tmp_path, plan):
     assert pieces["V_col"]["ends"] == {"col_line": [0, 101], "col_land": [0, 95]}
     returns = {item["name"]: item for item in data["return"]}
     assert returns["G_in"]["a"] == "VSS" and len(returns["G_in"]["paths"]) == 2
+    assert pieces["TL_b"]["section"] == "series" and pieces["ST_c"]["section"] == "stub"
+    assert {pad["port"] for pad in data["pad"]} == {"RFIN", "RFOUT", "VCC", "PD", "VSS"}
 
 
 # ----------------------------------------------------------------------------

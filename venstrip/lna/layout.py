@@ -329,7 +329,7 @@ class LineMap:
     nodes: dict = field(default_factory=dict)        # node: (x, y)
     pieces: list = field(default_factory=list)
     terminals: list = field(default_factory=list)
-    returns: list = field(default_factory=list)
+    pads: dict = field(default_factory=dict)          # port: (x, y)
 
     def node(self, name, point):
         point = (round(point[0], 3), round(point[1], 3))
@@ -1028,8 +1028,10 @@ def labels(plan, dc):
     for node in ("RFIN", "RFOUT"):
         x, y = plan.map.nodes[node]
         canvas.label(node, "TopMetal2", x, y)
+        plan.map.pads[node] = (x, y)
     for name, (x, y) in dc.items():
         canvas.label(name, "TopMetal2", x, y)
+        plan.map.pads[name] = (x, y)
 
 
 # A transition's TopMetal1 landing lies at the joint with the piece that it
@@ -1106,7 +1108,8 @@ def map_text(plan, found, design_path):
              "# Lengths and places in um, the origin at the middle of Q1's emitter ring.", ""]
     for piece in plan.map.pieces:
         lines += ["[[piece]]", f'name     = "{piece["name"]}"', f'kind     = "{piece["kind"]}"',
-                  f'cell     = "{piece["cell"]}"', f'length   = {number(piece["length_um"])}',
+                  f'cell     = "{piece["cell"]}"', f'section  = "{piece["section"]}"',
+                  f'length   = {number(piece["length_um"])}',
                   f'rotation = {piece["rotation_deg"]}',
                   "ends     = {" + ", ".join(f"{node} = {point(at)}"
                                              for node, at in piece["ends"].items()) + "}", ""]
@@ -1122,6 +1125,8 @@ def map_text(plan, found, design_path):
     for terminal in plan.map.terminals:
         lines += ["[[terminal]]", f'device = "{terminal["device"]}"', f'pin    = "{terminal["pin"]}"',
                   f'node   = "{terminal["node"]}"', f'at     = {point(terminal["at"])}', ""]
+    for name, at in plan.map.pads.items():
+        lines += ["[[pad]]", f'port = "{name}"', f"at   = {point(at)}", ""]
     for name, at in sorted(plan.map.nodes.items()):
         lines += ["[[node]]", f'name = "{name}"', f"at   = {point(at)}", ""]
     return "\n".join(lines)

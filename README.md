@@ -23,8 +23,12 @@ from Magic's extraction, and simulated as an ngspice ladder at every corner.
 A two-dimensional field solution of each cross-section on the kit's ITF
 stack, written with scipy.sparse, is the second simulation of L and C, and
 its fields give the eddy-current and charging loss of the shield strips.
-The LNA's layout is not built yet, and `signoff/pending` lists each open
-item. `signoff/lna24.toml` therefore ends SIGNOFF OPEN.
+The LNA is laid out whole by a KLayout generator from the same design
+file, clean in the kit's DRC, in LVS against its schematic and in
+signoff's extraction. Its rows are not yet judged after extraction, because
+the extraction's line capacitance is not yet placed at the line map's
+nodes, and `signoff/pending` lists each open item. `signoff/lna24.toml`
+therefore ends SIGNOFF OPEN.
 
 ## Set-up
 
@@ -32,8 +36,8 @@ Two commands, run from a clone:
 
 | command | what it does |
 |---|---|
-| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, draws the device cells of `design/lna24.toml` through KLayout, draws the LNA's schematic from the same file, exports the xschem netlists, runs the strip count, the rule measurements, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
-| `make test` | the same set-up with the device cells and signoff's extraction of the HBT pair, then pytest, then the same sign-off |
+| `make signoff` | installs the Python packages in `build/venv`, builds every layout, LEF and schematic netlist from `design/rflib.toml`, draws the device cells of `design/lna24.toml` through KLayout, draws the LNA's layout (`make lna-layout`) and schematic from the same file, exports the xschem netlists, runs the strip count, the rule measurements, the line characterisation and one width of the Table I study, and runs `signoff run` on every configuration |
+| `make test` | the same set-up with the device cells, the LNA's layout and signoff's extraction of the device cells, then pytest, then the same sign-off |
 
 The machine must have Magic, Netgen, KLayout, xschem, ngspice, GNU make and
 patch on the PATH, Python 3.11 as `python3`, and `PDK_ROOT` pointing at the folder
@@ -75,7 +79,8 @@ schematic at the three locked corners, prints their figures and draws
 slow devices with fast passives and the reverse, at both supplies and both
 temperature extremes. The input compression bench runs under signoff alone
 (`signoff sim signoff/lna24.toml p1db --schematic`), about two and a half
-minutes a corner on one core.
+minutes a corner on one core. `python -m venstrip.lna.layout_plot` draws
+`doc/lna24_layout.png` from `build/gds/lna24.gds`.
 
 ## Repository
 
@@ -86,7 +91,7 @@ The folders are listed below.
 | `venstrip/cells/` | layout generators, the Magic and KLayout runs, and the device cells' benches |
 | `venstrip/lines/` | line model, characterisation of lines and pieces, ladder, field solution, the pad's and the via stack's figures, and line and piece benches |
 | `venstrip/rules/` | the strip count, and the LU.b and wide-line spacing measurements |
-| `venstrip/lna/` | the LNA's design file reader, schematic generator, line piece ladders, benches (the P1dB bench in `p1db.py`) and report |
+| `venstrip/lna/` | the LNA's design file reader, schematic and layout generators, line piece ladders, benches (the P1dB bench in `p1db.py`) and report |
 | `venstrip/rf/` | Rollett K (through scikit-rf), the mu factor and the input compression search |
 | `venstrip/annotate.py` | the split of line nets at the LNA's line map |
 | `xschem/` | xschem schematics and symbols of the device cells, the LNA and its line pieces |
