@@ -66,7 +66,7 @@ def test_pieces_end_where_the_next_begins(plan):
     assert plan.map.nodes["base_land"] == (layout.LANDING_X, 0.0)
     # TL_b runs east from V_base for its full length
     x, y = plan.map.nodes["t_in_b"]
-    assert (x, y) == (layout.LANDING_X + 6.0 + 354.0, 0.0)
+    assert (x, y) == (layout.LANDING_X + 6.0 + 367.3, 0.0)
 
 
 def test_returns_match_the_design_file(plan):
@@ -80,7 +80,7 @@ def test_line_map_reads_back(tmp_path, plan):
     path.write_text(layout.map_text(plan, found, DESIGN))
     data = tomllib.loads(path.read_text())
     pieces = {piece["name"]: piece for piece in data["piece"]}
-    assert pieces["TL_e"]["length"] == 98
+    assert pieces["TL_e"]["length"] == 127.9
     assert pieces["T_c"]["length"] == 250
     assert pieces["V_col"]["ends"] == {"col_line": [0, 101], "col_land": [0, 95]}
     returns = {item["name"]: item for item in data["return"]}

@@ -181,13 +181,14 @@ def test_beta_of_missing_or_garbled_currents_fails(figures):
 
 
 # Finding 8 asks the op bench to agree within 0.5 % with the LVS netlist,
-# where every line is a short. TL_e's own resistance (0.053 ohm, below),
-# V_emit's via stack (0.308 ohm) and G_emit's 30 mohm sit in Q1's emitter
-# and lower the supply current by about 2.7 %, so the case fails and is a
-# listed miss; the next two tests hold the ladders open at DC and their
-# resistance to a hand calculation.
+# where every line is a short. TL_e's own resistance (0.069 ohm, below),
+# V_emit's via stack (0.308 ohm), W_emit's 0.115 ohm and G_emit's 7 mohm
+# sit in Q1's emitter and lower the supply current by a few per cent, so
+# the case fails and is a listed miss; the next two tests hold the ladders
+# open at DC and their resistance to a hand calculation.
 @pytest.mark.xfail(strict=True, reason="venstrip:miss:lna_op_shorted, the DC resistance of "
-                                       "TL_e, V_emit and G_emit moves icc by about 2.7 %")
+                                       "TL_e, V_emit, W_emit and G_emit moves icc by a few "
+                                       "per cent")
 def test_ladders_leave_the_operating_point_alone(run_folder):
     lna = design.load()
     env = environment(run_folder, "tt")
@@ -226,12 +227,12 @@ def test_lna_ladders_are_open_at_dc(run_folder):
 
 def test_emitter_line_resistance_by_hand(run_folder):
     # TopMetal2 at 11 mohm/sq: signal 110.5 um and two 12.5 um grounds in
-    # series along 98 um, 98 * 0.011 * (1/110.5 + 1/25) = 0.0529 ohm, with
-    # the kit's width delta of -0.14 um on each conductor
+    # series along 127.9 um, 127.9 * 0.011 * (1/110.5 + 1/25) = 0.0690 ohm,
+    # with the kit's width delta of -0.14 um on each conductor
     lna = design.load()
     piece = lna.piece("TL_e")
-    assert piece.length == 98
-    hand = 98 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
+    assert piece.length == 127.9
+    hand = 127.9 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
     current = piece_dc(run_folder, ladders.write(lna, "typ", 27.0), piece)
     assert 1 / current == pytest.approx(hand, rel=0.02)
 
