@@ -132,14 +132,15 @@ are centre-line lengths.
 Piece    Kind   Section  Length (um)       Nodes                               Ground
 ======== ====== ======== ================= =================================== ===========
 P_in     pad    series   pad 60, feed 30   RFIN, in_pad                        VSS
-TL_in    line   series   78                in_line, t_in_a                     vss_in
+TL_in    line   series   96.8              in_line, t_in_a                     vss_in
 T_in     tee    series   arms 75, 75, 100  t_in_a, t_in_b, t_in_c              vss_in
-ST_in    line   stub     169               t_in_c, bias_line                   vss_in
-TL_b     line   series   354               t_in_b, base_line                   vss_in
-TL_e     short  series   98                emit_line                           vss_emit
-T_c      tee    series   arms 75, 75, 100  col_line, t_c_b, t_c_c              vss_out
-ST_c     line   stub     333               t_c_c, VDEC                         vss_out
-TL_out   line   series   23                t_c_b, out_line                     vss_out
+ST_in    line   stub     130.9             t_in_c, bias_line                   vss_in
+TL_b     line   series   367.3             t_in_b, base_line                   vss_in
+TL_e     short  series   127.9             emit_line                           vss_emit
+TL_c     line   series   14.76             col_line, col_tee                   vss_out
+T_c      tee    series   arms 75, 75, 100  col_tee, t_c_b, t_c_c               vss_out
+ST_c     line   stub     304.5             t_c_c, VDEC                         vss_out
+TL_out   line   series   27.9              t_c_b, out_line                     vss_out
 P_out    pad    series   pad 60, feed 30   RFOUT, out_pad                      vss_pad_out
 ======== ====== ======== ================= =================================== ===========
 
@@ -930,6 +931,20 @@ margin. S21 at slow_hot, S11 at fast_cold, -40 degC and 1.35 V, and K at
    built. On the same design, removing any one transition's via resistance
    gained at most 0.09 dB, and C_in's bottom plate cut to a quarter
    0.05 dB.
+7. The layout's wires and drawn returns in the netlist (Section 2.2), the
+   lengths searched again in the same way (2026-12-26). The first search,
+   for the largest least margin of S21, S11, S22 and K - 1.05 (weighted ten
+   times) at slow_hot, fast_cold and tt, fast_cold and tt at -40 degC and
+   1.35 V, and NF at slow_hot, reached 9.92 dB at slow_hot, but with S11 of
+   -10.00 dB and K of 1.043 at tt, -40 degC and 1.35 V and S11 of -9.02 dB
+   at slow_hot with the lines' C at 0.872 times. The second counted S21
+   from 9.6 dB and added slow_hot at -40 degC and 1.35 V and that
+   field-solution point, and gave the design of Section 2: 9.69 dB at
+   slow_hot, S11 of -10.44 dB or less and K of 1.062 or more at every point
+   run, and NF of 4.59 dB. It gives up 0.23 dB of S21, which both miss, for
+   S11 with margin at every supply and temperature and with the
+   field-solution C. The lengths were then rounded so that no strip lies
+   within 1.64 um of a transition's landing (Section 2.2).
 
 s21_min, s21_min_mismatch and s21_min_range at slow_hot, s11_max_range at
 fast_cold, -40 degC and 1.35 V, and the two field-solution rows at

@@ -216,3 +216,30 @@ def test_strips_too_near_a_landing_are_refused(tmp_path):
     layout.build_lines(lna, layout.rflib_entries(), build)
     with pytest.raises(layout.LayoutError, match="TL_out has TopMetal1 within 1.64 um of V_out"):
         layout.draw(lna, layout.rflib_entries(), build)
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+def test_plot_reads_the_layout():
+    from venstrip.lna import layout_plot
+    name, box, found = layout_plot.polygons(BUILD / "gds" / "lna24.gds")
+    assert name == "lna24" and box.width() > 1000
+    assert found[(134, 0)] and found[(36, 0)]
+
+
+def test_plot_of_a_missing_or_garbled_gds_fails(tmp_path):
+    from venstrip.lna import layout_plot
+    with pytest.raises(layout_plot.PlotError, match="cannot read"):
+        layout_plot.polygons(tmp_path / "none.gds")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream file")
+    with pytest.raises(layout_plot.PlotError, match="cannot read"):
+        layout_plot.polygons(garbled)
+    empty = tmp_path / "empty.gds"
+    drawing = layout.db.Layout()
+    drawing.create_cell("empty")
+    drawing.write(str(empty))
+    with pytest.raises(layout_plot.PlotError, match="no TopMetal2"):
+        layout_plot.polygons(empty)
