@@ -237,9 +237,9 @@ def test_plot_of_a_missing_or_garbled_gds_fails(tmp_path):
     garbled.write_bytes(b"not a stream file")
     with pytest.raises(layout_plot.PlotError, match="cannot read"):
         layout_plot.polygons(garbled)
-    empty = tmp_path / "empty.gds"
+    bare = tmp_path / "bare.gds"
     drawing = layout.db.Layout()
-    drawing.create_cell("empty")
-    drawing.write(str(empty))
+    drawing.create_cell("bare").shapes(drawing.layer(8, 0)).insert(layout.db.Box(0, 0, 1000, 1000))
+    drawing.write(str(bare))
     with pytest.raises(layout_plot.PlotError, match="no TopMetal2"):
-        layout_plot.polygons(empty)
+        layout_plot.polygons(bare)

@@ -7,7 +7,7 @@ import argparse
 import sys
 from pathlib import Path
 
-import klayout.db as db
+from venstrip.rules import measure
 
 GDS = Path("build/gds/lna24.gds")
 OUT = Path("doc/lna24_layout.png")
@@ -29,23 +29,18 @@ class PlotError(ValueError):
 
 
 def polygons(path):
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
+        layout, tops = measure.read_layout(path)
+    except measure.MeasureError as error:
         raise PlotError(f"cannot read {path}: {error}") from None
-    tops = layout.top_cells()
     if len(tops) != 1:
         raise PlotError(f"{path} has {len(tops)} top cells")
     top = tops[0]
     found = {}
     for key, *_ in LAYERS:
-        index = layout.find_layer(*key)
-        if index is None:
-            continue
-        region = db.Region(top.begin_shapes_rec(index)).merged()
         found[key] = [[(point.x * layout.dbu, point.y * layout.dbu)
-                       for point in polygon.each_point_hull()] for polygon in region.each()]
+                       for point in polygon.each_point_hull()]
+                      for polygon in measure.region(layout, top, key).each()]
     if not found.get((134, 0)):
         raise PlotError(f"{path} has no TopMetal2")
     return top.name, top.dbbox(), found
