@@ -89,9 +89,9 @@ table below.
 |     | place                                           |          | (cells and    | benches; step 10, remainder placed by the |
 |     |                                                 |          | kit devices)  | line LVS's cut copy                       |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
-| 20  | No netlist carries a ground-return inductance   | major    | part built    | step 8, 20 pH ground pieces; step 9,      |
-|     |                                                 |          | (20 pH        | drawn ground pieces                       |
-|     |                                                 |          | returns)      |                                           |
+| 20  | No netlist carries a ground-return inductance   | major    | built         | step 8, ground pieces; step 9, each       |
+|     |                                                 |          |               | computed from the layout's drawn straps   |
+|     |                                                 |          |               |                                           |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 | 21  | Met schematic items turn into misses once the   | major    | built         | step 8, schematic items judged with the   |
 |     | pieces are in                                   |          |               | pieces; six narrowed rows                 |
@@ -109,9 +109,12 @@ and noise benches, and step 7, its P1dB bench, the emitter faults and the
 mismatch samples at every corner (Venstrip 24 GHz LNA). So is step 8: the
 pieces are drawn and characterised (Venstrip line library, Sections 5 to 8),
 the kit devices' parasitics are characterised (Venstrip LNA device cells,
-Section 5), and the benches carry the pieces, 20 pH ground returns and the
+Section 5), and the benches carry the pieces, ground returns and the
 extracted device cells, with the match tuned on them (Venstrip 24 GHz LNA,
-Sections 4.8 and 6).
+Sections 4.8 and 6). Step 9 has begun: the LNA is laid out whole from its
+design file, clean in DRC, LVS and extraction, and its ground returns and
+the wires to Q1 are computed from the drawn straps (Venstrip 24 GHz LNA,
+Section 2.2). Its line LVS and the annotation of the extraction come next.
 
 The cases of the second reading and their state are listed in the next
 table. Every case held for the plan as it then stood, and the plan was
@@ -534,16 +537,20 @@ with no inductance, and 10 pH in TL_e's return alone took S21 at slow_hot
 from 10.22 to 9.86 dB.
 
 **Fix.** Every line run, shorted stub, grounded device pin and pad has a
-ground node, and nine ground pieces of 20 pH and 30 mohm join them until
-the layout draws them. The input pad's ground is the benches' reference and
-the output pad's ground the output port's. With both pads' grounds on the
-reference, the returns closed a loop through it, and K fell to 0.18 at
-10 GHz at fast_cold, a loop that no probe measurement has.
+ground node, and ground pieces join them as the layout draws the returns
+on TopMetal2. The layout generator computes each from its straps and holds
+the design file's value to it within 2 %. The input pad's ground is the
+benches' reference and the output pad's ground the output port's. With
+both pads' grounds on the reference, the returns closed a loop through it,
+and K fell to 0.18 at 10 GHz at fast_cold, a loop that no probe measurement
+has.
 
-**Test.** test_removed_ground_piece_of_a_shorted_stub_moves_s21: without
-G_emit, S21 at 24 GHz and slow_hot rises from 10.885 to 11.942 dB (more
-than 0.3 dB), with the test's deck run from a script on this tree
-(2026-12-25). test_lna_grounds_reach_the_reference,
+**Test.** test_ground_pieces_of_a_shorted_stub_move_s21: with TL_e's two
+returns (G_emit and G_col_w) raised from their drawn 1.58 and 2.45 pH to
+20 pH, S21 at 24 GHz and slow_hot falls from 11.126 to 10.746 dB (more
+than 0.3 dB), as the test printed on this tree (2026-12-26).
+test_rail_against_hand_calculation holds one drawn return to a hand
+calculation. test_lna_grounds_reach_the_reference,
 test_simulation_grounds_are_joined_by_ground_pieces and
 test_output_port_stands_on_the_output_pads_ground hold the ground nodes,
 the xschem simulation view's returns and the ports' references, and
@@ -560,9 +567,11 @@ ground returns and extracted cells. Each item that is missed there after
 the match was tuned for it stands as its own narrowed row in
 signoff/pending, with both figures.
 
-**Test.** signoff/pending holds s21_min/schematic, s21_min_mismatch/schematic, s21_min_range/schematic, s11_max_range/schematic, s21_min_cfield/schematic and s11_max_cfield/schematic, each with the bare schematic's
-figure and this netlist's, and the datasheet's design attempts (Venstrip
-24 GHz LNA, Section 6) name them.
+**Test.** Once the layout exists, signoff judges every row on its
+extraction alone and no schematic item is left, so each LNA row's row in
+signoff/pending gives the schematic's figure from a run of signoff with the
+layout taken out of the configuration, and the datasheet's design attempts
+(Venstrip 24 GHz LNA, Section 6) name the rows that miss.
 
 2.21 Finding 22, P1dB run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

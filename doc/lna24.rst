@@ -257,7 +257,7 @@ its own probe's tip, so the output port stands on its own pad's ground.
 draws the LNA whole into ``build/gds/lna24.gds`` and writes its line map to
 ``build/lna24/line_map.toml``. The layout is plotted below, from ``python -m
 venstrip.lna.layout_plot`` on that GDS, which drew
-``doc/lna24_layout.png``. The block is 1536 by 753 um (1.157 mm2, signoff's
+``doc/lna24_layout.png``. The block is 1539 by 719 um (1.106 mm2, signoff's
 ``lna24.area_um2``).
 
 .. image:: lna24_layout.png
@@ -515,42 +515,45 @@ with other runs on the remaining cores).
 4 Results
 ----------
 
-The figures below come from ``signoff run signoff/lna24.toml`` on this tree
-(signoff 1.6c, 2026-12-25, five cores), after ``make`` had built every
-prerequisite. It ended with the spec check failing on the layout items,
-which stand in ``signoff/pending`` because the layout is not drawn yet, and
-on six schematic items that the netlist with the pieces misses, each listed
-there in its own row (Section 6). The spec check took 728 s.
+With the layout in its configuration, signoff judges every LNA row on the
+extraction, where the benches stop (Section 2.2). The figures below
+therefore come from ``signoff run`` on a copy of ``signoff/lna24.toml`` in
+which lna24's layout is taken out (``layout = ""``), so that each row's
+schematic item holds the schematic netlist with the layout's pieces, wires
+and drawn returns (signoff 1.6c, this tree, 2026-12-26, six cores), after
+``make`` had built every prerequisite. Its spec check took 950 s and
+failed on four schematic items, each named in its row of
+``signoff/pending`` (Section 6).
 
 4.1 Locked rows
 ~~~~~~~~~~~~~~~
 
 The locked rows are given in the table below, each with its worst figure
-on the netlist with the pieces and where it occurred. The bare schematic's
-worst figure of the earlier tree is given for comparison.
+on the netlist with the layout's pieces and where it occurred. The bare
+schematic's worst figure of an earlier tree is given for comparison.
 
 =================== ========= ============ ======================= ==========
 Row                 Limit     Worst        Where                   Bare
 =================== ========= ============ ======================= ==========
-s21_min             >= 10 dB  9.80 dB      slow_hot (tt 11.87,     10.32 dB
-                              (missed)     fast_cold 13.42)
-s21_min_mismatch    >= 10 dB  9.62 dB      slow_hot, sample 14     10.05 dB
+s21_min             >= 10 dB  9.69 dB      slow_hot (tt 11.69,     10.32 dB
+                              (missed)     fast_cold 13.20)
+s21_min_mismatch    >= 10 dB  9.52 dB      slow_hot, sample 11     10.05 dB
                               (missed)     of 20
-nf_max              <= 5 dB   4.58 dB      slow_hot (tt 3.38,      4.33 dB
-                                           fast_cold 2.27)
-s11_max             <= -10 dB -11.26 dB    slow_hot (tt -12.22,    -11.59 dB
-                                           fast_cold -12.20)
-icc_max             <= 8 mA   5.95 mA      fast_cold at 1.5 V      6.07 mA
-                                           (tt 5.22, slow_hot
-                                           4.40)
-icc_max_mismatch    <= 8 mA   7.40 mA      fast_cold at 1.5 V,     7.45 mA
+nf_max              <= 5 dB   4.59 dB      slow_hot (tt 3.40,      4.33 dB
+                                           fast_cold 2.29)
+s11_max             <= -10 dB -11.69 dB    slow_hot (tt -13.76,    -11.59 dB
+                                           fast_cold -14.77)
+icc_max             <= 8 mA   5.90 mA      fast_cold at 1.5 V      6.07 mA
+                                           (tt 5.19, slow_hot
+                                           4.38)
+icc_max_mismatch    <= 8 mA   7.32 mA      fast_cold at 1.5 V,     7.45 mA
                                            sample 6 of 20
-ip1db_min           >= -20    -14.89 dBm   slow_hot (tt -13.28,    -14.80 dBm
-                    dBm                    fast_cold -11.58)
-k_min               > 1       1.142        tt (slow_hot 1.190,     1.135
-                                           fast_cold 1.164)
-vce_max             <= 1.4 V  1.283 V      fast_cold               1.278 V
-s22_max (stretch)   <= -8 dB  -9.48 dB     slow_hot                -9.22 dB
+ip1db_min           >= -20    -14.47 dBm   slow_hot (tt -12.79,    -14.80 dBm
+                    dBm                    fast_cold -11.42)
+k_min               > 1       1.155        tt (slow_hot 1.193,     1.135
+                                           fast_cold 1.180)
+vce_max             <= 1.4 V  1.288 V      fast_cold               1.278 V
+s22_max (stretch)   <= -8 dB  -11.21 dB    fast_cold               -9.22 dB
 =================== ========= ============ ======================= ==========
 
 The lowest in-band S21 and the supply current over the 20 mismatch samples
@@ -560,9 +563,9 @@ at each corner are given in the next table.
 Corner     S21 (dB): least to most,      Supply current (mA): least to
            mean, sigma                   most, mean, sigma
 ========== ============================= ==============================
-tt         11.61 to 12.08, 11.93, 0.12   4.47 to 6.36, 5.14, 0.47
-slow_hot   9.62 to 9.94, 9.82, 0.09      3.83 to 5.21, 4.33, 0.35
-fast_cold  13.07 to 13.75, 13.51, 0.19   5.03 to 7.40, 5.87, 0.58
+tt         11.41 to 11.92, 11.75, 0.13   4.45 to 6.31, 5.11, 0.45
+slow_hot   9.52 to 9.85, 9.71, 0.09      3.81 to 5.19, 4.31, 0.33
+fast_cold  12.84 to 13.55, 13.29, 0.19   4.99 to 7.32, 5.82, 0.56
 ========== ============================= ==============================
 
 The kit gives every npn13G2 its own area factor with a sigma of 10 %, so
@@ -579,20 +582,20 @@ the next table.
 ============== ========= ============ ======================================
 Row            Limit     Worst        Where
 ============== ========= ============ ======================================
-s21_min_range  >= 10 dB  9.80 dB      slow_hot, 85 degC, 1.35 V (highest
-               (missed)               13.42 dB); 10.38 dB there at 1.65 V
-nf_max_range   <= 5 dB   4.58 dB      slow_hot, 85 degC, 1.35 V
-s11_max_range  <= -10 dB -9.81 dB     fast_cold, -40 degC, 1.35 V; -10.09
-               (missed)               dB at tt, -40 degC, 1.35 V
-k_min_range    >= 1      1.052        tt, -40 degC, 1.35 V (1.054 at
-                                      slow_hot there)
-vce_max_range  <= 1.4 V  1.349 V      slow_hot, 85 degC, 1.65 V (lowest
-                                      1.097 V)
-ib_range       >= 1 uA   1.61 uA      fast_cold, -40 degC, 1.35 V
-icc_temp       <= 8 mA   6.43 mA      fast_cold, 85 degC, 1.5 V
+s21_min_range  >= 10 dB  9.69 dB      slow_hot, 85 degC, 1.35 V (highest
+               (missed)               13.20 dB); 10.27 dB there at 1.65 V
+nf_max_range   <= 5 dB   4.59 dB      slow_hot, 85 degC, 1.35 V
+s11_max_range  <= -10 dB -11.69 dB    slow_hot, 85 degC, 1.35 V; -11.77 dB
+                                      at slow_hot, -40 degC, 1.35 V
+k_min_range    >= 1      1.062        slow_hot, -40 degC, 1.35 V (1.068 at
+                                      tt there)
+vce_max_range  <= 1.4 V  1.355 V      slow_hot, 85 degC, 1.65 V (lowest
+                                      1.100 V)
+ib_range       >= 1 uA   1.59 uA      fast_cold, -40 degC, 1.35 V
+icc_temp       <= 8 mA   6.39 mA      fast_cold, 85 degC, 1.5 V
 lna_ic_off     <= 10 uA  0.27 nA      fast_cold, 85 degC, 1.65 V
-ip1db_range    >= -20    -16.20 dBm   slow_hot, -40 degC, 1.35 V (highest
-               dBm                    -13.38 dBm)
+ip1db_range    >= -20    -15.71 dBm   slow_hot, -40 degC, 1.35 V (highest
+               dBm                    -11.01 dBm)
 ============== ========= ============ ======================================
 
 The supply current's own row varies the temperature at 1.5 V only, as the
@@ -606,20 +609,19 @@ S21, S11 and NF are held again at tt with every line piece's C raised by
 cross-section's C at its 2-D field solution (SIGNOFF_LINE_FIELD, 0.872 and
 0.887 times Magic's value, Section 3). The results are given below.
 
-================ ========= ========== ==========
-Row              Limit     slow_hot   fast_cold
-                           (tt)
-================ ========= ========== ==========
-s21_min_c17      >= 10 dB  (11.65 dB)
-s11_max_c17      <= -10 dB (-10.79 dB)
-nf_max_c17       <= 5 dB   (3.14 dB)
-s21_min_cfield   >= 10 dB  9.98 dB    13.50 dB
-s11_max_cfield   <= -10 dB -9.57 dB   -10.09 dB
-nf_max_cfield    <= 5 dB   4.83 dB    2.42 dB
-================ ========= ========== ==========
+================ ========= ========== ========== ==========
+Row              Limit     tt         slow_hot   fast_cold
+================ ========= ========== ========== ==========
+s21_min_c17      >= 10 dB  11.46 dB
+s11_max_c17      <= -10 dB -11.13 dB
+nf_max_c17       <= 5 dB   3.13 dB
+s21_min_cfield   >= 10 dB             9.88 dB    13.27 dB
+s11_max_cfield   <= -10 dB            -10.47 dB  -11.90 dB
+nf_max_cfield    <= 5 dB              4.86 dB    2.45 dB
+================ ========= ========== ========== ==========
 
-s21_min_cfield and s11_max_cfield miss at slow_hot. The lower C shifts the
-match, so S11 there rises to -9.57 dB while S21 gains 0.18 dB.
+s21_min_cfield misses at slow_hot. The lower C shifts the match, so S11
+there rises to -10.47 dB from -11.69 dB while S21 gains 0.19 dB.
 
 4.4 Design targets
 ~~~~~~~~~~~~~~~~~~
@@ -631,13 +633,13 @@ stands in ``signoff/pending`` with its figure.
 ============================ =========== ============ =====================
 Target                       Value       Figure       Where
 ============================ =========== ============ =====================
-S21 at tt                    >= 13 dB    11.87 dB     tt
-S21 at the slow corner       >= 11 dB    9.80 dB      slow_hot
-NF                           <= 3 dB     4.58 dB      slow_hot
-S11                          <= -12 dB   -11.26 dB    slow_hot
-K, every supply and          >= 1.1      1.052        tt, -40 degC, 1.35 V
-temperature
-Vce at 1.65 V                <= 1.38 V   1.349 V      slow_hot, 85 degC (met)
+S21 at tt                    >= 13 dB    11.69 dB     tt
+S21 at the slow corner       >= 11 dB    9.69 dB      slow_hot
+NF                           <= 3 dB     4.59 dB      slow_hot
+S11                          <= -12 dB   -11.69 dB    slow_hot
+K, every supply and          >= 1.1      1.062        slow_hot, -40 degC,
+temperature                                           1.35 V
+Vce at 1.65 V                <= 1.38 V   1.355 V      slow_hot, 85 degC (met)
 ============================ =========== ============ =====================
 
 4.5 Response at the locked corners
@@ -645,10 +647,10 @@ Vce at 1.65 V                <= 1.38 V   1.349 V      slow_hot, 85 degC (met)
 
 The S-parameters with the 1 nH lead and the noise figure at the three
 locked corners are plotted below, from ``python -m venstrip.lna.report``
-(2026-12-25), which drew ``doc/lna24_response.png``. It printed S21 at
-24 GHz of 12.89, 10.78 and 14.35 dB at tt, slow_hot and fast_cold. The gain
-peaks near 22.5 GHz and falls across the band, so the in-band minimum lies
-at 26 GHz, 1.02 dB under the 24 GHz value at tt (11.87 dB).
+(2026-12-26), which drew ``doc/lna24_response.png``. It printed S21 at
+24 GHz of 12.72, 10.73 and 14.10 dB at tt, slow_hot and fast_cold. The gain
+falls across the band, so the in-band minimum lies at its upper edge,
+1.03 dB under the 24 GHz value at tt (11.69 dB).
 
 .. image:: lna24_response.png
 
@@ -658,13 +660,13 @@ at 26 GHz, 1.02 dB under the 24 GHz value at tt (11.87 dB).
 The op and sp benches were also run outside CI with slow devices (ss MOS,
 wcs HBT) against fast passives (bcs rppd and MIM) and the reverse, at 1.35
 and 1.65 V with -40 and 85 degC (``python -m venstrip.lna.report
---crossings`` on this tree, 2026-12-25). The worst values were S21
-10.32 dB (slow devices, 1.35 V, 85 degC), S11 -8.86 dB (fast devices,
-1.35 V, -40 degC, and -9.24 dB at 85 degC), K 1.054 (slow devices, 1.35 V,
--40 degC), Vce 1.348 V (slow devices, 1.65 V, 85 degC) and a base current
-of at least 1.24 uA. The S11 miss, -9.40 dB on the bare schematic with the
-drawn pad, is listed as ``venstrip:miss:crossing_s11_fast_devices``: the
-input match spans Q1 at 3.1 to 7.4 mA over the corners and crossings.
+--crossings`` on this tree, 2026-12-26). The worst values were S21
+10.09 dB (slow devices, 1.35 V, 85 degC), S11 -10.05 dB (fast devices,
+1.35 V, -40 degC), K 1.069 (fast devices, 1.35 V, -40 degC), Vce 1.351 V
+(slow devices, 1.65 V, 85 degC) and a base current of at least 1.23 uA.
+Every crossing meets the rows. S11 there was -8.86 dB in the previous
+step, a listed miss that the match of attempt 7 (Section 6) closed, with
+0.05 dB to spare.
 
 4.7 Input compression
 ~~~~~~~~~~~~~~~~~~~~~
@@ -676,36 +678,34 @@ fast_cold at -40 degC and 1.65 V). The least tone is always 22 GHz, where
 the gain is highest. The locked corners are tt at 1.5 V and 27 degC,
 slow_hot at 1.35 V and 85 degC and fast_cold at 1.65 V and -40 degC, and
 the own row adds 1.35 and 1.65 V at -40 and 85 degC at every corner. The
-1.65 V points other than fast_cold's were also run outside CI
-(``python -m venstrip.lna.p1db`` with signoff's environment, 2026-12-25)
-and gave the same figures.
+figures come from the run of Section 4.
 
 ============ ======== ======= ======== ======== ========
 Corner       Supply   Temp    22 GHz   24 GHz   26 GHz
              (V)      (degC)
 ============ ======== ======= ======== ======== ========
-tt           1.5      27      -13.28   -10.74   -9.38
-tt           1.35     -40     -15.44   -12.19   -10.47
-tt           1.35     85      -14.14   -11.68   -9.98
-tt           1.65     -40     -12.22   -9.91    -8.72
-tt           1.65     85      -11.86   -9.74    -8.29
-slow_hot     1.35     85      -14.89   -12.42   -10.67
-slow_hot     1.35     -40     -16.20   -13.33   -11.44
-slow_hot     1.65     -40     -13.38   -10.82   -9.31
-slow_hot     1.65     85      -13.06   -10.71   -9.23
-fast_cold    1.65     -40     -11.58   -9.92    -8.87
-fast_cold    1.35     -40     -14.41   -11.81   -10.12
-fast_cold    1.35     85      -13.38   -11.50   -9.82
-fast_cold    1.65     85      -11.16   -9.57    -8.11
+tt           1.5      27      -12.79   -10.37   -9.11
+tt           1.35     -40     -14.92   -11.89   -10.09
+tt           1.35     85      -13.74   -11.35   -9.79
+tt           1.65     -40     -11.79   -9.70    -8.40
+tt           1.65     85      -11.45   -9.45    -7.98
+slow_hot     1.35     85      -14.47   -11.99   -10.55
+slow_hot     1.35     -40     -15.71   -12.78   -11.26
+slow_hot     1.65     -40     -12.83   -10.26   -8.98
+slow_hot     1.65     85      -12.57   -10.27   -9.12
+fast_cold    1.65     -40     -11.42   -9.72    -8.63
+fast_cold    1.35     -40     -13.95   -11.63   -9.95
+fast_cold    1.35     85      -13.18   -11.26   -9.66
+fast_cold    1.65     85      -11.01   -9.37    -7.92
 ============ ======== ======= ======== ======== ========
 
-The worst point is slow_hot at -40 degC and 1.35 V, -16.20 dBm, 3.8 dB
-inside the -20 dBm limit. At 1.35 V compression comes 1.0 to 1.3 dB earlier
-at -40 degC than at 85 degC, and every 1.65 V point lies 1.8 to 3.2 dB above
+The worst point is slow_hot at -40 degC and 1.35 V, -15.71 dBm, 4.3 dB
+inside the -20 dBm limit. At 1.35 V compression comes 0.8 to 1.2 dB earlier
+at -40 degC than at 85 degC, and every 1.65 V point lies 1.9 to 3.1 dB above
 the 1.35 V point of the same corner and temperature, because Vce and Q1's
 current, which bound the output swing, both rise with the supply. The gain
 over the second half of the step just past compression moved by at most
-0.053 dB (settle_drift_db).
+0.048 dB (settle_drift_db).
 
 Q1's peak collector-emitter voltage at -20 dBm and at compression, the
 supply current and Q1's mean base current at compression, and the
@@ -715,22 +715,22 @@ and the greatest over the same points.
 =============================== ================ =========================
 Figure                          Range            Where highest
 =============================== ================ =========================
-peak Vce at -20 dBm             1.281 to 1.550 V fast_cold, 1.65 V, -40 degC
-peak Vce at compression         1.340 to 1.826 V fast_cold, 1.65 V, -40 degC
-supply current at compression   5.22 to 10.71 mA fast_cold, 1.65 V, -40 degC
-mean base current at            2.02 to 25.14 uA slow_hot, 1.65 V, 85 degC
+peak Vce at -20 dBm             1.298 to 1.571 V fast_cold, 1.65 V, -40 degC
+peak Vce at compression         1.374 to 1.897 V fast_cold, 1.65 V, -40 degC
+supply current at compression   5.15 to 10.55 mA fast_cold, 1.65 V, -40 degC
+mean base current at            2.16 to 25.72 uA slow_hot, 1.65 V, 85 degC
 compression
 base impedance at 1 kHz         1017 to 1243 ohm slow_hot
-base impedance at 24 GHz        56.2 to 58.1 ohm real, 56.0 to 58.8 ohm
+base impedance at 24 GHz        57.1 to 59.0 ohm real, 58.0 to 60.7 ohm
                                 imaginary
 =============================== ================ =========================
 
 The peaks pass the 1.4 V minimum BVceo (1.6 V typical) at -20 dBm at every
-1.65 V point (1.51 to 1.55 V) and at tt (1.5 V), 7 of the 13 points, and
-at compression at 10 of them. BVceo is an open-base figure. The base sees
+1.65 V point (1.53 to 1.57 V) and at tt (1.5 V), 7 of the 13 points, and
+at compression at 11 of them. BVceo is an open-base figure. The base sees
 about 1.1 kohm at low frequency (the ballast and the reference's diode
-behind C_bias) and about 57 + j57 ohm at 24 GHz, far from an open base, and
-Q1's mean base current stays positive (at least 2.0 uA) at compression at
+behind C_bias) and about 58 + j59 ohm at 24 GHz, far from an open base, and
+Q1's mean base current stays positive (at least 2.2 uA) at compression at
 every point, so no point reaches the base-current reversal that an open
 base would show. Every peak stays under half the 3.8 V minimum BVcbo
 (4.8 V typical). The breakdown figures are those of the SG13G2 Process
@@ -741,24 +741,33 @@ Sections 4.1 and 4.2).
 4.8 Margins before and after the pieces
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The least margins of the binding rows are given in the table below, before
-the pieces (the bare schematic with the drawn pad, in the CI run of the
-tree before this step) and after them (the netlist with the pieces, ground
-returns and extracted cells, tuned, in the run of Section 4). A negative
-margin is a miss.
+The least margins of the binding rows are given in the table below on the
+bare schematic with the drawn pad, on the netlist with the pieces and
+20 pH stand-in returns (both from the CI runs of the earlier trees), and on
+the netlist with the layout's wires and drawn returns, tuned, in the run of
+Section 4. A negative margin is a miss.
 
-===================== =========== ====================== ======================
-Row                   Limit       Before                 After
-===================== =========== ====================== ======================
-s21_min               10 dB       +0.32 (slow_hot)       -0.20 (slow_hot)
-s21_min_mismatch      10 dB       +0.05 (slow_hot)       -0.38 (slow_hot)
-s11_max_range         -10 dB      +0.43 (fast_cold,      -0.19 (fast_cold,
-                                  -40 degC, 1.35 V)      -40 degC, 1.35 V)
-nf_max                5 dB        +0.67 (slow_hot)       +0.42 (slow_hot)
-k_min_range           1           +0.027 (slow_hot,      +0.052 (tt, -40 degC,
-                                  -40 degC, 1.35 V)      1.35 V)
-ip1db_range           -20 dBm     +4.09                  +3.80
-===================== =========== ====================== ======================
+================ ======= ================ ================ ================
+Row              Limit   Bare             Pieces, 20 pH    Layout's wires
+                                          returns          and returns
+================ ======= ================ ================ ================
+s21_min          10 dB   +0.32 (slow_hot) -0.20 (slow_hot) -0.31 (slow_hot)
+s21_min_mismatch 10 dB   +0.05 (slow_hot) -0.38 (slow_hot) -0.48 (slow_hot)
+s11_max_range    -10 dB  +0.43 (fast_cold -0.19 (fast_cold +1.69 (slow_hot,
+                         -40 degC,        -40 degC,        85 degC,
+                         1.35 V)          1.35 V)          1.35 V)
+nf_max           5 dB    +0.67 (slow_hot) +0.42 (slow_hot) +0.41 (slow_hot)
+k_min_range      1       +0.027 (slow_hot +0.052 (tt,      +0.062 (slow_hot
+                         -40 degC,        -40 degC,        -40 degC,
+                         1.35 V)          1.35 V)          1.35 V)
+ip1db_range      -20 dBm +4.09            +3.80            +4.29
+================ ======= ================ ================ ================
+
+Added to the previous step's tuned design without tuning, the layout's
+wires and drawn returns took K under 1 (0.917 at tt, -40 degC and 1.35 V)
+and S11 at slow_hot to -9.18 dB, with S21 there at 9.88 dB (sp bench on
+this tree, 2026-12-26). W_col's 54 pH in the collector moves the output
+match most. The search of attempt 7 (Section 6) recovered both.
 
 Added to the tuned schematic without tuning, the pieces and cells took S21
 at slow_hot from 10.32 to 7.61 dB and S11 from -11.59 to -7.84 dB (sp
@@ -946,10 +955,10 @@ margin. S21 at slow_hot, S11 at fast_cold, -40 degC and 1.35 V, and K at
    field-solution C. The lengths were then rounded so that no strip lies
    within 1.64 um of a transition's landing (Section 2.2).
 
-s21_min, s21_min_mismatch and s21_min_range at slow_hot, s11_max_range at
-fast_cold, -40 degC and 1.35 V, and the two field-solution rows at
-slow_hot stay missed on this netlist, each with both figures in its own
-row of ``signoff/pending``.
+s21_min, s21_min_mismatch, s21_min_range and s21_min_cfield stay missed at
+slow_hot on the netlist with the layout's pieces, by 0.31, 0.48, 0.31 and
+0.12 dB, each named with its figure in its row of ``signoff/pending``.
+s11_max_range and s11_max_cfield, missed in the previous step, are met.
 
 ---------
 7 Faults
@@ -967,9 +976,12 @@ check names s11_max, which fails at every corner. The rows that the fault
 breaks are given below, from ``signoff sim signoff/lna24.toml op sp
 hbt_ratio bias --schematic`` and the same for noise on a patched copy at
 each of the three corners (2026-12-25), on the tree with the pad's
-estimate. On this tree signoff's fault check caught it again through
-s11_max, -3.30 to -2.60 dB over the three corners, highest at fast_cold
-(``signoff run signoff/lna24.toml`` of Section 4).
+estimate. On this tree, with the layout taken out of the configuration,
+signoff's fault check caught it again through s11_max, -3.37 to -2.82 dB
+over the three corners, highest at fast_cold (the run of Section 4). With
+the layout in the configuration, s11_max is judged on the extraction,
+where it fails without the fault too, so the fault can catch nothing there
+and stands in ``signoff/pending`` until the extraction is annotated.
 
 =================== =============== =============================
 Row                 Limit           With the fault
@@ -1016,18 +1028,18 @@ comparison that the specification's fault has in mind.
 
 The following items remain open, each listed in ``signoff/pending``.
 
-- The layout and its extraction. The annotation of the extracted netlist
-  must place each tee arm, transition and pad feed as the schematic's
-  benches do.
-- The ground pieces are fixed 20 pH and 30 mohm stand-ins until the layout
-  draws the returns.
-- The stub fault, which needs the layout.
-- The six schematic items missed on the netlist with the pieces
-  (Section 6), and S11 at the crossing of fast devices with slow passives,
-  -8.86 dB (Section 4.6).
+- The rows on the extracted layout. The annotation of the extraction must
+  place the lines' capacitance at the line map's nodes and each tee arm,
+  transition, wire and pad feed as the schematic's benches do. Until then
+  every LNA row and the emitter_halved fault stand open.
+- The line LVS, which must cut every line's signal and match each piece's
+  terminals to the line map, and the stub fault that it must catch.
+- The four schematic items missed on the netlist with the layout's pieces
+  (Section 6): s21_min, s21_min_mismatch, s21_min_range and
+  s21_min_cfield, all at slow_hot.
 
-On the netlist with the pieces the binding rows miss by 0.20 dB in S21
-(0.38 dB over the mismatch samples) and 0.19 dB in S11, with K held at
-1.05 at the worst points, so the drawn returns of the layout step must be
-no worse than the 20 pH stand-ins, and a bias that holds Q1's current up
-at 1.35 V is the lever left.
+The wires and ground pieces leave out the vias between their metals, G_dec
+takes the nearest of C_dec's ground stacks alone, and the DC pads' VSS
+strap is not in the line map. signoff's extraction holds capacitance
+alone, so after the annotation the wires' and returns' L and R will still
+come from the line map, not from the extraction.

@@ -217,9 +217,13 @@ def extraction_of(tmp_path, head):
     return path
 
 
-def test_benches_stop_on_the_extraction(tmp_path, monkeypatch, capsys):
+# signoff hands a bench its cells under a comment of its own, so the
+# extraction's name stands on the second line.
+@pytest.mark.parametrize("head", ["* lna24, extracted by Magic",
+                                  "* The cells of bench sp\n* lna24, extracted by Magic"])
+def test_benches_stop_on_the_extraction(tmp_path, monkeypatch, capsys, head):
     monkeypatch.chdir(ROOT)
-    path = extraction_of(tmp_path, "* lna24, extracted by Magic")
+    path = extraction_of(tmp_path, head)
     with pytest.raises(bench.BenchError, match="line capacitance is not annotated yet"):
         bench.split_netlist(path, design.load(), "schematic")
     for name, value in BASE_ENVIRON.items():
@@ -230,11 +234,16 @@ def test_benches_stop_on_the_extraction(tmp_path, monkeypatch, capsys):
     assert "the extraction's line capacitance is not annotated yet" in capsys.readouterr().err
 
 
-def test_schematic_netlist_runs_past_the_extraction_check(tmp_path, monkeypatch):
+# A comment after the first element is no heading.
+@pytest.mark.parametrize("head", ["* lna24", "* The cells of bench sp\n* lna24",
+                                  "* lna24\nX0 a b c\n* lna24, extracted by Magic"])
+def test_schematic_netlist_runs_past_the_extraction_check(tmp_path, head):
+    bench.check_schematic(extraction_of(tmp_path, head))
+
+
+def test_schematic_netlist_splits(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    path = extraction_of(tmp_path, "* lna24")
-    bench.check_schematic(path)
-    bench.split_netlist(path, design.load(), "schematic")
+    bench.split_netlist(extraction_of(tmp_path, "* lna24"), design.load(), "schematic")
 
 
 def test_missing_netlist_fails_before_the_extraction_check(tmp_path):

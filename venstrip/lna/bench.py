@@ -114,14 +114,17 @@ EXTRACTED = re.compile(r"^\*\s*\S+, extracted by Magic\s*$")
 
 
 def check_schematic(path):
+    """Stops on a netlist whose opening comments name Magic's extraction."""
     try:
         with open(path, encoding="utf-8") as handle:
-            first = handle.readline()
+            for line in handle:
+                if not line.startswith("*"):
+                    break
+                if EXTRACTED.match(line):
+                    raise BenchError(f"{path} holds signoff's extraction of the layout: the "
+                                     f"extraction's line capacitance is not annotated yet")
     except (OSError, UnicodeDecodeError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    if EXTRACTED.match(first):
-        raise BenchError(f"{path} is signoff's extraction of the layout: the extraction's line "
-                         f"capacitance is not annotated yet")
 
 
 def split_netlist(path, design, view=views.VIEWS[0]):
