@@ -252,8 +252,9 @@ tt), and ib_range holds the base current at 1.65 uA or more. The p1db
 bench holds ip1db_min at the three corners, -14.80 dBm at slow_hot (85 degC,
 1.35 V, the point that the finding names), and the own row ip1db_range at
 1.35 V with -40 and 85 degC at every corner, worst -15.91 dBm at slow_hot,
--40 degC and 1.35 V. Both are in the sign-off run of CI on this tree
-(Venstrip 24 GHz LNA, Section 4.7). The run of the tree of step 7 held
+-40 degC and 1.35 V. Both are in the sign-off run of CI on the tree of
+step 8. On the tree of step 9 they are -14.47 and -15.71 dBm on the
+schematic netlist (Venstrip 24 GHz LNA, Section 4.7). The run of the tree of step 7 held
 1.65 V as well, where every point lay 1.9 to 3.1 dB higher.
 
 2.6 Finding 6, K bench and the supply lead
@@ -426,7 +427,7 @@ of the three corners.
 step 7, s21_min was 10.22 dB at slow_hot (met), icc_max 6.07 mA at
 fast_cold (met), icc_max_mismatch 7.45 mA at fast_cold, sample 14 (met),
 and s21_min_mismatch 9.94 dB at slow_hot, sample 11, which missed the
-10 dB limit. With the drawn pad in the benches (step 8, CI on this tree)
+10 dB limit. With the drawn pad in the benches (step 8, CI on that tree)
 s21_min is 10.32 dB and s21_min_mismatch 10.05 dB, both met, and the
 supply current rows are unchanged. With the pieces, ground returns and
 extracted cells of step 8, tuned, they are 9.80 and 9.62 dB (sample 14),
@@ -452,7 +453,7 @@ estimate by hand (0.768 against 0.676 fF/um), and
 test_field_scale_of_the_lna_sections the two scales, with a plain cell and
 a garbled scale refused. test_field_solution_scale_is_chosen_alone and
 test_refused_field_solution_scales hold the bench's reading of the
-environment. In the sign-off run of ``signoff run signoff/lna24.toml`` on this tree (2026-12-25) the rows gave 9.98 and 13.50 dB for S21, -9.57 and -10.09 dB for S11 and 4.83 and 2.42 dB for NF at slow_hot and fast_cold, so the two S rows miss at slow_hot and stand in signoff/pending.
+environment. In the sign-off run of ``signoff run signoff/lna24.toml`` on the tree of step 8 (2026-12-25) the rows gave 9.98 and 13.50 dB for S21, -9.57 and -10.09 dB for S11 and 4.83 and 2.42 dB for NF at slow_hot and fast_cold, so the two S rows missed at slow_hot. On the tree of step 9, in the run with the layout taken out of the configuration (2026-12-26), they gave 9.88 and 13.27 dB, -10.47 and -11.90 dB and 4.86 and 2.45 dB, so s21_min_cfield alone misses at slow_hot and stands in signoff/pending.
 
 2.16 Finding 16, the ladders' ground port
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -468,9 +469,10 @@ symbols and the benches. The split of the line nets refuses a net or port
 named gnd in any case.
 
 **Test.** test_inductance_in_a_ladder_ground_return_moves_s21 puts 30 pH
-between TL_e's ladder ground and VSS at slow_hot: S21 at 24 GHz falls from
-11.347 to 9.947 dB on this tree, and with the port named gnd it stays at
-11.347 dB.
+between TL_e's ladder ground and VSS at slow_hot: S21 at 24 GHz fell from
+11.347 to 9.947 dB on the tree of step 7, and with the port named gnd it
+stayed at 11.347 dB. On the tree of step 9 it falls from 10.817 to
+9.466 dB, and with the port named gnd both read 11.647 dB.
 test_no_subcircuit_of_the_lna_names_a_global_ground reads every netlist
 that make schematics writes, the benches' split netlist and the ladders,
 and finds no gnd or 0 inside a subcircuit. Magic's extraction of a line cell
@@ -585,8 +587,9 @@ ten steps of 20 ns, each starting from the state that the step below it
 settled into, with a fixed count of steps and time steps.
 
 **Test.** test_p1db_with_twice_the_settling repeats the least tone at tt
-with 40 ns a step: -13.11 against -13.03 dBm on this tree, within 0.3 dB.
-test_p1db_with_twice_the_time_steps gives -13.08 dBm there. One corner
+with 40 ns a step: -13.11 against -13.03 dBm on the tree of step 7, within
+0.3 dB, and test_p1db_with_twice_the_time_steps gave -13.08 dBm there. On
+the tree of step 9 they give -12.86 and -12.90 against -12.79 dBm. One corner
 takes about two and a half minutes on one core. With the own row at all
 twelve supply and temperature points, the lna24 spec check took 2025 s and
 the whole CI job 53 minutes on two cores (``taskset -c 0,1 .ci/run`` on a
@@ -594,7 +597,10 @@ clean clone of the tree of step 7 with an empty HOME, 2026-12-25). The
 pieces of step 8 added cells, tests and characterisation, and the own row
 held 1.35 V alone for a while. With it at 1.35 V the whole CI job took
 47 minutes on a quiet machine (the tree of step 8, 2026-12-25), so the row
-holds all twelve points again.
+holds all twelve points again. Once the layout is drawn (step 9), signoff
+judges every LNA row on its extraction alone, where the benches stop until
+the extraction is annotated, and the lna24 sign-off takes about two
+minutes; the P1dB row's cost returns with the annotation.
 
 ----------
 3 Cases

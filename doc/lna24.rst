@@ -365,14 +365,18 @@ design file so that every view follows it.
 - The ground pieces follow the drawn returns (Section 2.1).
 
 The layout's sign-off is given in the table below, from ``signoff run
-signoff/lna24.toml`` (Section 4).
+signoff/lna24.toml`` on this tree (2026-12-26, five cores). The times are
+those of each check over the ten cells of the configuration, of which the
+LNA takes most; lvs and pex share one extraction. The kit's three DRC
+decks took 19.9 s on lna24 alone on one core.
 
 ======== ============================================ ==========
 Check    Result                                       Time (s)
 ======== ============================================ ==========
-drc      zero errors in the kit's full deck           DRCTIME
-lvs      against the schematic, ports and sizes       LVSTIME
-pex      signoff's extraction, capacitance alone      PEXTIME
+drc      zero errors in the kit's full deck           12.8
+lvs      against the schematic, ports and sizes       4.7
+pex      signoff's extraction, capacitance alone,     4.7
+         9.94 pF of wiring (lna24.wiring_fF)
 ======== ============================================ ==========
 
 The benches stop on the extraction with "the extraction's line capacitance
@@ -796,65 +800,68 @@ with a second simulation, in ``tests/test_lna_second.py`` and, for the
 p1db bench, ``tests/test_lna_compression.py``. The figures of the table
 were printed by those tests at tt on this tree (``pytest -s`` with a plugin
 outside the repository that prints each pytest.approx comparison,
-2026-12-25), the ground returns at slow_hot.
+2026-12-26), the ground returns at slow_hot, whose three S21 values of
+the ground port rows came from the same test's functions run from a
+script.
 
 ========================================== ==================== ================
 Figure                                     Against              Result
 ========================================== ==================== ================
-S21 and S11 at 24 GHz, split netlist       xschem's simulation  13.221 against
-                                           netlist in ngspice   13.237 dB and
-                                                                -24.005 against
-                                                                -24.118 dB,
-                                                                within 0.2 dB
-NF at 24 GHz from .noise                   .sp with noise       2.541 and
-                                                                2.541 dB, within
+S21 and S11 at 24 GHz, split netlist       xschem's simulation  13.054 against
+                                           netlist in ngspice   13.062 dB, and
+                                                                -24.391 against
+                                                                -24.187 dB, 0.204
+                                                                dB apart (listed
+                                                                miss)
+NF at 24 GHz from .noise                   .sp with noise       2.545 and
+                                                                2.544 dB, within
                                                                 0.2 dB
 K of the bench, 1 nH lead                  scikit-rf from the   equal, within
                                            written lna24.s2p    1e-6
 icc of the op bench                        the sp bench's       equal at every
-                                           operating point      corner (5.220,
-                                                                3.579 and
-                                                                7.440 mA)
-icc of the op bench                        LVS netlist, every   5.220 against
+                                           operating point      corner (5.191,
+                                                                3.567 and
+                                                                7.371 mA)
+icc of the op bench                        LVS netlist, every   5.191 against
                                            line shorted         5.362 mA (listed
                                                                 miss)
-TL_e's DC resistance                       hand calculation     0.05340 against
-                                                                0.05338 ohm,
+TL_e's DC resistance                       hand calculation     0.06969 against
+                                                                0.06966 ohm,
                                                                 within 2 %
 noise figure and S21 of a 6.02 dB          the attenuator's     6.02 dB each,
 attenuator                                 loss                 within 0.01 dB
 S21 at 24 GHz with 30 pH between TL_e's    the same deck        9.466 against
-ladder ground and its ground node,         without it           10.885 dB, more
+ladder ground and its ground node,         without it           10.817 dB, more
 slow_hot                                                        than 0.5 dB down
-the same with the ladders' ground port     the same deck        13.674 dB in
+the same with the ladders' ground port     the same deck        11.647 dB in
 named gnd                                  without the 30 pH    both, within
                                                                 0.01 dB, and
-                                                                above 10.885 dB
-S21 at 24 GHz with G_emit taken out, TL_e  the same deck with   11.942 against
-grounding on vss_q1, slow_hot              G_emit               10.885 dB, more
-                                                                than 0.3 dB up
+                                                                above 10.817 dB
+S21 at 24 GHz with G_emit and G_col_w      the same deck as     10.405 against
+raised to 20 pH, slow_hot                  drawn                10.817 dB, more
+                                                                than 0.3 dB down
 transition_m1's via stack R at the three   hand sum over the    0.4333, 0.2222
 resistor corners                           levels' cuts         and 0.9111 ohm,
                                                                 within 0.1 %
-p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.532 and
-and 26 GHz                                 1 nH lead            13.534, 12.904
-                                                                and 13.011,
-                                                                11.858 and
-                                                                11.976 dB,
+p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.534 and
+and 26 GHz                                 1 nH lead            13.571, 12.704
+                                                                and 12.817,
+                                                                11.653 and
+                                                                11.769 dB,
                                                                 within 0.3 dB
-p1db bench's supply current at -30 dBm,    the op bench         5.258, 5.247 and
-22, 24 and 26 GHz                          (5.220 mA)           5.239 mA, within
+p1db bench's supply current at -30 dBm,    the op bench         5.223, 5.214 and
+22, 24 and 26 GHz                          (5.191 mA)           5.208 mA, within
                                                                 2 %
-P1dB of the least tone (22 GHz)            twice as many time   -13.30 against
-                                           steps                -13.28 dBm,
+P1dB of the least tone (22 GHz)            twice as many time   -12.90 against
+                                           steps                -12.79 dBm,
                                                                 within 0.3 dB
-the same                                   twice the settling   -13.36 against
-                                           time (40 ns a step)  -13.28 dBm,
+the same                                   twice the settling   -12.86 against
+                                           time (40 ns a step)  -12.79 dBm,
                                                                 within 0.3 dB
-Vce swing (peak less mean) at -20 dBm,     the AC swing of the  0.196 against
-24 GHz                                     collector            0.207 V, within
+Vce swing (peak less mean) at -20 dBm,     the AC swing of the  0.197 against
+24 GHz                                     collector            0.211 V, within
                                                                 10 %
-base impedance at 1 kHz                    hand sum, 1054 +     1125.7 against
+base impedance at 1 kHz                    hand sum, 1054 +     1125.4 against
                                            (34.5 + 28.5) ||     1112 ohm,
                                            764 ohm              within 3 %
 ========================================== ==================== ================
@@ -864,18 +871,19 @@ every line is a short. Before the transitions it gave 5.331 mA against
 5.362 mA, 0.56 % apart, and shorting TL_e alone closed the difference.
 TL_e's metal sits in Q1's emitter, where 0.4 mV of drop moves the current
 by that much, so the difference is the line's own resistance and not a
-leak. With the transitions and ground pieces the op bench gives 5.220 mA
-at tt on this tree, 2.7 % apart, because V_emit's via stack (0.308 ohm at
-the typical set) and G_emit's 30 mohm join TL_e's 0.053 ohm in the
-emitter. Every other
-piece's ladder but the ground pieces, which are returns, is open at DC
-within 1 pA (test_lna_ladders_are_open_at_dc).
+leak. With the transitions, wires and ground pieces the op bench gives
+5.191 mA at tt on this tree, 3.2 % apart, because V_emit's via stack
+(0.308 ohm at the typical set), W_emit's 0.115 ohm and G_emit's 7 mohm
+join TL_e's 0.070 ohm in the emitter. Every other piece's ladder but the
+wires and ground pieces, which conduct by design, is open at DC within
+1 pA (test_lna_ladders_are_open_at_dc).
 The case stays a listed miss, venstrip:miss:lna_op_shorted.
 
 With the ladders' ground port named gnd, neither the 30 pH in TL_e's ground
 return nor any ground piece has an effect, because ngspice ties that port
-to the global ground inside each ladder (Section 1.1). Without G_emit,
-S21 at 24 GHz rises by 1.06 dB on this tree. The design review's
+to the global ground inside each ladder (Section 1.1). With TL_e's two
+drawn returns (G_emit at 1.58 pH and G_col_w at 2.45 pH) raised to 20 pH,
+S21 at 24 GHz falls by 0.41 dB on this tree. The design review's
 sensitivity on the bare schematic was 0.71 dB for 20 pH (finding 20), and
 the test's limit is 0.3 dB.
 
@@ -909,11 +917,12 @@ Eight emitters (two halves of four) gave 0.36 to 0.43 dB less MSG at about
 the same current per emitter, and more current in Q1 would break the bias core's 7 mA
 and 1.2 mA rows at the fast corner and 1.65 V.
 
-The three attempts below were made on the netlist with the pieces, ground
+The attempts below were made on the netlist with the pieces, ground
 returns and extracted cells, each with the sp bench (``python -m
-venstrip.lna.bench sp --design FILE`` at the points named, 2026-12-25) and
-a Nelder-Mead search over the six line lengths for the largest least
-margin. S21 at slow_hot, S11 at fast_cold, -40 degC and 1.35 V, and K at
+venstrip.lna.bench sp --design FILE`` at the points named, 2026-12-25 for
+attempts 4 to 6 with the 20 pH stand-in returns, 2026-12-26 for attempt 7
+with the drawn ones) and a Nelder-Mead search over the six line lengths for
+the largest least margin. S21 at slow_hot, S11 at fast_cold, -40 degC and 1.35 V, and K at
 -40 degC and 1.35 V bound the result together.
 
 4. Lengths tuned for the largest least margin of S21, S11, S22 and
@@ -927,7 +936,7 @@ margin. S21 at slow_hot, S11 at fast_cold, -40 degC and 1.35 V, and K at
 5. The same search with K held at 1.05 (weighted a hundred times) at every
    point where it came near, the field-solution and raised-C points and NF
    at slow_hot added: 9.80 dB at slow_hot, S11 -9.81 dB at fast_cold,
-   -40 degC, 1.35 V, K 1.052, NF 4.58 dB, the design of Section 2 (TL_e
+   -40 degC, 1.35 V, K 1.052, NF 4.58 dB, the previous step's design (TL_e
    rounded up from 97 to 98 um to hold K at 1.05).
 6. More current in Q1 and less loss, each tried at slow_hot by editing the
    bench's netlist: on the untuned netlist, R_ref 2 um in place of 2.7 um

@@ -212,7 +212,7 @@ def test_line_too_short_for_its_slits_is_refused_and_nothing_is_built(tmp_path):
 
 def test_strips_too_near_a_landing_are_refused(tmp_path):
     build = private_build(tmp_path)
-    lna = changed(tmp_path, "length  = 24.6", "length  = 23")
+    lna = changed(tmp_path, "length  = 27.9", "length  = 27")
     layout.build_lines(lna, layout.rflib_entries(), build)
     with pytest.raises(layout.LayoutError, match="TL_out has TopMetal1 within 1.64 um of V_out"):
         layout.draw(lna, layout.rflib_entries(), build)
