@@ -141,6 +141,12 @@ class Design:
                 return piece
         raise DesignError(f"{self.path}: no piece {name}")
 
+    def device(self, name):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise DesignError(f"{self.path}: no device {name}")
+
 
 # ----------------------------------------------------------------------------
 # Reading
@@ -347,6 +353,17 @@ def check(design):
 # ground node reaches it through ground pieces alone, because a ladder's
 # ground port carries no current to its signal ends.
 
+def reachable(links, start):
+    """Every node that LINKS ({node: set of nodes}) lead to from START, START included."""
+    reached, front = {start}, [start]
+    while front:
+        for other in links.get(front.pop(), ()):
+            if other not in reached:
+                reached.add(other)
+                front.append(other)
+    return reached
+
+
 def ground_nodes(design):
     """Nodes that some piece's ground port or a ground piece stands on."""
     found = {piece.ground for piece in design.pieces if piece.ground}
@@ -372,13 +389,7 @@ def check_grounds(design):
             a, b = piece.nodes
             links.setdefault(a, set()).add(b)
             links.setdefault(b, set()).add(a)
-    reached, front = {GROUND}, [GROUND]
-    while front:
-        for other in links.get(front.pop(), ()):
-            if other not in reached:
-                reached.add(other)
-                front.append(other)
-    apart = sorted(ground_nodes(design) - reached)
+    apart = sorted(ground_nodes(design) - reachable(links, GROUND))
     if apart:
         raise DesignError(f"{where}: ground nodes {', '.join(apart)} reach {GROUND} through "
                           f"no ground piece")

@@ -458,10 +458,8 @@ class Plan:
         self.returns = []
         self.placed = {}
 
-    def strap(self, name, ends, *paths):
+    def strap(self, name, kind, ends, *paths):
         """Records the straps drawn for ground piece or wire NAME between ENDS."""
-        kind = self.design.piece(name).kind if any(p.name == name for p in self.design.pieces) \
-            else ("wire" if name.startswith("W_") else "ground")
         self.returns.append(Return(name, kind, tuple(ends), tuple(tuple(path) for path in paths)))
 
     def ground_of(self, name):
@@ -597,12 +595,13 @@ def hub(plan):
         canvas.box("TopMetal1", x0, -1.2, x1, 1.2)
         canvas.cuts("TopVia2", x0, -1.2, x1, 1.2)
 
-    plan.strap("W_emit", ("emit_land", "emit"),
+    plan.strap("W_emit", "wire", ("emit_land", "emit"),
                [Strap(("Metal3", "Metal4"), -2.285 - EMITTER_Y, 4.8),
                 Strap(("Metal3", "Metal4", "Metal5"), LANDING_X, 6.0)])
-    plan.strap("W_base", ("base_land", "BASE"),
+    plan.strap("W_base", "wire", ("base_land", "BASE"),
                [Strap(("Metal2", "Metal3"), LANDING_X - 12.375, 2.55)])
-    plan.strap("W_col", ("col_land", "col"), [Strap(("TopMetal1",), COLLECTOR_Y - 7.5, 12.0)])
+    plan.strap("W_col", "wire", ("col_land", "col"),
+               [Strap(("TopMetal1",), COLLECTOR_Y - 7.5, 12.0)])
     for pin, point in (("C_RF", (0.0, 5.0)), ("B_RF", (12.375, -4.55)), ("E_RF", (0.0, -1.8)),
                        ("C_REF", (0.0, 6.6)), ("B_REF", (0.0, -6.15)), ("VSS", (5.5, 0.0))):
         plan.pin("Q1", pin, point)
@@ -633,10 +632,7 @@ def rppd_cell(device):
 
 
 def device(plan, name):
-    for entry in plan.design.devices:
-        if entry.name == name:
-            return entry
-    raise LayoutError(f"{plan.design.path}: no device {name}")
+    return plan.design.device(name)
 
 
 # ----------------------------------------------------------------------------
@@ -671,7 +667,8 @@ def series_cap(plan, name, start, direction, first_metal):
     plates = {"Metal5": "MINUS", "TopMetal1": "PLUS"}
     plan.pin(name, plates[first_metal], edge)
     plan.pin(name, plates[second_metal], moved(end, direction, -far))
-    for metal, a, b in ((first_metal, start, edge), (second_metal, moved(end, direction, -far), end)):
+    for metal, a, b in ((first_metal, start, edge),
+                        (second_metal, moved(end, direction, -far), end)):
         a0, b0 = moved(a, direction, -1.0), moved(b, direction, 1.0)
         lo, hi = moved(a0, across, -BRIDGE), moved(b0, across, BRIDGE)
         canvas.box(metal, lo[0], lo[1], hi[0], hi[1])
@@ -715,7 +712,7 @@ def input_run(plan, base):
     plan.pin("C_bias", "PLUS", top)
     plan.pin("C_bias", "MINUS", (pin[0], corner[1]))
     canvas.box("TopMetal1", pin[0] - BRIDGE, top[1] - 1.0, pin[0] + BRIDGE, pin[1] + 1.0)
-    plan.bias_end = (pin[0], pin[1] + 1.0)
+    bias_end = (pin[0], pin[1] + 1.0)
     # C_bias's bottom plate to a TopMetal2 bar across the ends of ST_in's grounds
     section = plan.entries[plan.design.sections["stub"]]
     half = width_of(section) / 2
@@ -732,7 +729,7 @@ def input_run(plan, base):
     down = pin[1] - (bar[0] + bar[1]) / 2
     across = (inner + half) / 2 - 15.0
     path = [Strap(TOP, down, section["ground_width"]), Strap(TOP, across, bar[1] - bar[0])]
-    plan.strap("G_bias", (entry.pins["MINUS"], plan.ground_of("V_bias_cap")), path, path)
+    plan.strap("G_bias", "ground", (entry.pins["MINUS"], plan.ground_of("V_bias_cap")), path, path)
 
     ends = follow(plan, "TL_in", "t_in_a", tee)
     ends = follow(plan, "V_in", "in_line", ends)
@@ -740,11 +737,11 @@ def input_run(plan, base):
     end = series_cap(plan, "C_in", start, leaving, "Metal5")
     _, rail = rails(plan, start, end, leaving)
     gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
-    plan.strap("G_in", (plan.ground_of("V_in_feed"), plan.ground_of("V_in")),
+    plan.strap("G_in", "ground", (plan.ground_of("V_in_feed"), plan.ground_of("V_in")),
                [Strap(TOP, gap, RAIL_WIDTH)], [Strap(TOP, gap, RAIL_WIDTH)])
     ends = plan.attach("V_in_feed", "in_feed", end, opposite(leaving))
-    pad = follow(plan, "P_in", "in_pad", ends)
-    return pad
+    follow(plan, "P_in", "in_pad", ends)
+    return bias_end
 
 
 def output_run(plan, col):
@@ -758,7 +755,7 @@ def output_run(plan, col):
     end = series_cap(plan, "C_dc", start, leaving, "TopMetal1")
     rails(plan, start, end, leaving)
     gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
-    plan.strap("G_out", (plan.ground_of("V_out"), plan.ground_of("V_out_feed")),
+    plan.strap("G_out", "ground", (plan.ground_of("V_out"), plan.ground_of("V_out_feed")),
                [Strap(TOP, gap, RAIL_WIDTH)], [Strap(TOP, gap, RAIL_WIDTH)])
     ends = plan.attach("V_out_feed", "out_feed", end, opposite(leaving))
     pad = follow(plan, "P_out", "out_pad", ends)
@@ -797,15 +794,17 @@ def hub_grounds(plan):
     vss = {name: device(plan, name).pins for name in ("Q1", "bias", "C_st")}
     c_st = -30.0 - device(plan, "C_st").width - 4.5
     core, q1 = -12.5, 0.0
-    plan.strap("G_emit", (plan.ground_of("V_emit"), "vss_hub"), [Strap(TOP, rail - CHANNEL, RAIL_WIDTH)])
-    plan.strap("G_base", (plan.ground_of("V_base"), "vss_hub"), [Strap(TOP, rail - CHANNEL, RAIL_WIDTH)])
+    bar_strap = [Strap(TOP, rail - CHANNEL, RAIL_WIDTH)]
+    plan.strap("G_emit", "ground", (plan.ground_of("V_emit"), "vss_hub"), bar_strap)
+    plan.strap("G_base", "ground", (plan.ground_of("V_base"), "vss_hub"), bar_strap)
     tongue = 2 * CHANNEL
-    plan.strap("G_st", ("vss_hub", vss["C_st"]["MINUS"]), [Strap(TOP, c_st - bar, tongue)])
-    plan.strap("G_core", (vss["C_st"]["MINUS"], vss["bias"]["VSS"]), [Strap(TOP, core - c_st, tongue)])
-    plan.strap("G_q1", (vss["bias"]["VSS"], vss["Q1"]["VSS"]), [Strap(TOP, q1 - core, tongue)])
-    plan.strap("G_col_w", (plan.ground_of("V_col"), plan.ground_of("V_emit")),
+    st, core_node, q1_node = vss["C_st"]["MINUS"], vss["bias"]["VSS"], vss["Q1"]["VSS"]
+    plan.strap("G_st", "ground", ("vss_hub", st), [Strap(TOP, c_st - bar, tongue)])
+    plan.strap("G_core", "ground", (st, core_node), [Strap(TOP, core - c_st, tongue)])
+    plan.strap("G_q1", "ground", (core_node, q1_node), [Strap(TOP, q1 - core, tongue)])
+    plan.strap("G_col_w", "ground", (plan.ground_of("V_col"), plan.ground_of("V_emit")),
                [Strap(TOP, COLLECTOR_Y - (high + EMITTER_Y), RAIL_WIDTH)])
-    plan.strap("G_col_e", (plan.ground_of("V_col"), plan.ground_of("V_base")),
+    plan.strap("G_col_e", "ground", (plan.ground_of("V_col"), plan.ground_of("V_base")),
                [Strap(TOP, COLLECTOR_Y - high, RAIL_WIDTH)])
 
 
@@ -887,8 +886,10 @@ def guard_ring(plan):
         a0, b0, a1, b1 = side
         canvas.box("pSD", a0 - PSD_OVER_ACTIV, b0 - PSD_OVER_ACTIV, a1 + PSD_OVER_ACTIV,
                    b1 + PSD_OVER_ACTIV)
+    # the sides' contacts keep clear of the top's and bottom's at the corners
+    inset = w + 0.2
     for side in ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1),
-                 (x0, y0 + w + 0.2, x0 + w, y1 - w - 0.2), (x1 - w, y0 + w + 0.2, x1, y1 - w - 0.2)):
+                 (x0, y0 + inset, x0 + w, y1 - inset), (x1 - w, y0 + inset, x1, y1 - inset)):
         canvas.cuts("Cont", *side)
     canvas.stack("Metal1", "Metal5", -12.0, y0, -9.5, y0 + w)
     canvas.cuts("TopVia1", -12.0, y0, -9.5, y0 + w)
@@ -956,7 +957,6 @@ def decoupling(plan, stub, trunk_start):
     """C_dec at the end of ST_c with its ground ring, R_feed and the supply trunk."""
     canvas = plan.canvas
     at, leaving = stub["VDEC"]
-    plan.map_stub_end = stub["VDEC"]
     canvas.place("mim_array", 0, (259.6, 77.5), at)
     plan.pin("C_dec", "VCC", at)
     dx, dy = at[0] - 259.6, at[1] - 77.5
@@ -983,8 +983,9 @@ def decoupling(plan, stub, trunk_start):
         canvas.box("TopMetal1", *a, *b)
         canvas.cuts("TopVia2", *a, *b)
     near = local((202.5 + 235.0) / 2, 0)[0]
-    rail = at[1] - (inner + section["signal_width"] / 2 + section["gap"] + section["ground_width"]) / 2
-    plan.strap("G_dec", (plan.ground_of("ST_c"), device(plan, "C_dec").pins["VSS"]),
+    plan.pin("C_dec", "VSS", (near, bottom + 2.5))
+    rail = at[1] - inner - section["ground_width"] / 2
+    plan.strap("G_dec", "ground", (plan.ground_of("ST_c"), device(plan, "C_dec").pins["VSS"]),
                [Strap(TOP, rail - (bottom + 2.5), 10.0), Strap(TOP, at[0] + 5.0 - near, 5.0)])
     for y0, y1 in ((-10.0, 40.0), (75.0, 150.0)):
         a, b = local(-10.6, y0), local(-4.7, y1)
@@ -1015,12 +1016,6 @@ def decoupling(plan, stub, trunk_start):
     canvas.box("TopMetal2", column, ty - TRUNK, tx + 5.0, ty)
     canvas.box("TopMetal2", column, ty - TRUNK, column + TRUNK, y)
     canvas.box("TopMetal2", column, y - 10.0, x - 2.0, y)
-
-
-def local_vss(plan):
-    """The stack into C_dec's ground nearest ST_c, where G_dec ends."""
-    at, _ = plan.map_stub_end
-    return (at[0] - 259.6 + (202.5 + 235.0) / 2, at[1] - 77.5 - 15.6)
 
 
 def labels(plan, dc):
@@ -1068,16 +1063,15 @@ def draw(design, entries, build):
     emit, base, col = hub(plan)
     hub_grounds(plan)
     emitter_run(plan, emit)
-    input_run(plan, base)
+    bias_end = input_run(plan, base)
     stub, _ = output_run(plan, col)
     bias_core(plan)
     stabiliser(plan)
     guard_ring(plan)
     dc, trunk = dc_pads(plan)
-    base_route(plan, plan.bias_end)
+    base_route(plan, bias_end)
     decoupling(plan, stub, trunk)
     labels(plan, dc)
-    plan.pin("C_dec", "VSS", local_vss(plan))
     check_landings(plan)
     drawn = {piece["name"] for piece in plan.map.pieces} | {item.name for item in plan.returns}
     missing = sorted({piece.name for piece in design.pieces} - drawn)
@@ -1113,18 +1107,24 @@ def map_text(plan, found, design_path):
                   f'rotation = {piece["rotation_deg"]}',
                   "ends     = {" + ", ".join(f"{node} = {point(at)}"
                                              for node, at in piece["ends"].items()) + "}", ""]
+    def strap_text(strap):
+        metals = ", ".join(f'"{metal}"' for metal in strap.metals)
+        return (f"{{metals = [{metals}], length = {number(strap.length)}, "
+                f"width = {number(strap.width)}}}")
+
     for item in plan.returns:
         henry, ohm = found[item.name]
-        paths = ", ".join("[" + ", ".join(f'{{metals = [{", ".join(repr(m).replace(chr(39), chr(34)) for m in strap.metals)}], '
-                                           f"length = {number(strap.length)}, width = {number(strap.width)}}}"
-                                           for strap in path) + "]" for path in item.paths)
-        lines += ["[[return]]", f'name            = "{item.name}"', f'kind            = "{item.kind}"',
+        paths = ", ".join("[" + ", ".join(strap_text(strap) for strap in path) + "]"
+                          for path in item.paths)
+        lines += ["[[return]]", f'name            = "{item.name}"',
+                  f'kind            = "{item.kind}"',
                   f'a               = "{item.ends[0]}"', f'b               = "{item.ends[1]}"',
                   f"inductance_ph   = {number(henry)}", f"resistance_mohm = {number(ohm)}",
                   f"paths           = [{paths}]", ""]
     for terminal in plan.map.terminals:
-        lines += ["[[terminal]]", f'device = "{terminal["device"]}"', f'pin    = "{terminal["pin"]}"',
-                  f'node   = "{terminal["node"]}"', f'at     = {point(terminal["at"])}', ""]
+        lines += ["[[terminal]]", f'device = "{terminal["device"]}"',
+                  f'pin    = "{terminal["pin"]}"', f'node   = "{terminal["node"]}"',
+                  f'at     = {point(terminal["at"])}', ""]
     for name, at in plan.map.pads.items():
         lines += ["[[pad]]", f'port = "{name}"', f"at   = {point(at)}", ""]
     for name, at in sorted(plan.map.nodes.items()):

@@ -260,12 +260,7 @@ def check_labels(design):
         for node in ends:
             links.setdefault(node, set()).update(ends)
     for net, nodes in nets.items():
-        reached, front = {net}, [net]
-        while front:
-            for other in links.get(front.pop(), ()):
-                if other not in reached:
-                    reached.add(other)
-                    front.append(other)
+        reached = lna_design.reachable(links, net)
         apart = [node.name for node in nodes if node.name not in reached]
         if apart:
             raise SchematicError(f"{where}: nodes {', '.join(apart)} of net {net} reach node "

@@ -168,59 +168,56 @@ def schematic_split(view, schematic):
 # and numbers each finger's drain and source by its own diffusions, where
 # the schematic draws one device of ng fingers. The line map places that
 # device's terminals, so the fingers are merged back into one device in the
-# schematic's reading of drain and source, with their widths and junctions
-# summed.
+# first finger's reading of drain and source, with their widths and
+# junctions summed, and a map place fits a MOS in either reading
+# (annotate.SWAPPED).
 
 JUNCTIONS = {"d": ("ad", "pd"), "s": ("as", "ps")}
 
 
 def merge_fingers(subckt, where_name):
     """SUBCKT with every group of parallel MOS fingers merged into one device."""
-    groups, lines = {}, []
+    order, groups = [], {}
     for where, fields in subckt.lines:
         _, model, nodes, values, plain = annotate.element(where, fields)
         if plain or not model.lower().startswith("sg13_lv_") or len(nodes) != 4:
-            lines.append((where, fields))
+            order.append([(where, fields)])
             continue
         drain, gate, source, bulk = nodes
         key = (model.lower(), tuple(sorted((drain, source))), gate, bulk)
-        groups.setdefault(key, []).append((where, fields, nodes, values))
-        if len(groups[key]) == 1:
-            lines.append(key)
+        if key not in groups:
+            groups[key] = []
+            order.append(groups[key])
+        groups[key].append((where, fields, model, nodes, values))
+    lines = [group[0][:2] if len(group) == 1 else merged_device(group, where_name)
+             for group in order]
+    return annotate.Subckt(subckt.name, subckt.ports, lines)
 
-    merged = []
-    for line in lines:
-        if not isinstance(line, tuple) or len(line) != 4 or line not in groups:
-            merged.append(line)
-            continue
-        fingers = groups[line]
-        where, fields, (drain, gate, source, bulk), first = fingers[0]
-        model = fields[len(fields) - len(first) - 1]
-        if len(fingers) == 1:
-            merged.append((where, fields))
-            continue
-        sums = {key: 0.0 for key in ("w", "ad", "pd", "as", "ps")}
-        lengths = set()
-        for finger_where, _, nodes, values in fingers:
-            values = params(values)
-            flipped = nodes[0] != drain
-            lengths.add(spice_number(values.get("l", "0"), finger_where))
-            sums["w"] += spice_number(values.get("w", "0"), finger_where)
-            for side, (area, perimeter) in JUNCTIONS.items():
-                other = JUNCTIONS["s" if side == "d" else "d"]
-                sums[area] += spice_number(values.get(other[0] if flipped else area, "0"),
-                                           finger_where)
-                sums[perimeter] += spice_number(values.get(other[1] if flipped else perimeter,
-                                                           "0"), finger_where)
-        if len(lengths) != 1:
-            raise ViewError(f"{where}: fingers of {fields[0]} in {where_name} have lengths "
-                            f"{sorted(lengths)}")
-        kept = [value for value in first
-                if value.partition("=")[0].lower() not in {*sums, "l", "ng", "m"}]
-        sized = [f"w={sums['w']:.6g}", f"l={lengths.pop():.6g}", f"ng={len(fingers)}",
-                 *(f"{key}={sums[key]:.6g}" for key in ("ad", "pd", "as", "ps"))]
-        merged.append((where, [fields[0], drain, gate, source, bulk, model, *sized, *kept]))
-    return annotate.Subckt(subckt.name, subckt.ports, merged)
+
+def merged_device(fingers, where_name):
+    """(where, fields) of one MOS of FINGERS, in the first finger's reading."""
+    where, fields, model, (drain, gate, source, bulk), first = fingers[0]
+    sums = {key: 0.0 for key in ("w", "ad", "pd", "as", "ps")}
+    lengths = set()
+    for finger_where, _, _, nodes, values in fingers:
+        values = params(values)
+        flipped = nodes[0] != drain
+        lengths.add(spice_number(values.get("l", "0"), finger_where))
+        sums["w"] += spice_number(values.get("w", "0"), finger_where)
+        for side, (area, perimeter) in JUNCTIONS.items():
+            other = JUNCTIONS["s" if side == "d" else "d"]
+            sums[area] += spice_number(values.get(other[0] if flipped else area, "0"),
+                                       finger_where)
+            sums[perimeter] += spice_number(values.get(other[1] if flipped else perimeter,
+                                                       "0"), finger_where)
+    if len(lengths) != 1:
+        raise ViewError(f"{where}: fingers of {fields[0]} in {where_name} have lengths "
+                        f"{sorted(lengths)}")
+    kept = [value for value in first
+            if value.partition("=")[0].lower() not in {*sums, "l", "ng", "m"}]
+    sized = [f"w={sums['w']:.6g}", f"l={lengths.pop():.6g}", f"ng={len(fingers)}",
+             *(f"{key}={sums[key]:.6g}" for key in ("ad", "pd", "as", "ps"))]
+    return (where, [fields[0], drain, gate, source, bulk, model, *sized, *kept])
 
 
 def extracted_cell(cell, schematic, folder=EXTRACTED):
