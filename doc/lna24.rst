@@ -773,20 +773,20 @@ and S11 at slow_hot to -9.18 dB, with S21 there at 9.88 dB (sp bench on
 this tree, 2026-12-26). W_col's 54 pH in the collector moves the output
 match most. The search of attempt 7 (Section 6) recovered both.
 
-Added to the tuned schematic without tuning, the pieces and cells took S21
-at slow_hot from 10.32 to 7.61 dB and S11 from -11.59 to -7.84 dB (sp
-bench, ``python -m venstrip.lna.bench sp`` at the corner, 2026-12-25). At
-slow_hot and 24 GHz the transitions alone took S21 from 11.35 to 9.99 dB
-and the ground pieces on to 8.53 dB. Without each ground piece in turn,
-S21 at 24 GHz rose by 0.55 dB (G_emit), 0.29 dB (G_dec), 0.20 dB (G_col
-and G_in), 0.15 dB (G_base), 0.11 dB (G_out) and at most 0.02 dB for the
-others. The extracted cells and the kit devices' parasitics alone took it
+In the previous step, added to the tuned bare schematic without tuning,
+the pieces and cells took S21 at slow_hot from 10.32 to 7.61 dB and S11
+from -11.59 to -7.84 dB (sp bench, ``python -m venstrip.lna.bench sp`` at
+the corner, 2026-12-25). At slow_hot and 24 GHz the transitions alone took
+S21 from 11.35 to 9.99 dB and the 20 pH ground pieces on to 8.53 dB.
+Without each stand-in ground piece in turn, S21 at 24 GHz rose by 0.55 dB
+(G_emit), 0.29 dB (G_dec), 0.20 dB (G_col and G_in), 0.15 dB (G_base),
+0.11 dB (G_out) and at most 0.02 dB for the others. The extracted cells and the kit devices' parasitics alone took it
 from 10.32 to 9.79 dB, most of it through C_in's 33 fF bottom plate at node
 in, which also took S11 from -11.59 to -9.05 dB.
 
-In a bench that put both pads' grounds on its reference, K fell under 1
-from about 8 to 12 GHz at fast_cold, 0.18 at 10 GHz, through the loop of
-G_in, G_base, G_col and G_out. With the output port on its own pad's
+In a bench of the previous step that put both pads' grounds on its
+reference, K fell under 1 from about 8 to 12 GHz at fast_cold, 0.18 at
+10 GHz, through the loop of G_in, G_base, G_col and G_out. With the output port on its own pad's
 ground (Section 2.1), K is 1.28 there untuned, and the same untuned netlist
 gave S21 at fast_cold 1.0 dB higher, because the loop fed the output's
 return current back into the input's ground.
