@@ -93,7 +93,6 @@ class Canvas:
         self.build = build
         self.numbers = hbt_cells.layer_numbers()
         self.cells = {}
-        self.instances = []
 
     def layer(self, name, purpose="drawing"):
         key = f"{name}.{purpose}"
@@ -184,8 +183,6 @@ class Canvas:
         moved = turn * db.Point(snap(local[0]), snap(local[1]))
         trans = db.Trans(rotation, flipped, snap(at[0]) - moved.x, snap(at[1]) - moved.y)
         self.top.insert(db.CellInstArray(cell.cell_index(), trans))
-        self.last = (cell, trans)
-        self.instances.append((name, rotation, at))
         return trans
 
     def write(self, path):
@@ -337,13 +334,13 @@ class LineMap:
             raise LayoutError(f"node {name} drawn at {self.nodes[name]} and at {point}")
         self.nodes[name] = point
 
-    def piece(self, piece, cell, length, ends, rotation, **extra):
+    def piece(self, piece, cell, length, ends, rotation):
         for node, point in ends.items():
             self.node(node, point)
         self.pieces.append({"name": piece.name, "kind": piece.kind, "cell": cell,
                             "section": piece.section, "length_um": length,
                             "ends": {node: list(point) for node, point in ends.items()},
-                            "rotation_deg": 90 * rotation, **extra})
+                            "rotation_deg": 90 * rotation})
 
     def terminal(self, device, pin, node, point):
         self.terminals.append({"device": device, "pin": pin, "node": node,
@@ -504,8 +501,8 @@ class Plan:
             raise LayoutError(f"piece {name} has no end on node {node}")
         anchor = ports[by_node[node]]
         rotation = rotation_for(anchor.out, out)
-        self.canvas.place(cell, rotation, anchor.point, at)
-        self.placed[name] = self.canvas.last
+        trans = self.canvas.place(cell, rotation, anchor.point, at)
+        self.placed[name] = (self.canvas.cell(cell), trans)
         ends = {}
         for key, port in ports.items():
             offset = (port.point[0] - anchor.point[0], port.point[1] - anchor.point[1])
