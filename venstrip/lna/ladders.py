@@ -13,8 +13,8 @@ from pathlib import Path
 from venstrip import kit
 from venstrip.cells.build import DesignError, cell_params, read_design
 from venstrip.lines import field, itf, ladder, library, model, pieces, strips, via_stack
-from venstrip.lna import design as lna_design
 from venstrip.lines.piece_bench import VIA_CORNERS
+from venstrip.lna import design as lna_design
 
 CACHE = Path("build/lna24/strips")
 BUILD = Path("build")

@@ -33,12 +33,12 @@ GROUND = lna_design.GROUND
 PORTS = ("RFIN", "RFOUT", "VCC", "PD", GROUND)
 
 PIECE_SYMBOLS = {
-    "line":  "line.sym",
-    "open":  "open_stub.sym",
-    "short": "short_stub.sym",
-    "bend":  "bend.sym",
-    "tee":   "tee.sym",
-    "pad":   "gsg_pad.sym",
+    "line":       "line.sym",
+    "open":       "open_stub.sym",
+    "short":      "short_stub.sym",
+    "bend":       "bend.sym",
+    "tee":        "tee.sym",
+    "pad":        "gsg_pad.sym",
     "transition": "transition.sym",
     "ground":     "ground_return.sym",
     "wire":       "wire.sym",
