@@ -197,7 +197,6 @@ class Canvas:
 # the cell there. Turning a cell by quarter turns turns both.
 
 EAST, NORTH, WEST, SOUTH = (1, 0), (0, 1), (-1, 0), (0, -1)
-DIRECTIONS = (EAST, NORTH, WEST, SOUTH)
 
 
 def turned(vector, rotation):
@@ -673,7 +672,10 @@ def series_cap(plan, name, start, direction, first_metal):
 
 
 def rails(plan, start, end, direction, section="series"):
-    """A section's two TopMetal2 grounds from START to END, across a break in the signal."""
+    """A section's two TopMetal2 grounds from START to END, across a break in the signal.
+
+    Returns the grounds' width.
+    """
     entry = plan.entries[plan.design.sections[section]]
     inner = entry["signal_width"] / 2 + entry["gap"]
     outer = inner + entry["ground_width"]
@@ -682,7 +684,21 @@ def rails(plan, start, end, direction, section="series"):
         a = moved(start, across, sign * inner)
         b = moved(end, across, sign * outer)
         plan.canvas.box("TopMetal2", a[0], a[1], b[0], b[1])
-    return inner, outer
+    return outer - inner
+
+
+def dc_block(plan, name, ground, transitions, start, direction, first_metal):
+    """Series capacitor NAME in the signal's break, with the rails across it as GROUND.
+
+    TRANSITIONS are the two pieces either side, whose ground nodes GROUND joins.
+    """
+    end = series_cap(plan, name, start, direction, first_metal)
+    width = rails(plan, start, end, direction)
+    gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
+    rail = [Strap(TOP, gap, width)]
+    plan.strap(ground, "ground", tuple(plan.ground_of(piece) for piece in transitions),
+               rail, rail)
+    return end
 
 
 # ----------------------------------------------------------------------------
@@ -690,7 +706,6 @@ def rails(plan, start, end, direction, section="series"):
 # ----------------------------------------------------------------------------
 
 SHORT_LENGTH = 10.0            # TopMetal2 across a shorted stub's end, along the line
-STUB_GROUND_DEPTH = 75.0       # C_bias's ground, from the end of ST_in
 
 
 def input_run(plan, base):
@@ -731,11 +746,7 @@ def input_run(plan, base):
     ends = follow(plan, "TL_in", "t_in_a", tee)
     ends = follow(plan, "V_in", "in_line", ends)
     start, leaving = ends["in"]
-    end = series_cap(plan, "C_in", start, leaving, "Metal5")
-    _, rail = rails(plan, start, end, leaving)
-    gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
-    plan.strap("G_in", "ground", (plan.ground_of("V_in_feed"), plan.ground_of("V_in")),
-               [Strap(TOP, gap, RAIL_WIDTH)], [Strap(TOP, gap, RAIL_WIDTH)])
+    end = dc_block(plan, "C_in", "G_in", ("V_in_feed", "V_in"), start, leaving, "Metal5")
     ends = plan.attach("V_in_feed", "in_feed", end, opposite(leaving))
     follow(plan, "P_in", "in_pad", ends)
     return bias_end
@@ -749,14 +760,10 @@ def output_run(plan, col):
     ends = follow(plan, "TL_out", "t_c_b", tee)
     ends = follow(plan, "V_out", "out_line", ends)
     start, leaving = ends["out"]
-    end = series_cap(plan, "C_dc", start, leaving, "TopMetal1")
-    rails(plan, start, end, leaving)
-    gap = abs(end[0] - start[0]) + abs(end[1] - start[1])
-    plan.strap("G_out", "ground", (plan.ground_of("V_out"), plan.ground_of("V_out_feed")),
-               [Strap(TOP, gap, RAIL_WIDTH)], [Strap(TOP, gap, RAIL_WIDTH)])
+    end = dc_block(plan, "C_dc", "G_out", ("V_out", "V_out_feed"), start, leaving, "TopMetal1")
     ends = plan.attach("V_out_feed", "out_feed", end, opposite(leaving))
-    pad = follow(plan, "P_out", "out_pad", ends)
-    return stub, pad
+    follow(plan, "P_out", "out_pad", ends)
+    return stub
 
 
 def emitter_run(plan, emit):
@@ -1061,7 +1068,7 @@ def draw(design, entries, build):
     hub_grounds(plan)
     emitter_run(plan, emit)
     bias_end = input_run(plan, base)
-    stub, _ = output_run(plan, col)
+    stub = output_run(plan, col)
     bias_core(plan)
     stabiliser(plan)
     guard_ring(plan)
