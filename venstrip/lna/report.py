@@ -1,7 +1,7 @@
 # ============================================================================
 # report.py    LNA figures and plots at the locked corners
 # ============================================================================
-"""python -m venstrip.lna.report [--out doc] [--build build/lna24/report] [--crossings]
+"""python -m venstrip.lna.report [--out doc] [--build build/lna24/report] [--crossings | --mismatch]
 
 Runs the sp and noise benches on the schematic's LVS netlist at the three
 corners of signoff/lna24.limits.toml, prints their figures, and writes the
@@ -9,10 +9,14 @@ S-parameter and noise figure plots for the datasheet. The plots need
 matplotlib (the project's plot extra). With --crossings it runs the op and
 sp benches instead at the corners that the rows do not cover, slow devices
 with fast passives and the reverse, at both supplies and both temperature
-extremes, and prints their figures."""
+extremes, and prints their figures. With --mismatch it runs the sp bench
+on the kit's mismatch samples 1 to 20 at each corner and prints the
+highest S11 and the lowest S21 with their samples."""
 
 import argparse
+import concurrent.futures
 import importlib.util
+import math
 import os
 import sys
 from pathlib import Path
@@ -31,6 +35,9 @@ GENERATOR = "python -m venstrip.lna.report"
 LIBRARIES = (("cornerMOSlv", "mos_{process}"), ("cornerMOShv", "mos_{process}"),
              ("cornerRES", "res_{res}"), ("cornerCAP", "cap_{cap}"),
              ("cornerHBT", "hbt_{hbt}"), ("cornerDIO", "dio_tt"))
+MISMATCH = ("cornerMOSlv", "cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
+SAMPLES = 20
+WORKERS = 2
 
 
 class ReportError(RuntimeError):
@@ -58,16 +65,22 @@ def corners(path=LIMITS):
     return found
 
 
-def header(folder, name, corner):
+# A sample above 0 takes the kit's mismatch sections, whose draws follow
+# ngspice's seed, so sample N is the same set of devices in every run.
+def header(folder, name, corner, sample=0):
     """Writes the model header of CORNER into FOLDER; returns its path."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise ReportError("PDK_ROOT is not set")
+    if isinstance(sample, bool) or not isinstance(sample, int) or sample < 0:
+        raise ReportError(f"sample must be a whole number of at least 0, not {sample!r}")
     models = Path(root) / KIT / "libs.tech" / "ngspice" / "models"
     try:
         lines = [f"* {name}"]
-        lines += [f".lib {models / library}.lib {section.format(**corner)}"
-                  for library, section in LIBRARIES]
+        for library, section in LIBRARIES:
+            suffix = "_mismatch" if sample and library in MISMATCH else ""
+            lines.append(f".lib {models / library}.lib {section.format(**corner)}{suffix}")
+        lines += [f".option seed={sample}"] if sample else []
         lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}"]
     except KeyError as error:
         raise ReportError(f"corner {name} lacks {error}") from None
@@ -111,10 +124,53 @@ def run_folder(folder):
     return folder
 
 
-def environment(folder, name, corner, netlist=NETLIST, scale=1.0):
-    return {"netlist": Path(netlist), "header": header(folder, name, corner),
+def environment(folder, name, corner, netlist=NETLIST, scale=1.0, sample=0):
+    return {"netlist": Path(netlist), "header": header(folder, name, corner, sample),
             "folder": Path(folder), "vdd": corner["vdd"], "corner": corner["res"],
             "temp": corner["temp"], "scale": scale}
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+
+def mismatch(design, build, netlist=NETLIST, samples=SAMPLES, workers=WORKERS):
+    """{corner: {sample: sp figures}} over mismatch samples 1 to SAMPLES."""
+    def one(name, corner, sample):
+        label = f"{name}_sample_{sample}"
+        env = environment(run_folder(Path(build) / label), label, corner, netlist,
+                          sample=sample)
+        return name, sample, bench.sp(env, design)
+
+    found = {name: {} for name in corners()}
+    runs = [(name, corner, sample) for name, corner in corners().items()
+            for sample in range(1, samples + 1)]
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        for name, sample, figures in pool.map(lambda run: one(*run), runs):
+            found[name][sample] = figures
+    return found
+
+
+def extreme(figures, key, highest):
+    """(sample, value) of the highest or lowest KEY over {sample: figures}, the first on a tie."""
+    try:
+        values = {sample: float(entry[key]) for sample, entry in figures.items()}
+    except KeyError:
+        raise ReportError(f"a sample has no {key}") from None
+    except (TypeError, ValueError) as error:
+        raise ReportError(f"{key}: {error}") from None
+    if not all(math.isfinite(value) for value in values.values()):
+        raise ReportError(f"{key} is not finite in every sample: {values}")
+    if not values:
+        raise ReportError(f"no samples of {key}")
+    pick = max if highest else min
+    sample = pick(sorted(values), key=values.get)
+    return sample, values[sample]
+
+
+def above(worst, limit):
+    """The corners of {corner: (sample, value)} whose value lies above LIMIT."""
+    return {name: entry for name, entry in worst.items() if entry[1] > limit}
 
 
 # ----------------------------------------------------------------------------
@@ -153,11 +209,20 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR)
     parser.add_argument("--out", type=Path, default=Path("doc"))
     parser.add_argument("--build", type=Path, default=Path("build/lna24/report"))
-    parser.add_argument("--crossings", action="store_true")
+    views = parser.add_mutually_exclusive_group()
+    views.add_argument("--crossings", action="store_true")
+    views.add_argument("--mismatch", action="store_true")
     args = parser.parse_args(argv)
 
     try:
         design = lna_design.load()
+        if args.mismatch:
+            for name, figures in mismatch(design, args.build).items():
+                s11 = extreme(figures, "s11_max_db", True)
+                s21 = extreme(figures, "s21_min_db", False)
+                print(f"{name}: S11 highest {s11[1]:.2f} dB (sample {s11[0]}), "
+                      f"S21 lowest {s21[1]:.2f} dB (sample {s21[0]})")
+            return 0
         if not args.crossings and importlib.util.find_spec("matplotlib") is None:
             raise ReportError("the plots need matplotlib, which "
                               "build/venv/bin/pip install -e \".[plot]\" adds")
