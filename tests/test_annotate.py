@@ -124,10 +124,10 @@ def test_lna_splits_where_the_map_says():
     netlist = annotate.split(annotate.read(CASES / "lna24_lvs.spice"), lna)
     pins = {device.name: device.pins for device in netlist.devices}
     assert netlist.ports == ("RFIN", "RFOUT", "VCC", "PD", "VSS")
-    assert len(netlist.devices) == 21 + len(lna.pieces)
+    assert len(netlist.devices) == 25 + len(lna.pieces)
 
-    assert pins["XQ1_XQ1A"] == pins["XQ1_XQ1B"] == \
-        {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "ln_vss_q1"}
+    for name in ("XQ1_XQ1A1", "XQ1_XQ1A2", "XQ1_XQ1A3", "XQ1_XQ1B1", "XQ1_XQ1B2", "XQ1_XQ1B3"):
+        assert pins[name] == {"c": "ln_col", "b": "BASE", "e": "ln_emit", "bn": "ln_vss_q1"}
     assert pins["XQ1_XQREF"] == {"c": "REF", "b": "REF", "e": "ln_vss_q1", "bn": "ln_vss_q1"}
     assert pins["Xbias_XR_ballast"] == {"1": "REF", "2": "ln_bias_cap", "bn": "ln_vss_core"}
     assert pins["Xbias_XM_pd"] == {"d": "REF", "g": "PD", "s": "ln_vss_core",
@@ -137,7 +137,8 @@ def test_lna_splits_where_the_map_says():
     assert pins["XC_dc"] == {"PLUS": "ln_out", "MINUS": "ln_out_feed"}
     assert pins["XR_st"] == {"1": "ln_col", "2": "ST", "bn": "ln_vss_st"}
     assert pins["XC_st"] == {"PLUS": "ST", "MINUS": "ln_vss_st"}
-    assert pins["XR_feed"] == {"1": "VCC", "2": "VDEC", "bn": "ln_vss_dec"}
+    assert pins["XR_feed"] == {"1": "VCC", "2": "VDEC", "bn": "ln_vss_emit"}
+    assert pins["Xbias_XR_ref"] == {"1": "VDEC", "2": "REF", "bn": "ln_vss_core"}
     assert {pins[f"XC_dec_XC{unit}"]["PLUS"] for unit in range(1, 7)} == {"VDEC"}
     assert {pins[f"XC_dec_XC{unit}"]["MINUS"] for unit in range(4, 7)} == {"ln_vss_dec"}
     pieces = annotate.piece_pins(lna)
@@ -163,25 +164,25 @@ def test_lna_splits_where_the_map_says():
         "TL_b":       none,
         "V_base":     none,
         "W_base":     {"a": (), "b": (NPN_B,)},
-        "V_emit":     none,
+        "V_emit":     {**none, "ground": (("rppd", "bn"),)},
         "W_emit":     {"a": (), "b": (NPN_E,)},
-        "TL_e":       {"a": (), "ground": ()},
+        "TL_e":       {"a": (), "ground": (("rppd", "bn"),)},
         "V_col":      none,
         "W_col":      {"a": (), "b": (NPN_C, ("rppd", "1"))},
         "TL_c":       none,
         "T_c":        {**none, "c": ()},
-        "ST_c":       {**none, "b": (CAP_PLUS, ("rppd", "2"))},
+        "ST_c":       {**none, "b": (CAP_PLUS, ("rppd", "1"), ("rppd", "2"))},
         "TL_out":     none,
         "V_out":      {**none, "b": (CAP_PLUS,)},
         "V_out_feed": {**none, "b": (CAP_MINUS,)},
         "P_out":      none,
         "G_in":       {"a": (), "b": ()},
-        "G_emit":     {"a": (), "b": ()},
+        "G_emit":     {"a": (("rppd", "bn"),), "b": ()},
         "G_base":     {"a": (), "b": ()},
         "G_st":       {"a": (), "b": (CAP_MINUS, ("rppd", "bn"))},
         "G_core":     {"a": (CAP_MINUS, ("rppd", "bn")), "b": core},
         "G_q1":       {"a": core, "b": q1},
-        "G_col_w":    {"a": (), "b": ()},
+        "G_col_w":    {"a": (), "b": (("rppd", "bn"),)},
         "G_col_e":    {"a": (), "b": ()},
         "G_out":      {"a": (), "b": ()},
         "G_bias":     {"a": (CAP_MINUS,), "b": ()},

@@ -29,18 +29,22 @@ vbe_mv = 8.622800e+02
 # ----------------------------------------------------------------------------
 
 
-def test_design_file_holds_six_and_one():
-    assert hbt_pair.read_design(ROOT / "design" / "lna24.toml") == (6, 1)
+def test_design_file_holds_six_pcells_and_one():
+    assert hbt_pair.read_design(ROOT / "design" / "lna24.toml") == (6, 1, 6)
 
 
-@pytest.mark.parametrize("rf, reference", [(0, 1), (6, 0), (21, 1), (6, 11), (6.0, 1), (True, 1)])
-def test_counts_refused(rf, reference):
+@pytest.mark.parametrize("rf, reference, devices", [
+    (0, 1, 2), (6, 0, 2), (21, 1, 2), (6, 11, 2), (6.0, 1, 2), (True, 1, 2),
+    (6, 1, 0), (6, 1, 7), (6, 1, 4), (6, 1, 2.0), (33, 1, 3)])
+def test_counts_refused(rf, reference, devices):
     with pytest.raises(HbtPairError):
-        hbt_pair.counts(rf, reference)
+        hbt_pair.counts(rf, reference, devices)
 
 
 def test_counts_at_the_pcell_limits():
-    assert hbt_pair.counts(20, 10) == (20, 10)
+    assert hbt_pair.counts(20, 10) == (20, 10, 2)
+    assert hbt_pair.counts(30, 10, 3) == (30, 10, 3)
+    assert hbt_pair.counts(6, 1, 6) == (6, 1, 6)
 
 
 @pytest.mark.parametrize("text", ["", "[hbt_pair]\nrf_emitters = 6\n",
@@ -78,6 +82,19 @@ def test_odd_count_is_one_pitch_off():
     devices = hbt_pair.placement(5, 1)
     assert [d.emitters for d in devices] == [3, 1, 2]
     assert hbt_pair.centroid_offset(devices) != 0
+
+
+# By hand: an Nx = 1 outline is 6.7 um wide, so with 1 um between outlines
+# the emitters sit 7.7 um apart, QREF's at 3 x 7.7 + 3.35 = 26.45 um.
+def test_six_pcells_either_side_of_the_reference():
+    devices = hbt_pair.placement(6, 1, 6)
+    assert [(d.name, d.emitters) for d in devices] == [
+        ("Q1A1", 1), ("Q1A2", 1), ("Q1A3", 1), ("QREF", 1), ("Q1B1", 1), ("Q1B2", 1),
+        ("Q1B3", 1)]
+    assert [d.x for d in devices] == [3_350 + 7_700 * index for index in range(7)]
+    assert hbt_pair.centroid_offset(devices) == 0
+    for left, right in zip(devices, devices[1:]):
+        assert right.outline()[0] - left.outline()[2] == hbt_pair.DEVICE_SPACE
 
 
 def test_single_rf_emitter_has_no_right_half():
@@ -131,9 +148,9 @@ def label(layout, text):
     return found
 
 
-@pytest.mark.parametrize("rf", [6, 5, 2])
-def test_rf_emitters_meet_on_e_rf_only(rf):
-    layout = hbt_pair.draw(rf, 1)
+@pytest.mark.parametrize("rf, devices", [(6, 2), (5, 2), (2, 2), (6, 6), (6, 3)])
+def test_rf_emitters_meet_on_e_rf_only(rf, devices):
+    layout = hbt_pair.draw(rf, 1, devices)
     layer, rect = label(layout, "E_RF")
     assert layer == "Metal3"
     rf_metal = joined(layout, "Metal3", rect)
@@ -142,9 +159,9 @@ def test_rf_emitters_meet_on_e_rf_only(rf):
         assert (bar in rf_metal) == (device.role == "rf")
 
 
-@pytest.mark.parametrize("rf", [6, 5])
-def test_ground_island_keeps_its_gap(rf):
-    layout = hbt_pair.draw(rf, 1)
+@pytest.mark.parametrize("rf, devices", [(6, 2), (5, 2), (6, 6)])
+def test_ground_island_keeps_its_gap(rf, devices):
+    layout = hbt_pair.draw(rf, 1, devices)
     (reference,) = [device for device in layout.devices if device.role == "reference"]
     island = reference.bar(hbt_pair.EMITTER_BAR)
     rf_metal = joined(layout, "Metal3", label(layout, "E_RF")[1])
@@ -152,8 +169,9 @@ def test_ground_island_keeps_its_gap(rf):
                    for box in rf_metal)
 
 
-def test_ring_is_centred_on_the_reference():
-    layout = hbt_pair.draw(6, 1)
+@pytest.mark.parametrize("devices", [2, 6])
+def test_ring_is_centred_on_the_reference(devices):
+    layout = hbt_pair.draw(6, 1, devices)
     (reference,) = [device for device in layout.devices if device.role == "reference"]
     x0, _, x1, _ = label(layout, "E_RF")[1]
     assert (x0 + x1) // 2 == reference.x
@@ -204,6 +222,14 @@ def test_schematic_emitters():
 def test_halved_design_halves_the_schematic():
     text = hbt_pair.schematic(hbt_pair.placement(3, 1), DESIGN)
     assert re.findall(r"Nx=(\d+)", text) == ["2", "1", "1"]
+
+
+def test_six_pcells_in_the_schematic():
+    text = hbt_pair.schematic(hbt_pair.placement(6, 1, 6), DESIGN)
+    emitters = dict(re.findall(r"name=l_(\w+)_E lab=(\w+)", text))
+    assert emitters == {"Q1A1": "E_RF", "Q1A2": "E_RF", "Q1A3": "E_RF", "QREF": "VSS",
+                        "Q1B1": "E_RF", "Q1B2": "E_RF", "Q1B3": "E_RF"}
+    assert re.findall(r"Nx=(\d+)", text) == ["1"] * 7
 
 
 def test_committed_schematic_is_generated():
@@ -269,7 +295,7 @@ def test_extracted_emitters():
     assert re.search(r"^\.subckt hbt_pair C_RF B_RF E_RF C_REF B_REF VSS$", text, re.MULTILINE)
     devices = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) npn13g2 nx=(\d+)$", text,
                          re.MULTILINE | re.IGNORECASE)
-    assert sorted(devices) == sorted([("C_RF", "B_RF", "E_RF", "VSS", "3")] * 2
+    assert sorted(devices) == sorted([("C_RF", "B_RF", "E_RF", "VSS", "1")] * 6
                                      + [("C_REF", "B_REF", "VSS", "VSS", "1")])
 
 
@@ -277,7 +303,8 @@ def test_extracted_ratio_against_hand_calculation():
     assert EXTRACTED.is_file(), \
         f"no {EXTRACTED}: build the layout and run signoff extract signoff/lna24.toml hbt_pair"
     figures = hbt_ratio.simulate(EXTRACTED, ROOT / hbt_ratio.DECK)
-    ideal = hbt_pair.ideal_ratio(*hbt_pair.read_design(ROOT / "design" / "lna24.toml"))
+    rf, reference, _ = hbt_pair.read_design(ROOT / "design" / "lna24.toml")
+    ideal = hbt_pair.ideal_ratio(rf, reference)
     hbt_ratio.compare(figures["ratio"], ideal)
     assert figures["ic_rf_ma"] > figures["ic_ref_ma"]
 
@@ -294,20 +321,23 @@ def test_ratio_runs_beside_a_kit_spiceinit_with_nokit(tmp_path, monkeypatch):
     assert figures["ic_rf_ma"] > figures["ic_ref_ma"]
 
 
-# The extracted netlist with the reference's and one half's emitter counts
-# exchanged, and with one RF half removed.
-@pytest.mark.parametrize("change", ["swapped", "halved"])
+# The extracted netlist with the reference's emitter count doubled, and with
+# three of Q1's six PCells removed.
+@pytest.mark.parametrize("change", ["reference_doubled", "halved"])
 def test_extracted_faults_caught(tmp_path, change):
     assert EXTRACTED.is_file(), f"no {EXTRACTED}"
     lines = EXTRACTED.read_text().splitlines()
-    halves = [index for index, line in enumerate(lines) if line.lower().endswith("nx=3")]
-    reference = [index for index, line in enumerate(lines) if line.lower().endswith("nx=1")]
-    assert len(halves) == 2 and len(reference) == 1
-    if change == "swapped":
-        lines[halves[0]] = lines[halves[0]][:-4] + "nx=1"
-        lines[reference[0]] = lines[reference[0]][:-4] + "nx=3"
+    rf = [index for index, line in enumerate(lines)
+          if line.startswith("X") and line.split()[1] == "C_RF"]
+    reference = [index for index, line in enumerate(lines)
+                 if line.startswith("X") and line.split()[1] == "C_REF"]
+    assert len(rf) == 6 and len(reference) == 1
+    assert lines[reference[0]].lower().endswith("nx=1")
+    if change == "reference_doubled":
+        lines[reference[0]] = lines[reference[0]][:-4] + "nx=2"
     else:
-        del lines[halves[0]]
+        for index in reversed(rf[:3]):
+            del lines[index]
     netlist = tmp_path / "hbt_pair.spice"
     netlist.write_text("\n".join(lines) + "\n")
     figures = hbt_ratio.simulate(netlist, ROOT / hbt_ratio.DECK)

@@ -135,14 +135,16 @@ def test_vce_swing_at_minus_20_dbm_matches_a_small_signal_run(tt, tmp_path, monk
 # At 1 kHz the base sees the ballast and, behind it, the reference node:
 # Qref's 1/gm at about 0.75 mA (25.9 mV / 0.75 mA = 34.5 ohm) plus its
 # emitter resistance (7.13 ohm times 4 / Nx for one emitter, 28.5 ohm), in
-# parallel with R_ref (764 ohm). With the ballast's 1054 ohm at tt that is
-# 1054 + (63.0 || 764) = 1112 ohm; C_bias is 29 Mohm there.
+# parallel with R_ref (378 ohm) and R_feed (61.5 ohm) to the supply. With the
+# ballast's 1054 ohm at tt that is 1054 + (63.0 || 439.5) = 1109 ohm; C_bias
+# is 29 Mohm there, and C_dec 4.7 Mohm.
 
 def test_base_impedance_at_low_frequency_by_hand(tt, monkeypatch):
     env, _ = tt
     monkeypatch.chdir(ROOT)
     figures = p1db.base_impedance(env, design.load())
     reference = 25.9e-3 / 0.75e-3 + 7.13 * 4
-    hand = 1054 + reference * 764 / (reference + 764)
+    feed = 378 + 61.5
+    hand = 1054 + reference * feed / (reference + feed)
     assert figures["zbase_low_ohm"] == pytest.approx(hand, rel=0.03)
     assert 20 < figures["zbase_24ghz_re_ohm"] < 150

@@ -365,7 +365,7 @@ def test_ground_piece_is_its_inductance():
     piece = lna_piece("G_emit")
     text = ladders.series_subckt(piece)
     assert ".subckt lp_g_emit a b\n" in text
-    assert "\nR0 a s 0.00704\nL0 s b 1.58e-12\n" in text
+    assert "\nR0 a s 0.0152\nL0 s b 5.31e-12\n" in text
     elements = [line for line in text.splitlines() if not line.startswith("*")]
     assert not [line for line in elements if ladder.GROUND in line.split()]
 

@@ -80,7 +80,7 @@ def test_line_map_reads_back(tmp_path, plan):
     path.write_text(layout.map_text(plan, found, DESIGN))
     data = tomllib.loads(path.read_text())
     pieces = {piece["name"]: piece for piece in data["piece"]}
-    assert pieces["TL_e"]["length"] == 127.9
+    assert pieces["TL_e"]["length"] == 117.8
     assert pieces["T_c"]["length"] == 250
     assert pieces["V_col"]["ends"] == {"col_line": [0, 101], "col_land": [0, 95]}
     returns = {item["name"]: item for item in data["return"]}

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from venstrip.lna import design, report
+from venstrip.lna import report
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lna24.limits.toml"
@@ -75,6 +75,25 @@ def test_extreme_refuses_a_garbled_figure(value):
         report.extreme({1: {"s11_max_db": -12.0}, 2: {"s11_max_db": value}}, "s11_max_db", True)
 
 
+def test_bench_figures_are_read():
+    assert report.read_figures("s11_max_db = -12.5\nicc_ma = 5.1\n", "tt") == {
+        "s11_max_db": -12.5, "icc_ma": 5.1}
+
+
+@pytest.mark.parametrize("text", ["", "s11_max_db = -12.5 dB\n", "s11_max_db = -1.2.5\n",
+                                  "s11_max_db = -12.5\nngspice note\n"])
+def test_garbled_bench_output_fails(text):
+    with pytest.raises(report.ReportError, match="tt_sample_1"):
+        report.read_figures(text, "tt_sample_1")
+
+
+def test_failed_sample_run_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    corner = report.corners(LIMITS)["tt"]
+    with pytest.raises(report.ReportError, match="tt_sample_1"):
+        report.sample_sp("tt", corner, 1, tmp_path, netlist=tmp_path / "none.spice")
+
+
 def test_limit_fails_just_past_it():
     worst = {"tt": (3, -10.0), "slow_hot": (19, -9.99)}
     assert report.above(worst, S11_MAX_DB) == {"slow_hot": (19, -9.99)}
@@ -84,7 +103,7 @@ def test_limit_fails_just_past_it():
 # ----------------------------------------------------------------------------
 # S11 over the samples
 # ----------------------------------------------------------------------------
-# 60 runs of the sp bench on two workers, about four minutes.
+# 60 runs of the sp bench on two workers, about two minutes.
 
 def test_s11_holds_over_the_mismatch_samples(tmp_path, monkeypatch):
     netlist = ROOT / report.NETLIST
@@ -93,7 +112,7 @@ def test_s11_holds_over_the_mismatch_samples(tmp_path, monkeypatch):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     monkeypatch.chdir(ROOT)
-    found = report.mismatch(design.load(), tmp_path)
+    found = report.mismatch(tmp_path)
     assert sorted(found) == ["fast_cold", "slow_hot", "tt"]
     worst = {}
     for name, figures in found.items():

@@ -58,12 +58,7 @@ def db(value):
 
 # xschem's netlist holds the cells' schematics, so the split takes them too.
 # xschem's view puts every rppd body on VSS, where the split puts each on
-# its map node; moving the split's to VSS alone moves its S11 at 24 GHz by
-# 0.44 dB, and with S11 at its null near -24 dB the two views lie 0.204 dB
-# apart.
-@pytest.mark.xfail(strict=True, reason="venstrip:miss:split_against_xschem_s11, S11 at 24 GHz "
-                                       "0.204 dB apart at its null, rppd bodies on VSS in "
-                                       "xschem's view")
+# its map node, so S11 at 24 GHz differs by about a tenth of a dB.
 def test_bench_s_parameters_match_the_simulation_netlist(run_folder):
     lna = design.load()
     env = environment(run_folder, "tt") | {"view": "schematic"}
@@ -188,8 +183,8 @@ def test_beta_of_missing_or_garbled_currents_fails(figures):
 
 
 # Finding 8 asks the op bench to agree within 0.5 % with the LVS netlist,
-# where every line is a short. TL_e's own resistance (0.069 ohm, below),
-# V_emit's via stack (0.308 ohm), W_emit's 0.115 ohm and G_emit's 7 mohm
+# where every line is a short. TL_e's own resistance (0.064 ohm, below),
+# V_emit's via stack (0.308 ohm), W_emit's 0.172 ohm and G_emit's 15 mohm
 # sit in Q1's emitter and lower the supply current by a few per cent, so
 # the case fails and is a listed miss; the next two tests hold the ladders
 # open at DC and their resistance to a hand calculation.
@@ -234,12 +229,12 @@ def test_lna_ladders_are_open_at_dc(run_folder):
 
 def test_emitter_line_resistance_by_hand(run_folder):
     # TopMetal2 at 11 mohm/sq: signal 110.5 um and two 12.5 um grounds in
-    # series along 127.9 um, 127.9 * 0.011 * (1/110.5 + 1/25) = 0.0690 ohm,
+    # series along 117.8 um, 117.8 * 0.011 * (1/110.5 + 1/25) = 0.0636 ohm,
     # with the kit's width delta of -0.14 um on each conductor
     lna = design.load()
     piece = lna.piece("TL_e")
-    assert piece.length == 127.9
-    hand = 127.9 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
+    assert piece.length == 117.8
+    hand = 117.8 * 0.011 * (1 / (110.5 - 0.14) + 1 / (2 * (12.5 - 0.14)))
     current = piece_dc(run_folder, ladders.write(lna, "typ", 27.0), piece)
     assert 1 / current == pytest.approx(hand, rel=0.02)
 

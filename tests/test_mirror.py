@@ -47,7 +47,7 @@ def um(text):
 
 # The wiring is drawn for these sizes, so a change here needs it redrawn.
 def test_design_file_sizes(sizes):
-    assert sizes == {"R_ref": {"width": 1, "length": 2.7},
+    assert sizes == {"R_ref": {"width": 1, "length": 1.2},
                      "R_ballast": {"width": 0.5, "length": 1.8},
                      "M_pd": {"width": 5, "length": 0.13, "fingers": 2}}
 
@@ -74,7 +74,7 @@ def test_layout_devices_match_the_schematic(sizes):
 
 def test_pcell_parameters_are_strings(sizes):
     placed = mirror.pcell_parameters(sizes)
-    assert placed["R_ref"][1] == {"w": "1u", "l": "2.7u", "b": "0"}
+    assert placed["R_ref"][1] == {"w": "1u", "l": "1.2u", "b": "0"}
     assert placed["R_ballast"][1] == {"w": "0.5u", "l": "1.8u", "b": "0"}
     assert placed["M_pd"][1] == {"w": "5u", "l": "0.13u", "ng": "2"}
 

@@ -10,7 +10,7 @@ C {iopin.sym} -200 -160 0 0 {name=p2 lab=PD}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=REF}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=BASE}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=2.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=1.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=REF}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R2 w=0.5e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}

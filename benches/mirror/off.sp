@@ -6,8 +6,9 @@ Venstrip mirror bias currents, powered down
 * ----------------------------------------------------------------------------
 * Bias core and HBT pair
 * ----------------------------------------------------------------------------
-* PD is driven to the supply, and the RF collector sits at the supply, its
-* highest Vce when the stage is off.
+* PD is driven to the supply, and the RF collector and R_ref sit at the
+* supply, above VDEC, for the highest Vce and reference drive when the stage
+* is off.
 vcc        vcc       0         {vdd}
 vpd        pd        0         {vdd}
 vreference ref       ref_diode 0

@@ -122,34 +122,47 @@ def read_design(path):
     if NAME not in design:
         raise HbtPairError(f"{path}: no [{NAME}] table")
     entry = design[NAME]
-    unknown = set(entry) - {"rf_emitters", "reference_emitters"}
+    unknown = set(entry) - {"rf_emitters", "rf_devices", "reference_emitters"}
     if unknown:
         raise HbtPairError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
     try:
-        return counts(entry["rf_emitters"], entry["reference_emitters"])
+        return counts(entry["rf_emitters"], entry["reference_emitters"], entry["rf_devices"])
     except KeyError as error:
         raise HbtPairError(f"{path}: [{NAME}] has no {error.args[0]}") from None
 
 
-def counts(rf, reference):
-    for key, value in (("rf_emitters", rf), ("reference_emitters", reference)):
+def counts(rf, reference, rf_devices=2):
+    for key, value in (("rf_emitters", rf), ("reference_emitters", reference),
+                       ("rf_devices", rf_devices)):
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
             raise HbtPairError(f"{key} must be a whole number of at least 1, not {value!r}")
     if reference > MAX_EMITTERS:
         raise HbtPairError(f"reference_emitters {reference} exceeds the PCell's Nx of {MAX_EMITTERS}")
-    if rf > 2 * MAX_EMITTERS:
-        raise HbtPairError(f"rf_emitters {rf} exceeds two PCells of Nx {MAX_EMITTERS}")
-    return rf, reference
+    if rf_devices > rf:
+        raise HbtPairError(f"rf_devices {rf_devices} exceeds rf_emitters {rf}")
+    if rf_devices > 2 and rf % rf_devices:
+        raise HbtPairError(f"rf_emitters {rf} do not split evenly into {rf_devices} PCells")
+    if -(-rf // rf_devices) > MAX_EMITTERS:
+        raise HbtPairError(f"rf_emitters {rf} exceed {rf_devices} PCells of Nx {MAX_EMITTERS}")
+    return rf, reference, rf_devices
 
 
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------
-# The RF device is split into two PCells either side of the reference. An odd
-# count puts the extra emitter on the left, one pitch off the common centroid.
+# The RF device is split into PCells either side of the reference, half on
+# each side. The kit's mismatch model gives every PCell its own area factor,
+# so more PCells of fewer emitters spread Q1's total area less. Two PCells
+# of an odd count put the extra emitter on the left, one pitch off the
+# common centroid.
 
-def split(rf):
-    return [(rf + 1) // 2, rf // 2]
+def split(rf, rf_devices=2):
+    """Emitters of each RF PCell, from the far left to the far right."""
+    if rf_devices == 1:
+        return [rf]
+    if rf_devices == 2:
+        return [(rf + 1) // 2, rf // 2]
+    return [rf // rf_devices] * rf_devices
 
 
 def width(emitters):
@@ -157,11 +170,19 @@ def width(emitters):
     return x1 - x0
 
 
-def placement(rf, reference):
-    left, right = split(rf)
-    order = [("Q1A", "rf", left), ("QREF", "reference", reference)]
-    if right:
-        order.append(("Q1B", "rf", right))
+def placement(rf, reference, rf_devices=2):
+    emitters = [count for count in split(rf, rf_devices) if count]
+    left = emitters[:(len(emitters) + 1) // 2]
+    right = emitters[(len(emitters) + 1) // 2:]
+
+    def names(side, group):
+        if len(group) == 1:
+            return [f"Q1{side}"]
+        return [f"Q1{side}{index}" for index in range(1, len(group) + 1)]
+
+    order = [(name, "rf", count) for name, count in zip(names("A", left), left)]
+    order.append(("QREF", "reference", reference))
+    order += [(name, "rf", count) for name, count in zip(names("B", right), right)]
 
     devices, cursor = [], 0
     for name, role, emitters in order:
@@ -226,8 +247,9 @@ def substrate_tie(layout, x, centre_y):
 def rf_emitters(layout, rf_devices, reference):
     """Q1's emitter bars joined on Metal3 by a ring around QREF's VSS island.
 
-    The ring is centred on QREF, so both halves reach the E_RF label at its
-    lower side through equal metal.
+    Each side's bars are one Metal3 bar across its PCells. The ring is
+    centred on QREF, so both sides reach the E_RF label at its lower side
+    through equal metal.
     """
     for device in rf_devices:
         bar = device.bar(EMITTER_BAR)
@@ -237,7 +259,7 @@ def rf_emitters(layout, rf_devices, reference):
         layout.label("E_RF", "Metal3", rf_devices[0].bar(EMITTER_BAR))
         return
 
-    left, right = rf_devices[0].bar(EMITTER_BAR), rf_devices[1].bar(EMITTER_BAR)
+    left, right = rf_devices[0].bar(EMITTER_BAR), rf_devices[-1].bar(EMITTER_BAR)
     hole = grown(reference.bar(EMITTER_BAR), RING_GAP)
     ring = grown(hole, RING_WIDTH)
     layout.add("Metal3", (left[0], left[1], hole[0], left[3]))
@@ -250,8 +272,8 @@ def rf_emitters(layout, rf_devices, reference):
     layout.label("E_RF", "Metal3", below)
 
 
-def draw(rf, reference):
-    devices = placement(rf, reference)
+def draw(rf, reference, rf_devices=2):
+    devices = placement(rf, reference, rf_devices)
     layout = Layout(devices)
     rf_devices = [device for device in devices if device.role == "rf"]
     reference_device = next(device for device in devices if device.role == "reference")
@@ -440,8 +462,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        rf, reference = read_design(args.design)
-        layout = draw(rf, reference)
+        layout = draw(*read_design(args.design))
         write_schematic(layout, args.build, args.design)
         gds = build_layout(layout, args.build)
     except (HbtPairError, RuntimeError, FileNotFoundError, kit.KitError) as error:

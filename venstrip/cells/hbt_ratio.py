@@ -101,7 +101,8 @@ def main(argv=None):
         print(f"usage: python -m venstrip.cells.hbt_ratio NETLIST", file=sys.stderr)
         return 2
     try:
-        ideal = hbt_pair.ideal_ratio(*hbt_pair.read_design(DESIGN))
+        rf, reference, _ = hbt_pair.read_design(DESIGN)
+        ideal = hbt_pair.ideal_ratio(rf, reference)
         figures = simulate(argv[0])
         error = compare(figures["ratio"], ideal)
     except (RatioError, hbt_pair.HbtPairError, FileNotFoundError,

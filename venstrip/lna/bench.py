@@ -89,21 +89,21 @@ def environment(environ=None):
 
 
 def rf_transistor(netlist, design):
-    """Names of Q1's halves: the npn13G2 devices whose collector is on the col node."""
+    """Names of Q1's PCells: the npn13G2 devices whose collector is on the col node."""
     nets = annotate.node_nets(design)
     for node in (COLLECTOR, EMITTER, BASE):
         if node not in nets:
             raise BenchError(f"{design.path}: the line map has no node {node}")
-    halves = [device for device in netlist.devices if device.model == "npn13G2"
+    pcells = [device for device in netlist.devices if device.model == "npn13G2"
               and device.pins["c"] == nets[COLLECTOR]]
-    if not halves:
+    if not pcells:
         raise BenchError(f"no npn13G2 has its collector on node {COLLECTOR}")
-    wrong = [device.name for device in halves
+    wrong = [device.name for device in pcells
              if device.pins["e"] != nets[EMITTER] or device.pins["b"] != nets[BASE]]
     if wrong:
         raise BenchError(f"{', '.join(wrong)}: collector on {COLLECTOR} but emitter or base "
                          f"off nodes {EMITTER} and {BASE}")
-    return [device.name for device in halves], nets
+    return [device.name for device in pcells], nets
 
 
 # signoff's extraction of the LNA joins each line's ends into one net and
@@ -131,10 +131,10 @@ def split_netlist(path, design, view=views.VIEWS[0]):
     """Split netlist text with ammeters in Q1's base and collector, and the node nets."""
     check_schematic(path)
     netlist = annotate.split(views.assemble(path, design, view), design)
-    halves, nets = rf_transistor(netlist, design)
+    pcells, nets = rf_transistor(netlist, design)
     devices = []
     for device in netlist.devices:
-        if device.name in halves:
+        if device.name in pcells:
             pins = dict(device.pins, b="q1_base", c="q1_collector")
             device = annotate.Device(device.name, device.model, pins, device.params)
         devices.append(device)

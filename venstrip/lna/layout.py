@@ -26,6 +26,7 @@ import klayout.db as db
 from venstrip import tomlfile
 from venstrip.cells import build as cell_build
 from venstrip.cells import hbt_pair as hbt_cells
+from venstrip.cells import mirror as mirror_cells
 from venstrip.cells.rules import RuleError
 from venstrip.lines import itf, via_stack
 from venstrip.lna import design as lna_design
@@ -523,17 +524,21 @@ class Plan:
 # ----------------------------------------------------------------------------
 # hbt_pair is placed with the middle of its emitter ring at the origin. The
 # wiring below is drawn for the cell as venstrip.cells.hbt_pair draws six
-# and one emitters; a cell of another outline stops the generator. In that
-# frame the ring (E_RF) is Metal3 from x = -12.325 to 12.325 and y = -2.285
-# to 2.27, the base bus (B_RF) Metal2 at y = -5.05 to -4.05, the collector
-# bus (C_RF) Metal2 at y = 4.5 to 5.5, C_REF Metal2 over it and B_REF under
-# the base bus, both 1.85 um wide, the VSS strap Metal4 at y = -0.785 to
-# 0.77 and the ties' Metal1 to Metal4 at |x| = 15.9 to 16.9.
+# RF PCells of one emitter and the reference; a cell of another outline
+# stops the generator. In that frame the emitter bars (E_RF) are Metal3 from
+# x = -24.025 to 24.025 at y = -0.785 to 0.77, joined round QREF by a ring
+# down to y = -2.285, the base bus (B_RF) Metal2 from x = -24.075 to 24.075
+# at y = -5.05 to -4.05, the collector bus (C_RF) Metal2 at y = 4.5 to 5.5,
+# C_REF Metal2 over it and B_REF under the base bus, both 1.85 um wide, the
+# VSS strap Metal4 at y = -0.785 to 0.77 and the ties' Metal1 to Metal4 at
+# |x| = 27.6 to 28.6.
 
-HBT_OFFSET = (-14.75, 0.0)
-HBT_BOX = (-2.3, -6.55, 31.8, 7.0)         # the cell's own outline
-LANDING_X = 17.5               # |x| of the emitter and base transitions' pins
-CHANNEL = 12.5                 # |x| of TopMetal2 between the hub's transitions
+HBT_OFFSET = (-26.45, 0.0)
+HBT_BOX = (-2.3, -6.55, 55.2, 7.0)         # the cell's own outline
+BUS_END = 24.075               # |x| of the base bus's ends
+COLLECTOR_END = 24.025         # |x| of the collector bus's ends
+LANDING_X = 29.2               # |x| of the emitter and base transitions' pins
+CHANNEL = 14.9                 # |x| of the TopMetal2 tongue, under TopMetal2's slit width
 RAIL = (77.5, 90.0)            # the series section's grounds, from its middle
 RAIL_WIDTH = RAIL[1] - RAIL[0]
 TOP = ("TopMetal2",)
@@ -555,7 +560,7 @@ def hub(plan):
     check_cell_box(canvas, "hbt_pair", HBT_BOX)
     canvas.place("hbt_pair", 0, (0, 0), HBT_OFFSET)
 
-    # Emitter: from the bottom of the ring around QREF, where both halves
+    # Emitter: from the bottom of the ring around QREF, where both sides
     # meet, on Metal3 to Metal5 under the ring and west to V_emit's landing.
     # Metal5 stops short of the REF strap.
     canvas.box("Metal3", -2.4, EMITTER_Y - 3.0, 2.4, -2.2)
@@ -565,17 +570,21 @@ def hub(plan):
     canvas.box("Metal5", -LANDING_X - 0.5, EMITTER_Y - 3.0, -1.0, EMITTER_Y + 3.0)
     canvas.cuts("Via4", -LANDING_X, EMITTER_Y - 3.0, -1.0, EMITTER_Y + 3.0)
 
-    # Base: the base bus's east end to V_base's Metal2 landing, Metal2 and Metal3
-    canvas.box("Metal2", 12.0, -5.05, LANDING_X + 0.5, -2.5)
-    canvas.box("Metal3", 12.8, -5.05, LANDING_X + 0.5, -2.5)
-    canvas.cuts("Via2", 12.8, -5.05, LANDING_X, -2.5)
+    # Base: the base bus's east end to V_base's Metal2 landing, Metal2 and
+    # Metal3. The bus is widened on Metal2 under the emitter's plate either
+    # side of B_REF, so the far PCells see less base resistance.
+    canvas.box("Metal2", BUS_END - 0.375, -5.05, LANDING_X + 0.5, -2.5)
+    canvas.box("Metal3", BUS_END + 0.425, -5.05, LANDING_X + 0.5, -2.5)
+    canvas.cuts("Via2", BUS_END + 0.425, -5.05, LANDING_X, -2.5)
+    canvas.box("Metal2", -BUS_END, -6.05, -1.6, -5.05)
+    canvas.box("Metal2", 1.6, -6.05, BUS_END, -5.05)
 
     # Collector: stacks from the collector bus up to TopMetal1 either side of
     # C_REF, and the TopMetal1 wire north to V_col's landing
-    for x0, x1 in ((-12.325, -2.5), (2.5, 12.325)):
+    for x0, x1 in ((-COLLECTOR_END, -2.5), (2.5, COLLECTOR_END)):
         canvas.stack("Metal2", "Metal5", x0, 4.5, x1, 10.5)
         canvas.cuts("TopVia1", x0, 4.5, x1, 10.5)
-    canvas.box("TopMetal1", -12.325, 4.5, 12.325, 10.5)
+    canvas.box("TopMetal1", -COLLECTOR_END, 4.5, COLLECTOR_END, 10.5)
     canvas.box("TopMetal1", -6.0, 10.0, 6.0, COLLECTOR_Y + 6.0)
 
     # REF: C_REF on Metal5 over the cell, and B_REF on Metal2 under the
@@ -595,10 +604,11 @@ def hub(plan):
                [Strap(("Metal3", "Metal4"), -2.285 - EMITTER_Y, 4.8),
                 Strap(("Metal3", "Metal4", "Metal5"), LANDING_X, 6.0)])
     plan.strap("W_base", "wire", ("base_land", "BASE"),
-               [Strap(("Metal2", "Metal3"), LANDING_X - 12.375, 2.55)])
+               [Strap(("Metal2", "Metal3"), LANDING_X - BUS_END, 2.55)])
     plan.strap("W_col", "wire", ("col_land", "col"),
                [Strap(("TopMetal1",), COLLECTOR_Y - 7.5, 12.0)])
-    for pin, point in (("C_RF", (0.0, 5.0)), ("B_RF", (12.375, -4.55)), ("E_RF", (0.0, -1.8)),
+    for pin, point in (("C_RF", (0.0, 5.0)), ("B_RF", (BUS_END, -4.55)),
+                       ("E_RF", (0.0, -1.8)),
                        ("C_REF", (0.0, 6.6)), ("B_REF", (0.0, -6.15)), ("VSS", (5.5, 0.0))):
         plan.pin("Q1", pin, point)
 
@@ -819,12 +829,20 @@ def bias_core(plan):
     BASE, which is the order of the routes that leave it to the south.
     """
     canvas = plan.canvas
-    canvas.place("mirror", 0, (0, 0), (-2.36, -10.2), flipped=True)
-    for pin, point in (("VCC", (1.14, -13.18)), ("PD", (-1.7, -13.08)), ("REF", (0.0, -10.7)),
-                       ("BASE", (3.39, -12.28)), ("VSS", (-7.0, -12.5))):
+    origin = (-2.36, -10.2)
+    canvas.place("mirror", 0, (0, 0), origin, flipped=True)
+    try:
+        sizes = mirror_cells.read_design(plan.design.path)
+    except mirror_cells.MirrorError as error:
+        raise LayoutError(str(error)) from None
+    # R_ref's far head carries VCC, 0.13 to 0.43 um past its body
+    head = origin[1] - sizes["R_ref"]["length"]
+    vcc = (0.66, head - 0.43, 1.62, head - 0.13)
+    for pin, point in (("VCC", (1.14, (vcc[1] + vcc[3]) / 2)), ("PD", (-1.7, -13.08)),
+                       ("REF", (0.0, -10.7)), ("BASE", (3.39, -12.28)), ("VSS", (-7.0, -12.5))):
         plan.pin("bias", pin, point)
     # REF on the mirror's own Metal2 between R_ref, the ballast and M_pd
-    canvas.stack("Metal2", "Metal5", -0.6, -11.5, 0.6, -9.87)
+    canvas.stack("Metal2", "Metal5", -0.6, -11.5, 0.4, -9.87)
 
     # VSS: the tie's Metal1 west to a stack up to the TopMetal2 tongue
     canvas.box("Metal1", -9.0, -12.7, -3.0, -11.0)
@@ -834,12 +852,11 @@ def bias_core(plan):
     canvas.cuts("TopVia2", -9.0, -14.5, -5.0, -10.5)
 
     # PD, VCC and BASE down to Metal2
-    for x0, y0, x1, y1 in ((-1.86, -13.24, -1.54, -12.92), (0.66, -13.33, 1.62, -13.03),
-                           (3.16, -12.43, 3.62, -12.13)):
+    for x0, y0, x1, y1 in ((-1.86, -13.24, -1.54, -12.92), vcc, (3.16, -12.43, 3.62, -12.13)):
         canvas.cuts("Via1", x0, y0, x1, y1)
         canvas.box("Metal2", x0 - 0.05, y0 - 0.05, x1 + 0.05, y1 + 0.05)
     canvas.box("Metal2", -2.2, -13.29, -1.4, -16.0)
-    canvas.box("Metal2", 0.61, -13.38, 1.67, -16.0)
+    canvas.box("Metal2", 0.61, vcc[1] - 0.05, 1.67, -16.0)
     canvas.box("Metal2", 3.11, -12.48, 8.5, -11.9)
 
 
@@ -873,7 +890,7 @@ def stabiliser(plan):
     canvas.cuts("TopVia2", -12.0, bottom - 7.0, 12.0, bottom - 2.0)
 
 
-RING = (-21.0, -26.0, 21.0, 14.0)          # the guard ring's outer edge
+RING = (-32.7, -26.0, 32.7, 14.0)          # the guard ring's outer edge
 RING_WIDTH = 2.0
 PSD_OVER_ACTIV = 0.15
 
@@ -905,13 +922,16 @@ def guard_ring(plan):
 # DC pads and routes
 # ----------------------------------------------------------------------------
 # The DC pads stand south of Q1 with VCC to the east, PD in the middle and
-# VSS to the west. The bias routes leave the mirror on Metal2, PD and VCC
-# to their pads and BASE on TopMetal1 to C_bias's top plate. The supply's
-# trunk to R_feed at the far end of ST_c runs south of the pads on
-# TopMetal2, 20 um wide for about 0.7 ohm.
+# VSS to the west. The bias routes leave the mirror on Metal2, PD to its
+# pad and VCC to the VDEC side of R_feed, and BASE on TopMetal1 to C_bias's
+# top plate. R_feed stands under the VCC pad, and the VDEC trunk to C_dec at
+# the far end of ST_c runs south of the pads on TopMetal2, 20 um wide for
+# about 0.7 ohm.
 
 PADS_AT = (100.0, -270.0)                  # the dc_pads cell's origin, turned north
 TRUNK = 20.0
+R_FEED_AT = (73.0, -276.0)                 # R_feed's origin, its body running east
+FEED_X = 110.0                             # the mirror's VDEC strap, east of the VCC pad
 
 
 def dc_pads(plan):
@@ -933,16 +953,28 @@ def dc_pads(plan):
     canvas.box("Metal2", x - 1.0, top - 6.0, x + 1.0, -123.5)
     canvas.stack("Metal2", "TopMetal2", x - 3.0, top - 6.0, x + 3.0, top + 0.5)
 
-    # VCC to the mirror
-    x = centres["VCC"][0]
+    # R_feed under the VCC pad: VCC on its western head, VDEC on its eastern
+    r_feed = device(plan, "R_feed")
+    x, y = R_FEED_AT
+    canvas.place(rppd_cell(r_feed), 3, (0, 0), (x, y))
+    plan.pin("R_feed", "1", (x - 0.28, y - 5.0))
+    plan.pin("R_feed", "2", (x + 2.38, y - 5.0))
+    for x0, x1 in ((x - 0.43, x - 0.13), (x + 2.23, x + 2.53)):
+        canvas.cuts("Via1", x0, y - 9.98, x1, y - 0.02)
+    canvas.box("Metal2", x - 8.0, y - 10.0, x - 0.08, y)
+    canvas.box("Metal2", x + 2.18, y - 10.0, x + 10.0, y)
+    canvas.stack("Metal2", "TopMetal2", x - 8.0, y - 10.0, x - 2.0, y)
+    canvas.stack("Metal2", "TopMetal2", x + 4.0, y - 10.0, x + 10.0, y)
+    canvas.box("TopMetal2", x - 10.0, y - 8.0, x - 2.0, oy + 1.0)
+
+    # VDEC from R_feed east, to the trunk below and up to the mirror
+    feed = (FEED_X, oy - 2.0 * TRUNK - 2.0)
+    canvas.box("TopMetal2", x + 4.0, feed[1] + TRUNK, x + 4.0 + TRUNK, y)
+    canvas.box("TopMetal2", FEED_X, feed[1], FEED_X + 10.0, -106.0)
     canvas.box("Metal2", -0.5, -114.0, 2.5, -15.5)
     canvas.stack("Metal2", "TopMetal2", -0.5, -114.0, 2.5, -108.0)
-    canvas.box("TopMetal2", -0.5, -116.0, x + 5.0, -106.0)
-    canvas.box("TopMetal2", x - 5.0, top - 1.0, x + 5.0, -106.0)
-
-    # VCC's trunk, from under the pad to the west
-    canvas.box("TopMetal2", x - 5.0, oy - 20.0, x + 5.0, oy + 1.0)
-    return centres, (x, oy - 20.0)
+    canvas.box("TopMetal2", -0.5, -116.0, FEED_X + 10.0, -106.0)
+    return centres, feed
 
 
 def base_route(plan, end):
@@ -997,29 +1029,16 @@ def decoupling(plan, stub, trunk_start):
         canvas.box("TopMetal1", *a, *b)
         canvas.cuts("TopVia2", *a, *b)
 
-    # R_feed west of the array: VCC on its western head, VDEC on its eastern
-    r_feed = device(plan, "R_feed")
-    origin = local(-45.0, 62.0)
-    canvas.place(rppd_cell(r_feed), 3, (0, 0), origin)
-    x, y = origin
-    plan.pin("R_feed", "1", (x - 0.28, y - 5.0))
-    plan.pin("R_feed", "2", (x + 2.38, y - 5.0))
-    vcc = (x - 0.43, y - 9.98, x - 0.13, y - 0.02)
-    vdec = (x + 2.23, y - 9.98, x + 2.53, y - 0.02)
-    for x0, y0, x1, y1 in (vcc, vdec):
-        canvas.cuts("Via1", x0, y0, x1, y1)
-    canvas.box("Metal2", x - 8.0, y - 10.0, x - 0.08, y)
-    canvas.box("Metal2", x + 2.18, y - 10.0, x + 10.0, y)
-    canvas.stack("Metal2", "TopMetal2", x - 8.0, y - 10.0, x - 2.0, y)
-    canvas.stack("Metal2", "TopMetal1", x + 4.0, y - 10.0, x + 10.0, y)
-    canvas.box("TopMetal1", x + 4.0, y - 10.0, local(2.0, 0)[0], y)
-
-    # the trunk from the VCC pad to R_feed
+    # the VDEC trunk from R_feed up the west side, down to TopMetal1 and
+    # east under the ground ring to the array's VCC
+    x, y = local(-45.0, 62.0)
     tx, ty = trunk_start
     column = x - 8.0 - TRUNK
-    canvas.box("TopMetal2", column, ty - TRUNK, tx + 5.0, ty)
-    canvas.box("TopMetal2", column, ty - TRUNK, column + TRUNK, y)
-    canvas.box("TopMetal2", column, y - 10.0, x - 2.0, y)
+    canvas.box("TopMetal2", column, ty, tx + 10.0, ty + TRUNK)
+    canvas.box("TopMetal2", column, ty, column + TRUNK, y)
+    canvas.box("TopMetal2", column, y - 10.0, x + 10.0, y)
+    canvas.cuts("TopVia2", x + 4.0, y - 10.0, x + 10.0, y)
+    canvas.box("TopMetal1", x + 4.0, y - 10.0, local(2.0, 0)[0], y)
 
 
 def labels(plan, dc):

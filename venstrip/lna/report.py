@@ -18,6 +18,8 @@ import concurrent.futures
 import importlib.util
 import math
 import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -134,13 +136,49 @@ def environment(folder, name, corner, netlist=NETLIST, scale=1.0, sample=0):
 # Mismatch samples
 # ----------------------------------------------------------------------------
 
-def mismatch(design, build, netlist=NETLIST, samples=SAMPLES, workers=WORKERS):
+# Each sample runs the sp bench's command in a process of its own, as
+# signoff does, with one thread, so that two runs share two cores.
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(text, label):
+    """{name: value} of a bench's 'name = value' lines; any other line fails."""
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line.strip())
+        if not found:
+            raise ReportError(f"{label}: the bench printed {line!r}")
+        try:
+            figures[found[1]] = float(found[2])
+        except ValueError:
+            raise ReportError(f"{label}: the bench printed {line!r}") from None
+    if not figures:
+        raise ReportError(f"{label}: the bench printed no figures")
+    return figures
+
+
+def sample_sp(name, corner, sample, build, netlist=NETLIST, design_path=lna_design.DESIGN):
+    """sp figures of one mismatch SAMPLE at CORNER, from the bench's command."""
+    label = f"{name}_sample_{sample}"
+    folder = run_folder(Path(build) / label).resolve()
+    environ = dict(os.environ, SIGNOFF_NETLIST=str(Path(netlist).resolve()),
+                   SIGNOFF_HEADER=str(header(folder, label, corner, sample)),
+                   SIGNOFF_DIR=str(folder), SIGNOFF_VDD=f"{corner['vdd']:g}",
+                   SIGNOFF_RES=corner["res"], SIGNOFF_TEMP=f"{corner['temp']:g}",
+                   OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
+    result = subprocess.run([sys.executable, "-m", "venstrip.lna.bench", "sp",
+                             "--design", str(design_path)], env=environ, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    if result.returncode:
+        raise ReportError(f"{label}: {result.stderr.strip() or 'the bench failed'}")
+    return read_figures(result.stdout, label)
+
+
+def mismatch(build, netlist=NETLIST, samples=SAMPLES, workers=WORKERS,
+             design_path=lna_design.DESIGN):
     """{corner: {sample: sp figures}} over mismatch samples 1 to SAMPLES."""
     def one(name, corner, sample):
-        label = f"{name}_sample_{sample}"
-        env = environment(run_folder(Path(build) / label), label, corner, netlist,
-                          sample=sample)
-        return name, sample, bench.sp(env, design)
+        return name, sample, sample_sp(name, corner, sample, build, netlist, design_path)
 
     found = {name: {} for name in corners()}
     runs = [(name, corner, sample) for name, corner in corners().items()
@@ -217,7 +255,7 @@ def main(argv=None):
     try:
         design = lna_design.load()
         if args.mismatch:
-            for name, figures in mismatch(design, args.build).items():
+            for name, figures in mismatch(args.build).items():
                 s11 = extreme(figures, "s11_max_db", True)
                 s21 = extreme(figures, "s21_min_db", False)
                 print(f"{name}: S11 highest {s11[1]:.2f} dB (sample {s11[0]}), "

@@ -138,10 +138,9 @@ def inventory(subckt):
     return {key: float(f"{value:.6g}") for key, value in found.items()}
 
 
-# The line map counts Q1's halves as the schematic draws them, so a group of
-# parallel npn13G2 that the layout splits otherwise (the emitter fault draws
-# three emitters as three devices) takes the schematic's devices. The
-# inventory has already held both equal. Other devices keep the layout's
+# The line map counts Q1's PCells as the schematic draws them, so a group
+# of parallel npn13G2 that the layout splits otherwise takes the
+# schematic's devices. The inventory has already held both equal. Other devices keep the layout's
 # split and its drawn junctions.
 
 def schematic_split(view, schematic):
