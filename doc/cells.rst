@@ -25,12 +25,13 @@ checks, which are described in Section 4.
 The HBT pair holds the LNA's RF transistor Q1 and its bias reference QREF,
 both npn13G2 with 0.07 x 0.9 um emitters. Q1 has six emitters and QREF one,
 so with a shared base Q1 carries about six times the reference current. The
-bias core feeds QREF as a diode from VCC through an rppd and carries its base
-voltage to Q1's base through an rppd ballast, so the two bases meet outside
-this cell. Q1's emitter has a port of its own, because in the LNA it must
+bias core feeds QREF as a diode from VDEC through an rppd and carries its
+base voltage to Q1's base through an rppd ballast, so the two bases meet
+outside this cell. Q1's emitter has a port of its own, because in the LNA it must
 reach ground only through the emitter degeneration line TL_e. The emitter
-counts are set in ``design/lna24.toml``, and ``venstrip/cells/hbt_pair.py``
-draws the layout and writes the schematic from that entry.
+counts and Q1's number of PCells are set in ``design/lna24.toml``, and
+``venstrip/cells/hbt_pair.py`` draws the layout and writes the schematic
+from that entry.
 
 1.1 Ports
 ~~~~~~~~~
@@ -41,9 +42,9 @@ is labelled in the top cell on the layer given in the table.
 ======== ======================================= ==================================
 Port     Connection                              Place
 ======== ======================================= ==================================
-C_RF     collector of Q1 (both halves)           Metal2 bus above the row
-B_RF     base of Q1 (both halves)                Metal2 bus below the row
-E_RF     emitter of Q1 (both halves)             Metal3 ring below QREF's emitter
+C_RF     collector of Q1 (every PCell)           Metal2 bus above the row
+B_RF     base of Q1 (every PCell)                Metal2 bus below the row
+E_RF     emitter of Q1 (every PCell)             Metal3 ring below QREF's emitter
 C_REF    collector of QREF                       Metal2 pad above the C_RF bus
 B_REF    base of QREF                            Metal2 pad below the B_RF bus
 VSS      emitter of QREF and the substrate       Metal2 at the left substrate tie
@@ -58,31 +59,38 @@ second ground. E_RF has no path to VSS inside the cell.
 
 The transistors are the kit's SG13_dev npn13G2 PCell, drawn by KLayout. One
 PCell shares its base and collector among all its emitters, so a reference
-emitter cannot sit inside Q1's PCell. Q1 is therefore drawn as two PCells of
-three emitters (Q1A and Q1B) with QREF between them, and the centroid of Q1's
-six emitters falls on QREF's emitter. Six single-emitter PCells would also be
-possible, but each PCell brings its own collector-substrate junction and a
-6.7 um wide outline, which would add collector capacitance and wiring at Q1's
-24 GHz terminals for no gain in the model's matching. An odd RF count puts
-the extra emitter in the left half, one emitter pitch (1.85 um) off the
-common centroid.
+emitter cannot sit inside Q1's PCell. Q1 is therefore drawn as six PCells of
+one emitter (Q1A1 to Q1A3 and Q1B1 to Q1B3) with QREF between them, and the
+centroid of Q1's six emitters falls on QREF's emitter. The kit's mismatch
+model gives every PCell its own area factor with a sigma of 10 %, whatever
+its emitter count, so six PCells spread Q1's total area by 4 % where two
+PCells of three would spread it by 7 %, and the LNA's input match follows
+that area (Venstrip 24 GHz LNA, Section 1). Each PCell brings its own
+collector-substrate junction and a 6.7 um wide outline, which is the price
+in collector capacitance and bus length. With two PCells (``rf_devices =
+2``) an odd RF count puts the extra emitter on the left, one emitter pitch
+(1.85 um) off the common centroid.
 
 The devices are placed in one row, 1 um apart between outlines, as listed in
-the table below. The cell is 34.1 x 13.55 um.
+the table below. The cell is 57.5 x 13.55 um.
 
 ====== ========== ========== ====================
 Device Emitters   Role       First emitter x (um)
 ====== ========== ========== ====================
-Q1A    3          RF         3.35
-QREF   1          reference  14.75
-Q1B    3          RF         22.45
+Q1A1   1          RF         3.35
+Q1A2   1          RF         11.05
+Q1A3   1          RF         18.75
+QREF   1          reference  26.45
+Q1B1   1          RF         34.15
+Q1B2   1          RF         41.85
+Q1B3   1          RF         49.55
 ====== ========== ========== ====================
 
-The LVS schematic has one npn13G2 instance per PCell (Nx = 3, 1 and 3), with
-the two halves of Q1 in parallel. LVS merges the halves and compares six
-emitters against one, so a layout of 5 and 2 emitters fails against this
-schematic. The LNA should instantiate the pair as a whole, so that its
-simulation holds the two halves as drawn.
+The LVS schematic has one npn13G2 instance per PCell, with Q1's six in
+parallel. LVS merges them and compares six emitters against one, so a
+layout of another count fails against this schematic. The LNA should
+instantiate the pair as a whole, so that its simulation holds the PCells
+as drawn.
 
 The generator writes the schematic to ``build/schematics/hbt_pair.sch`` with
 the layout, and the committed ``xschem/hbt_pair.sch`` must equal it (the
@@ -93,10 +101,10 @@ both views, and the committed schematic is copied from the build.
 ~~~~~~~~~~~~~~~~~~
 
 The PCell brings the emitters of each device out on a Metal2 bar. The bars
-of Q1A and Q1B are covered with Metal3 through Via2 arrays, and the Metal3
-continues toward QREF, where it closes a 1 um wide ring around QREF's emitter
-at a space of 0.5 um. The ring is centred on QREF, so both halves reach the
-E_RF label on its lower side through equal metal, and Q1's emitter current
+of each side are covered with one Metal3 bar through Via2 arrays, which
+continues toward QREF, where it closes a 1 um wide ring around QREF's
+emitter at a space of 0.5 um. The ring is centred on QREF, so both sides
+reach the E_RF label on its lower side through equal metal, and Q1's emitter current
 passes a single via layer between the PCell and the port. QREF's emitter
 bar rises through Via2 and Via3 to a Metal4 strip along the row, which lands
 on both substrate ties through stacked vias.
@@ -108,9 +116,9 @@ extraction are given in the table below.
 ======== ================
 Net      C to E_RF (fF)
 ======== ================
-VSS      5.61
-B_RF     1.61
-C_RF     1.55
+VSS      10.39
+B_RF     1.70
+C_RF     1.64
 B_REF    0.11
 C_REF    0.11
 ======== ================
@@ -119,10 +127,9 @@ C_REF    0.11
 ~~~~~~~~~~~~
 
 The figures below come from ``signoff run signoff/lna24.toml`` on this tree
-(signoff 1.6c, 2026-12-25), which ended ``SIGNOFF OPEN`` with drc, lvs and
-pex passing for hbt_pair (3 devices and 6 ports) and only the LNA rows open.
-The area is 462.06 um2 and the wiring capacitance of signoff's extraction is
-21.00 fF.
+(signoff 1.6c, 2026-12-26), with drc, lvs and pex passing for hbt_pair (7
+devices and 6 ports). The area is 779.13 um2 and the wiring capacitance of
+signoff's extraction is 32.58 fF.
 
 The ratio testbench runs on the extracted netlist. It feeds 0.75 mA into the
 shared base and reference collector and holds C_RF at 1.1 V, so the
@@ -133,23 +140,21 @@ results at each corner are given in the table below.
 Corner     Ic of Q1     Ic of QREF   Ratio
            (mA)         (mA)
 ========== ============ ============ ========
-tt         4.696        0.7417       6.331
-slow_hot   4.587        0.7296       6.287
-fast_cold  4.784        0.7476       6.399
+tt         4.609        0.7419       6.212
+slow_hot   4.521        0.7300       6.194
+fast_cold  4.662        0.7477       6.236
 ========== ============ ============ ========
 
-The ratio is 5.5 % above the area ratio of 6 at tt. At equal Vce the kit's
-model gives 6.09, and the RF device's 1.1 V against QREF's 0.86 V adds the
-rest. A reference current of 0.75 mA therefore gives about 4.7 mA in Q1 at
-this Vce, above the 3.5 to 4 mA budget, and the bias core must size its
-reference current (about 0.64 mA for 4 mA) or its ballast drop for that.
+The ratio is 3.5 % above the area ratio of 6 at tt, because the RF device's
+1.1 V against QREF's 0.86 V raises its current.
 
-With 20 mismatch samples at tt the ratio spans 5.09 to 8.56, with a mean of
-6.28 and a sigma of 0.86 (13.7 %). The kit's mismatch model gives every
+With 20 mismatch samples at tt the ratio spans 5.13 to 7.45, with a mean of
+6.44 and a sigma of 0.76 (11.9 %). The kit's mismatch model gives every
 npn13G2 instance an area factor with a sigma of 10 %, whatever its emitter
-count, so QREF alone contributes about 10 % and each half of Q1 7 %. The
-spread is therefore the model's, and the common-centroid placement does not
-change it.
+count, so QREF alone contributes about 10 % and Q1's six PCells together
+4 %. The spread is therefore the model's, and the common-centroid placement
+does not change it. In the LNA the bias from VDEC takes out about half of
+it (Section 2.1).
 
 The rows of the specification are listed in the table below. The mismatch
 window of 0.75 to 1.5 times the 6 to 1 target admits the model's spread and
@@ -159,34 +164,36 @@ of 0.95 to 1.15 also refuses one emitter more or less.
 ================== =============== ===================== ==========
 Row                Limits          Worst                 Status
 ================== =============== ===================== ==========
-hbt_ratio          4.5 to 9.0      8.563 (tt sample 6)   met
-hbt_ratio_corners  5.7 to 6.9      6.399 (fast_cold)     met
-hbt_ic_rf          4.0 to 5.2 mA   4.784 mA (fast_cold)  met
-hbt_ic_ref         0.70 to 0.75 mA 0.7476 mA (fast_cold) met
+hbt_ratio          4.5 to 9.0      5.127 (tt sample 4)   met
+hbt_ratio_corners  5.7 to 6.9      6.194 (slow_hot)      met
+hbt_ic_rf          4.0 to 5.2 mA   4.521 mA (slow_hot)   met
+hbt_ic_ref         0.70 to 0.75 mA 0.7477 mA (fast_cold) met
 ================== =============== ===================== ==========
 
 A pytest runs the same testbench once at tt on the extracted netlist and
 holds the ratio within 10 % of the emitter area ratio of 6. It fails on the
-same netlist with QREF and one half of Q1 exchanged, and with one half of Q1
-removed.
+same netlist with QREF's emitter count doubled, and with three of Q1's six
+PCells removed.
 
 -----------
 2 Bias core
 -----------
 
 mirror holds the bias core of the LNA apart from its reference transistor,
-which is the reference half of hbt_pair. R_ref, an rppd of 1 by 2.7 um,
-feeds the diode-connected reference from VCC, and the ballast, an rppd of
-0.5 by 1.8 um, carries the reference's base voltage to Q1's base. An
-sg13_lv_nmos of 5 um in two fingers shunts the reference node to ground
-when PD is high. No MOS gate-source voltage lies in series with a Vbe, so
-the reference current is (VCC - Vbe) / R_ref down to 1.35 V and -40 degC.
+which is the reference half of hbt_pair. R_ref, an rppd of 1 by 1.2 um,
+feeds the diode-connected reference from its VCC port, which the LNA ties
+to VDEC behind R_feed, and the ballast, an rppd of 0.5 by 1.8 um, carries
+the reference's base voltage to Q1's base. An sg13_lv_nmos of 5 um in two
+fingers shunts the reference node to ground when PD is high. No MOS
+gate-source voltage lies in series with a Vbe, so the reference current is
+(VDEC - Vbe) / R_ref down to 1.35 V and -40 degC, and VDEC falls with Q1's
+own current through R_feed.
 The ports are given in the table below.
 
 ====== ========================================================
 Port   Connection
 ====== ========================================================
-VCC    supply, top of R_ref
+VCC    top of R_ref, VDEC in the LNA
 PD     power-down, high turns the bias off
 REF    reference node, to C_REF and B_REF of hbt_pair
 BASE   ballast output, to Q1's base
@@ -209,9 +216,10 @@ sizes of the design file.
 2.1 Currents
 ~~~~~~~~~~~~
 
-The bias bench drives the mirror and hbt_pair from the supply with PD low
-and holds Q1's collector at 1.2 V. The bias_off bench drives PD to the supply
-with Q1's collector at the supply. The figures below are from
+The bias bench feeds the mirror's VCC and Q1's collector from the supply
+through an rppd of R_feed's size (10 by 2.1 um), as the LNA does, with PD
+low. The bias_off bench drives PD to the supply with Q1's collector and the
+mirror's VCC at the supply. The figures below are from
 ``signoff run signoff/lna24.toml`` on the extracted netlists (signoff 1.6c,
 2026-12-25), at the three corners with the supply at 1.35 and 1.65 V and
 the temperature at -40 and 85 degC.
@@ -219,28 +227,27 @@ the temperature at -40 and 85 degC.
 =================================== ======== ======== ==============
 Figure                              Lowest   Highest  Row
 =================================== ======== ======== ==============
-Q1 collector current (mA)           2.96     6.65     2.2 to 7.0
-Q1 current, 20 mismatch samples     3.90     5.92     2.2 to 7.0
+Q1 collector current (mA)           2.86     6.40     2.2 to 7.0
+Q1 current, 20 mismatch samples     3.75     4.68     2.2 to 7.0
 at tt (mA)
-reference current (mA)              0.525    1.173    0.4 to 1.2
-Q1 collector current with PD high,  0.07     0.27     at most 10000
-1.65 V and 85 degC (nA)
-supply current with PD high,        1.71     2.00
+reference current (mA)              0.518    1.147    0.4 to 1.2
+Q1 collector current with PD high,  0.47     1.29     at most 10
+1.65 V and 85 degC (uA)
+supply current with PD high,        2.71     3.29
 1.65 V and 85 degC (mA)
 =================================== ======== ======== ==============
 
-Q1's current is lowest at slow_hot, 85 degC and 1.35 V, and highest at
+Q1's current is lowest at slow_hot, -40 degC and 1.35 V, and highest at
 fast_cold, 85 degC and 1.65 V. The sizes were set with the LNA, whose
 slow-corner gain asks for as much current as these rows allow: the
-reference current reaches 1.173 mA of its 1.2 mA window at fast_cold,
+reference current reaches 1.147 mA of its 1.2 mA window at fast_cold,
 85 degC and 1.65 V. In the LNA at tt, 1.5 V and 27 degC, Q1 carries
-4.51 mA (Venstrip 24 GHz LNA, Section 1), and over every corner, supply and
-temperature Q1's current here spans 0.66 to 1.47 times that value, inside
-the 0.6 to 1.8 for which the LNA is sized. Halving the ballast from 3.6 to
-1.8 um raised Q1's current by about 10 % at the same reference current,
-because the base current's drop across it lowers Q1's Vbe. With PD high the
-switch holds the reference node near 0.2 V, Q1 is off, and the supply
-current flows in R_ref and the switch.
+4.29 mA (Venstrip 24 GHz LNA, Section 1). Over the 20 mismatch samples at
+tt, Q1's current has a sigma of 0.23 mA, 5.2 % of its mean of 4.37 mA,
+where the ratio alone spreads by 11.9 %, because the reference falls with
+VDEC when Q1 draws more. The ballast's drop of the base current lowers
+Q1's Vbe as well. With PD high the switch holds the reference node near
+0.2 V, Q1 is off, and the supply current flows in R_ref and the switch.
 
 ------------------
 3 Decoupling array
@@ -439,12 +446,12 @@ hold none and printed "no N+ Activ in PWell".
 Cell       Farthest N+ Activ Distance to   Limit (um) Margin (um)
            (um)              tie (um)
 ========== ================= ============= ========== ===========
-hbt_pair   (5.200, 0.980)    2.100         20.000     17.900
+hbt_pair   (3.350, 0.980)    2.100         20.000     17.900
 mirror     (1.320, 2.500)    1.820         20.000     18.180
-lna24      (-9.550, 0.980)   2.100         20.000     17.900
+lna24      (-23.100, 0.980)  2.100         20.000     17.900
 ========== ================= ============= ========== ===========
 
-In the LNA the farthest N+ Activ is an emitter of Q1's western half, whose
+In the LNA the farthest N+ Activ is the emitter of Q1's western PCell, whose
 nearest tie is hbt_pair's own at the cell's end. The guard ring around Q1,
 the mirror and R_st lies farther.
 
@@ -459,14 +466,13 @@ mirror             Metal1    M1.e   0.570      0.220         0.350
 mim_array          Metal2    M2.e   0.760      0.240         0.520
 guard_ring         Metal2    M2.e   40.000     0.240         39.760
 cpw_w204_l250/l500 TopMetal2 TM2.bR 7.000      5.000         2.000
-lna24              TopMetal2 TM2.bR 5.000      5.000         0.000
+lna24              TopMetal2 TM2.bR 10.000     5.000         5.000
 lna24              Metal5    M5.e   0.400      0.240         0.160
 ================== ========= ====== ========== ============= ===========
 
-The LNA keeps TM2.bR with no margin where the ground tongue under Q1
-stands 5 um from the signals of V_emit and V_base, which the generator
-draws at exactly the rule, and its least Metal5 space is the 0.4 um
-between the emitter's plate and the REF strap over Q1.
+The LNA's least TM2.bR space is 10 um, between the ground tongue under Q1
+and the signals of V_emit and V_base, and its least Metal5 space is the
+0.4 um between the emitter's plate and the REF strap over Q1.
 
 The smallest margin of the line cells is 2.000 um, at the 7 um gaps of
 cpw_w204, and the Metal5 strips keep 2.760 um (M5.e). The slits in the
@@ -601,9 +607,9 @@ An extracted view whose ports or kit devices differ from the cell's
 schematic (a stale extraction), a missing view, or a kit device that the
 table does not list stops the bench. Parallel devices on the same ports are
 compared by their summed size, as LVS merges them. A group of parallel
-npn13G2 that the layout splits otherwise than the schematic (three emitters
-drawn as three devices under the emitter fault) takes the schematic's
-devices, because the line map counts Q1's two halves.
+npn13G2 that the layout splits otherwise than the schematic takes the
+schematic's devices, because the line map counts Q1's PCells as the
+schematic draws them.
 
 Each capacitor is placed from the device's node to VSS, because the LNA
 ties the substrate to VSS, or across the device, as the table below gives

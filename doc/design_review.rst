@@ -99,6 +99,10 @@ table below.
 | 22  | A settled P1dB at every supply and temperature  | minor    | built         | step 7, settled staircase, its time and   |
 |     | does not fit the CI budget                      |          |               | the own row's points                      |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 23  | S11 and NF were not held over the mismatch      | major    | built         | step 7, s11_max_mismatch and              |
+|     | samples, and Q1's area spread moved the match   |          |               | nf_max_mismatch; Q1 in six PCells, bias   |
+|     |                                                 |          |               | fed from VDEC                             |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
 The step numbers are those of the order of work (Venstrip architecture,
 Section 9). Steps 1 to 5 are built: the line cells, the line model with its

@@ -26,13 +26,13 @@ stubs, T are tees, and P are the GSG probe pads with their feeds.
 
 ::
 
-  RFIN  P_in ── C_in ── TL_in ── T_in ── TL_b ──────────── BASE   Q1 (hbt_pair, 2 x 3 emitters)
+  RFIN  P_in ── C_in ── TL_in ── T_in ── TL_b ──────────── BASE   Q1 (hbt_pair, 6 x 1 emitter)
                                    │                                collector ── T_c ── TL_out ── C_dc ── P_out  RFOUT
                                  ST_in                                  │          │
                                    │                          R_st ─ C_st ─ VSS   ST_c
                                  bias ── C_bias ── VSS                             │
                                    │                                               │
-  VCC ── bias core (R_ref, Qref, R_ballast, PD switch)   VCC ── R_feed ── VDEC ── C_dec (mim_array) ── VSS
+  VDEC ── bias core (R_ref, Qref, R_ballast, PD switch)  VCC ── R_feed ── VDEC ── C_dec (mim_array) ── VSS
                                                          emitter ── TL_e ── VSS
 
 C_in and C_dc are cap_cmim DC blocks, so neither RF port touches a bias
@@ -43,12 +43,20 @@ pad. The stabilising R-C (R_st and C_st) sits at the collector pin, at Q1's
 end of the collector's wire, where the device sees it at 24 GHz. TL_e
 degenerates the emitter and sets the real part of the input impedance.
 
-Q1 has six emitters at 4.40 mA at tt, 1.5 V and 27 degC. The bias core
-feeds the diode-connected reference from VCC through R_ref, so Q1's current
-follows (VCC - Vbe) / R_ref, from 2.9 mA at the slow corner and 1.35 V to
-6.4 mA at the fast corner and 1.65 V. R_feed drops the collector supply so
-that Vce stays under the 1.4 V minimum BVceo at 1.65 V, with Vce highest at
-the slow corner and 85 degC.
+Q1 is six PCells of one emitter, three either side of its diode-connected
+reference, at 4.3 mA at tt, 1.5 V and 27 degC. The kit gives every PCell
+its own area factor with a sigma of 10 %, and the input match at 22 GHz
+follows Q1's total area, which six PCells spread by 4 % where two PCells of
+three emitters would spread it by 7 %. The bias core feeds the reference
+through R_ref from VDEC, the collector's supply behind R_feed, so that Q1's
+own current lowers its reference. Q1's current then follows (VCC - Vbe) /
+(R_ref / 6 + 1.17 R_feed), from 2.7 mA at the slow corner, 1.35 V and
+-40 degC to 6.2 mA at the fast corner, 1.65 V and 85 degC. By hand, with 378 and 61.5 ohm, an
+error in the mirror's ratio moves the current by 0.47 of itself. R_feed
+also drops the collector supply so that Vce stays under the 1.4 V minimum
+BVceo at 1.65 V, with Vce highest at the slow corner. With PD high, R_ref
+draws 2.5 to 3.0 mA from VDEC through the switch at 1.65 V (op_off's
+icc_off_ma at the three corners).
 
 1.1 Ports
 ~~~~~~~~~
@@ -108,8 +116,8 @@ The device cells are described in the LNA device cells datasheet.
 ========= ============ =============== ============================ ===============
 Device    Model/cell   Size (um)       Between                      Value at tt
 ========= ============ =============== ============================ ===============
-Q1        hbt_pair     2 x 3 emitters  col, BASE, emit; REF; vss_q1 6 to 1 to QREF
-bias      mirror       R_ref 1 x 2.7,  VCC, PD, REF, bias_cap,      764 ohm,
+Q1        hbt_pair     6 x 1 emitter   col, BASE, emit; REF; vss_q1 6 to 1 to QREF
+bias      mirror       R_ref 1 x 1.2,  VDEC, PD, REF, bias_cap,     378 ohm,
                        ballast 0.5 x   vss_core                     1054 ohm
                        1.8
 C_dec     mim_array    6 x 75 x 75     VDEC, vss_dec                34.6 pF
@@ -136,7 +144,7 @@ TL_in    line   series   96.8              in_line, t_in_a                     v
 T_in     tee    series   arms 75, 75, 100  t_in_a, t_in_b, t_in_c              vss_in
 ST_in    line   stub     130.9             t_in_c, bias_line                   vss_in
 TL_b     line   series   367.3             t_in_b, base_line                   vss_in
-TL_e     short  series   127.9             emit_line                           vss_emit
+TL_e     short  series   117.8             emit_line                           vss_emit
 TL_c     line   series   14.76             col_line, col_tee                   vss_out
 T_c      tee    series   arms 75, 75, 100  col_tee, t_c_b, t_c_c               vss_out
 ST_c     line   stub     304.5             t_c_c, VDEC                         vss_out
@@ -168,8 +176,8 @@ R of its via stack at the corner's set of cut resistances, its L, and its
 full capacitance from the piece table at the line end, where most of it
 lies (the TopMetal2 end of the signal). The transitions are listed in the
 table below. C_dec's VCC is drawn on TopMetal2, so ST_c ends on it without
-one, and the ballast's end and R_feed are wired to the top plates of C_bias
-and C_dec behind their transitions.
+one, and the ballast's end and the VDEC trunk are wired to the top plates
+of C_bias and C_dec behind their transitions.
 
 =========== =============== ================== ======== ======== ========
 Piece       Cell            Pin                R slow   L        C
@@ -207,7 +215,7 @@ file's reader checks.
 The ground pieces are the returns that the layout draws on TopMetal2
 (Section 2.2), each the series R and L of its straps, in the table below.
 The bar under Q1 joins the southern rails of TL_e and TL_b at vss_hub, and a
-tongue of 25 um runs from it north past C_st's and the mirror's stacks to
+tongue of 29.8 um runs from it north past C_st's and the mirror's stacks to
 Q1's. The output run's rails meet TL_e's and TL_b's northern rails at two
 bridges. Where a piece has two paths side by side, they are taken as
 independent.
@@ -216,11 +224,11 @@ independent.
 Piece       Between                Straps (um)                        L (pH)  R (mohm)
 =========== ====================== ================================== ======= ========
 G_in        VSS, vss_in            two rails across C_in, 62.5 x 12.5 16.6    27.5
-G_emit      vss_emit, vss_hub      bar, 8 x 12.5                      1.58    7.04
-G_base      vss_in, vss_hub        bar, 8 x 12.5                      1.58    7.04
-G_st        vss_hub, vss_st        tongue, 9.25 x 25                  1.39    4.07
-G_core      vss_st, vss_core       tongue, 62 x 25                    26.2    27.3
-G_q1        vss_core, vss_q1       tongue, 12.5 x 25                  2.29    5.50
+G_emit      vss_emit, vss_hub      bar, 17.3 x 12.5                   5.31    15.2
+G_base      vss_in, vss_hub        bar, 17.3 x 12.5                   5.31    15.2
+G_st        vss_hub, vss_st        tongue, 9.25 x 29.8                1.26    3.41
+G_core      vss_st, vss_core       tongue, 62 x 29.8                  24.6    22.9
+G_q1        vss_core, vss_q1       tongue, 12.5 x 29.8                2.08    4.61
 G_col_w     vss_out, vss_emit      bridge, 10.5 x 12.5                2.45    9.24
 G_col_e     vss_out, vss_in        bridge, 5 x 12.5                   0.719   4.40
 G_out       vss_out, vss_pad_out   two rails across C_dc, 13 x 12.5   1.71    5.72
@@ -257,7 +265,7 @@ its own probe's tip, so the output port stands on its own pad's ground.
 draws the LNA whole into ``build/gds/lna24.gds`` and writes its line map to
 ``build/lna24/line_map.toml``. The layout is plotted below, from ``python -m
 venstrip.lna.layout_plot`` on that GDS, which drew
-``doc/lna24_layout.png``. The block is 1539 by 719 um (1.106 mm2, signoff's
+``doc/lna24_layout.png``. The block is 1551 by 721 um (1.118 mm2, signoff's
 ``lna24.area_um2``).
 
 .. image:: lna24_layout.png
@@ -298,7 +306,7 @@ mirror                        under Q1, mirrored, REF toward QREF; C_REF on
 R_st, C_st                    R_st beside the mirror, fed from the
                               collector's stack on Metal5; C_st (40 by 40 um)
                               under both
-guard ring                    p+ Activ and Metal1, 2 um wide, 42 by 40 um
+guard ring                    p+ Activ and Metal1, 2 um wide, 65.4 by 40 um
                               around Q1, the mirror and R_st, tied to the
                               tongue
 C_in, C_dc                    in the break of the signal between their two
@@ -309,21 +317,24 @@ C_bias                        under V_bias_cap's landing, its bottom plate
 C_dec                         its TopMetal2 VCC on ST_c's end; a TopMetal2
                               ground ring on its Metal5 VSS, tied to ST_c's
                               rails
-R_feed                        west of C_dec, VDEC on TopMetal1 into the
-                              array's top plates
+R_feed                        under the VCC pad, VCC from the pad on its
+                              western head, VDEC on its eastern
 BASE route                    TopMetal1, 5 um, from the ballast to C_bias's
                               top plate south of TL_b
-VCC                           Metal2 from the pad to the mirror; a TopMetal2
-                              trunk of 20 um around the south and west to
-                              R_feed
+VDEC                          TopMetal2 from R_feed east of the VCC pad and
+                              Metal2 up to the mirror; a TopMetal2 trunk of
+                              20 um around the south and west to C_dec,
+                              down to TopMetal1 into the array's top plates
 PD, VSS                       Metal2 to the mirror; the VSS pad on TL_e's
                               short
 ============================= ==============================================
 
 Q1's three lines are 180 um wide, so their transitions cannot all reach
-its pins. V_emit and V_base land 17.5 um either side of Q1's middle, the
-emitter taken from the bottom of the ring around QREF, where both halves of
-Q1 meet, and the base from the base bus's east end. V_col lands 95 um
+its pins. V_emit and V_base land 29.2 um either side of Q1's middle, the
+emitter taken from the bottom of the ring around QREF, where both sides of
+Q1 meet, and the base from the base bus's east end. The base bus is
+widened to 2 um on Metal2 under the emitter's plate, either side of
+B_REF. V_col lands 95 um
 north, 5 um past the other two lines' grounds, and a TopMetal1 wire of
 12 um carries the collector there. Each of the three is a wire piece of
 the line map (W_emit, W_base and W_col), placed as the series R and L of
@@ -333,8 +344,8 @@ of Q1's, level with the emitter's plate.
 ======= ========================= ============================ ======= ========
 Wire    From, to                  Straps (um)                  L (pH)  R (mohm)
 ======= ========================= ============================ ======= ========
-W_emit  V_emit, Q1's emitter ring Metal3-4 3.2 x 4.8, Metal3-5 7.74    115
-                                  17.5 x 6
+W_emit  V_emit, Q1's emitter ring Metal3-4 3.2 x 4.8, Metal3-5 15.2    172
+                                  29.2 x 6
 W_base  V_base, Q1's base bus     Metal2-3 5.1 x 2.55          1.66    88.4
 W_col   V_col, Q1's collector     TopMetal1 87.5 x 12          53.7    131
         stacks
@@ -352,8 +363,8 @@ The layout asked for six changes to the design file, each made in the
 design file so that every view follows it.
 
 - V_bias and V_feed are gone. Two transitions cannot end one line, so the
-  ballast's end is wired to C_bias's top plate and R_feed's to C_dec's
-  TopMetal2 VCC, behind their RF shorts.
+  ballast's end is wired to C_bias's top plate and the VDEC trunk to
+  C_dec's top plates, behind their RF shorts.
 - V_bias_cap ends ST_in, so it is drawn in the stub's cross-section
   (``transition_stub_tm1``, a new cell of the line library).
 - V_col lands on TopMetal1 (``transition_tm1``) at the end of W_col.
@@ -365,18 +376,18 @@ design file so that every view follows it.
 - The ground pieces follow the drawn returns (Section 2.1).
 
 The layout's sign-off is given in the table below, from ``signoff run
-signoff/lna24.toml`` on this tree (2026-12-26, five cores). The times are
-those of each check over the ten cells of the configuration, of which the
-LNA takes most; lvs and pex share one extraction. The kit's three DRC
-decks took 19.9 s on lna24 alone on one core.
+signoff/lna24.toml`` on this tree (2026-12-26, eight cores shared with
+other runs). The times are those of each check over the ten cells of the
+configuration, of which the LNA takes most; lvs and pex share one
+extraction.
 
 ======== ============================================ ==========
 Check    Result                                       Time (s)
 ======== ============================================ ==========
-drc      zero errors in the kit's full deck           12.8
-lvs      against the schematic, ports and sizes       4.7
-pex      signoff's extraction, capacitance alone,     4.7
-         9.94 pF of wiring (lna24.wiring_fF)
+drc      zero errors in the kit's full deck           10
+lvs      against the schematic, ports and sizes       2
+pex      signoff's extraction, capacitance alone,     2
+         9.92 pF of wiring (lna24.wiring_fF)
 ======== ============================================ ==========
 
 The benches stop on the extraction with "the extraction's line capacitance
@@ -524,10 +535,12 @@ extraction, where the benches stop (Section 2.2). The figures below
 therefore come from ``signoff run`` on a copy of ``signoff/lna24.toml`` in
 which lna24's layout is taken out (``layout = ""``), so that each row's
 schematic item holds the schematic netlist with the layout's pieces, wires
-and drawn returns (signoff 1.6c, this tree, 2026-12-26, six cores), after
-``make`` had built every prerequisite. Its spec check took 950 s and
-failed on four schematic items, each named in its row of
-``signoff/pending`` (Section 6).
+and drawn returns (signoff 1.6c, this tree, 2026-12-26, eight cores shared
+with other runs), after ``make`` had built every prerequisite. Its spec
+check took 1378 s and failed on two schematic items, s21_min and
+s21_min_mismatch, each named in its row of ``signoff/pending``
+(Section 6). The own rows s21_min_range and s21_min_cfield miss at
+slow_hot as well.
 
 4.1 Locked rows
 ~~~~~~~~~~~~~~~
@@ -539,42 +552,54 @@ schematic's worst figure of an earlier tree is given for comparison.
 =================== ========= ============ ======================= ==========
 Row                 Limit     Worst        Where                   Bare
 =================== ========= ============ ======================= ==========
-s21_min             >= 10 dB  9.69 dB      slow_hot (tt 11.69,     10.32 dB
-                              (missed)     fast_cold 13.20)
-s21_min_mismatch    >= 10 dB  9.52 dB      slow_hot, sample 11     10.05 dB
+s21_min             >= 10 dB  9.43 dB      slow_hot (tt 11.33,     10.32 dB
+                              (missed)     fast_cold 12.81)
+s21_min_mismatch    >= 10 dB  9.22 dB      slow_hot, sample 11     10.05 dB
                               (missed)     of 20
-nf_max              <= 5 dB   4.59 dB      slow_hot (tt 3.40,      4.33 dB
-                                           fast_cold 2.29)
-s11_max             <= -10 dB -11.69 dB    slow_hot (tt -13.76,    -11.59 dB
-                                           fast_cold -14.77)
-icc_max             <= 8 mA   5.90 mA      fast_cold at 1.5 V      6.07 mA
-                                           (tt 5.19, slow_hot
-                                           4.38)
-icc_max_mismatch    <= 8 mA   7.32 mA      fast_cold at 1.5 V,     7.45 mA
-                                           sample 6 of 20
-ip1db_min           >= -20    -14.47 dBm   slow_hot (tt -12.79,    -14.80 dBm
-                    dBm                    fast_cold -11.42)
-k_min               > 1       1.155        tt (slow_hot 1.193,     1.135
-                                           fast_cold 1.180)
-vce_max             <= 1.4 V  1.288 V      fast_cold               1.278 V
-s22_max (stretch)   <= -8 dB  -11.21 dB    fast_cold               -9.22 dB
+nf_max              <= 5 dB   4.41 dB      slow_hot (tt 3.26,      4.33 dB
+                                           fast_cold 2.19)
+nf_max_mismatch     <= 5 dB   4.63 dB      slow_hot, sample 16
+                                           of 20
+s11_max             <= -10 dB -11.86 dB    slow_hot (tt -13.92,    -11.59 dB
+                                           fast_cold -15.13)
+s11_max_mismatch    <= -10 dB -11.22 dB    slow_hot, sample 16
+                                           of 20
+icc_max             <= 8 mA   5.48 mA      fast_cold at 1.5 V      6.07 mA
+                                           (tt 5.12, slow_hot
+                                           4.61)
+icc_max_mismatch    <= 8 mA   5.76 mA      fast_cold at 1.5 V,     7.45 mA
+                                           sample 2 of 20
+ip1db_min           >= -20    -15.19 dBm   slow_hot (tt -13.78,    -14.80 dBm
+                    dBm                    fast_cold -11.98)
+k_min               > 1       1.197        tt (slow_hot 1.244,     1.135
+                                           fast_cold 1.210)
+vce_max             <= 1.4 V  1.261 V      fast_cold               1.278 V
+s22_max (stretch)   <= -8 dB  -11.04 dB    fast_cold               -9.22 dB
 =================== ========= ============ ======================= ==========
 
-The lowest in-band S21 and the supply current over the 20 mismatch samples
-at each corner are given in the next table.
+The figures over the 20 mismatch samples at each corner are given in the
+next table, as least to most, mean and sigma. S21 is the lowest in the
+band, S11 and NF the highest.
 
-========== ============================= ==============================
-Corner     S21 (dB): least to most,      Supply current (mA): least to
-           mean, sigma                   most, mean, sigma
-========== ============================= ==============================
-tt         11.41 to 11.92, 11.75, 0.13   4.45 to 6.31, 5.11, 0.45
-slow_hot   9.52 to 9.85, 9.71, 0.09      3.81 to 5.19, 4.31, 0.33
-fast_cold  12.84 to 13.55, 13.29, 0.19   4.99 to 7.32, 5.82, 0.56
-========== ============================= ==============================
+========== ===================== ======================= ==================== ====================
+Corner     S21 (dB)              S11 (dB)                NF (dB)              Supply current (mA)
+========== ===================== ======================= ==================== ====================
+tt         11.08 to 11.46,       -14.31 to -11.72,       3.09 to 3.44,        4.72 to 5.37,
+           11.34, 0.09           -13.71, 0.57            3.26, 0.07           5.13, 0.22
+slow_hot   9.22 to 9.59,         -12.17 to -11.22,       4.21 to 4.63,        4.26 to 4.82,
+           9.44, 0.09            -11.81, 0.24            4.41, 0.09           4.61, 0.19
+fast_cold  12.53 to 13.01,       -16.87 to -11.58,       2.08 to 2.33,        5.05 to 5.76,
+           12.82, 0.10           -14.98, 1.31            2.19, 0.05           5.49, 0.25
+========== ===================== ======================= ==================== ====================
 
-The kit gives every npn13G2 its own area factor with a sigma of 10 %, so
-the mirror's ratio, and with it Q1's current, spreads more than the gain
-does.
+The highest S11 lies at 22 GHz in the samples where Q1's total area is
+small, because a smaller Q1 moves the input match up in frequency. Sample
+16, whose six PCells draw 0.914 of the nominal area on average, is the
+worst at every corner for S11 and NF. Because the locked row is judged on the
+extraction, ``tests/test_lna_mismatch.py`` holds the highest S11 over the
+same 20 samples at each corner to -10 dB on the schematic netlist, through
+the sp bench's own command (``python -m venstrip.lna.report --mismatch``
+prints the same figures).
 
 4.2 Every supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -586,20 +611,20 @@ the next table.
 ============== ========= ============ ======================================
 Row            Limit     Worst        Where
 ============== ========= ============ ======================================
-s21_min_range  >= 10 dB  9.69 dB      slow_hot, 85 degC, 1.35 V (highest
-               (missed)               13.20 dB); 10.27 dB there at 1.65 V
-nf_max_range   <= 5 dB   4.59 dB      slow_hot, 85 degC, 1.35 V
-s11_max_range  <= -10 dB -11.69 dB    slow_hot, 85 degC, 1.35 V; -11.77 dB
+s21_min_range  >= 10 dB  9.43 dB      slow_hot, 85 degC, 1.35 V (highest
+               (missed)               12.81 dB); 10.00 dB there at 1.65 V
+nf_max_range   <= 5 dB   4.41 dB      slow_hot, 85 degC, 1.35 V
+s11_max_range  <= -10 dB -11.86 dB    slow_hot, 85 degC, 1.35 V; -12.28 dB
                                       at slow_hot, -40 degC, 1.35 V
-k_min_range    >= 1      1.062        slow_hot, -40 degC, 1.35 V (1.068 at
-                                      tt there)
-vce_max_range  <= 1.4 V  1.355 V      slow_hot, 85 degC, 1.65 V (lowest
-                                      1.100 V)
-ib_range       >= 1 uA   1.59 uA      fast_cold, -40 degC, 1.35 V
-icc_temp       <= 8 mA   6.39 mA      fast_cold, 85 degC, 1.5 V
-lna_ic_off     <= 10 uA  0.27 nA      fast_cold, 85 degC, 1.65 V
-ip1db_range    >= -20    -15.71 dBm   slow_hot, -40 degC, 1.35 V (highest
-               dBm                    -11.01 dBm)
+k_min_range    >= 1      1.107        tt, -40 degC, 1.35 V (1.107 at
+                                      slow_hot there)
+vce_max_range  <= 1.4 V  1.287 V      slow_hot, -40 degC, 1.65 V (lowest
+                                      1.066 V)
+ib_range       >= 1 uA   1.45 uA      fast_cold, -40 degC, 1.35 V
+icc_temp       <= 8 mA   6.17 mA      fast_cold, 85 degC, 1.5 V
+lna_ic_off     <= 10 uA  83 nA        fast_cold, 85 degC, 1.65 V
+ip1db_range    >= -20    -16.99 dBm   slow_hot, -40 degC, 1.35 V (highest
+               dBm                    -11.31 dBm)
 ============== ========= ============ ======================================
 
 The supply current's own row varies the temperature at 1.5 V only, as the
@@ -616,16 +641,16 @@ cross-section's C at its 2-D field solution (SIGNOFF_LINE_FIELD, 0.872 and
 ================ ========= ========== ========== ==========
 Row              Limit     tt         slow_hot   fast_cold
 ================ ========= ========== ========== ==========
-s21_min_c17      >= 10 dB  11.46 dB
-s11_max_c17      <= -10 dB -11.13 dB
-nf_max_c17       <= 5 dB   3.13 dB
-s21_min_cfield   >= 10 dB             9.88 dB    13.27 dB
-s11_max_cfield   <= -10 dB            -10.47 dB  -11.90 dB
-nf_max_cfield    <= 5 dB              4.86 dB    2.45 dB
+s21_min_c17      >= 10 dB  11.11 dB
+s11_max_c17      <= -10 dB -11.25 dB
+nf_max_c17       <= 5 dB   3.01 dB
+s21_min_cfield   >= 10 dB             9.61 dB    12.88 dB
+s11_max_cfield   <= -10 dB            -12.49 dB  -12.18 dB
+nf_max_cfield    <= 5 dB              4.66 dB    2.35 dB
 ================ ========= ========== ========== ==========
 
-s21_min_cfield misses at slow_hot. The lower C shifts the match, so S11
-there rises to -10.47 dB from -11.69 dB while S21 gains 0.19 dB.
+s21_min_cfield misses at slow_hot, where the lower C gains S21 0.18 dB
+over the nominal 9.43 dB.
 
 4.4 Design targets
 ~~~~~~~~~~~~~~~~~~
@@ -637,13 +662,13 @@ stands in ``signoff/pending`` with its figure.
 ============================ =========== ============ =====================
 Target                       Value       Figure       Where
 ============================ =========== ============ =====================
-S21 at tt                    >= 13 dB    11.69 dB     tt
-S21 at the slow corner       >= 11 dB    9.69 dB      slow_hot
-NF                           <= 3 dB     4.59 dB      slow_hot
-S11                          <= -12 dB   -11.69 dB    slow_hot
-K, every supply and          >= 1.1      1.062        slow_hot, -40 degC,
-temperature                                           1.35 V
-Vce at 1.65 V                <= 1.38 V   1.355 V      slow_hot, 85 degC (met)
+S21 at tt                    >= 13 dB    11.33 dB     tt
+S21 at the slow corner       >= 11 dB    9.43 dB      slow_hot
+NF                           <= 3 dB     4.41 dB      slow_hot
+S11                          <= -12 dB   -11.86 dB    slow_hot
+K, every supply and          >= 1.1      1.107        tt, -40 degC, 1.35 V
+temperature                                           (met)
+Vce at 1.65 V                <= 1.38 V   1.287 V      slow_hot, -40 degC (met)
 ============================ =========== ============ =====================
 
 4.5 Response at the locked corners
@@ -652,9 +677,9 @@ Vce at 1.65 V                <= 1.38 V   1.355 V      slow_hot, 85 degC (met)
 The S-parameters with the 1 nH lead and the noise figure at the three
 locked corners are plotted below, from ``python -m venstrip.lna.report``
 (2026-12-26), which drew ``doc/lna24_response.png``. It printed S21 at
-24 GHz of 12.72, 10.73 and 14.10 dB at tt, slow_hot and fast_cold. The gain
+24 GHz of 12.34, 10.47 and 13.70 dB at tt, slow_hot and fast_cold. The gain
 falls across the band, so the in-band minimum lies at its upper edge,
-1.03 dB under the 24 GHz value at tt (11.69 dB).
+1.01 dB under the 24 GHz value at tt (11.33 dB).
 
 .. image:: lna24_response.png
 
@@ -665,12 +690,11 @@ The op and sp benches were also run outside CI with slow devices (ss MOS,
 wcs HBT) against fast passives (bcs rppd and MIM) and the reverse, at 1.35
 and 1.65 V with -40 and 85 degC (``python -m venstrip.lna.report
 --crossings`` on this tree, 2026-12-26). The worst values were S21
-10.09 dB (slow devices, 1.35 V, 85 degC), S11 -10.05 dB (fast devices,
-1.35 V, -40 degC), K 1.069 (fast devices, 1.35 V, -40 degC), Vce 1.351 V
-(slow devices, 1.65 V, 85 degC) and a base current of at least 1.23 uA.
-Every crossing meets the rows. S11 there was -8.86 dB in the previous
-step, a listed miss that the match of attempt 7 (Section 6) closed, with
-0.05 dB to spare.
+9.77 dB (slow devices, 1.35 V, 85 degC), S11 -11.06 dB (fast devices,
+1.35 V, -40 degC), K 1.110 (fast devices, 1.35 V, -40 degC), Vce 1.289 V
+(slow devices, 1.65 V, -40 degC) and a base current of at least 1.16 uA.
+Every crossing meets the rows but S21 with slow devices at 1.35 V and
+85 degC, which misses as it does at slow_hot.
 
 4.7 Input compression
 ~~~~~~~~~~~~~~~~~~~~~
@@ -688,28 +712,28 @@ figures come from the run of Section 4.
 Corner       Supply   Temp    22 GHz   24 GHz   26 GHz
              (V)      (degC)
 ============ ======== ======= ======== ======== ========
-tt           1.5      27      -12.79   -10.37   -9.11
-tt           1.35     -40     -14.92   -11.89   -10.09
-tt           1.35     85      -13.74   -11.35   -9.79
-tt           1.65     -40     -11.79   -9.70    -8.40
-tt           1.65     85      -11.45   -9.45    -7.98
-slow_hot     1.35     85      -14.47   -11.99   -10.55
-slow_hot     1.35     -40     -15.71   -12.78   -11.26
-slow_hot     1.65     -40     -12.83   -10.26   -8.98
-slow_hot     1.65     85      -12.57   -10.27   -9.12
-fast_cold    1.65     -40     -11.42   -9.72    -8.63
-fast_cold    1.35     -40     -13.95   -11.63   -9.95
-fast_cold    1.35     85      -13.18   -11.26   -9.66
-fast_cold    1.65     85      -11.01   -9.37    -7.92
+tt           1.5      27      -13.78   -11.53   -10.52
+tt           1.35     -40     -16.75   -14.25   -13.19
+tt           1.35     85      -14.91   -12.62   -11.47
+tt           1.65     -40     -12.79   -10.52   -9.55
+tt           1.65     85      -11.84   -9.84    -8.90
+slow_hot     1.35     85      -15.19   -13.02   -11.85
+slow_hot     1.35     -40     -16.99   -14.70   -13.55
+slow_hot     1.65     -40     -13.39   -11.20   -10.26
+slow_hot     1.65     85      -12.55   -10.56   -9.55
+fast_cold    1.65     -40     -11.98   -9.86    -9.06
+fast_cold    1.35     -40     -16.34   -13.69   -12.57
+fast_cold    1.35     85      -14.61   -12.17   -10.98
+fast_cold    1.65     85      -11.31   -9.53    -8.36
 ============ ======== ======= ======== ======== ========
 
-The worst point is slow_hot at -40 degC and 1.35 V, -15.71 dBm, 4.3 dB
-inside the -20 dBm limit. At 1.35 V compression comes 0.8 to 1.2 dB earlier
-at -40 degC than at 85 degC, and every 1.65 V point lies 1.9 to 3.1 dB above
+The worst point is slow_hot at -40 degC and 1.35 V, -16.99 dBm, 3.0 dB
+inside the -20 dBm limit. At 1.35 V compression comes 1.7 to 1.8 dB earlier
+at -40 degC than at 85 degC, and every 1.65 V point lies 2.6 to 4.4 dB above
 the 1.35 V point of the same corner and temperature, because Vce and Q1's
 current, which bound the output swing, both rise with the supply. The gain
 over the second half of the step just past compression moved by at most
-0.048 dB (settle_drift_db).
+0.082 dB (settle_drift_db).
 
 Q1's peak collector-emitter voltage at -20 dBm and at compression, the
 supply current and Q1's mean base current at compression, and the
@@ -719,22 +743,22 @@ and the greatest over the same points.
 =============================== ================ =========================
 Figure                          Range            Where highest
 =============================== ================ =========================
-peak Vce at -20 dBm             1.298 to 1.571 V fast_cold, 1.65 V, -40 degC
-peak Vce at compression         1.374 to 1.897 V fast_cold, 1.65 V, -40 degC
-supply current at compression   5.15 to 10.55 mA fast_cold, 1.65 V, -40 degC
-mean base current at            2.16 to 25.72 uA slow_hot, 1.65 V, 85 degC
+peak Vce at -20 dBm             1.252 to 1.538 V fast_cold, 1.65 V, -40 degC
+peak Vce at compression         1.323 to 1.821 V fast_cold, 1.65 V, -40 degC
+supply current at compression   4.05 to 9.14 mA  fast_cold, 1.65 V, 85 degC
+mean base current at            1.99 to 23.63 uA slow_hot, 1.65 V, 85 degC
 compression
-base impedance at 1 kHz         1017 to 1243 ohm slow_hot
-base impedance at 24 GHz        57.1 to 59.0 ohm real, 58.0 to 60.7 ohm
+base impedance at 1 kHz         1008 to 1221 ohm slow_hot
+base impedance at 24 GHz        60.7 to 62.6 ohm real, 57.9 to 60.8 ohm
                                 imaginary
 =============================== ================ =========================
 
 The peaks pass the 1.4 V minimum BVceo (1.6 V typical) at -20 dBm at every
-1.65 V point (1.53 to 1.57 V) and at tt (1.5 V), 7 of the 13 points, and
-at compression at 11 of them. BVceo is an open-base figure. The base sees
+1.65 V point (1.45 to 1.54 V), 6 of the 13 points, and at compression at 9
+of them. BVceo is an open-base figure. The base sees
 about 1.1 kohm at low frequency (the ballast and the reference's diode
-behind C_bias) and about 58 + j59 ohm at 24 GHz, far from an open base, and
-Q1's mean base current stays positive (at least 2.2 uA) at compression at
+behind C_bias) and about 62 + j59 ohm at 24 GHz, far from an open base, and
+Q1's mean base current stays positive (at least 2.0 uA) at compression at
 every point, so no point reaches the base-current reversal that an open
 base would show. Every peak stays under half the 3.8 V minimum BVcbo
 (4.8 V typical). The breakdown figures are those of the SG13G2 Process
@@ -748,23 +772,25 @@ Sections 4.1 and 4.2).
 The least margins of the binding rows are given in the table below on the
 bare schematic with the drawn pad, on the netlist with the pieces and
 20 pH stand-in returns (both from the CI runs of the earlier trees), and on
-the netlist with the layout's wires and drawn returns, tuned, in the run of
-Section 4. A negative margin is a miss.
+the netlist of the layout as drawn, in the run of Section 4. A negative
+margin is a miss.
 
 ================ ======= ================ ================ ================
-Row              Limit   Bare             Pieces, 20 pH    Layout's wires
-                                          returns          and returns
+Row              Limit   Bare             Pieces, 20 pH    Layout as drawn
+                                          returns
 ================ ======= ================ ================ ================
-s21_min          10 dB   +0.32 (slow_hot) -0.20 (slow_hot) -0.31 (slow_hot)
-s21_min_mismatch 10 dB   +0.05 (slow_hot) -0.38 (slow_hot) -0.48 (slow_hot)
-s11_max_range    -10 dB  +0.43 (fast_cold -0.19 (fast_cold +1.69 (slow_hot,
+s21_min          10 dB   +0.32 (slow_hot) -0.20 (slow_hot) -0.57 (slow_hot)
+s21_min_mismatch 10 dB   +0.05 (slow_hot) -0.38 (slow_hot) -0.78 (slow_hot)
+s11_max_range    -10 dB  +0.43 (fast_cold -0.19 (fast_cold +1.86 (slow_hot,
                          -40 degC,        -40 degC,        85 degC,
                          1.35 V)          1.35 V)          1.35 V)
-nf_max           5 dB    +0.67 (slow_hot) +0.42 (slow_hot) +0.41 (slow_hot)
-k_min_range      1       +0.027 (slow_hot +0.052 (tt,      +0.062 (slow_hot
+s11_max_mismatch -10 dB                                    +1.22 (slow_hot,
+                                                           sample 16)
+nf_max           5 dB    +0.67 (slow_hot) +0.42 (slow_hot) +0.59 (slow_hot)
+k_min_range      1       +0.027 (slow_hot +0.052 (tt,      +0.107 (tt,
                          -40 degC,        -40 degC,        -40 degC,
                          1.35 V)          1.35 V)          1.35 V)
-ip1db_range      -20 dBm +4.09            +3.80            +4.29
+ip1db_range      -20 dBm +4.09            +3.80            +3.01
 ================ ======= ================ ================ ================
 
 Added to the previous step's tuned design without tuning, the layout's
@@ -797,36 +823,37 @@ return current back into the input's ground.
 
 Each kind of figure that signoff does not simulate again was compared once
 with a second simulation, in ``tests/test_lna_second.py`` and, for the
-p1db bench, ``tests/test_lna_compression.py``. The figures of the table
-were printed by those tests at tt on this tree (``pytest -s`` with a plugin
-outside the repository that prints each pytest.approx comparison,
-2026-12-26), the ground returns at slow_hot, whose three S21 values of
-the ground port rows came from the same test's functions run from a
-script.
+p1db bench, ``tests/test_lna_compression.py``. The figures of the first
+six rows and of the p1db rows were printed by those tests at tt on this
+tree (``pytest -s`` with a plugin outside the repository that prints each
+pytest.approx comparison, 2026-12-26). The rows of the ground returns, at
+slow_hot, the attenuator and the via stack carry the figures of the tree
+before Q1 was split (c3e0828), from the same tests' functions run from a
+script. Every one of these tests passes on this tree, but the listed
+miss.
 
 ========================================== ==================== ================
 Figure                                     Against              Result
 ========================================== ==================== ================
-S21 and S11 at 24 GHz, split netlist       xschem's simulation  13.054 against
-                                           netlist in ngspice   13.062 dB, and
-                                                                -24.391 against
-                                                                -24.187 dB, 0.204
-                                                                dB apart (listed
-                                                                miss)
-NF at 24 GHz from .noise                   .sp with noise       2.545 and
-                                                                2.544 dB, within
+S21 and S11 at 24 GHz, split netlist       xschem's simulation  12.713 against
+                                           netlist in ngspice   12.720 dB, and
+                                                                -21.720 against
+                                                                -21.602 dB,
+                                                                within 0.2 dB
+NF at 24 GHz from .noise                   .sp with noise       2.448 and
+                                                                2.444 dB, within
                                                                 0.2 dB
 K of the bench, 1 nH lead                  scikit-rf from the   equal, within
                                            written lna24.s2p    1e-6
 icc of the op bench                        the sp bench's       equal at every
-                                           operating point      corner (5.191,
-                                                                3.567 and
-                                                                7.371 mA)
-icc of the op bench                        LVS netlist, every   5.191 against
-                                           line shorted         5.362 mA (listed
+                                           operating point      corner (5.120,
+                                                                3.721 and
+                                                                6.795 mA)
+icc of the op bench                        LVS netlist, every   5.120 against
+                                           line shorted         5.222 mA (listed
                                                                 miss)
-TL_e's DC resistance                       hand calculation     0.06969 against
-                                                                0.06966 ohm,
+TL_e's DC resistance                       hand calculation     0.06418 against
+                                                                0.06416 ohm,
                                                                 within 2 %
 noise figure and S21 of a 6.02 dB          the attenuator's     6.02 dB each,
 attenuator                                 loss                 within 0.01 dB
@@ -843,27 +870,27 @@ raised to 20 pH, slow_hot                  drawn                10.817 dB, more
 transition_m1's via stack R at the three   hand sum over the    0.4333, 0.2222
 resistor corners                           levels' cuts         and 0.9111 ohm,
                                                                 within 0.1 %
-p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.534 and
-and 26 GHz                                 1 nH lead            13.571, 12.704
-                                                                and 12.817,
-                                                                11.653 and
-                                                                11.769 dB,
+p1db bench's small-signal gain at 22, 24   S21 of the sp bench, 13.192 and
+and 26 GHz                                 1 nH lead            13.239, 12.327
+                                                                and 12.439,
+                                                                11.293 and
+                                                                11.408 dB,
                                                                 within 0.3 dB
-p1db bench's supply current at -30 dBm,    the op bench         5.223, 5.214 and
-22, 24 and 26 GHz                          (5.191 mA)           5.208 mA, within
+p1db bench's supply current at -30 dBm,    the op bench         5.138, 5.132 and
+22, 24 and 26 GHz                          (5.120 mA)           5.130 mA, within
                                                                 2 %
-P1dB of the least tone (22 GHz)            twice as many time   -12.90 against
-                                           steps                -12.79 dBm,
+P1dB of the least tone (22 GHz)            twice as many time   -13.88 against
+                                           steps                -13.78 dBm,
                                                                 within 0.3 dB
-the same                                   twice the settling   -12.86 against
-                                           time (40 ns a step)  -12.79 dBm,
+the same                                   twice the settling   -13.85 against
+                                           time (40 ns a step)  -13.78 dBm,
                                                                 within 0.3 dB
-Vce swing (peak less mean) at -20 dBm,     the AC swing of the  0.197 against
-24 GHz                                     collector            0.211 V, within
+Vce swing (peak less mean) at -20 dBm,     the AC swing of the  0.187 against
+24 GHz                                     collector            0.201 V, within
                                                                 10 %
-base impedance at 1 kHz                    hand sum, 1054 +     1125.4 against
-                                           (34.5 + 28.5) ||     1112 ohm,
-                                           764 ohm              within 3 %
+base impedance at 1 kHz                    hand sum, 1054 +     1110.8 against
+                                           (34.5 + 28.5) ||     1109 ohm,
+                                           (378 + 61.5) ohm     within 3 %
 ========================================== ==================== ================
 
 Finding 8 asks the op bench to agree within 0.5 % with the netlist in which
@@ -872,9 +899,9 @@ every line is a short. Before the transitions it gave 5.331 mA against
 TL_e's metal sits in Q1's emitter, where 0.4 mV of drop moves the current
 by that much, so the difference is the line's own resistance and not a
 leak. With the transitions, wires and ground pieces the op bench gives
-5.191 mA at tt on this tree, 3.2 % apart, because V_emit's via stack
-(0.308 ohm at the typical set), W_emit's 0.115 ohm and G_emit's 7 mohm
-join TL_e's 0.070 ohm in the emitter. Every other piece's ladder but the
+5.120 mA at tt on this tree against 5.222 mA, 2.0 % apart, because V_emit's
+via stack (0.308 ohm at the typical set), W_emit's 0.172 ohm and G_emit's
+15 mohm join TL_e's 0.064 ohm in the emitter. Every other piece's ladder but the
 wires and ground pieces, which conduct by design, is open at DC within
 1 pA (test_lna_ladders_are_open_at_dc).
 The case stays a listed miss, venstrip:miss:lna_op_shorted.
@@ -882,8 +909,8 @@ The case stays a listed miss, venstrip:miss:lna_op_shorted.
 With the ladders' ground port named gnd, neither the 30 pH in TL_e's ground
 return nor any ground piece has an effect, because ngspice ties that port
 to the global ground inside each ladder (Section 1.1). With TL_e's two
-drawn returns (G_emit at 1.58 pH and G_col_w at 2.45 pH) raised to 20 pH,
-S21 at 24 GHz falls by 0.41 dB on this tree. The design review's
+drawn returns (G_emit at 1.58 pH and G_col_w at 2.45 pH on tree c3e0828)
+raised to 20 pH, S21 at 24 GHz fell by 0.41 dB there. The design review's
 sensitivity on the bare schematic was 0.71 dB for 20 pH (finding 20), and
 the test's limit is 0.3 dB.
 
@@ -957,17 +984,20 @@ the largest least margin. S21 at slow_hot, S11 at fast_cold, -40 degC and 1.35 V
    -10.00 dB and K of 1.043 at tt, -40 degC and 1.35 V and S11 of -9.02 dB
    at slow_hot with the lines' C at 0.872 times. The second counted S21
    from 9.6 dB and added slow_hot at -40 degC and 1.35 V and that
-   field-solution point, and gave the design of Section 2: 9.69 dB at
-   slow_hot, S11 of -10.44 dB or less and K of 1.062 or more at every point
-   run, and NF of 4.59 dB. It gives up 0.23 dB of S21, which both miss, for
+   field-solution point, and gave TL_in 96.8, ST_in 130.9, TL_b 367.3,
+   TL_e 127.9, ST_c 304.5 and TL_out 27.9 um: 9.69 dB at slow_hot, S11 of
+   -10.44 dB or less and K of 1.062 or more at every point run, and NF of
+   4.59 dB. It gives up 0.23 dB of S21, which both miss, for
    S11 with margin at every supply and temperature and with the
    field-solution C. The lengths were then rounded so that no strip lies
    within 1.64 um of a transition's landing (Section 2.2).
 
-s21_min, s21_min_mismatch, s21_min_range and s21_min_cfield stay missed at
-slow_hot on the netlist with the layout's pieces, by 0.31, 0.48, 0.31 and
-0.12 dB, each named with its figure in its row of ``signoff/pending``.
-s11_max_range and s11_max_cfield, missed in the previous step, are met.
+The design of Section 2 keeps attempt 7's lengths but TL_e, which is
+117.8 um, because Q1's six PCells (Section 1) put 7.5 pH more in W_emit
+and 3.7 pH more in G_emit. s21_min, s21_min_mismatch, s21_min_range and s21_min_cfield
+stay missed at slow_hot on the netlist with the layout's pieces, by 0.57,
+0.78, 0.57 and 0.39 dB, each named with its figure in its row of
+``signoff/pending``.
 
 ---------
 7 Faults
@@ -978,52 +1008,46 @@ has a fixed emitter of 0.07 by 0.9 um, and its model takes no emitter
 length, so the fault is planted two ways, each a patch in ``tests/faults/``
 that signoff applies to a copy of the tree.
 
-emitter_halved gives Q1 three emitters in place of six in the design file
-and in the HBT pair's schematic, which halves its total emitter length in
-every view, so LVS passes and the spec rows must catch it. signoff's fault
-check names s11_max, which fails at every corner. The rows that the fault
-breaks are given below, from ``signoff sim signoff/lna24.toml op sp
-hbt_ratio bias --schematic`` and the same for noise on a patched copy at
-each of the three corners (2026-12-25), on the tree with the pad's
-estimate. On this tree, with the layout taken out of the configuration,
-signoff's fault check caught it again through s11_max, -3.37 to -2.82 dB
-over the three corners, highest at fast_cold (the run of Section 4). With
-the layout in the configuration, s11_max is judged on the extraction,
-where it fails without the fault too, so the fault can catch nothing there
-and stands in ``signoff/pending`` until the extraction is annotated.
+emitter_halved gives Q1 three PCells of one emitter in place of six in the
+design file, in the HBT pair's schematic and in the line map's counts of
+Q1's terminals, which halves its total emitter length in every view, so LVS
+passes and the spec rows must catch it. signoff's fault check names
+s11_max, which fails at every corner. The rows that the fault breaks are
+given below, from ``signoff sim signoff/lna24.toml op sp noise hbt_ratio
+bias --schematic`` on a patched copy of this tree (2026-12-26). With the
+layout in the configuration, s11_max is judged on the extraction, where it
+fails without the fault too, so the fault can catch nothing there and
+stands in ``signoff/pending`` until the extraction is annotated.
 
 =================== =============== =============================
 Row                 Limit           With the fault
 =================== =============== =============================
-s11_max             <= -10 dB       -3.00, -3.18 and -2.94 dB
+s11_max             <= -10 dB       -3.28, -3.70 and -3.08 dB
                                     (tt, slow_hot, fast_cold)
-s21_min             >= 10 dB        9.42 and 6.51 dB (tt,
-                                    slow_hot); 12.05 dB at
+s11_max_mismatch    <= -10 dB       -2.62 dB (fast_cold, sample
+                                    19), all 60 samples above
+s21_min             >= 10 dB        9.35 and 6.61 dB (tt,
+                                    slow_hot); 11.66 dB at
                                     fast_cold holds
-vce_max             <= 1.4 V        1.450 V at fast_cold
-hbt_ratio_corners   5.7 to 6.9      3.12 to 3.15
-hbt_ic_rf           4.0 to 5.2 mA   2.30 to 2.36 mA
-mirror_ic           2.2 to 7.0 mA   1.55 mA at slow_hot, -40 degC
+nf_max              <= 5 dB         5.03 and 6.53 dB (tt,
+                                    slow_hot)
+hbt_ratio_corners   5.7 to 6.9      3.10 to 3.12
+hbt_ic_rf           4.0 to 5.2 mA   2.29 to 2.33 mA
+mirror_ic           2.2 to 7.0 mA   1.86 mA at slow_hot, -40 degC
                                     and 1.35 V
-nf_max              <= 5 dB         no figure at slow_hot (see
-                                    below)
+mirror_iref         0.4 to 1.2 mA   1.42 mA at fast_cold, 85 degC
+                                    and 1.65 V
 =================== =============== =============================
 
 Without the fault every one of these rows holds (Sections 4.1 and 4.2,
 and the LNA device cells datasheet). With half the emitters the mirror's
-ratio to the one-emitter reference halves, so Q1 draws about half its
-current, its input resistance rises and the match no longer holds, which
-takes S11 to about -3 dB. The gain falls most at slow_hot, where Q1's
-current is lowest. At slow_hot (85 degC, 1.35 V) the noise bench's run
-under the fault stopped on ngspice's singular-matrix
-warning at R_st's internal node, which voids the run, so nf_max has no
-figure there. That run fails rather than passes, and the bench has not
-been made to converge at such a point (listed as
-``venstrip:miss:noise_singular_under_fault``). It was found before the
-benches went straight to gmin stepping (Section 3) and has not been run
-again since.
+ratio to the one-emitter reference halves. Less current then flows in
+R_feed, VDEC rises and the reference takes more, so the sp bench's supply
+current at tt falls only to 3.86 mA, but Q1's input resistance rises and
+the match no longer holds, which takes S11 to about -3 dB. vce_max still
+holds under the fault (1.357 V at fast_cold).
 
-emitter_length_layout draws Q1's two PCells with an emitter length of
+emitter_length_layout draws Q1's PCells with an emitter length of
 0.45 um in the layout alone. The kit's PCell draws it without complaint,
 but Magic's extraction recognises no npn13G2 in the shorter emitter, so
 LVS of hbt_pair fails on missing devices rather than on a property

@@ -77,7 +77,10 @@ schematic at the three locked corners, prints their figures and draws
 `doc/lna24_response.png` (matplotlib, as for the study's plot).
 `python -m venstrip.lna.report --crossings` runs the op and sp benches at
 slow devices with fast passives and the reverse, at both supplies and both
-temperature extremes. The input compression bench runs under signoff alone
+temperature extremes, and `--mismatch` runs the sp bench on the kit's
+mismatch samples 1 to 20 at each locked corner and prints the highest S11
+and the lowest S21, which a test holds to the S11 limit. The input
+compression bench runs under signoff alone
 (`signoff sim signoff/lna24.toml p1db --schematic`), about two and a half
 minutes a corner on one core. `python -m venstrip.lna.layout_plot` draws
 `doc/lna24_layout.png` from `build/gds/lna24.gds`.
