@@ -103,6 +103,10 @@ table below.
 |     | samples, and Q1's area spread moved the match   |          |               | nf_max_mismatch; Q1 in six PCells, bias   |
 |     |                                                 |          |               | fed from VDEC                             |
 +-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
+| 24  | The documents named the wrong cells for the     | minor    | documented    | line model, Sections 1.3 and 2; LNA       |
+|     | narrow grounds' loss and gave the line C with   |          |               | datasheet, Sections 3 and 4.1; README     |
+|     | its substrate part whole                        |          |               |                                           |
++-----+-------------------------------------------------+----------+---------------+-------------------------------------------+
 
 The step numbers are those of the order of work (Venstrip architecture,
 Section 9). Steps 1 to 5 are built: the line cells, the line model with its

@@ -107,8 +107,10 @@ resistance Rs taken from the skin depth of the corner's sheet resistance
 (0.59 um at 24 GHz and 11 mohm/sq). The internal impedance joins the two as
 Z_int = R_dc sqrt(1 + j f / f_c), whose real part tends to R_hf at high
 frequency, where it equals omega L_int. The closed form assumes infinite
-grounds, so it gives too little loss for grounds narrower than about twice
-the signal (swcpw_w90 and swcpw_w45).
+grounds, so it gives too little loss where the grounds are narrow beside
+the signal. It falls furthest short for the LNA's cross-sections,
+swcpw_tm1_s110 and swcpw_tm1_s77, whose grounds of 12.5 and 10 um are about
+a tenth of their signals' 110.5 and 77.5 um.
 
 The corners are mapped as given in the table below (SG13G2 Process
 Specification, Section 2.13). The sheet resistance follows temperature with
@@ -263,7 +265,9 @@ The figures below were printed by the line benches in
 strip loss of Section 1.4 (signoff 1.6c, 2026-12-25), at 24 GHz and the tt
 corner. Q is given at all three corners. Each line bench simulates the
 ladder's S-parameters and takes Z0 and the propagation constant from its
-ABCD matrix.
+ABCD matrix. The Q of swcpw_tm1_s110 and swcpw_tm1_s77 rests on the
+closed-form conductor loss of Section 1.3, which is low for their narrow
+grounds, so their Q in both tables is high.
 
 =================== ======= ======= ====== ========= ===== ===== ===== =====
 Cell                Z0      eps_eff vp/c   alpha     Q     Q     Q     Rows

@@ -477,7 +477,10 @@ clean they gave the same supply current to 0.01 %.
 ``SIGNOFF_LINE_FIELD = 1`` sets each cross-section's to its 2-D field
 solution, cut through a strip with the strip floating (0.768 and
 0.582 fF/um against Magic's 0.880 and 0.656 fF/um for the series and stub
-sections, so 0.872 and 0.887 times). The strips lie 2.8 um under the line
+sections, so 0.872 and 0.887 times). Both hold the capacitance to the
+grounds and to the substrate together. The model places the part to the
+substrate in series with the silicon (Venstrip line model, Section 1.5),
+so a line's own C is far smaller. The strips lie 2.8 um under the line
 at a pitch of 3.28 um, so the cut through a strip stands for the section.
 A hand estimate of the same cut for the series section, the signal over
 the strip in series with the strip over the grounds and the substrate as
@@ -547,7 +550,10 @@ slow_hot as well.
 
 The locked rows are given in the table below, each with its worst figure
 on the netlist with the layout's pieces and where it occurred. The bare
-schematic's worst figure of an earlier tree is given for comparison.
+schematic's worst figure of an earlier tree is given for comparison. The
+line model's conductor loss is low for the narrow grounds of the LNA's
+cross-sections (Venstrip line model, Section 1.3), so S21 and NF are
+optimistic. NF lies closest to its limit at slow_hot.
 
 =================== ========= ============ ======================= ==========
 Row                 Limit     Worst        Where                   Bare

@@ -19,7 +19,9 @@ MIM capacitors and rppd resistors at the LNA's sizes) are built and signed
 off. The LNA's schematic, with the drawn pad, meets every binding row that
 its op, op_off, sp, noise and p1db benches serve at every corner, supply and
 temperature (Venstrip 24 GHz LNA). Each line is modelled by its R, L, G and C per unit length, with C
-from Magic's extraction, and simulated as an ngspice ladder at every corner.
+from Magic's extraction, whose part to the substrate is placed in series
+with the silicon (Venstrip line model, Section 1.5), and simulated as an
+ngspice ladder at every corner.
 A two-dimensional field solution of each cross-section on the kit's ITF
 stack, written with scipy.sparse, is the second simulation of L and C, and
 its fields give the eddy-current and charging loss of the shield strips.
