@@ -145,8 +145,8 @@ slow_hot   4.521        0.7300       6.194
 fast_cold  4.662        0.7477       6.236
 ========== ============ ============ ========
 
-The ratio is 3.5 % above the area ratio of 6 at tt, because the RF device's
-1.1 V against QREF's 0.86 V raises its current.
+The ratio is 3.5 % above the area ratio of 6 at tt, with the RF device at
+1.1 V against QREF's 0.86 V.
 
 With 20 mismatch samples at tt the ratio spans 5.13 to 7.45, with a mean of
 6.44 and a sigma of 0.76 (11.9 %). The kit's mismatch model gives every
