@@ -126,8 +126,8 @@ def run_folder(folder):
     return folder
 
 
-def environment(folder, name, corner, netlist=NETLIST, scale=1.0, sample=0):
-    return {"netlist": Path(netlist), "header": header(folder, name, corner, sample),
+def environment(folder, name, corner, netlist=NETLIST, scale=1.0):
+    return {"netlist": Path(netlist), "header": header(folder, name, corner),
             "folder": Path(folder), "vdd": corner["vdd"], "corner": corner["res"],
             "temp": corner["temp"], "scale": scale}
 
