@@ -990,7 +990,7 @@ def base_route(plan, end):
 
 
 def decoupling(plan, stub, trunk_start):
-    """C_dec at the end of ST_c with its ground ring, R_feed and the supply trunk."""
+    """C_dec at the end of ST_c with its ground ring, and the VDEC trunk from R_feed."""
     canvas = plan.canvas
     at, leaving = stub["VDEC"]
     canvas.place("mim_array", 0, (259.6, 77.5), at)

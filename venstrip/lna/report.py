@@ -180,8 +180,9 @@ def mismatch(build, netlist=NETLIST, samples=SAMPLES, workers=WORKERS,
     def one(name, corner, sample):
         return name, sample, sample_sp(name, corner, sample, build, netlist, design_path)
 
-    found = {name: {} for name in corners()}
-    runs = [(name, corner, sample) for name, corner in corners().items()
+    locked = corners()
+    found = {name: {} for name in locked}
+    runs = [(name, corner, sample) for name, corner in locked.items()
             for sample in range(1, samples + 1)]
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         for name, sample, figures in pool.map(lambda run: one(*run), runs):

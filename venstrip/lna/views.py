@@ -140,8 +140,8 @@ def inventory(subckt):
 
 # The line map counts Q1's PCells as the schematic draws them, so a group
 # of parallel npn13G2 that the layout splits otherwise takes the
-# schematic's devices. The inventory has already held both equal. Other devices keep the layout's
-# split and its drawn junctions.
+# schematic's devices. The inventory has already held both equal. Other
+# devices keep the layout's split and its drawn junctions.
 
 def schematic_split(view, schematic):
     """VIEW with each group of parallel npn13G2 split as in SCHEMATIC."""
